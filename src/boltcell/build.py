@@ -1,0 +1,70 @@
+"""From a cell source to its schematic and Magic Tcl."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import cellsource, euler, layout, magic, network, route, schematic
+from .rules import Rules
+
+GROWTH_SITES = 3
+SHIFTS = (0, -40, 40, -80, 80)
+
+
+@dataclass
+class Built:
+    cell: object
+    nets: object
+    cover: object
+    placement: object
+    routed: object
+    tcl: str
+    spice: str
+
+
+def defaults(rules: Rules) -> dict:
+    """Output stages take the full rows at least L: one finger a drive unit."""
+    nmos, pmos = rules.nmos_row(), rules.pmos_row()
+    return {"wn": (nmos[1] - nmos[0]) / 1000, "wp": (pmos[1] - pmos[0]) / 1000,
+            "ln": rules["Gat.a"] / 1000, "lp": rules["Gat.a"] / 1000, "fingers": 1}
+
+
+def route_order(nets) -> list:
+    """Rails, then nets in both rows, then the rest, each group by name."""
+    names = set(nets.nmos.nodes) | set(nets.pmos.nodes)
+    names |= {data["gate"] for graph in (nets.nmos, nets.pmos) for _, _, data in graph.edges(data=True)}
+    both = sorted(n for n in names if n in nets.nmos.nodes and n in nets.pmos.nodes and n not in layout.RAILS)
+    rest = sorted(n for n in names if n not in both and n not in layout.RAILS)
+    return ["VSS", "VDD"] + both + rest
+
+
+def build(rules: Rules, source: Path, root: Path) -> Built:
+    cell = cellsource.load(source, defaults(rules))
+    nets = network.build(cell)
+    cover = euler.search(nets)
+    problems = euler.check(nets, cover.trails)
+    if problems:
+        raise layout.LayoutError(f"{cell.name}: invalid trail cover: {problems[0]}")
+    ports = list(cell.outputs) + list(cell.inputs)
+    order = route_order(nets)
+
+    least = None
+    last_error = None
+    for extra in range(GROWTH_SITES + 1):
+        for shift in SHIFTS:
+            placement = layout.place(rules, nets, cover.trails, cell.name, shift=shift,
+                                     sites=(least + extra) if least else None)
+            least = least or placement.sites
+            if extra and placement.sites != least + extra:
+                continue
+            try:
+                routed = route.route(rules, placement, ports, order)
+            except route.RouteError as error:
+                last_error = error
+                continue
+            relative = source.resolve().relative_to(root.resolve()) if source.is_absolute() else source
+            tcl = magic.write(placement, routed, cell, str(relative), rules.t("height"))
+            spice = schematic.write(cell, nets)
+            return Built(cell, nets, cover, placement, routed, tcl, spice)
+    raise layout.LayoutError(f"{cell.name} does not route in {least + GROWTH_SITES} sites: {last_error}")

@@ -1,0 +1,379 @@
+"""Column placement, diffusion, poly and contacts of a cell, in integer nanometres."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from .euler import contacted_nets
+from .rules import Rules
+
+RAILS = ("VDD", "VSS")
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Box:
+    x1: int
+    y1: int
+    x2: int
+    y2: int
+
+    def __post_init__(self):
+        if self.x1 > self.x2 or self.y1 > self.y2:
+            raise ValueError(f"inverted box {self}")
+
+    @property
+    def width(self) -> int:
+        return self.x2 - self.x1
+
+    @property
+    def height(self) -> int:
+        return self.y2 - self.y1
+
+    def grow(self, dx: int, dy: int | None = None) -> "Box":
+        dy = dx if dy is None else dy
+        return Box(self.x1 - dx, self.y1 - dy, self.x2 + dx, self.y2 + dy)
+
+    def touches(self, other: "Box") -> bool:
+        return not (other.x1 > self.x2 or other.x2 < self.x1 or other.y1 > self.y2 or other.y2 < self.y1)
+
+    def overlaps(self, other: "Box") -> bool:
+        return other.x1 < self.x2 and other.x2 > self.x1 and other.y1 < self.y2 and other.y2 > self.y1
+
+    def separated(self, other: "Box", space: int) -> bool:
+        """Apart by at least space along x or along y."""
+        return (other.x1 - self.x2 >= space or self.x1 - other.x2 >= space
+                or other.y1 - self.y2 >= space or self.y1 - other.y2 >= space)
+
+    def contains_point(self, x: int, y: int) -> bool:
+        return self.x1 <= x <= self.x2 and self.y1 <= y <= self.y2
+
+    def contains(self, other: "Box") -> bool:
+        return self.x1 <= other.x1 and self.y1 <= other.y1 and self.x2 >= other.x2 and self.y2 >= other.y2
+
+
+@dataclass
+class Shape:
+    layer: str  # Magic type
+    box: Box
+    net: str | None = None
+
+
+@dataclass
+class Stack:
+    """Diffusion contacts of one net in one gap of one row: the cut positions that fit."""
+    net: str
+    row: str  # "n" or "p"
+    x: int  # cut centre
+    cuts: list  # cut centre y, ordered from the preferred one outwards
+    chosen: list = field(default_factory=list)
+
+
+@dataclass
+class Pad:
+    """Poly contact of one group of neighbouring gates of one signal."""
+    net: str
+    x: int
+    y: int
+
+
+@dataclass
+class Placement:
+    name: str
+    width: int
+    sites: int
+    columns: list  # (Column, gate x1, gate x2)
+    trails: list  # per trail, (x of Activ start, x of Activ end)
+    shapes: list  # fixed shapes: diffusion, poly, wells, ties
+    stacks: list
+    pads: list
+    row_length: int
+
+
+def um(value: float) -> int:
+    return round(value * 1000)
+
+
+# ROW ARITHMETIC
+
+def end_width(rules: Rules, height: int) -> int:
+    """Contacted end of a trail in one row."""
+    if height >= rules.contact_span():
+        return rules["Cnt.c"] + rules["Cnt.a"] + rules["Cnt.f"]
+    return rules["Cnt.c"] + rules["Cnt.a"] + rules["Cnt.c"] + rules["Gat.d"]
+
+
+def gap_width(rules: Rules, left: int, right: int) -> int:
+    """Contacted gap in one row between devices of heights left and right."""
+    span = rules.contact_span()
+    stepped = rules["Gat.d"] + rules["Cnt.c"]
+    if min(left, right) >= span:
+        return 2 * rules["Cnt.f"] + rules["Cnt.a"]
+    if max(left, right) >= span:
+        return stepped + rules["Cnt.a"] + rules["Cnt.f"]
+    return 2 * stepped + rules["Cnt.a"]
+
+
+def row_length(rules: Rules, nets, trails) -> int:
+    """Length of Activ from the first trail's start to the last trail's end, breaks included."""
+    total = 0
+    for index, trail in enumerate(trails):
+        if index:
+            total += rules["Act.b"]
+        total += _trail_length(rules, nets, trail)
+    return total
+
+
+def _height(nets, row, device) -> int:
+    graph = nets.nmos if row == "n" else nets.pmos
+    for _, _, key, data in graph.edges(keys=True, data=True):
+        if key == device:
+            return um(data["w"])
+    raise LayoutError(f"device {device} not in the network")
+
+
+def _length(nets, row, device) -> int:
+    graph = nets.nmos if row == "n" else nets.pmos
+    for _, _, key, data in graph.edges(keys=True, data=True):
+        if key == device:
+            return um(data["l"])
+    raise LayoutError(f"device {device} not in the network")
+
+
+def _gate_length(nets, column) -> int:
+    lengths = {_length(nets, "n", column.ndev), _length(nets, "p", column.pdev)}
+    if len(lengths) != 1:
+        raise LayoutError(f"column {column.gate}: NMOS and PMOS lengths differ, one poly column cannot draw both")
+    return lengths.pop()
+
+
+def _trail_gaps(rules: Rules, nets, trail):
+    """Width and contact rows of every gap of a trail, ends included."""
+    gaps = []
+    for index in range(len(trail) + 1):
+        left = trail[index - 1] if index > 0 else None
+        right = trail[index] if index < len(trail) else None
+        rows = {}
+        for row in ("n", "p"):
+            dev_left = getattr(left, f"{row}dev") if left else None
+            dev_right = getattr(right, f"{row}dev") if right else None
+            node = getattr(left, f"{row}right") if left else getattr(right, f"{row}left")
+            h_left = _height(nets, row, dev_left) if left else None
+            h_right = _height(nets, row, dev_right) if right else None
+            devices = [d for d in (dev_left, dev_right) if d]
+            contacted = left is None or right is None or nets_contacted(nets, row, node, devices)
+            rows[row] = (node, h_left, h_right, contacted)
+        width = rules["Gat.b"]
+        for row, (node, h_left, h_right, contacted) in rows.items():
+            if not contacted:
+                continue
+            if left is None or right is None:
+                width = max(width, end_width(rules, h_left if left else h_right))
+            else:
+                width = max(width, gap_width(rules, h_left, h_right))
+        gaps.append((width, rows))
+    return gaps
+
+
+def _trail_length(rules: Rules, nets, trail) -> int:
+    gaps = _trail_gaps(rules, nets, trail)
+    return sum(width for width, _ in gaps) + sum(_gate_length(nets, column) for column in trail)
+
+
+def nets_contacted(nets, row, node, devices) -> bool:
+    return node in contacted_nets(nets)[row]
+
+
+def cell_sites(rules: Rules, length: int) -> int:
+    needed = length + rules["Act.b"]  # half of Act.b on each side
+    site = rules.t("site")
+    return -(-needed // site)
+
+
+# PLACEMENT
+
+def place(rules: Rules, nets, trails, name: str, sites: int | None = None, shift: int = 0) -> Placement:
+    """Columns left to right, diffusion with steps, poly columns and pads, contact stacks, ties and wells."""
+    length = row_length(rules, nets, trails)
+    least = cell_sites(rules, length)
+    sites = max(sites or least, least)
+    width = sites * rules.t("site")
+    slack = width - rules["Act.b"] - length
+    x = rules["Act.b"] // 2 + _snap(rules, slack // 2) + shift
+    x = min(max(x, rules["Act.b"] // 2), width - rules["Act.b"] // 2 - length)
+
+    nrow, prow = rules.nmos_row(), rules.pmos_row()
+    shapes, stacks, columns, spans = [], [], [], []
+    for trail_index, trail in enumerate(trails):
+        if trail_index:
+            x += rules["Act.b"]
+        start = x
+        gaps = _trail_gaps(rules, nets, trail)
+        gate_boxes = []
+        for index, (gap, rows) in enumerate(gaps):
+            left = trail[index - 1] if index > 0 else None
+            right = trail[index] if index < len(trail) else None
+            gap_x1, gap_x2 = x, x + gap
+            for row, (node, h_left, h_right, contacted) in rows.items():
+                _draw_gap(rules, shapes, stacks, row, node, gap_x1, gap_x2, h_left, h_right, contacted,
+                          nrow if row == "n" else prow)
+            x = gap_x2
+            if right is not None:
+                length_right = _gate_length(nets, right)
+                gate_boxes.append((right, x, x + length_right))
+                for row in ("n", "p"):
+                    height = _height(nets, row, getattr(right, f"{row}dev"))
+                    shapes.append(Shape("ndiff" if row == "n" else "pdiff",
+                                        _row_box(row, nrow, prow, x, x + length_right, height)))
+                x += length_right
+        columns.extend(gate_boxes)
+        spans.append((start, x))
+
+    # POLY COLUMNS
+    poly_bottom = nrow[0] - rules["Gat.c"]
+    poly_top = prow[1] + rules["Gat.c"]
+    for column, x1, x2 in columns:
+        shapes.append(Shape("poly", Box(x1, poly_bottom, x2, poly_top), column.gate))
+
+    pads = _place_pads(rules, shapes, columns, stacks, nrow, prow)
+
+    # TIES, RAILS AND WELLS
+    tie = rules.t("tie_height")
+    height = rules.t("height")
+    shapes.append(Shape("psd", Box(0, -tie // 2, width, tie // 2), "VSS"))
+    shapes.append(Shape("nsd", Box(0, height - tie // 2, width, height + tie // 2), "VDD"))
+    pitch = rules.t("tie_contact_pitch")
+    half_cut = rules["Cnt.a"] // 2
+    for centre in range(pitch // 2, width, pitch):
+        shapes.append(Shape("psc", Box(centre - half_cut, -half_cut, centre + half_cut, half_cut), "VSS"))
+        shapes.append(Shape("nsc", Box(centre - half_cut, height - half_cut, centre + half_cut, height + half_cut), "VDD"))
+    well = rules.t("nwell_overhang")
+    shapes.append(Shape("nwell", Box(-well, rules.t("nwell_bottom"), width + well, rules.t("nwell_top")), "VDD"))
+
+    return Placement(name, width, sites, columns, spans, shapes, stacks, pads, length)
+
+
+def _snap(rules: Rules, value: int) -> int:
+    return value - value % rules.grid
+
+
+def _row_box(row, nrow, prow, x1, x2, height) -> Box:
+    if row == "n":
+        return Box(x1, nrow[0], x2, nrow[0] + height)
+    return Box(x1, prow[1] - height, x2, prow[1])
+
+
+def _draw_gap(rules, shapes, stacks, row, node, x1, x2, h_left, h_right, contacted, window):
+    """Diffusion of one gap in one row, and the contact stack that fits in it."""
+    layer = "ndiff" if row == "n" else "pdiff"
+    span = rules.contact_span()
+    heights = [h for h in (h_left, h_right) if h is not None]
+    common = min(heights)
+    tall = max(heights)
+    nrow_like = (window, window)
+
+    def box(a, b, height):
+        return _row_box(row, window, window, a, b, height)
+
+    # common strip, then the taller side's extra height kept Gat.d from the shorter poly
+    shapes.append(Shape(layer, box(x1, x2, common), node))
+    if h_left is not None and h_right is not None and h_left != h_right:
+        if h_left > h_right:
+            shapes.append(Shape(layer, box(x1, x2 - rules["Gat.d"], h_left), node))
+        else:
+            shapes.append(Shape(layer, box(x1 + rules["Gat.d"], x2, h_right), node))
+    elif h_left is None or h_right is None:
+        pass
+    if not contacted:
+        return
+
+    # contact column
+    half = rules["Cnt.a"] // 2
+    if h_left is None or h_right is None:
+        height = heights[0]
+        if h_left is None:
+            centre = x1 + rules["Cnt.c"] + half
+        else:
+            centre = x2 - rules["Cnt.c"] - half
+        if height < span:
+            # widened end, Gat.d from the gate
+            if h_left is None:
+                shapes.append(Shape(layer, box(x1, x2 - rules["Gat.d"], span), node))
+            else:
+                shapes.append(Shape(layer, box(x1 + rules["Gat.d"], x2, span), node))
+            height = span
+    else:
+        if common >= span:
+            centre = (x1 + x2) // 2
+            height = common
+        elif tall >= span:
+            stepped = rules["Gat.d"] + rules["Cnt.c"] + half
+            centre = x1 + stepped if h_left < h_right else x2 - stepped
+            height = tall
+        else:
+            centre = (x1 + x2) // 2
+            stepped = rules["Gat.d"]
+            shapes.append(Shape(layer, box(x1 + stepped, x2 - stepped, span), node))
+            height = span
+    centre -= centre % rules.grid
+    region = box(centre - half, centre + half, height)
+    cuts = _cut_positions(rules, region.y1 + rules["Cnt.c"], region.y2 - rules["Cnt.c"])
+    if not cuts:
+        raise LayoutError(f"no contact fits for {node} in the {row} row at x {centre / 1000:.3f}")
+    stacks.append(Stack(node, row, centre, cuts))
+
+
+def _cut_positions(rules: Rules, low: int, high: int) -> list:
+    size, space = rules["Cnt.a"], rules["Cnt.b"]
+    count = (high - low - size) // (size + space) + 1
+    if high - low < size:
+        return []
+    used = count * size + (count - 1) * space
+    start = low + (high - low - used) // 2
+    start -= start % 5
+    return [start + size // 2 + index * (size + space) for index in range(count)]
+
+
+def _place_pads(rules, shapes, columns, stacks, nrow, prow):
+    """One poly contact for every run of neighbouring columns of one signal, in the row between the rows."""
+    pad_y = (nrow[1] + prow[0]) // 2
+    pad_half = rules["Cnt.a"] // 2 + rules["Cnt.d"]
+    space = rules["Gat.b"]
+    metal_half = rules["Cnt.a"] // 2
+    groups = []
+    for column, x1, x2 in columns:
+        if groups and groups[-1][0] == column.gate:
+            groups[-1][2] = x2
+        else:
+            groups.append([column.gate, x1, x2])
+
+    pads = []
+    left_limit = None  # right edge of the last poly drawn in the pad row
+    for index, (gate, x1, x2) in enumerate(groups):
+        low = x1 - pad_half + 0
+        high = x2 + pad_half
+        if left_limit is not None:
+            low = max(low, left_limit + space)
+        if index + 1 < len(groups):
+            high = min(high, groups[index + 1][1] - space)
+        low_centre, high_centre = low + pad_half, high - pad_half
+        if low_centre > high_centre:
+            raise LayoutError(f"no room for the poly contact of {gate} between x {low / 1000:.3f} and {high / 1000:.3f}")
+        foreign = [stack.x for stack in stacks if stack.net != gate]
+        best = None
+        for centre in range(low_centre - low_centre % 5, high_centre + 1, 5):
+            if centre < low_centre:
+                continue
+            clearance = min((abs(centre - x) - 2 * metal_half for x in foreign), default=10**6)
+            score = (min(clearance, rules["M1.b"]), -abs(centre - (x1 + x2) // 2))
+            if best is None or score > best[0]:
+                best = (score, centre)
+        centre = best[1]
+        shapes.append(Shape("poly", Box(centre - pad_half, pad_y - pad_half, centre + pad_half, pad_y + pad_half), gate))
+        shapes.append(Shape("poly", Box(min(x1, centre - pad_half), pad_y - pad_half, max(x2, centre + pad_half), pad_y + pad_half), gate))
+        pads.append(Pad(gate, centre, pad_y))
+        left_limit = max(x2, centre + pad_half)
+    return pads
