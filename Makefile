@@ -33,9 +33,11 @@ test:
 signoff: cells
 	signoff run signoff/bolt.toml
 
-check: cells
-	$(PYTHON) -m pytest -q
-	signoff run signoff/bolt.toml
+# builds what is stale, then pytest, then the whole sign-off on what was just built
+check:
+	@start=$$(date +%s); $(MAKE) --no-print-directory cells && echo "time: make cells $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(PYTHON) -m pytest -q && echo "time: pytest $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); signoff run signoff/bolt.toml && echo "time: signoff run $$(( $$(date +%s) - start )) s"
 
 clean:
 	rm -rf build
