@@ -1,0 +1,16 @@
+name = "BAD"
+function = "X = A"
+inputs = ["A"]
+outputs = ["X"]
+
+[[stage]]
+out = "D1"
+f = "A*2"
+
+[[stage]]
+out = "D2"
+f = "A"
+
+[[stage]]
+out = "X"
+f = "D1"

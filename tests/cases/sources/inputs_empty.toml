@@ -1,0 +1,8 @@
+name = "BAD"
+function = "X = A"
+inputs = []
+outputs = ["X"]
+
+[[stage]]
+out = "X"
+f = "X"

@@ -1,0 +1,11 @@
+name = "BAD"
+inputs = ["A"]
+outputs = ["X"]
+
+[[stage]]
+out = "D1"
+f = "A*2"
+
+[[stage]]
+out = "X"
+f = "D1"

@@ -1,0 +1,7 @@
+name = "BAD"
+function = "X = A"
+inputs = ["A"]
+outputs = ["X"]
+
+[[stage]]
+f = "A"

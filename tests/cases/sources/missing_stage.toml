@@ -1,0 +1,4 @@
+name = "BAD"
+function = "X = A"
+inputs = ["A"]
+outputs = ["X"]

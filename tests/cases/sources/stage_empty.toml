@@ -1,0 +1,5 @@
+name = "BAD"
+function = "X = A"
+inputs = ["A"]
+outputs = ["X"]
+stage = []
