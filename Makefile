@@ -2,6 +2,7 @@
 
 PYTHON ?= python3
 export PYTHON_EXE ?= $(PYTHON)
+export PYTHONPATH := $(CURDIR)/src
 CELLS := DLYS2_1
 RULES := rules/sg13g2.toml
 SOURCES := $(shell find src/boltcell -name '*.py')
@@ -11,10 +12,15 @@ SOURCES := $(shell find src/boltcell -name '*.py')
 
 all: cells
 
+# PYTHON PACKAGES
+build/.packages: pyproject.toml
+	$(PYTHON) -m pip install -q --disable-pip-version-check "networkx>=3.1" "pytest>=7"
+	mkdir -p build && touch $@
+
 # CELLS
 cells: $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 
-build/mag/%.tcl build/spice/%.spice: cells/%.toml $(RULES) $(SOURCES)
+build/mag/%.tcl build/spice/%.spice: cells/%.toml $(RULES) $(SOURCES) build/.packages
 	$(PYTHON) -m boltcell.cli tcl $< --rules $(RULES) --out build
 
 build/gds/%.gds build/lef/%.lef: build/mag/%.tcl
@@ -27,7 +33,7 @@ views: cells
 	done
 
 # TESTS AND SIGN-OFF
-test:
+test: build/.packages
 	$(PYTHON) -m pytest -q
 
 signoff: cells

@@ -127,20 +127,20 @@ def row_length(rules: Rules, nets, trails) -> int:
     return total
 
 
-def _height(nets, row, device) -> int:
+def _device(nets, row, device) -> dict:
     graph = nets.nmos if row == "n" else nets.pmos
     for _, _, key, data in graph.edges(keys=True, data=True):
         if key == device:
-            return um(data["w"])
+            return data
     raise LayoutError(f"device {device} not in the network")
+
+
+def _height(nets, row, device) -> int:
+    return um(_device(nets, row, device)["w"])
 
 
 def _length(nets, row, device) -> int:
-    graph = nets.nmos if row == "n" else nets.pmos
-    for _, _, key, data in graph.edges(keys=True, data=True):
-        if key == device:
-            return um(data["l"])
-    raise LayoutError(f"device {device} not in the network")
+    return um(_device(nets, row, device)["l"])
 
 
 def _gate_length(nets, column) -> int:
@@ -273,7 +273,6 @@ def _draw_gap(rules, shapes, stacks, row, node, x1, x2, h_left, h_right, contact
     heights = [h for h in (h_left, h_right) if h is not None]
     common = min(heights)
     tall = max(heights)
-    nrow_like = (window, window)
 
     def box(a, b, height):
         return _row_box(row, window, window, a, b, height)
@@ -285,8 +284,6 @@ def _draw_gap(rules, shapes, stacks, row, node, x1, x2, h_left, h_right, contact
             shapes.append(Shape(layer, box(x1, x2 - rules["Gat.d"], h_left), node))
         else:
             shapes.append(Shape(layer, box(x1 + rules["Gat.d"], x2, h_right), node))
-    elif h_left is None or h_right is None:
-        pass
     if not contacted:
         return
 
@@ -333,7 +330,7 @@ def _cut_positions(rules: Rules, low: int, high: int) -> list:
         return []
     used = count * size + (count - 1) * space
     start = low + (high - low - used) // 2
-    start -= start % 5
+    start -= start % rules.grid
     return [start + size // 2 + index * (size + space) for index in range(count)]
 
 
@@ -353,7 +350,7 @@ def _place_pads(rules, shapes, columns, stacks, nrow, prow):
     pads = []
     left_limit = None  # right edge of the last poly drawn in the pad row
     for index, (gate, x1, x2) in enumerate(groups):
-        low = x1 - pad_half + 0
+        low = x1 - pad_half
         high = x2 + pad_half
         if left_limit is not None:
             low = max(low, left_limit + space)
@@ -364,7 +361,7 @@ def _place_pads(rules, shapes, columns, stacks, nrow, prow):
             raise LayoutError(f"no room for the poly contact of {gate} between x {low / 1000:.3f} and {high / 1000:.3f}")
         foreign = [stack.x for stack in stacks if stack.net != gate]
         best = None
-        for centre in range(low_centre - low_centre % 5, high_centre + 1, 5):
+        for centre in range(low_centre - low_centre % rules.grid, high_centre + 1, rules.grid):
             if centre < low_centre:
                 continue
             clearance = min((abs(centre - x) - 2 * metal_half for x in foreign), default=10**6)
