@@ -31,17 +31,15 @@ box 1.465um 0.480um 1.805um 1.440um
 paint ndiff
 
 # PDIFF
-box 0.115um 3.000um 0.415um 3.300um
+box 0.115um 2.850um 0.485um 3.300um
 paint pdiff
-box 0.115um 3.150um 0.485um 3.300um
+box 0.485um 2.850um 0.615um 3.300um
 paint pdiff
-box 0.485um 3.150um 0.615um 3.300um
+box 0.615um 2.850um 0.795um 3.300um
 paint pdiff
-box 0.615um 3.150um 0.795um 3.300um
+box 0.795um 2.850um 0.925um 3.300um
 paint pdiff
-box 0.795um 3.150um 0.925um 3.300um
-paint pdiff
-box 0.925um 3.150um 1.335um 3.300um
+box 0.925um 2.850um 1.335um 3.300um
 paint pdiff
 box 0.995um 2.070um 1.335um 3.300um
 paint pdiff
@@ -83,9 +81,9 @@ box 1.575um 1.050um 1.735um 1.210um
 paint ndc
 
 # PDC
-box 0.185um 3.070um 0.345um 3.230um
+box 0.185um 2.995um 0.345um 3.155um
 paint pdc
-box 1.065um 2.945um 1.225um 3.105um
+box 1.050um 2.995um 1.210um 3.155um
 paint pdc
 box 1.575um 2.265um 1.735um 2.425um
 paint pdc
@@ -129,7 +127,7 @@ box 0.185um 0.500um 0.345um 1.420um
 paint metal1
 box 0.185um 1.260um 1.125um 1.420um
 paint metal1
-box 0.185um 2.360um 0.345um 3.280um
+box 0.185um 2.360um 0.345um 3.205um
 paint metal1
 box 0.185um 2.360um 1.125um 2.520um
 paint metal1
@@ -143,13 +141,13 @@ box 0.965um 1.260um 1.125um 2.520um
 paint metal1
 box 0.965um 1.625um 1.480um 1.785um
 paint metal1
-box 1.065um 0.060um 1.225um 0.920um
+box 1.050um 2.945um 1.210um 3.720um
 paint metal1
-box 1.065um 2.895um 1.225um 3.720um
+box 1.065um 0.060um 1.225um 0.920um
 paint metal1
 box 1.320um 1.625um 1.480um 1.885um
 paint metal1
-box 1.360um 1.180um 1.735um 1.340um
+box 1.360um 1.180um 1.820um 1.340um
 paint metal1
 box 1.360um 2.315um 1.575um 2.600um
 paint metal1
@@ -157,7 +155,7 @@ box 1.360um 2.315um 1.735um 2.475um
 paint metal1
 box 1.575um 0.660um 1.735um 1.260um
 paint metal1
-box 1.575um 1.100um 1.820um 1.340um
+box 1.575um 1.100um 1.820um 1.260um
 paint metal1
 box 1.575um 2.215um 1.735um 3.155um
 paint metal1

@@ -19,7 +19,7 @@ def test_dlys2_1():
     assert (cell.name, cell.function, cell.inputs, cell.outputs) == ("DLYS2_1", "X = A", ("A",), ("X",))
     assert cell.path == ROOT / "cells" / "DLYS2_1.toml"
     assert cell.stages == (
-        Stage("D1", "A*2", Lit("A", 2), 0.15, 0.15, 0.13, 0.13, 1),
+        Stage("D1", "A*2", Lit("A", 2), 0.15, 0.45, 0.13, 0.13, 1),
         Stage("X", "D1", Lit("D1"), 0.96, 1.23, 0.13, 0.13, 1),
     )
 
@@ -28,7 +28,7 @@ def test_dlys2_1_text():
     text = (ROOT / "cells" / "DLYS2_1.toml").read_text()
     assert text == (
         'name = "DLYS2_1"\nfunction = "X = A"\ninputs = ["A"]\noutputs = ["X"]\n\n'
-        '[[stage]]\nout = "D1"\nf = "A*2"\nwn = 0.15\nwp = 0.15\n\n'
+        '[[stage]]\nout = "D1"\nf = "A*2"\nwn = 0.15\nwp = 0.45\n\n'
         '[[stage]]\nout = "X"\nf = "D1"\n'
     )
 

@@ -136,8 +136,8 @@ def test_dlys2_1_networks():
         ("MN2", "X", "D1", "VSS", 0.96, 0.13, 1, "n", "MP2"),
     ]
     assert rows(nets.pmos) == [
-        ("MP0", "D1", "A", "D1_p0", 0.15, 0.13, 0, "p", "MN0"),
-        ("MP1", "D1_p0", "A", "VDD", 0.15, 0.13, 0, "p", "MN1"),
+        ("MP0", "D1", "A", "D1_p0", 0.45, 0.13, 0, "p", "MN0"),
+        ("MP1", "D1_p0", "A", "VDD", 0.45, 0.13, 0, "p", "MN1"),
         ("MP2", "X", "D1", "VDD", 1.23, 0.13, 1, "p", "MN2"),
     ]
     assert (nets.inputs, nets.outputs) == (("A",), ("X",))
