@@ -44,3 +44,29 @@ First review
      - pending: the brute force comes with the work that completes the networks. tests/test_euler.py already compares the search with a separate exact programme on a corpus, in about 10 s for the whole of pytest.
 
 Noted and not a fault: whether specify delays taken from the typical table could fall outside the slow table's range. No case was shown.
+
+Second reading of the plan
+--------------------------
+
+Three more cases were raised by reading the plan and the specification. Each was run on schematic netlists with the kit's models and no parasitics, with the decks in benches/review; doc/review_cases.md gives the runs and every figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - case
+     - finding
+     - change
+     - covered by
+   * - S1
+     - PDLY2_1's tap select: with A at 1, S falling opens the T1.S branch before SN rises, so both pull-down branches of Z are briefly off. The schematic run (``pdly2_select.sp`` at typ, slow and fast, S edges of 0.0966 ns to 2.5 ns) shows Z rising by up to 167 mV, while X leaves its rail by at most 3.9 mV. The consensus term A.T1 removes the hazard but makes the fall at X 64 ps to 78 ps slower.
+     - The planned AOI22 is kept. The rule joins the specification: a select input that changes with A held moves X by at most 5 % of VDD at every corner, for PDLY2_1 and for PDLY4_1's tap select.
+     - rows ``pdly2_glitch`` and ``pdly4_glitch``, pending until the cells are drawn. Their benches rerun the select deck on the extracted netlist, where a slower SN widens the window.
+   * - S2
+     - Hold is fixed by the shorter edge. On the shorter edge the planned DLYS2_1 and DLYS4_1 give 21.3 and 21.5 ps/um2 against 23.5 ps/um2 for sg13g2_dlygate4sd3_1 (ngspice, typ). For 400 ps on both edges in whole cells ours still need less area (21.78 um2 against 29.03 um2 or more). A first-stage PMOS of 0.45 um lengthens the shorter edge of both cells and evens the edges.
+     - DLYS2_1 is drawn with a first-stage Wp of 0.45 um (shorter edge 164.1 ps against 154.5 ps). Datasheet delay and delay per um2 use the shorter of rise and fall, for kit cells too. The rule joins the specification: every cell needs less area than the kit's buffers and dlygate cells in series need for its shorter-edge delay on both edges, at every corner.
+     - row ``hold_area``, pending until Liberty of our cells exists.
+   * - S3
+     - A second edge that follows the first within a few delays is faster than the single edge, because the inner nodes of the stacks have not settled. Within 5 % or 2 ps it needs an interval of 0.4 ns for DLYS2_1, 0.9 ns for DLYS4_1 and 4.25 ns for DLYL4_1 (typ, schematic). A small part of the difference (1 ps in DLYS2_1, up to 50 ps in the DLYL4_1 fall) decays only through leakage, over microseconds.
+     - Every cell states a shortest data interval in its datasheet, measured after extraction at every corner. The rule joins the specification: a second edge at that interval lies within 5 % or 2 ps of Liberty. A slow stage that fails it is split.
+     - row ``second_edge``, pending until Liberty exists.

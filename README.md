@@ -17,22 +17,36 @@ The machine needs Magic 8.3, netgen, KLayout, ngspice 45, the IHP SG13G2 kit und
 
 `make views` copies the built schematic, Magic Tcl and LEF over the committed ones in spice/, mag/ and lef/. signoff's rebuilt check compares the two.
 
+## Sign-off configuration
+
+signoff/bolt.limits.toml holds the specification: the kit, the three corners (typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C) and the rows that every cell must meet. signoff/bolt.toml names the drawn cells, their views, the committed views that must equal the rebuilt ones, and the planted faults.
+
+| fault | patch | must fail |
+|---|---|---|
+| lower_spacing | tests/faults/lower_spacing.patch lowers Gat.b in rules/sg13g2.toml from 0.18 um to 0.17 um | drc |
+
+bolt.toml lists only cells that are drawn. A listed cell without a layout ends every drawn check in an error, and signoff's faults check then cannot count a fault's new failure in that check. The cells still to be drawn stand in signoff/pending under `plan:cell`.
+
 ## Cells
 
 | cell | function | structure | trails | breaks | width | area |
 |---|---|---|---|---|---|---|
-| DLYS2_1 | X = A | inverter stacked two deep (W 0.15 um), output inverter (Wn 0.96 um, Wp 1.23 um) | 1 | 0 | 4 sites, 1.92 um | 7.26 um2 |
+| DLYS2_1 | X = A | inverter stacked two deep (Wn 0.15 um, Wp 0.45 um), output inverter (Wn 0.96 um, Wp 1.23 um) | 1 | 0 | 4 sites, 1.92 um | 7.26 um2 |
 
-The figures come from `make cells` on 2026-12-19 (8 cores), which printed the trail count, break count, row length and sites of each cell.
+The figures come from `make cells` in the CI run of 2026-12-19 on this repository (8 cores), which printed the trail count, break count, row length and sites of each cell. The other cells of the architecture stand in signoff/pending until they are drawn.
 
-DLYS2_1 keeps the architecture's four sites. Its row is 1.69 um of Activ, not 1.63 um, because the first stage at W 0.15 um is narrower than a contact needs (0.30 um), so the contacted end and the gap shared with the output inverter each step their Activ 0.07 um (Gat.d) away from the narrow gate, which adds 0.03 um to each. With the half Activ space at both sides the cell needs 1.90 um of its 1.92 um.
+DLYS2_1 keeps the architecture's four sites. Its row is 1.69 um of Activ, not 1.63 um, because the first-stage NMOS at W 0.15 um is narrower than a contact needs (0.30 um), so the contacted end and the gap shared with the output inverter each step their Activ 0.07 um (Gat.d) away from the narrow gate, which adds 0.03 um to each. With the half Activ space at both sides the cell needs 1.90 um of its 1.92 um. The first-stage PMOS is 0.45 um wide, not 0.15 um, because that evens the two edges and lengthens the shorter one, which is the one that fixes hold (doc/review_cases.md, section Shorter edge for hold).
 
 ## Run times
 
 | step | time | run |
 |---|---|---|
-| `make cells`, DLYS2_1 | 1 s | `make check` on 2026-12-19, 8 cores |
+| `make cells`, DLYS2_1 | 2 s | `bash .ci/run` in a fresh clone with an empty HOME, 2026-12-19, 8 cores |
+| pytest | 14 s | the same run |
 | `signoff run signoff/bolt.toml`, whole, with the lower_spacing fault | 22 s | the same run |
+| `bash .ci/run`, from the install step to the verdict | 47 s | the same run |
+
+The study of the second review's cases (`python3 benches/review/run_review.py`) is not part of CI. It takes 100 s on one thread.
 
 ## Layout of the repository
 
@@ -42,6 +56,7 @@ DLYS2_1 keeps the architecture's four sites. Its row is 1.69 um of Activ, not 1.
 | cells/ | one cell source a cell |
 | rules/sg13g2.toml | the rule table, read at run time |
 | mag/, spice/, lef/ | generated views, committed |
+| benches/review/ | ngspice decks and runner of the study of the second review's cases |
 | signoff/ | bolt.toml, bolt.limits.toml and pending |
 | tests/ | pytest; tests/cases holds inputs we write, tests/faults the deliberate test bugs |
-| doc/ | template.md and design_review.rst |
+| doc/ | template.md, design_review.rst and review_cases.md |
