@@ -1,5 +1,3 @@
-"""The built GDS of every cell in signoff/bolt.toml against the template; run after `make cells`."""
-
 import tomllib
 from pathlib import Path
 

@@ -136,3 +136,12 @@ def test_notch_check_sees_a_u_shaped_notch():
         region.insert(db.Box(*box))
     region.merge()
     assert not region.notch_check(TABLE["M1.b"]).is_empty()
+
+
+def test_stack_gap_between_unequal_widths_stops_the_layout():
+    _, nets, cover = networks(ROOT / "cells" / "DLYS2_1.toml")
+    for _, _, key, data in nets.nmos.edges(keys=True, data=True):
+        if key == "MN1":
+            data["w"] = 0.30
+    with pytest.raises(layout.LayoutError, match="stack gap at D1_n0"):
+        layout.row_length(TABLE, nets, cover.trails)

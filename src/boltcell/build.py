@@ -1,5 +1,3 @@
-"""From a cell source to its schematic and Magic Tcl."""
-
 from __future__ import annotations
 
 from dataclasses import dataclass

@@ -1,5 +1,3 @@
-"""boltcell command line: schematic and Magic Tcl from a cell source, then GDS and LEF through Magic."""
-
 from __future__ import annotations
 
 import argparse

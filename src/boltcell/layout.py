@@ -1,5 +1,3 @@
-"""Column placement, diffusion, poly and contacts of a cell, in integer nanometres."""
-
 from __future__ import annotations
 
 from dataclasses import dataclass, field
@@ -25,18 +23,6 @@ class Box:
         if self.x1 > self.x2 or self.y1 > self.y2:
             raise ValueError(f"inverted box {self}")
 
-    @property
-    def width(self) -> int:
-        return self.x2 - self.x1
-
-    @property
-    def height(self) -> int:
-        return self.y2 - self.y1
-
-    def grow(self, dx: int, dy: int | None = None) -> "Box":
-        dy = dx if dy is None else dy
-        return Box(self.x1 - dx, self.y1 - dy, self.x2 + dx, self.y2 + dy)
-
     def touches(self, other: "Box") -> bool:
         return not (other.x1 > self.x2 or other.x2 < self.x1 or other.y1 > self.y2 or other.y2 < self.y1)
 
@@ -47,9 +33,6 @@ class Box:
         """Apart by at least space along x or along y."""
         return (other.x1 - self.x2 >= space or self.x1 - other.x2 >= space
                 or other.y1 - self.y2 >= space or self.y1 - other.y2 >= space)
-
-    def contains_point(self, x: int, y: int) -> bool:
-        return self.x1 <= x <= self.x2 and self.y1 <= y <= self.y2
 
     def contains(self, other: "Box") -> bool:
         return self.x1 <= other.x1 and self.y1 <= other.y1 and self.x2 >= other.x2 and self.y2 >= other.y2
@@ -152,6 +135,7 @@ def _gate_length(nets, column) -> int:
 
 def _trail_gaps(rules: Rules, nets, trail):
     """Width and contact rows of every gap of a trail, ends included."""
+    contacted_rows = contacted_nets(nets)
     gaps = []
     for index in range(len(trail) + 1):
         left = trail[index - 1] if index > 0 else None
@@ -163,8 +147,9 @@ def _trail_gaps(rules: Rules, nets, trail):
             node = getattr(left, f"{row}right") if left else getattr(right, f"{row}left")
             h_left = _height(nets, row, dev_left) if left else None
             h_right = _height(nets, row, dev_right) if right else None
-            devices = [d for d in (dev_left, dev_right) if d]
-            contacted = left is None or right is None or nets_contacted(nets, row, node, devices)
+            contacted = left is None or right is None or node in contacted_rows[row]
+            if not contacted and h_left != h_right:
+                raise LayoutError(f"stack gap at {node} joins devices of widths {h_left} and {h_right} nm")
             rows[row] = (node, h_left, h_right, contacted)
         width = rules["Gat.b"]
         for row, (node, h_left, h_right, contacted) in rows.items():
@@ -181,10 +166,6 @@ def _trail_gaps(rules: Rules, nets, trail):
 def _trail_length(rules: Rules, nets, trail) -> int:
     gaps = _trail_gaps(rules, nets, trail)
     return sum(width for width, _ in gaps) + sum(_gate_length(nets, column) for column in trail)
-
-
-def nets_contacted(nets, row, node, devices) -> bool:
-    return node in contacted_nets(nets)[row]
 
 
 def cell_sites(rules: Rules, length: int) -> int:

@@ -1,5 +1,3 @@
-"""Magic Tcl for a placed and routed cell."""
-
 from __future__ import annotations
 
 PAINT_ORDER = ("nwell", "ndiff", "pdiff", "psd", "nsd", "poly", "ndc", "pdc", "pc", "psc", "nsc", "metal1")

@@ -1,5 +1,3 @@
-"""Replace the pSD that Magic grows with the template's bands, so that cells abut the kit's."""
-
 import sys
 import tomllib
 

@@ -1,9 +1,7 @@
-"""Metal1 routing inside a cell on a networkx grid graph, with rip-up and retry limited by count."""
-
 from __future__ import annotations
 
 import itertools
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import networkx as nx
 
@@ -23,7 +21,6 @@ class RouteError(LayoutError):
 class Terminal:
     net: str
     shapes: list  # Box on Metal1
-    targets: list = field(default_factory=list)  # centreline points inside it
 
 
 @dataclass
@@ -122,7 +119,7 @@ class Router:
         square = self._wire(point, point)
         return any(box.contains(square) for box in boxes)
 
-    def _connect(self, net, graph, free, sources, targets):
+    def _connect(self, graph, free, sources, targets):
         """Shortest path from points inside the source shapes to points inside the target shapes."""
         start = [p for p in free if self._inside(p, sources)]
         goal = [p for p in free if self._inside(p, targets)]
@@ -163,10 +160,10 @@ class Router:
         tree = list(terminals[0].shapes)
         wires = []
         for terminal in terminals[1:]:
-            if any(box.touches(other) and box.overlaps(other) for box in terminal.shapes for other in tree):
+            if any(box.overlaps(other) for box in terminal.shapes for other in tree):
                 tree.extend(terminal.shapes)
                 continue
-            path = self._connect(net, graph, free, tree, terminal.shapes)
+            path = self._connect(graph, free, tree, terminal.shapes)
             if path is None:
                 raise RouteError(net, f"net {net} does not route")
             wires.extend(path)
@@ -175,7 +172,7 @@ class Router:
         if net in self.ports:
             while len(self.pin_points(tree)) < 2:
                 targets = [point for point in tracks if point in free and point not in self.pin_points(tree)]
-                path = self._connect(net, graph, free, tree, [self._wire(p, p) for p in targets])
+                path = self._connect(graph, free, tree, [self._wire(p, p) for p in targets])
                 if path is None:
                     raise RouteError(net, f"pin {net} reaches fewer than two track points")
                 wires.extend(path)
@@ -290,7 +287,7 @@ def merge(boxes: list) -> list:
     return sorted(boxes, key=lambda b: (b.x1, b.y1, b.x2, b.y2))
 
 
-def choose_first_cuts(rules: Rules, placement: Placement, both_rows: set) -> None:
+def choose_first_cuts(rules: Rules, placement: Placement) -> None:
     """One contact a stack to route with: next to the rail for VDD and VSS, next to the pad row otherwise."""
     middle = (rules.nmos_row()[1] + rules.pmos_row()[0]) // 2
     for stack in placement.stacks:
@@ -305,6 +302,6 @@ def choose_first_cuts(rules: Rules, placement: Placement, both_rows: set) -> Non
 
 
 def route(rules: Rules, placement: Placement, ports: list, order: list, attempts: int = 24) -> Routed:
-    choose_first_cuts(rules, placement, set())
+    choose_first_cuts(rules, placement)
     router = Router(rules, placement, ports)
     return router.run(order, attempts)

@@ -1,5 +1,3 @@
-"""Rule table and cell template for SG13G2, in integer nanometres."""
-
 from __future__ import annotations
 
 import tomllib
