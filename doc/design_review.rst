@@ -48,7 +48,7 @@ Noted and not a fault: whether specify delays taken from the typical table could
 Second reading of the plan
 --------------------------
 
-Three more cases were raised by reading the plan and the specification. Each was run on schematic netlists with the kit's models and no parasitics, with the decks in benches/review; doc/review_cases.md gives the runs and every figure.
+Three more cases were raised by reading the plan and the specification. Each was run on schematic netlists with the kit's models and no parasitics, with the decks in benches/review. The note "Select glitch, hold edge and second edge" gives the runs and every figure.
 
 .. list-table::
    :header-rows: 1

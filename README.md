@@ -35,7 +35,7 @@ bolt.toml lists only cells that are drawn. A listed cell without a layout ends e
 
 The figures come from `make cells` in the CI run of 2026-12-19 on this repository (8 cores), which printed the trail count, break count, row length and sites of each cell. The other cells of the architecture stand in signoff/pending until they are drawn.
 
-DLYS2_1 keeps the architecture's four sites. Its row is 1.69 um of Activ, not 1.63 um, because the first-stage NMOS at W 0.15 um is narrower than a contact needs (0.30 um), so the contacted end and the gap shared with the output inverter each step their Activ 0.07 um (Gat.d) away from the narrow gate, which adds 0.03 um to each. With the half Activ space at both sides the cell needs 1.90 um of its 1.92 um. The first-stage PMOS is 0.45 um wide, not 0.15 um, because that evens the two edges and lengthens the shorter one, which is the one that fixes hold (doc/review_cases.md, section Shorter edge for hold).
+DLYS2_1 keeps the architecture's four sites. Its row is 1.69 um of Activ, not 1.63 um, because the first-stage NMOS at W 0.15 um is narrower than a contact needs (0.30 um), so the contacted end and the gap shared with the output inverter each step their Activ 0.07 um (Gat.d) away from the narrow gate, which adds 0.03 um to each. With the half Activ space at both sides the cell needs 1.90 um of its 1.92 um. The first-stage PMOS is 0.45 um wide, not 0.15 um, because that evens the two edges and lengthens the shorter one, which is the one that fixes hold (note "Select glitch, hold edge and second edge", section Shorter edge for hold).
 
 ## Run times
 
@@ -58,5 +58,5 @@ The study of the second review's cases (`python3 benches/review/run_review.py`) 
 | mag/, spice/, lef/ | generated views, committed |
 | benches/review/ | ngspice decks and runner of the study of the second review's cases |
 | signoff/ | bolt.toml, bolt.limits.toml and pending |
-| tests/ | pytest; tests/cases holds inputs we write, tests/faults the deliberate test bugs |
+| tests/ | pytest, with tests/cases for inputs we write and tests/faults for the deliberate test bugs |
 | doc/ | template.md, design_review.rst and review_cases.md |

@@ -5,7 +5,7 @@ Every bolt cell is drawn on the template of sg13g2_stdcell, so that it abuts any
 | item | value | source |
 |---|---|---|
 | height | 3.78 um | CoreSite |
-| site | 0.48 um | CoreSite; the width is a whole number of sites |
+| site | 0.48 um | CoreSite (the width is a whole number of sites) |
 | rails | Metal1, 0.44 um wide, centred on the top and bottom edges, full width | kit cells |
 | ties | Activ strip 0.30 um tall centred on each edge, full width, contacts every 0.48 um | kit cells |
 | NWell | x from -0.24 um to width + 0.24 um, y from 1.75 um to 4.17 um | kit cells |
