@@ -15,6 +15,7 @@ all: cells
 # PYTHON PACKAGES
 build/.packages: pyproject.toml
 	$(PYTHON) -m pip install -q --disable-pip-version-check "networkx>=3.1" "pytest>=7"
+	$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check klayout
 	mkdir -p build && touch $@
 
 # CELLS

@@ -6,7 +6,7 @@ A cell source (cells/CELL.toml) lists the stages of the cell, each one complex g
 
 ## Setting up and running
 
-The machine needs Magic 8.3, netgen, KLayout, ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and the sign-off command `signoff`. Python 3.11 with networkx and pytest is installed by `.ci/run`.
+The machine needs Magic 8.3, netgen, KLayout, ngspice 45, Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT` and the sign-off command `signoff`. The first `make` installs networkx and pytest, and the klayout module where python3 lacks it.
 
 | command | what it does |
 |---|---|
