@@ -1,8 +1,5 @@
 import dataclasses
 import itertools
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -11,6 +8,7 @@ from boltcell.cellsource import Cell, Stage, load
 from boltcell.euler import Column, Cover, check, cost, search
 from boltcell.expression import literals, parse, render, signals
 from boltcell.network import Networks, build
+from seeds import outputs_under_hash_seeds
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "tests" / "cases" / "cells"
@@ -329,13 +327,7 @@ def test_same_cover_under_other_hash_seeds():
         "    print(search(nets))\n"
         "    print(search(nets, limit=3))\n"
     )
-    outputs = set()
-    for seed in ("0", "7", "4242"):
-        environment = dict(os.environ, PYTHONHASHSEED=seed)
-        result = subprocess.run([sys.executable, "-c", script], env=environment, capture_output=True, text=True,
-                                check=True)
-        outputs.add(result.stdout)
-    assert len(outputs) == 1
+    assert len(outputs_under_hash_seeds(script, ("0", "7", "4242"))) == 1
 
 
 # CHECK

@@ -1,8 +1,5 @@
 import itertools
-import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import networkx as nx
@@ -11,6 +8,7 @@ import pytest
 from boltcell.cellsource import Cell, Stage, load
 from boltcell.expression import And, Lit, Or, literals, parse, signals, value
 from boltcell.network import build, conducts, evaluate, swap_construction
+from seeds import outputs_under_hash_seeds
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "tests" / "cases" / "cells"
@@ -239,13 +237,7 @@ def test_same_result_under_other_hash_seeds():
         "    for graph in (nets.nmos, nets.pmos):\n"
         "        print(sorted((key, sorted(data.items())) for _, _, key, data in graph.edges(keys=True, data=True)))\n"
     )
-    outputs = set()
-    for seed in ("0", "1", "12345"):
-        environment = dict(os.environ, PYTHONHASHSEED=seed)
-        result = subprocess.run([sys.executable, "-c", script], env=environment, capture_output=True, text=True,
-                                check=True)
-        outputs.add(result.stdout)
-    assert len(outputs) == 1
+    assert len(outputs_under_hash_seeds(script, ("0", "1", "12345"))) == 1
 
 
 # EVALUATION
