@@ -22,7 +22,7 @@ class Built:
 
 
 def defaults(rules: Rules) -> dict:
-    """Output stages take the full rows at least L: one finger a drive unit."""
+    """Sizes of a stage that gives none: the full rows at the least L, one finger."""
     nmos, pmos = rules.nmos_row(), rules.pmos_row()
     return {"wn": (nmos[1] - nmos[0]) / 1000, "wp": (pmos[1] - pmos[0]) / 1000,
             "ln": rules["Gat.a"] / 1000, "lp": rules["Gat.a"] / 1000, "fingers": 1}
