@@ -1,7 +1,6 @@
 from __future__ import annotations
 
 PAINT_ORDER = ("nwell", "ndiff", "pdiff", "psd", "nsd", "poly", "ndc", "pdc", "pc", "psc", "nsc", "metal1")
-PORT_CLASS = {"input": "input", "output": "output"}
 
 
 def _um(value: int) -> str:
@@ -47,6 +46,8 @@ def write(placement, routed, cell, source: str, height: int) -> str:
         index += 1
     for name, use in (("VDD", "power"), ("VSS", "ground")):
         box = rails[name]
+        if box is None:
+            raise ValueError(f"{cell.name}: no full-width {name} rail on Metal1")
         lines.append(f"box {_um(box.x1)} {_um(box.y1)} {_um(box.x2)} {_um(box.y2)}")
         lines.append(f"label {name} c metal1")
         lines.append(f"port make {index}")
