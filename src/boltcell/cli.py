@@ -37,7 +37,7 @@ def cmd_tcl(args) -> int:
     placement = built.placement
     print(f"{name}: {len(built.cover.trails)} trails, {built.cover.breaks} breaks, "
           f"row {placement.row_length / 1000:.3f} um, {placement.sites} sites, "
-          f"{placement.width * 3780 / 1e6:.2f} um2, routed in {built.routed.attempts} attempts")
+          f"{placement.width * table.t('height') / 1e6:.2f} um2, routed in {built.routed.attempts} attempts")
     return 0
 
 

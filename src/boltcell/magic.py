@@ -1,5 +1,7 @@
 from __future__ import annotations
 
+from .layout import LayoutError
+
 PAINT_ORDER = ("nwell", "ndiff", "pdiff", "psd", "nsd", "poly", "ndc", "pdc", "pc", "psc", "nsc", "metal1")
 
 
@@ -47,7 +49,7 @@ def write(placement, routed, cell, source: str, height: int) -> str:
     for name, use in (("VDD", "power"), ("VSS", "ground")):
         box = rails[name]
         if box is None:
-            raise ValueError(f"{cell.name}: no full-width {name} rail on Metal1")
+            raise LayoutError(f"{cell.name}: no full-width {name} rail on Metal1")
         lines.append(f"box {_um(box.x1)} {_um(box.y1)} {_um(box.x2)} {_um(box.y2)}")
         lines.append(f"label {name} c metal1")
         lines.append(f"port make {index}")
