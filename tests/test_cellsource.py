@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from boltcell.cellsource import Cell, CellSourceError, Stage, load
+from boltcell.cellsource import MAX_FINGERS, Cell, CellSourceError, Stage, load
 from boltcell.expression import Lit
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -59,6 +59,8 @@ def test_defaults_fill_and_stay_unchanged():
 # Each garbled source with a piece of the message that it must give.
 BAD = {
     "not_toml": "not valid TOML",
+    "binary": "not valid TOML (not UTF-8 text: invalid start byte at byte 0)",
+    "deep_array": "not valid TOML (arrays or tables nest too deeply to read)",
     "empty": "missing cell key 'name'",
     "missing_name": "missing cell key 'name'",
     "missing_function": "cell BAD: missing cell key 'function'",
@@ -90,11 +92,16 @@ BAD = {
     "fingers_zero": "cell BAD: stage 1 (out X): fingers must be at least 1, not 0",
     "fingers_float": "cell BAD: stage 1 (out X): fingers must be an integer, not a float",
     "fingers_bool": "cell BAD: stage 1 (out X): fingers must be an integer, not a boolean",
+    "fingers_17": "cell BAD: stage 1 (out X): fingers must be at most 16, not 17",
+    "fingers_1000": "cell BAD: stage 1 (out X): fingers must be at most 16, not 1000",
     "expression_open": "cell BAD: stage 1 (out X): f: position 5 of '(D1.A': expected ')'",
     "expression_empty_operand": "cell BAD: stage 1 (out X): f: position 3 of 'D1+': expected a signal name",
     "expression_token": "cell BAD: stage 1 (out X): f: position 2 of 'D1&A': unexpected character '&'",
     "expression_depth": "cell BAD: stage 0 (out D1): f: position 2 of 'A*0': bad stack depth",
     "expression_inversion": "cell BAD: stage 1 (out X): f: position 3 of 'D1.!A': an inversion inside a stage",
+    "expression_stack": "cell BAD: stage 0 (out D1): f: position 2 of 'A*99999999999999999999': "
+                        "stack depth 99999999999999999999 is more than the 8 a stage may stack",
+    "expression_nesting": "cell BAD: stage 1 (out X): f: position 32 of '((((",
     "unknown_signal": "cell BAD: stage 1 (out X): signal 'B' is neither a cell input nor the output of an earlier stage",
     "used_before": "cell BAD: stage 0 (out D1): signal 'D2' is used before its stage 1 drives it",
     "own_output": "cell BAD: stage 0 (out D1): f uses the stage's own output 'D1'",
@@ -125,6 +132,23 @@ def test_bad_source(name):
     assert isinstance(caught.value, ValueError)
 
 
+def test_most_fingers_pass():
+    assert MAX_FINGERS == 16
+    cell = load(SOURCES / "fingers_16.toml", DEFAULTS)
+    assert [stage.fingers for stage in cell.stages] == [1, 16]
+
+
+def test_nesting_message_names_the_limit():
+    with pytest.raises(CellSourceError, match="parentheses nest deeper than 32 levels"):
+        load(SOURCES / "expression_nesting.toml", DEFAULTS)
+
+
+def test_folder_fails():
+    with pytest.raises(CellSourceError) as caught:
+        load(SOURCES, DEFAULTS)
+    assert str(caught.value) == f"{SOURCES}: cannot read the cell source (Is a directory)"
+
+
 def test_missing_file():
     path = SOURCES / "no_such_cell.toml"
     with pytest.raises(CellSourceError, match="cannot read the cell source"):
@@ -137,6 +161,7 @@ def test_missing_file():
     ({"wp": 0}, "defaults: wp must be a positive size"),
     ({"lp": -1e-9}, "defaults: lp must be a positive size"),
     ({"fingers": 0}, "defaults: fingers must be at least 1"),
+    ({"fingers": 17}, "defaults: fingers must be at most 16"),
     ({"ln": "0.13"}, "defaults: ln must be a number"),
 ])
 def test_bad_defaults(change, fragment):

@@ -2,7 +2,8 @@ import dataclasses
 
 import pytest
 
-from boltcell.expression import And, ExpressionError, Lit, Or, literals, parse, render, signals, value
+from boltcell.expression import (MAX_NESTING, MAX_STACK, And, ExpressionError, Lit, Or, literals, parse, render,
+                                 signals, value)
 
 
 # TREES
@@ -19,7 +20,7 @@ from boltcell.expression import And, ExpressionError, Lit, Or, literals, parse, 
     ("(((A)))", Lit("A")),
     ("A*2", Lit("A", 2)),
     ("A*1", Lit("A", 1)),
-    ("A*12.B", And((Lit("A", 12), Lit("B")))),
+    ("A*8.B", And((Lit("A", 8), Lit("B")))),
     (" A *2 . ( T1 + _s9 ) ", And((Lit("A", 2), Or((Lit("T1"), Lit("_s9")))))),
     ("!(A.B)", And((Lit("A"), Lit("B")))),
     ("!((A.SN)+(T1.S))", Or((And((Lit("A"), Lit("SN"))), And((Lit("T1"), Lit("S")))))),
@@ -95,6 +96,15 @@ def test_helpers():
     ("!(!(A))", 2, "inversion inside a stage"),
     ("!!(A)", 1, "expected '(' after the inversion"),
     ("(!A)", 1, "inversion inside a stage"),
+    ("A*9", 2, "stack depth 9 is more than the 8 a stage may stack"),
+    ("A*12.B", 2, "stack depth 12 is more than the 8"),
+    ("B.A*99999999999999999999", 4, "stack depth 99999999999999999999 is more than the 8"),
+    ("A*" + "9" * 5000, 2, "is more than the 8 a stage may stack"),
+    ("(" * 33 + "A" + ")" * 33, 32, "parentheses nest deeper than 32 levels"),
+    ("!(" + "(" * 32 + "A" + ")" * 33, 33, "parentheses nest deeper than 32 levels"),
+    ("A+" + "(B." * 40 + "C" + ")" * 40, 98, "parentheses nest deeper than 32 levels"),
+    ("(" * 2000 + "A" + ")" * 2000, 32, "parentheses nest deeper than 32 levels"),
+    ("(" * 100000, 32, "parentheses nest deeper than 32 levels"),
 ])
 def test_error(text, position, fragment):
     with pytest.raises(ExpressionError) as caught:
@@ -103,6 +113,32 @@ def test_error(text, position, fragment):
     assert fragment in str(caught.value)
     assert f"position {position}" in str(caught.value)
     assert isinstance(caught.value, ValueError)
+
+
+# LIMITS
+
+def test_limits():
+    assert (MAX_NESTING, MAX_STACK) == (32, 8)
+
+
+def test_deepest_stack_passes():
+    assert parse("A*8") == Lit("A", 8)
+
+
+def test_deepest_nesting_passes():
+    assert parse("(" * 32 + "A" + ")" * 32) == Lit("A")
+    assert parse("!(" + "(" * 31 + "A.B" + ")" * 32) == And((Lit("A"), Lit("B")))
+    assert parse("(A." * 32 + "B" + ")" * 32) == And(tuple(Lit(name) for name in "A" * 32 + "B"))
+
+
+def test_nesting_counts_open_parentheses_only():
+    text = "+".join(["(" * 32 + "A" + ")" * 32] * 100)
+    assert parse(text) == Or((Lit("A"),) * 100)
+
+
+def test_long_flat_expression_passes():
+    names = [f"S{index}" for index in range(20000)]
+    assert signals(parse("+".join(".".join(names[i:i + 4]) for i in range(0, len(names), 4)))) == names
 
 
 def test_not_a_string():

@@ -7,6 +7,7 @@ from boltcell import rules
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLE = ROOT / "rules" / "sg13g2.toml"
+CASES = ROOT / "tests" / "cases" / "rules"
 
 
 @pytest.fixture
@@ -51,6 +52,32 @@ def test_missing_file_fails(tmp_path):
 def test_garbled_file_fails(tmp_path):
     with pytest.raises(rules.RuleError, match="not a TOML file"):
         rules.load(write(tmp_path, "[rules\n"))
+
+
+@pytest.mark.parametrize("name, fragment", [
+    ("rule_nan", "rule Gat.b: nan is not a finite number"),
+    ("rule_inf", "rule Cnt.a: inf is not a finite number"),
+    ("grid_nan", "grid: nan is not a finite number"),
+    ("grid_inf", "grid: inf is not a finite number"),
+    ("template_nan", "template row_gap: nan is not a finite number"),
+    ("template_inf", "template height: inf is not a finite number"),
+    ("band_nan", "template psd_pmos_band: nan is not a finite number"),
+    ("band_minus_inf", "template psd_tie_band: -inf is not a finite number"),
+    ("area_too_large", "rule M1.d: value is too large"),
+    ("binary", "not a TOML file (not UTF-8 text: invalid start byte at byte 0)"),
+    ("deep_array", "not a TOML file (arrays or tables nest too deeply to read)"),
+])
+def test_garbled_case_fails_in_one_line(name, fragment):
+    path = CASES / f"{name}.toml"
+    with pytest.raises(rules.RuleError) as caught:
+        rules.load(path)
+    assert str(caught.value) == f"{path}: {fragment}"
+
+
+def test_folder_fails():
+    with pytest.raises(rules.RuleError) as caught:
+        rules.load(CASES)
+    assert str(caught.value) == f"{CASES}: cannot read the rule table (Is a directory)"
 
 
 def test_missing_rule_fails(tmp_path, table_text):

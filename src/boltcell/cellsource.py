@@ -34,6 +34,7 @@ class Cell:
 
 
 SIZES = ("wn", "wp", "ln", "lp", "fingers")
+MAX_FINGERS = 16
 RAILS = ("VDD", "VSS")
 _FOLDED_RAILS = {rail.casefold() for rail in RAILS}
 
@@ -44,8 +45,9 @@ _INTERNAL = re.compile(r"(.+)_[np][0-9]+\Z", re.IGNORECASE)
 
 
 class _Where:
-    def __init__(self, path):
+    def __init__(self, path, error=CellSourceError):
         self.path = path
+        self.error = error
         self.cell = None
         self.stage = None
 
@@ -56,7 +58,7 @@ class _Where:
         if self.stage is not None:
             index, out = self.stage
             where.append(f"stage {index}" + (f" (out {out})" if out is not None else ""))
-        raise CellSourceError(": ".join(where + [problem]))
+        raise self.error(": ".join(where + [problem]))
 
 
 def load(path, defaults):
@@ -67,8 +69,12 @@ def load(path, defaults):
         with open(path, "rb") as handle:
             data = tomllib.load(handle)
     except OSError as error:
-        where.fail(f"cannot read the cell source ({error.strerror})")
-    except tomllib.TOMLDecodeError as error:
+        where.fail(f"cannot read the cell source ({error.strerror or error})")
+    except UnicodeDecodeError as error:
+        where.fail(f"not valid TOML (not UTF-8 text: {error.reason} at byte {error.start})")
+    except RecursionError:
+        where.fail("not valid TOML (arrays or tables nest too deeply to read)")
+    except ValueError as error:
         where.fail(f"not valid TOML ({error})")
 
     # CELL KEYS
@@ -162,6 +168,8 @@ def _size(where, key, value, prefix=""):
             where.fail(f"{prefix}fingers must be an integer, not {_type(value)}")
         if value < 1:
             where.fail(f"{prefix}fingers must be at least 1, not {value}")
+        if value > MAX_FINGERS:
+            where.fail(f"{prefix}fingers must be at most {MAX_FINGERS}, not {value}")
         return value
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         where.fail(f"{prefix}{key} must be a number in um, not {_type(value)}")

@@ -1,6 +1,9 @@
 import re
 from dataclasses import dataclass
 
+MAX_NESTING = 32  # parenthesis levels, which also bounds the parser's recursion
+MAX_STACK = 8  # devices in series for one literal
+
 
 class ExpressionError(ValueError):
     def __init__(self, text, position, message):
@@ -65,6 +68,7 @@ class _Parser:
         self.text = text
         self.tokens = _tokens(text)
         self.index = 0
+        self.nesting = 0
 
     def peek(self):
         return self.tokens[self.index]
@@ -72,6 +76,13 @@ class _Parser:
     def take(self):
         token = self.tokens[self.index]
         self.index += 1
+        return token
+
+    def open(self):
+        token = self.take()
+        self.nesting += 1
+        if self.nesting > MAX_NESTING:
+            raise ExpressionError(self.text, token[2], f"parentheses nest deeper than {MAX_NESTING} levels")
         return token
 
     def fail(self, expected, token=None):
@@ -84,7 +95,7 @@ class _Parser:
             self.take()
             if self.peek()[:2] != ("symbol", "("):
                 self.fail("'(' after the inversion '!'")
-            opening = self.take()
+            opening = self.open()
             tree = self.sum()
             self.close(opening)
             if self.peek()[0] != "end":
@@ -121,7 +132,7 @@ class _Parser:
             self.take()
             return Lit(value, self.depth())
         if (kind, value) == ("symbol", "("):
-            opening = self.take()
+            opening = self.open()
             tree = self.sum()
             self.close(opening)
             if self.peek()[:2] == ("symbol", "*"):
@@ -151,6 +162,11 @@ class _Parser:
         fraction = follower[:2] == ("symbol", ".") and follower[2] == end and after[0] == "number"
         if glued or fraction:
             raise ExpressionError(self.text, position, "bad stack depth, expected an integer of at least 1")
+
+        # Compare the digit count first, because int() refuses strings of more than 4300 digits.
+        if len(value) > len(str(MAX_STACK)) or int(value) > MAX_STACK:
+            raise ExpressionError(
+                self.text, position, f"stack depth {value} is more than the {MAX_STACK} a stage may stack")
         return int(value)
 
     def close(self, opening):
@@ -160,6 +176,7 @@ class _Parser:
                 self.text, token[2],
                 f"expected ')' to close '(' at position {opening[2]}, found {_describe(token)}")
         self.take()
+        self.nesting -= 1
 
 
 def _join(kind, items):
@@ -183,11 +200,7 @@ def parse(text):
 
 def signals(tree):
     """Signal names of a tree in order of first use."""
-    names = []
-    for literal in literals(tree):
-        if literal.name not in names:
-            names.append(literal.name)
-    return names
+    return list(dict.fromkeys(literal.name for literal in literals(tree)))
 
 
 def literals(tree):

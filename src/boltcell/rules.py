@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -67,11 +68,19 @@ class Rules:
 def _number(where: str, value, grid_nm: int | None, area: bool = False, signed: bool = False) -> int:
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise RuleError(f"{where}: {value!r} is not a number")
+    if isinstance(value, float) and not math.isfinite(value):
+        raise RuleError(f"{where}: {value} is not a finite number")
     if value < 0 and not signed:
         raise RuleError(f"{where}: {value} is negative")
     scale = 1e6 if area else 1e3
-    nm = round(value * scale)
-    if abs(nm - value * scale) > 1e-6 * scale:
+    try:
+        scaled = value * scale
+    except OverflowError:
+        scaled = math.inf
+    if not math.isfinite(scaled):
+        raise RuleError(f"{where}: value is too large")
+    nm = round(scaled)
+    if abs(nm - scaled) > 1e-6 * scale:
         raise RuleError(f"{where}: {value} is finer than 1 nm")
     if grid_nm and not area and nm % grid_nm:
         raise RuleError(f"{where}: {value} is off the {grid_nm / 1000:g} um grid")
@@ -85,7 +94,13 @@ def load(path: str | Path) -> Rules:
             data = tomllib.load(handle)
     except FileNotFoundError:
         raise RuleError(f"{path}: rule table not found") from None
-    except tomllib.TOMLDecodeError as error:
+    except OSError as error:
+        raise RuleError(f"{path}: cannot read the rule table ({error.strerror or error})") from None
+    except UnicodeDecodeError as error:
+        raise RuleError(f"{path}: not a TOML file (not UTF-8 text: {error.reason} at byte {error.start})") from None
+    except RecursionError:
+        raise RuleError(f"{path}: not a TOML file (arrays or tables nest too deeply to read)") from None
+    except ValueError as error:
         raise RuleError(f"{path}: not a TOML file ({error})") from None
 
     unknown = set(data) - {"grid", "rules", "template"}

@@ -1,0 +1,16 @@
+name = "ROW_OVER_LIMIT_LN"
+function = "X = A"
+inputs = ["A"]
+outputs = ["X"]
+
+[[stage]]
+out = "D1"
+f = "A*4"
+fingers = 16
+
+[[stage]]
+out = "X"
+f = "D1*3"
+fingers = 3
+ln = 0.955
+lp = 0.95

@@ -1,0 +1,9 @@
+name = "WN_AT_ACT_A"
+function = "Y = !A"
+inputs = ["A"]
+outputs = ["Y"]
+
+[[stage]]
+out = "Y"
+f = "A"
+wn = 0.15

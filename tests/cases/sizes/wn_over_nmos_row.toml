@@ -1,0 +1,9 @@
+name = "WN_OVER_NMOS_ROW"
+function = "Y = !A"
+inputs = ["A"]
+outputs = ["Y"]
+
+[[stage]]
+out = "Y"
+f = "A"
+wn = 0.965

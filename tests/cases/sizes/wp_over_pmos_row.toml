@@ -1,0 +1,9 @@
+name = "WP_OVER_PMOS_ROW"
+function = "Y = !A"
+inputs = ["A"]
+outputs = ["Y"]
+
+[[stage]]
+out = "Y"
+f = "A"
+wp = 1.235

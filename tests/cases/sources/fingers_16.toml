@@ -1,0 +1,13 @@
+name = "FINGERS_16"
+function = "X = A"
+inputs = ["A"]
+outputs = ["X"]
+
+[[stage]]
+out = "D1"
+f = "A*2"
+
+[[stage]]
+out = "X"
+f = "D1"
+fingers = 16
