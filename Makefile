@@ -9,13 +9,15 @@ SOURCES := $(shell find src/boltcell -name '*.py')
 
 .PHONY: all cells views test signoff check clean
 .SECONDARY:
+.DELETE_ON_ERROR:
 
 all: cells
 
 # PYTHON PACKAGES
+# boltcell itself is installed in editable mode, so the boltcell command and every
+# interpreter that a test starts import this checkout's src/.
 build/.packages: pyproject.toml
-	$(PYTHON) -m pip install -q --disable-pip-version-check "networkx>=3.1" "pytest>=7"
-	$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check klayout
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -e ".[test]"
 	mkdir -p build && touch $@
 
 # CELLS
@@ -24,7 +26,7 @@ cells: $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 build/mag/%.tcl build/spice/%.spice: cells/%.toml $(RULES) $(SOURCES) build/.packages
 	$(PYTHON) -m boltcell.cli tcl $< --rules $(RULES) --out build
 
-build/gds/%.gds build/lef/%.lef: build/mag/%.tcl
+build/gds/%.gds build/lef/%.lef: build/mag/%.tcl build/spice/%.spice $(RULES)
 	$(PYTHON) -m boltcell.cli gds $* --rules $(RULES) --out build
 
 # copies the built views over the committed ones

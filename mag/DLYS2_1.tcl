@@ -193,3 +193,4 @@ property LEFclass CORE
 property LEFsite CoreSite
 property LEFsymmetry "X Y"
 select clear
+puts stdout "boltcell: end of DLYS2_1"

@@ -21,27 +21,30 @@ def layer_boxes(layout, cell, layer, datatype):
     return sorted((box.left, box.bottom, box.right, box.top) for box in (p.bbox() for p in region.each()))
 
 
-@pytest.fixture(params=CELLS)
-def built(request):
-    path = ROOT / "build" / "gds" / f"{request.param}.gds"
-    assert path.is_file(), f"{path} is missing: run make cells first"
+def read_built(name):
+    """The built GDS of a cell; a missing one fails the test with the command that makes it."""
+    path = ROOT / "build" / "gds" / f"{name}.gds"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: run `make cells` in {ROOT} to build it", pytrace=False)
     layout = db.Layout()
     layout.read(str(path))
-    cell = layout.cell(request.param)
+    cell = layout.cell(name)
     assert cell is not None
     assert layout.dbu == 0.001
     return layout, cell
 
 
-def test_boundary_is_whole_sites_by_the_cell_height(built):
-    layout, cell = built
+@pytest.mark.parametrize("name", CELLS)
+def test_boundary_is_whole_sites_by_the_cell_height(name):
+    layout, cell = read_built(name)
     (box,) = layer_boxes(layout, cell, 189, 4)
     assert box[:2] == (0, 0) and box[3] == TABLE.t("height")
     assert box[2] % TABLE.t("site") == 0
 
 
-def test_psd_is_exactly_the_template_bands(built):
-    layout, cell = built
+@pytest.mark.parametrize("name", CELLS)
+def test_psd_is_exactly_the_template_bands(name):
+    layout, cell = read_built(name)
     width = layer_boxes(layout, cell, 189, 4)[0][2]
     overhang = TABLE.t("psd_overhang")
     expected = sorted((-overhang, low, width + overhang, high)
@@ -49,14 +52,16 @@ def test_psd_is_exactly_the_template_bands(built):
     assert layer_boxes(layout, cell, 14, 0) == expected
 
 
-def test_nwell_is_the_template_rectangle(built):
-    layout, cell = built
+@pytest.mark.parametrize("name", CELLS)
+def test_nwell_is_the_template_rectangle(name):
+    layout, cell = read_built(name)
     width = layer_boxes(layout, cell, 189, 4)[0][2]
     well = TABLE.t("nwell_overhang")
     assert layer_boxes(layout, cell, 31, 0) == [(-well, TABLE.t("nwell_bottom"), width + well, TABLE.t("nwell_top"))]
 
 
-def test_ties_draw_no_buried_layer_or_substrate_cut(built):
-    layout, cell = built
+@pytest.mark.parametrize("name", CELLS)
+def test_ties_draw_no_buried_layer_or_substrate_cut(name):
+    layout, cell = read_built(name)
     assert layer_boxes(layout, cell, 32, 0) == []  # nBuLay
     assert layer_boxes(layout, cell, 40, 0) == []  # SubCut

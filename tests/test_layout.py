@@ -52,7 +52,7 @@ def test_cell_grows_a_site_just_past_four():
 # BUILT CELL
 @pytest.fixture(scope="module")
 def dlys2_1():
-    return build.build(TABLE, ROOT / "cells" / "DLYS2_1.toml", ROOT)
+    return build.build(TABLE, ROOT / "cells" / "DLYS2_1.toml")
 
 
 def test_dlys2_1_is_four_sites(dlys2_1):

@@ -13,20 +13,20 @@ PSD_STEP = ROOT / "src" / "boltcell" / "psd.py"
 RULES = ROOT / "rules" / "sg13g2.toml"
 
 
-def gds(path, name="CELL", boundary=(0, 0, 1920, 3780)):
+def gds(path, name="CELL", boundary=(0, 0, 1920, 3780), extra=()):
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(name)
-    if boundary:
-        cell.shapes(layout.layer(189, 4)).insert(db.Box(*boundary))
+    for box in ([boundary] if boundary else []) + list(extra):
+        cell.shapes(layout.layer(189, 4)).insert(db.Box(*box))
     cell.shapes(layout.layer(14, 0)).insert(db.Box(300, 2000, 900, 3000))
     layout.write(str(path))
     return path
 
 
-def psd_step(source, target, name="CELL"):
+def psd_step(source, target, name="CELL", width=1920):
     return subprocess.run([os.environ.get("PYTHON_EXE", sys.executable), str(PSD_STEP), str(RULES),
-                           str(source), str(target), name], capture_output=True, text=True)
+                           str(source), str(target), name, str(width)], capture_output=True, text=True)
 
 
 # PSD STEP
@@ -49,6 +49,28 @@ def test_psd_step_fails_without_a_boundary(tmp_path):
 def test_psd_step_fails_on_a_boundary_of_the_wrong_height(tmp_path):
     done = psd_step(gds(tmp_path / "in.gds", boundary=(0, 0, 1920, 3775)), tmp_path / "out.gds")
     assert done.returncode != 0
+    assert not (tmp_path / "out.gds").exists()
+
+
+@pytest.mark.parametrize("width", [1915, 1925, 2400])
+def test_psd_step_fails_on_a_boundary_of_another_width(tmp_path, width):
+    done = psd_step(gds(tmp_path / "in.gds"), tmp_path / "out.gds", width=width)
+    assert done.returncode != 0 and "prBoundary is" in done.stderr
+    assert not (tmp_path / "out.gds").exists()
+
+
+def test_psd_step_fails_on_a_boundary_of_two_boxes(tmp_path):
+    source = gds(tmp_path / "in.gds", boundary=(0, 0, 960, 3780), extra=[(960, 0, 1920, 3000)])
+    done = psd_step(source, tmp_path / "out.gds")
+    assert done.returncode != 0 and "prBoundary is" in done.stderr
+
+
+def test_psd_step_gives_one_line_for_a_truncated_gds(tmp_path):
+    whole = gds(tmp_path / "whole.gds").read_bytes()
+    (tmp_path / "half.gds").write_bytes(whole[:len(whole) // 2])
+    done = psd_step(tmp_path / "half.gds", tmp_path / "out.gds")
+    assert done.returncode != 0
+    assert len(done.stderr.strip().splitlines()) == 1 and "unreadable GDS" in done.stderr
     assert not (tmp_path / "out.gds").exists()
 
 

@@ -3,7 +3,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cellsource, euler, layout, magic, network, route, schematic
+from . import cellsource, euler, layout, magic, network, route, schematic, sizes
 from .rules import Rules
 
 GROWTH_SITES = 3
@@ -37,8 +37,14 @@ def route_order(nets) -> list:
     return ["VSS", "VDD"] + both + rest
 
 
-def build(rules: Rules, source: Path, root: Path) -> Built:
+def build(rules: Rules, source: Path) -> Built:
+    source = Path(source)
     cell = cellsource.load(source, defaults(rules))
+    sizes.check(rules, cell)
+    if cell.name != source.stem:
+        raise cellsource.CellSourceError(
+            f"{source}: cell {cell.name}: the name differs from the file name {source.name}, "
+            "and every view is named by the cell")
     nets = network.build(cell)
     cover = euler.search(nets)
     problems = euler.check(nets, cover.trails)
@@ -61,8 +67,7 @@ def build(rules: Rules, source: Path, root: Path) -> Built:
             except route.RouteError as error:
                 last_error = error
                 continue
-            relative = source.resolve().relative_to(root.resolve()) if source.is_absolute() else source
-            tcl = magic.write(placement, routed, cell, str(relative), rules.t("height"))
+            tcl = magic.write(placement, routed, cell, schematic.source_name(source), rules.t("height"))
             spice = schematic.write(cell, nets)
             return Built(cell, nets, cover, placement, routed, tcl, spice)
     raise layout.LayoutError(f"{cell.name} does not route in {least + GROWTH_SITES} sites: {last_error}")

@@ -2,18 +2,25 @@ from __future__ import annotations
 
 import argparse
 import os
+import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-from . import build, rules as rule_table
+from . import build, rules as rule_table, views
 from .cellsource import CellSourceError
 from .expression import ExpressionError
 from .layout import LayoutError
 
 MAGICRC = "$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
 PSD_STEP = Path(__file__).with_name("psd.py")
+CELL_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
+TOOL_TIMEOUT = 300  # s, a guard against a hung tool; a run of one cell takes about a second
+
+
+class StepError(RuntimeError):
+    pass
 
 
 def _fail(message: str) -> int:
@@ -21,19 +28,33 @@ def _fail(message: str) -> int:
     return 1
 
 
+# Both steps first remove every view of the cell, and again when they fail, so build/
+# never holds a view that a complete run did not write.
 def cmd_tcl(args) -> int:
-    root = Path(args.root)
+    source = Path(args.source)
+    out = Path(args.out)
+    views.remove(out, source.stem)
     try:
         table = rule_table.load(args.rules)
-        built = build.build(table, Path(args.source), root)
+        built = build.build(table, source)
     except (rule_table.RuleError, CellSourceError, ExpressionError, LayoutError) as error:
+        views.remove(out, source.stem)
         return _fail(str(error))
+    except BaseException:
+        views.remove(out, source.stem)
+        raise
+
     name = built.cell.name
-    out = Path(args.out)
-    for folder in ("mag", "spice"):
-        (out / folder).mkdir(parents=True, exist_ok=True)
-    (out / "mag" / f"{name}.tcl").write_text(built.tcl)
-    (out / "spice" / f"{name}.spice").write_text(built.spice)
+    targets = views.paths(out, name)
+    try:
+        views.stage(targets["tcl"], built.tcl)
+        views.stage(targets["spice"], built.spice)
+        views.commit(targets["tcl"])
+        views.commit(targets["spice"])
+    except OSError as error:
+        views.remove(out, name)
+        return _fail(f"cannot write the views of {name} in {out} ({error.strerror})")
+
     placement = built.placement
     print(f"{name}: {len(built.cover.trails)} trails, {built.cover.breaks} breaks, "
           f"row {placement.row_length / 1000:.3f} um, {placement.sites} sites, "
@@ -42,49 +63,95 @@ def cmd_tcl(args) -> int:
 
 
 def cmd_gds(args) -> int:
+    if not CELL_NAME.match(args.cell):
+        return _fail(f"{args.cell!r} is not a cell name")
     out = Path(args.out)
-    tcl = out / "mag" / f"{args.cell}.tcl"
-    if not tcl.is_file():
-        return _fail(f"{tcl} not found")
+    targets = views.paths(out, args.cell)
+    for kind in ("gds", "lef"):
+        targets[kind].unlink(missing_ok=True)
+    try:
+        _gds(args, out, targets)
+    except (StepError, views.ViewError, rule_table.RuleError) as error:
+        views.remove(out, args.cell)
+        return _fail(str(error))
+    except OSError as error:
+        views.remove(out, args.cell)
+        return _fail(f"cannot build the GDS of {args.cell} ({error})")
+    except BaseException:
+        views.remove(out, args.cell)
+        raise
+    return 0
+
+
+def _gds(args, out: Path, targets: dict) -> None:
+    cell = args.cell
+    for kind in ("tcl", "spice"):
+        if not targets[kind].is_file():
+            raise StepError(f"{targets[kind]} not found: run the tcl step of {cell} first")
+    table = rule_table.load(args.rules)
+    width = views.check_script(targets["tcl"].read_text(errors="replace"), cell)
+    ports = views.subckt_ports(targets["spice"].read_text(errors="replace"), cell)
+
     magic = shutil.which("magic")
     if magic is None:
-        return _fail("magic is not on PATH")
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        return _fail("PDK_ROOT is not set")
+        raise StepError("magic is not on PATH")
+    if not os.environ.get("PDK_ROOT"):
+        raise StepError("PDK_ROOT is not set")
     rc = os.path.expandvars(MAGICRC)
     if not Path(rc).is_file():
-        return _fail(f"{rc} not found")
-    work = out / "magic" / args.cell
+        raise StepError(f"{rc} not found")
+
+    # MAGIC, in a run folder of its own
+    work = (out / "magic" / cell).resolve()
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
-    raw = (out / "gds" / "raw" / f"{args.cell}.gds").resolve()
-    lef = (out / "lef" / f"{args.cell}.lef").resolve()
-    raw.parent.mkdir(parents=True, exist_ok=True)
-    lef.parent.mkdir(parents=True, exist_ok=True)
-    for stale in (raw, lef):
-        stale.unlink(missing_ok=True)
+    raw, lef = work / f"{cell}.gds", work / f"{cell}.lef"
     driver = work / "run.tcl"
     driver.write_text(
-        f"source {tcl.resolve()}\n"
+        f"source {targets['tcl'].resolve()}\n"
         "random seed 1\n"
         f"gds write {raw}\n"
         f"lef write {lef} -nomaster\n"
         "quit -noprompt\n")
-    result = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", rc, str(driver.resolve())],
-                            cwd=work, capture_output=True, text=True, timeout=300)
-    (work / "magic.log").write_text(result.stdout + result.stderr)
+    result = _run([magic, "-dnull", "-noconsole", "-rcfile", rc, str(driver)], work, "Magic", cell)
+    log = result.stdout + result.stderr
+    (work / "magic.log").write_text(log)
     if result.returncode or not raw.is_file() or not lef.is_file():
-        return _fail(f"Magic did not write {args.cell}: see {work / 'magic.log'}")
-    lef.write_text(f"# Generated by boltcell through Magic's lef write from build/mag/{args.cell}.tcl; do not edit.\n"
-                   + lef.read_text())
+        raise StepError(f"Magic did not write {cell}: see {work / 'magic.log'}")
+    if views.end_marker(cell) not in result.stdout:
+        raise StepError(f"Magic stopped before the end of the script of {cell}: see {work / 'magic.log'}")
+    lef_text = lef.read_text(errors="replace")
+    views.check_lef(lef_text, cell, ports, width, table.t("height"), "CoreSite")
+
+    # PSD BANDS AND BOUNDARY
     python = os.environ.get("PYTHON_EXE", sys.executable)
-    final = out / "gds" / f"{args.cell}.gds"
-    step = subprocess.run([python, str(PSD_STEP), args.rules, str(raw), str(final), args.cell],
-                          capture_output=True, text=True, timeout=300)
+    final = work / f"{cell}.final.gds"
+    step = _run([python, str(PSD_STEP), str(Path(args.rules).resolve()), str(raw), str(final), cell, str(width)], work, "the pSD step", cell)
     if step.returncode:
-        return _fail(f"pSD step failed for {args.cell}: {step.stderr.strip() or step.stdout.strip()}")
-    return 0
+        said = [line for line in (step.stderr + step.stdout).splitlines() if line.strip()]
+        if said:
+            reason = said[-1].strip()
+        elif step.returncode < 0:
+            reason = f"ended by signal {-step.returncode}"
+        else:
+            reason = f"exit {step.returncode}"
+        raise StepError(f"pSD step failed for {cell}: {reason}")
+    if not final.is_file():
+        raise StepError(f"pSD step wrote no GDS for {cell}")
+
+    # INTO PLACE, the GDS last because make judges the cell by it
+    views.stage(targets["lef"], f"# Generated by boltcell through Magic's lef write from build/mag/{cell}.tcl; "
+                "do not edit.\n" + lef_text)
+    views.stage(targets["gds"], final.read_bytes())
+    views.commit(targets["lef"])
+    views.commit(targets["gds"])
+
+
+def _run(command: list, work: Path, tool: str, cell: str) -> subprocess.CompletedProcess:
+    try:
+        return subprocess.run(command, cwd=work, capture_output=True, text=True, timeout=TOOL_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise StepError(f"{tool} did not finish {cell} within {TOOL_TIMEOUT} s") from None
 
 
 def main(argv=None) -> int:
@@ -94,7 +161,6 @@ def main(argv=None) -> int:
     tcl.add_argument("source")
     tcl.add_argument("--rules", default="rules/sg13g2.toml")
     tcl.add_argument("--out", default="build")
-    tcl.add_argument("--root", default=".")
     tcl.set_defaults(run=cmd_tcl)
     gds = commands.add_parser("gds", help="GDS and LEF of one cell through Magic and the pSD step")
     gds.add_argument("cell")

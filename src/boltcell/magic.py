@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 from .layout import LayoutError
+from .views import end_line
 
 PAINT_ORDER = ("nwell", "ndiff", "pdiff", "psd", "nsd", "poly", "ndc", "pdc", "pc", "psc", "nsc", "metal1")
 
@@ -65,4 +66,5 @@ def write(placement, routed, cell, source: str, height: int) -> str:
     lines.append("property LEFsite CoreSite")
     lines.append('property LEFsymmetry "X Y"')
     lines.append("select clear")
+    lines.append(end_line(cell.name))
     return "\n".join(lines) + "\n"

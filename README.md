@@ -6,16 +6,43 @@ A cell source (cells/CELL.toml) lists the stages of the cell, each one complex g
 
 ## Setting up and running
 
-The machine needs Magic 8.3, netgen, KLayout, ngspice 45, Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT` and the sign-off command `signoff`. The first `make` installs networkx and pytest, and the klayout module where python3 lacks it.
+The machine needs Magic 8.3, netgen, KLayout, ngspice 45, Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT` and the sign-off command `signoff`. A fresh machine is set up by the two commands below, run from the repository's root.
 
 | command | what it does |
 |---|---|
-| `make` | builds the library: schematic, Magic Tcl, GDS and LEF of every drawn cell, in build/ |
+| `make` | installs boltcell with `pip install -e ".[test]"` (networkx, klayout and pytest come with it), then builds the library: schematic, Magic Tcl, GDS and LEF of every drawn cell, in build/ |
 | `make check` | builds what is stale, runs pytest, then runs `signoff run signoff/bolt.toml` whole on what was just built |
+
+After `make`, the `boltcell` command is on the PATH and `python3 -m pytest` runs the tests alone. A test that needs a built view fails with the command that builds it when the view is missing.
 
 `signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, the list of what is not met or not built yet, which CI prints.
 
 `make views` copies the built schematic, Magic Tcl and LEF over the committed ones in spice/, mag/ and lef/. signoff's rebuilt check compares the two.
+
+### One cell by hand
+
+| command | writes |
+|---|---|
+| `boltcell tcl cells/CELL.toml` | build/mag/CELL.tcl and build/spice/CELL.spice |
+| `boltcell gds CELL` | build/gds/CELL.gds and build/lef/CELL.lef, through Magic and the pSD step |
+
+Both take `--rules` (default rules/sg13g2.toml) and `--out` (default build). Each step first removes every view of the cell from the build folder, writes its views under temporary names and renames them into place only when the step is complete. A step that fails prints one line that starts with `boltcell:`, exits with 1 and leaves no view of that cell, so make and signoff never take a partial cell for a built one. The Makefile also deletes the target of any recipe that fails.
+
+The gds step refuses a Magic script that does not end in its own end line, which Magic must also echo when it gets there. It then requires Magic's LEF to place the cell on CoreSite with symmetry X Y, at the width of the script's FIXED_BBOX and the template's height, with every port of the schematic as a Metal1 pin, and the GDS boundary (189/4) to be one box of that size.
+
+### Limits of a cell source
+
+Sizes and counts are checked against the rule table before anything is drawn. A size that cannot be drawn exactly is refused, never rounded.
+
+| item | limit |
+|---|---|
+| cell name | equal to the file name of the source, because every view is named by the cell |
+| W | on the 0.005 um grid, at least Act.a (0.15 um), at most the row window (Wn 0.96 um, Wp 1.23 um) |
+| L | on the 0.005 um grid, at least Gat.a (0.13 um) |
+| parentheses | at most 32 levels deep |
+| stack depth (`A*N`) | at most 8 |
+| fingers | at most 16 |
+| row | the least row that the columns need (gates at their L, Gat.b between them, a contacted end at each side and Act.b for abutment) within 64 sites (30.72 um) |
 
 ## Sign-off configuration
 
