@@ -68,10 +68,11 @@ DLYS2_1 keeps the architecture's four sites. Its row is 1.69 um of Activ, not 1.
 
 | step | time | run |
 |---|---|---|
-| `make cells`, DLYS2_1 | 2 s | `bash .ci/run` in a fresh clone with an empty HOME, 2026-12-19, 8 cores |
-| pytest | 14 s | the same run |
+| install (`pip install -e ".[test]"`) | 7 s | `bash .ci/run` in a fresh clone with an empty HOME and boltcell not installed, 2026-12-19, 8 cores |
+| `make cells`, DLYS2_1 | 2 s | the same run |
+| pytest | 23 s | the same run |
 | `signoff run signoff/bolt.toml`, whole, with the lower_spacing fault | 22 s | the same run |
-| `bash .ci/run`, from the install step to the verdict | 47 s | the same run |
+| `bash .ci/run`, from the install step to the verdict | 54 s | the same run |
 
 The study of the second review's cases (`python3 benches/review/run_review.py`) is not part of CI. It takes 100 s on one thread.
 
@@ -79,11 +80,11 @@ The study of the second review's cases (`python3 benches/review/run_review.py`) 
 
 | path | contents |
 |---|---|
-| src/boltcell/ | the package: expression, cellsource, network, euler, rules, layout, route, magic, schematic, psd, build, cli |
+| src/boltcell/ | the package: expression, cellsource, sizes, network, euler, rules, layout, route, magic, schematic, psd, views, build, cli |
 | cells/ | one cell source a cell |
 | rules/sg13g2.toml | the rule table, read at run time |
 | mag/, spice/, lef/ | generated views, committed |
 | benches/review/ | ngspice decks and runner of the study of the second review's cases |
 | signoff/ | bolt.toml, bolt.limits.toml and pending |
-| tests/ | pytest, with tests/cases for inputs we write and tests/faults for the deliberate test bugs |
+| tests/ | pytest, with tests/cases for inputs we write (cell sources, rule tables, views and build cases) and tests/faults for the deliberate test bugs |
 | doc/ | template.md, design_review.rst and review_cases.md |
