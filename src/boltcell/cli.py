@@ -28,8 +28,8 @@ def _fail(message: str) -> int:
     return 1
 
 
-# Both steps first remove every view of the cell, and again when they fail, so build/
-# never holds a view that a complete run did not write.
+# Each step first removes the views that it writes, and every view of the cell when it
+# fails, so build/ never holds a view that a complete run did not write.
 def cmd_tcl(args) -> int:
     source = Path(args.source)
     out = Path(args.out)

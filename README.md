@@ -26,7 +26,7 @@ After `make`, the `boltcell` command is on the PATH and `python3 -m pytest` runs
 | `boltcell tcl cells/CELL.toml` | build/mag/CELL.tcl and build/spice/CELL.spice |
 | `boltcell gds CELL` | build/gds/CELL.gds and build/lef/CELL.lef, through Magic and the pSD step |
 
-Both take `--rules` (default rules/sg13g2.toml) and `--out` (default build). Each step first removes every view of the cell from the build folder, writes its views under temporary names and renames them into place only when the step is complete. A step that fails prints one line that starts with `boltcell:`, exits with 1 and leaves no view of that cell, so make and signoff never take a partial cell for a built one. The Makefile also deletes the target of any recipe that fails.
+Both take `--rules` (default rules/sg13g2.toml) and `--out` (default build). Each step first removes the views that it writes, writes them under temporary names and renames them into place only when the step is complete. A step that fails prints one line that starts with `boltcell:`, exits with 1 and leaves no view of that cell, so make and signoff never take a partial cell for a built one. The Makefile also deletes the target of any recipe that fails.
 
 The gds step refuses a Magic script that does not end in its own end line, which Magic must also echo when it gets there. It then requires Magic's LEF to place the cell on CoreSite with symmetry X Y, at the width of the script's FIXED_BBOX and the template's height, with every port of the schematic as a Metal1 pin, and the GDS boundary (189/4) to be one box of that size.
 
@@ -38,7 +38,7 @@ Sizes and counts are checked against the rule table before anything is drawn. A 
 |---|---|
 | cell name | equal to the file name of the source, because every view is named by the cell |
 | W | on the 0.005 um grid, at least Act.a (0.15 um), at most the row window (Wn 0.96 um, Wp 1.23 um) |
-| L | on the 0.005 um grid, at least Gat.a (0.13 um) |
+| L | on the 0.005 um grid, at least Gat.a (0.13 um), at most 64 sites (30.72 um) |
 | parentheses | at most 32 levels deep |
 | stack depth (`A*N`) | at most 8 |
 | fingers | at most 16 |

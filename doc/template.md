@@ -28,7 +28,7 @@ Every cell ties NWell to VDD and the substrate to VSS along its full width, as t
 
 ## pSD
 
-Magic grows pSD from the P diffusion, which leaves a band edge wherever a PMOS starts, and it can come within pSD.b of a neighbour's band. After Magic writes the GDS, a KLayout step (src/boltcell/psd.py) deletes Magic's pSD and draws the template's two bands over the full width. A pytest test checks the bands, the NWell and the boundary in every built GDS.
+Magic grows pSD from the P diffusion, which leaves a band edge wherever a PMOS starts, and it can come within pSD.b of a neighbour's band. After Magic writes the GDS, a KLayout step (src/boltcell/psd.py) deletes Magic's pSD and draws the template's two bands over the full width. The step refuses a GDS whose boundary (189/4) is not one box of the cell's width and height. A pytest test checks the bands, the NWell and the boundary in every built GDS.
 
 ## Boundary
 
