@@ -104,3 +104,11 @@ def test_garbled_rule_table_stops_with_one_message_and_no_view(tmp_path, capsys)
 def test_gds_step_fails_without_its_magic_script(tmp_path, capsys):
     assert cli.main(["gds", "NONE", "--out", str(tmp_path)]) == 1
     assert "not found" in capsys.readouterr().err
+
+
+def test_psd_step_without_the_cell_width_fails(tmp_path):
+    source = gds(tmp_path / "in.gds")
+    done = subprocess.run([os.environ.get("PYTHON_EXE", sys.executable), str(PSD_STEP), str(RULES),
+                           str(source), str(tmp_path / "out.gds"), "CELL"], capture_output=True, text=True)
+    assert done.returncode != 0 and "usage" in done.stderr
+    assert not (tmp_path / "out.gds").exists()
