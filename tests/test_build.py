@@ -180,6 +180,8 @@ BAD_SOURCES = {
     SOURCES / "expression_nesting.toml": "parentheses nest deeper than 32 levels",
     SOURCES / "expression_stack.toml": "stack depth 99999999999999999999 is more than the 8 a stage may stack",
     SOURCES / "fingers_1000.toml": "fingers must be at most 16, not 1000",
+    SOURCES / "expression_open.toml": "cell BAD: stage 1 (out X): f: position 5 of '(D1.A': expected ')'",
+    SOURCES / "mirror_not_self_dual.toml": "cell BAD: stage 0 (out XN): pmos = \"mirror\" needs a self-dual f",
 }
 
 BAD_TABLES = {

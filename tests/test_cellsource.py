@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from boltcell.cellsource import MAX_FINGERS, Cell, CellSourceError, Stage, load
-from boltcell.expression import Lit
+from boltcell.expression import Lit, signals
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ROOT / "tests" / "cases" / "sources"
@@ -113,6 +113,12 @@ BAD = {
     "unused_input": "cell BAD: input 'S' is used by no stage",
     "dead_stage": "cell BAD: stage 1 (out D2): output 'D2' drives neither a later stage nor a cell output",
     "internal_collision": "cell BAD: signal 'D1_n0' collides with the internal nets of stage output 'D1'",
+    "pmos_unknown": "cell BAD: stage 1 (out X): pmos must be one of 'dual', 'mirror', not a string ('swapped')",
+    "pmos_number": "cell BAD: stage 0 (out D1): pmos must be one of 'dual', 'mirror', not an integer (1)",
+    "mirror_not_self_dual": "cell BAD: stage 0 (out XN): pmos = \"mirror\" needs a self-dual f, and f has the same "
+                            "value at A=0 B=0 C=1 and at its inverse",
+    "mirror_13_signals": "cell BAD: stage 0 (out X): pmos = \"mirror\" is checked on every input vector, so f may "
+                         "have at most 12 signals, not 13",
 }
 
 
@@ -185,3 +191,10 @@ def test_limits_just_inside(tmp_path):
     cell = load(source, DEFAULTS)
     assert cell.stages[0].wn == 1e-9
     assert cell.stages[0].tree == Lit("A", 1)
+
+
+def test_mirror_at_the_most_signals():
+    # The last product is absorbed by A.B, so f is the majority of A, B and C with twelve signals.
+    cell = load(SOURCES / "mirror_12_signals.toml", DEFAULTS)
+    assert cell.stages[0].pmos == "mirror" and cell.stages[1].pmos == "dual"
+    assert len(signals(cell.stages[0].tree)) == 12

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from boltcell.cellsource import Cell, Stage, load
-from boltcell.euler import Column, Cover, check, cost, search
+from boltcell.euler import Column, Cover, check, cost, cover, search
 from boltcell.expression import literals, parse, render, signals
 from boltcell.network import Networks, build
 from seeds import outputs_under_hash_seeds
@@ -253,21 +253,21 @@ def test_pdly2_1_needs_breaks():
     assert check(nets, cover.trails) == []
 
 
-def test_adder_is_exact():
-    nets = build(load(CELLS / "FA.toml", DEFAULTS))
-    cover = search(nets)
-    assert cover.exact
-    assert check(nets, cover.trails) == []
-    assert sum(len(trail) for trail in cover.trails) == 14
-    assert cover.breaks == 2
+def test_dual_adder():
+    # The conventional adder: its carry and sum stages take the face dual, not the mirror.
+    found = cover(load(CELLS / "FA_DUAL.toml", DEFAULTS))
+    assert found.exact
+    assert check(found.nets, found.trails) == []
+    assert sum(len(trail) for trail in found.trails) == 14
+    odd = sorted(net for net in found.nets.nmos if found.nets.nmos.degree(net) % 2)
+    assert odd == ["CO", "CON_n1", "S", "VSS"]
+    assert found.breaks == 1
 
 
-@pytest.mark.xfail(strict=False, reason="with the dual-graph PMOS the adder has four odd NMOS nets (VSS, CON_n1, "
-                                        "CO, S), so no single trail exists; the plan's one trail assumes the "
-                                        "mirror PMOS network")
-def test_adder_one_trail():
-    cover = search(build(load(CELLS / "FA.toml", DEFAULTS)))
-    assert cover.breaks == 0
+def test_pdly2_1_over_every_series_order():
+    found = cover(load(CELLS / "PDLY2_1.toml", DEFAULTS))
+    assert found.exact and found.breaks == 2
+    assert check(found.nets, found.trails) == []
 
 
 # LIMIT
@@ -292,7 +292,7 @@ def test_limit_just_past_what_is_needed():
     assert (short.breaks, short.contacted_gaps) >= (at_limit.breaks, at_limit.contacted_gaps)
 
 
-@pytest.mark.parametrize("path", [CELLS / "PDLY2_1.toml", CELLS / "FA.toml", CELLS / "AOI_BANG.toml"],
+@pytest.mark.parametrize("path", [CELLS / "PDLY2_1.toml", CELLS / "FA_DUAL.toml", CELLS / "AOI_BANG.toml"],
                          ids=lambda path: path.stem)
 @pytest.mark.parametrize("limit", [1, 2, 5, 17])
 def test_fallback_is_valid(path, limit):
@@ -312,7 +312,7 @@ def test_bad_limit(limit):
 # DETERMINISM
 
 def test_same_cover_twice():
-    nets = build(load(CELLS / "FA.toml", DEFAULTS))
+    nets = build(load(CELLS / "FA_DUAL.toml", DEFAULTS))
     assert search(nets) == search(nets)
 
 
@@ -320,12 +320,16 @@ def test_same_cover_under_other_hash_seeds():
     script = (
         "from boltcell.cellsource import load\n"
         "from boltcell.network import build\n"
-        "from boltcell.euler import search\n"
+        "from boltcell.euler import cover, search\n"
         "defaults = dict(wn=0.96, wp=1.23, ln=0.13, lp=0.13, fingers=1)\n"
-        "for name in ('PDLY2_1', 'FA'):\n"
-        f"    nets = build(load({str(CELLS)!r} + '/' + name + '.toml', defaults))\n"
+        "for name in ('PDLY2_1', 'FA_DUAL', 'FA_MIRROR'):\n"
+        f"    cell = load({str(CELLS)!r} + '/' + name + '.toml', defaults)\n"
+        "    nets = build(cell)\n"
         "    print(search(nets))\n"
         "    print(search(nets, limit=3))\n"
+        "    if name != 'FA_DUAL':\n"
+        "        print(cover(cell))\n"
+        "        print(cover(cell, limit=3))\n"
     )
     assert len(outputs_under_hash_seeds(script, ("0", "7", "4242"))) == 1
 

@@ -1,3 +1,4 @@
+import dataclasses
 import itertools
 import re
 from pathlib import Path
@@ -6,8 +7,9 @@ import networkx as nx
 import pytest
 
 from boltcell.cellsource import Cell, Stage, load
-from boltcell.expression import And, Lit, Or, literals, parse, signals, value
-from boltcell.network import build, conducts, evaluate, swap_construction
+from boltcell.expression import And, Or, literals, parse, signals, value
+from boltcell.network import build, conducts, evaluate, series_orders
+from lecture import mirror_construction, swap_construction
 from seeds import outputs_under_hash_seeds
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,6 +20,12 @@ LECTURE = [
     "A", "A.B", "A+B", "(A.B)+(C.(D+E))", "A*2", "A*4", "(A.SN)+(T1.S)", "A+B+C+D",
     "(A.B.C)+(D.(E+F))", "(A.B)+(D.C)+(B.C.D)", "(A+B+C).D", "(A.B)+(CI.(A+B))",
     "(A.B.CI)+(CON.(A+B+CI))", "((A+B).(C+(D.(E+F))))+(G.H)", "A*3.(B+C*2)", "(A*2+B).C",
+]
+
+
+REPEATED = [
+    "(A.B)+(C.(A+B))", "(A.B.C)+(D.(A+B+C))", "(A.B)+(A.C)", "(A+B).(A+C)", "(A.B)+(A.C)+(B.C)", "A*2",
+    "(A*2.B)+C", "A*3.(B+C*2)", "(A*2.B*3)+(C.(A+B))", "(A.B)+(B.C)+(C.A*2)", "((A+B).A)+B", "(A.B)+(D.C)+(B.C.D)",
 ]
 
 
@@ -88,17 +96,48 @@ def test_complementary_both_constructions(text):
         assert conducts(swapped, "S", "VDD", values) == (not down), values
 
 
+def self_dual(tree, names):
+    return all(value(tree, {name: 1 - bit for name, bit in values.items()}) != value(tree, values)
+               for values in vectors(names))
+
+
+def reversed_orders(cell):
+    """Every series group in the reverse of its spelled order, in both networks."""
+    def flip(orders):
+        return tuple((path, tuple(reversed(order))) for path, order in orders)
+    return tuple((flip(nmos), flip(pmos)) for nmos, pmos in next(iter(series_orders(cell))))
+
+
+def complementary(text):
+    """Every input vector: NMOS conducts exactly when f holds, each PMOS construction exactly when it does not."""
+    cell = stage_cell(text)
+    tree = cell.stages[0].tree
+    networks = [build(cell).pmos, build(cell, reversed_orders(cell)).pmos, swap_construction(tree, "S")]
+    nmos = [build(cell).nmos, build(cell, reversed_orders(cell)).nmos]
+    mirrored = self_dual(tree, cell.inputs)
+    if mirrored:
+        networks.append(mirror_construction(tree, "S"))
+        networks.append(build(dataclasses.replace(cell, stages=(dataclasses.replace(cell.stages[0], pmos="mirror"),))).pmos)
+    for values in vectors(cell.inputs):
+        expected = value(tree, values)
+        for graph in nmos:
+            assert conducts(graph, "S", "VSS", values) == expected, (text, values)
+        for graph in networks:
+            assert conducts(graph, "S", "VDD", values) != expected, (text, values)
+    return mirrored
+
+
 def test_complementary_every_shape_up_to_six_leaves():
     texts = corpus(6)
     assert len(texts) > 300
-    for text in texts:
-        cell = stage_cell(text)
-        nets = build(cell)
-        swapped = swap_construction(cell.stages[0].tree, "S")
-        for values in vectors(cell.inputs):
-            down = conducts(nets.nmos, "S", "VSS", values)
-            assert conducts(nets.pmos, "S", "VDD", values) != down, (text, values)
-            assert conducts(swapped, "S", "VDD", values) != down, (text, values)
+    mirrored = [text for text in texts if complementary(text)]
+    assert mirrored == ["A"]  # with distinct inputs only a single literal is self-dual
+
+
+def test_complementary_repeated_signals_and_stacks():
+    mirrored = [text for text in REPEATED if complementary(text)]
+    assert mirrored == ["(A.B)+(C.(A+B))", "(A.B.C)+(D.(A+B+C))", "(A.B)+(A.C)+(B.C)", "A*2", "(A*2.B*3)+(C.(A+B))",
+                        "(A.B)+(B.C)+(C.A*2)"]
 
 
 def test_dual_has_one_node_a_face():
@@ -223,7 +262,7 @@ def test_stages_share_rails_and_outputs():
 
 
 def test_adder_has_28_transistors():
-    nets = build(load(CELLS / "FA.toml", DEFAULTS))
+    nets = build(load(CELLS / "FA_DUAL.toml", DEFAULTS))
     assert nets.nmos.number_of_edges() + nets.pmos.number_of_edges() == 28
 
 
@@ -232,7 +271,7 @@ def test_same_result_under_other_hash_seeds():
         "from boltcell.cellsource import load\n"
         "from boltcell.network import build\n"
         "defaults = dict(wn=0.96, wp=1.23, ln=0.13, lp=0.13, fingers=1)\n"
-        "for name in ('PDLY2_1', 'FA'):\n"
+        "for name in ('PDLY2_1', 'FA_DUAL', 'FA_MIRROR'):\n"
         f"    nets = build(load({str(CELLS)!r} + '/' + name + '.toml', defaults))\n"
         "    for graph in (nets.nmos, nets.pmos):\n"
         "        print(sorted((key, sorted(data.items())) for _, _, key, data in graph.edges(keys=True, data=True)))\n"

@@ -106,7 +106,7 @@ def test_library_is_there():
 
 
 @pytest.mark.parametrize("path", LIBRARY + [
-    ROOT / "tests" / "cases" / "cells" / f"{name}.toml" for name in ("AOI_BANG", "DLYS2_2", "FA", "PDLY2_1")])
+    ROOT / "tests" / "cases" / "cells" / f"{name}.toml" for name in ("AOI_BANG", "DLYS2_2", "FA_DUAL", "FA_MIRROR", "PDLY2_1")])
 def test_project_cells_pass(path):
     check(path)
 

@@ -3,7 +3,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cellsource, euler, layout, magic, network, route, schematic, sizes
+from . import cellsource, euler, layout, magic, route, schematic, sizes
 from .rules import Rules
 
 GROWTH_SITES = 3
@@ -45,8 +45,8 @@ def build(rules: Rules, source: Path) -> Built:
         raise cellsource.CellSourceError(
             f"{source}: cell {cell.name}: the name differs from the file name {source.name}, "
             "and every view is named by the cell")
-    nets = network.build(cell)
-    cover = euler.search(nets)
+    cover = euler.cover(cell)
+    nets = cover.nets
     problems = euler.check(nets, cover.trails)
     if problems:
         raise layout.LayoutError(f"{cell.name}: invalid trail cover: {problems[0]}")

@@ -1,10 +1,11 @@
+import itertools
 import math
 import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .expression import ExpressionError, literals, parse
+from .expression import ExpressionError, literals, parse, signals, value
 
 
 class CellSourceError(ValueError):
@@ -21,6 +22,7 @@ class Stage:
     ln: float
     lp: float
     fingers: int
+    pmos: str = "dual"  # "dual" or "mirror"
 
 
 @dataclass(frozen=True)
@@ -35,11 +37,13 @@ class Cell:
 
 SIZES = ("wn", "wp", "ln", "lp", "fingers")
 MAX_FINGERS = 16
+PMOS = ("dual", "mirror")
+MAX_MIRROR_SIGNALS = 12  # a mirror stage is checked on all 2^n input vectors
 RAILS = ("VDD", "VSS")
 _FOLDED_RAILS = {rail.casefold() for rail in RAILS}
 
 _CELL_KEYS = ("name", "function", "inputs", "outputs", "stage")
-_STAGE_KEYS = ("out", "f") + SIZES
+_STAGE_KEYS = ("out", "f", "pmos") + SIZES
 _NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
 _INTERNAL = re.compile(r"(.+)_[np][0-9]+\Z", re.IGNORECASE)
 
@@ -193,7 +197,27 @@ def _stage(where, table, defaults):
     except ExpressionError as error:
         where.fail(f"f: {error}")
     sizes = {key: _size(where, key, table[key]) if key in table else defaults[key] for key in SIZES}
-    return Stage(out, f, tree, **sizes)
+    pmos = table.get("pmos", "dual")
+    if pmos not in PMOS:
+        where.fail(f"pmos must be one of {', '.join(repr(name) for name in PMOS)}, not {_type(pmos)}")
+    if pmos == "mirror":
+        _self_dual(where, tree)
+    return Stage(out, f, tree, **sizes, pmos=pmos)
+
+
+def _self_dual(where, tree):
+    """A mirror PMOS network conducts on f of the inverted inputs, which is !f only for a self-dual f."""
+    names = signals(tree)
+    if len(names) > MAX_MIRROR_SIGNALS:
+        where.fail(f"pmos = \"mirror\" is checked on every input vector, so f may have at most "
+                   f"{MAX_MIRROR_SIGNALS} signals, not {len(names)}")
+    for bits in itertools.product((0, 1), repeat=len(names)):
+        values = dict(zip(names, bits))
+        inverted = {name: 1 - bit for name, bit in values.items()}
+        if value(tree, inverted) == value(tree, values):
+            vector = " ".join(f"{name}={bit}" for name, bit in values.items())
+            where.fail(f"pmos = \"mirror\" needs a self-dual f, and f has the same value at {vector} "
+                       "and at its inverse, so the mirror network would not be complementary")
 
 
 def _connect(where, inputs, outputs, stages):

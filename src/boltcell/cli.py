@@ -56,7 +56,8 @@ def cmd_tcl(args) -> int:
         return _fail(f"cannot write the views of {name} in {out} ({error.strerror})")
 
     placement = built.placement
-    print(f"{name}: {len(built.cover.trails)} trails, {built.cover.breaks} breaks, "
+    least = "" if built.cover.exact else " (search limit reached, so not known to be the least)"
+    print(f"{name}: {len(built.cover.trails)} trails, {built.cover.breaks} breaks{least}, "
           f"row {placement.row_length / 1000:.3f} um, {placement.sites} sites, "
           f"{placement.width * table.t('height') / 1e6:.2f} um2, routed in {built.routed.attempts} attempts")
     return 0

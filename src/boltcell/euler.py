@@ -1,6 +1,8 @@
 import re
 from dataclasses import dataclass, field
 
+from . import network
+
 RAILS = ("VDD", "VSS")
 
 
@@ -23,6 +25,8 @@ class Cover:
     contacted_gaps: int = 0  # contacted diffusion gaps, the two ends of every trail included
     exact: bool = True
     expanded: int = 0
+    nets: object = field(default=None, compare=False, repr=False)  # the networks that the trails place
+    orders: tuple = ()  # series orders of those networks, as network.series_orders gives them
 
 
 def device_order(device):
@@ -238,24 +242,96 @@ class _Problem:
 
 
 _DEAD = (1 << 60, 0)  # cost of a state from which no valid cover follows
+LIMIT = 50000  # expanded states of one cover, over all series orders
 
 
 def _add(first, second):
     return (first[0] + second[0], first[1] + second[1])
 
 
-def search(nets, limit=200000):
-    """Fewest common trails, then fewest contacted gaps, by depth-first search with memoisation.
+def _less(first, second):
+    return (first[0] - second[0], first[1] - second[1])
+
+
+def _check_limit(limit):
+    if isinstance(limit, bool) or not isinstance(limit, int) or limit < 1:
+        raise ValueError(f"limit must be a positive integer, not {limit!r}")
+
+
+def search(nets, limit=LIMIT):
+    """Fewest common trails, then fewest contacted gaps, for networks whose series orders are fixed.
 
     limit counts expanded states. Once it is reached, every state not yet
     expanded is finished by always taking its best-ranked option, and the cover
     is returned with exact = False.
     """
-    if isinstance(limit, bool) or not isinstance(limit, int) or limit < 1:
-        raise ValueError(f"limit must be a positive integer, not {limit!r}")
+    _check_limit(limit)
     problem = _Problem(nets)
+    found = _search(problem, _DEAD, limit)
+    trails, expanded, exact = found[1:]
+    breaks, contacted = cost(nets, trails)
+    return Cover(trails, breaks, contacted, exact, expanded, nets, nets.orders)
+
+
+def cover(cell, limit=LIMIT):
+    """The least cover of a cell over every choice of series orders, each order searched as in search.
+
+    Orders are taken in the order of their lower bounds, and an order whose
+    bound cannot beat the best cover so far is not searched. limit counts the
+    states expanded over all orders, and also caps the number of orders looked
+    at. A cover cut short by either has exact = False.
+    """
+    _check_limit(limit)
+    exact = True
+    choices = []
+    for orders in network.series_orders(cell):
+        if len(choices) == limit:
+            exact = False
+            break
+        choices.append(orders)
+
+    ranked = []
+    for number, orders in enumerate(choices):
+        nets = network.build(cell, orders)
+        problem = _Problem(nets)
+        root = (None, None, (1 << len(problem.devices)) - 1, None)
+        ranked.append((problem.bound(root), number, nets, problem))
+    ranked.sort(key=lambda item: item[:2])
+
+    best = None
+    expanded = 0
+    for bound, _, nets, problem in ranked:
+        budget = best[0] if best else _DEAD
+        if bound >= budget:
+            continue
+        if expanded >= limit:
+            exact = False
+            break
+        found = _search(problem, budget, limit - expanded)
+        expanded += found[2]
+        exact = exact and found[3]
+        if found[0] < budget:
+            best = (found[0], found[1], nets)
+        if not found[3]:
+            break
+    _, trails, nets = best
+    breaks, contacted = cost(nets, trails)
+    return Cover(trails, breaks, contacted, exact, expanded, nets, nets.orders)
+
+
+def _search(problem, budget, limit):
+    """(cost, trails, expanded states, exact) of the least cover cheaper than budget, by depth-first search.
+
+    A cover that cannot beat budget gives cost >= budget and no trails. Every
+    state is searched for an outcome cheaper than its own budget, which is its
+    parent's budget or best so far, less the cost of the step to it. A state
+    that finds one keeps its exact cost in memo. A state that does not keeps
+    its budget in floor as a lower bound, and is searched again only under a
+    larger budget.
+    """
     root = (None, None, (1 << len(problem.devices)) - 1, None)
     memo = {}  # state -> (cost, (column, next state) or None)
+    floor = {}  # state -> a cost that the state cannot go below
     exact = True
 
     def finished(state):
@@ -267,34 +343,48 @@ def search(nets, limit=200000):
             return True
         return False
 
+    def frame(state, budget):
+        bound = max(problem.bound(state), floor.get(state, (0, 0)))
+        return [state, problem.ranked(state), 0, _DEAD, None, bound, budget]
+
     # An explicit stack, because a long chain of columns would pass the
     # interpreter's recursion limit. An option is skipped when its bound cannot
-    # beat the best outcome so far, and a state is done when its best outcome
-    # meets its own bound, so every value kept in memo stays exact.
+    # beat the best outcome so far or the budget, and a state is done when its
+    # best outcome meets its own bound.
     expanded = 0
     stack = []
     if not finished(root):
-        stack.append([root, problem.ranked(root), 0, _DEAD, None, problem.bound(root)])
+        stack.append(frame(root, budget))
         expanded = 1
     while stack:
-        frame = stack[-1]
-        state, options, position, best, choice, bound = frame
-        if position == len(options) or best <= bound or options[position][0] >= best:
-            memo[state] = (best, choice)
+        current = stack[-1]
+        state, options, position, best, choice, bound, ceiling = current
+        limit_here = min(best, ceiling)
+        if position == len(options) or best <= bound or options[position][0] >= limit_here:
+            if best < ceiling:
+                memo[state] = (best, choice)
+            else:
+                floor[state] = max(floor.get(state, (0, 0)), ceiling)
             stack.pop()
             continue
         _, _, added, column, following = options[position]
+        child_budget = _less(limit_here, added)
         if finished(following):
             total = _add(added, memo[following][0])
             if total < best:
-                frame[3], frame[4] = total, (column, following)
-            frame[2] += 1
+                current[3], current[4] = total, (column, following)
+            current[2] += 1
+        elif floor.get(following, (0, 0)) >= child_budget:
+            current[2] += 1
         elif expanded >= limit:
             exact = False
             _greedy(problem, following, memo, finished)
         else:
             expanded += 1
-            stack.append([following, problem.ranked(following), 0, _DEAD, None, problem.bound(following)])
+            stack.append(frame(following, child_budget))
+
+    if root not in memo:
+        return (budget, [], expanded, exact)
 
     # TRAILS
     trails = []
@@ -309,8 +399,7 @@ def search(nets, limit=200000):
             trail.append(problem.column(column))
     if trail:
         trails.append(trail)
-    breaks, contacted = cost(nets, trails)
-    return Cover(trails, breaks, contacted, exact, expanded)
+    return (memo[root][0], trails, expanded, exact)
 
 
 def _greedy(problem, state, memo, finished):

@@ -1,8 +1,10 @@
+import itertools
 from dataclasses import dataclass
+from functools import lru_cache
 
 import networkx as nx
 
-from .expression import And, Lit, Or
+from .expression import And, Lit, Or, render
 
 VDD = "VDD"
 VSS = "VSS"
@@ -14,6 +16,7 @@ class Networks:
     pmos: nx.MultiGraph
     inputs: tuple
     outputs: tuple
+    orders: tuple = ()  # per stage, (NMOS orders, PMOS orders), see series_orders
 
 
 class _Names:
@@ -27,19 +30,77 @@ class _Names:
         return name
 
 
-def build(cell):
+# SERIES ORDERS
+# A series group is an And node of the tree in the NMOS network, and an Or node
+# in the dual PMOS network (an And node in a mirror one). Its order is the
+# sequence of its item indices from the stage output towards the rail, and the
+# orders of a network are ((path of the node, order), ...) sorted by path.
+
+def series_groups(tree, kind, path=()):
+    """(path, node) of every node of the given kind, paths as item indices from the root."""
+    if isinstance(tree, Lit):
+        return []
+    found = [(path, tree)] if isinstance(tree, kind) else []
+    for index, item in enumerate(tree.items):
+        found += series_groups(item, kind, path + (index,))
+    return found
+
+
+def _orders_of_group(node):
+    """Item orders of one group, the spelled order first, one order for each sequence of distinct items."""
+    texts = [render(item) for item in node.items]
+    seen = set()
+    for order in itertools.permutations(range(len(node.items))):
+        sequence = tuple(texts[index] for index in order)
+        if sequence not in seen:
+            seen.add(sequence)
+            yield order
+
+
+def _orders_of_network(tree, kind):
+    groups = series_groups(tree, kind)
+    for choice in itertools.product(*(list(_orders_of_group(node)) for _, node in groups)):
+        yield tuple((path, order) for (path, _), order in zip(groups, choice))
+
+
+def _stage_orders(stage):
+    if stage.pmos == "mirror":
+        for nmos in _orders_of_network(stage.tree, And):
+            yield (nmos, nmos)
+        return
+    for nmos in _orders_of_network(stage.tree, And):
+        for pmos in _orders_of_network(stage.tree, Or):
+            yield (nmos, pmos)
+
+
+def series_orders(cell):
+    """Every choice of series orders of a cell, the spelled orders first, generated lazily."""
+    return itertools.product(*(list(_stage_orders(stage)) for stage in cell.stages))
+
+
+def spelled_orders(cell):
+    return next(iter(series_orders(cell)))
+
+
+# CONSTRUCTION
+
+def build(cell, orders=None):
     """NMOS and PMOS networks of a whole cell, one edge a transistor keyed by device id.
 
     Every edge carries gate, w, l, stage, kind, dual, and drain and source, the
-    drain being the terminal nearer the stage output.
+    drain being the terminal nearer the stage output. orders gives the series
+    orders of every stage; without it every group keeps its spelled order.
     """
+    orders = tuple(orders) if orders is not None else spelled_orders(cell)
+    if len(orders) != len(cell.stages):
+        raise ValueError(f"cell {cell.name}: {len(orders)} series orders for {len(cell.stages)} stages")
     nmos = nx.MultiGraph()
     pmos = nx.MultiGraph()
     nmos.add_node(VSS)
     pmos.add_node(VDD)
     number = 0
-    for index, stage in enumerate(cell.stages):
-        for gate, ndrain, nsource, pdrain, psource in _stage_devices(stage):
+    for index, (stage, order) in enumerate(zip(cell.stages, orders)):
+        for gate, ndrain, nsource, pdrain, psource in _stage_devices(stage, *order):
             nid, pid = f"MN{number}", f"MP{number}"
             common = {"gate": gate, "stage": index}
             nmos.add_edge(ndrain, nsource, key=nid, w=stage.wn, l=stage.ln, kind="n", dual=pid,
@@ -47,18 +108,25 @@ def build(cell):
             pmos.add_edge(pdrain, psource, key=pid, w=stage.wp, l=stage.lp, kind="p", dual=nid,
                           drain=pdrain, source=psource, **common)
             number += 1
-    return Networks(nmos, pmos, tuple(cell.inputs), tuple(cell.outputs))
+    return Networks(nmos, pmos, tuple(cell.inputs), tuple(cell.outputs), orders)
 
 
-def _stage_devices(stage):
+def _stage_devices(stage, nmos_orders, pmos_orders):
     nnames = _Names(stage.out, "n")
     pnames = _Names(stage.out, "p")
-    edges = _place(stage.tree, stage.out, VSS, And, nnames)
-    duals = _dual([(top, bottom) for _, top, bottom in edges], stage.out, VSS, VDD, pnames)
+    nedges = _place(stage.tree, stage.out, VSS, And, nnames, dict(nmos_orders))
+    if stage.pmos == "mirror":
+        pedges = _place(stage.tree, stage.out, VDD, And, pnames, dict(pmos_orders))
+    else:
+        arcs, pnames.count = _dual(stage.tree, stage.out)
+        pedges = _reorder(stage.tree, arcs, dict(pmos_orders))
 
     # STACKS, THEN FINGERS
+    # Devices are numbered in the spelled order of their literals, whatever the series orders.
     devices = []
-    for (literal, top, bottom), (drain, source) in zip(edges, duals):
+    for path in sorted(nedges):
+        literal, top, bottom = nedges[path]
+        drain, source = pedges[path][-2:]
         nchain = _chain(top, bottom, literal.depth, nnames)
         pchain = _chain(drain, source, literal.depth, pnames)
         for nhalf, phalf in zip(nchain, pchain):
@@ -67,18 +135,19 @@ def _stage_devices(stage):
     return devices
 
 
-def _place(tree, top, bottom, series, names):
-    """(literal, top, bottom) edges of a series-parallel network, top nearer the stage output."""
+def _place(tree, top, bottom, series, names, orders, path=()):
+    """{path: (literal, top, bottom)} of a series-parallel network, top nearer the stage output."""
     if isinstance(tree, Lit):
-        return [(tree, top, bottom)]
-    edges = []
+        return {path: (tree, top, bottom)}
+    edges = {}
     if isinstance(tree, series):
+        order = orders.get(path, tuple(range(len(tree.items))))
         nodes = [top] + [names() for _ in tree.items[1:]] + [bottom]
-        for item, upper, lower in zip(tree.items, nodes, nodes[1:]):
-            edges.extend(_place(item, upper, lower, series, names))
+        for index, upper, lower in zip(order, nodes, nodes[1:]):
+            edges.update(_place(tree.items[index], upper, lower, series, names, orders, path + (index,)))
     else:
-        for item in tree.items:
-            edges.extend(_place(item, top, bottom, series, names))
+        for index, item in enumerate(tree.items):
+            edges.update(_place(item, top, bottom, series, names, orders, path + (index,)))
     return edges
 
 
@@ -87,9 +156,69 @@ def _chain(top, bottom, depth, names):
     return list(zip(nodes, nodes[1:]))
 
 
+def _leaves(tree, path=()):
+    if isinstance(tree, Lit):
+        return [path]
+    return [leaf for index, item in enumerate(tree.items) for leaf in _leaves(item, path + (index,))]
+
+
+def _node_at(tree, path):
+    for index in path:
+        tree = tree.items[index]
+    return tree
+
+
+def _reorder(tree, arcs, orders):
+    """PMOS arcs {leaf path: (drain, source)} with the series groups of the dual put in the given orders.
+
+    The dual's own order sets which junction nodes the group has. Each item then
+    moves, with every device inside it, to the position that the order gives.
+    """
+    arcs = dict(arcs)
+    for path, order in sorted(orders.items()):
+        node = _node_at(tree, path)
+        items = []
+        for index in range(len(node.items)):
+            leaves = _leaves(node.items[index], path + (index,))
+            heads = {arcs[leaf][1] for leaf in leaves}
+            tails = {arcs[leaf][0] for leaf in leaves}
+            (top,) = tails - heads
+            (bottom,) = heads - tails
+            items.append((leaves, top, bottom))
+        junctions = [_group_top(items)]
+        chain = []
+        while len(chain) < len(items):
+            index = next(index for index, item in enumerate(items) if item[1] == junctions[-1])
+            chain.append(index)
+            junctions.append(items[index][2])
+        for position, index in enumerate(order):
+            leaves, top, bottom = items[index]
+            rename = {top: junctions[position], bottom: junctions[position + 1]}
+            for leaf in leaves:
+                drain, source = arcs[leaf]
+                arcs[leaf] = (rename.get(drain, drain), rename.get(source, source))
+    return arcs
+
+
+def _group_top(items):
+    bottoms = {bottom for _, _, bottom in items}
+    (top,) = [top for _, top, _ in items if top not in bottoms]
+    return top
+
+
 # DUAL GRAPH
 
-def _dual(edges, out, rail, supply, names):
+@lru_cache(maxsize=256)
+def _dual(tree, out):
+    """({leaf path: (drain, source)} of the face dual of a stage's NMOS network, count of inner nodes)."""
+    names = _Names(out, "p")
+    nedges = _place(tree, out, VSS, And, _Names(out, "n"), {})
+    paths = sorted(nedges)
+    arcs = _faces([nedges[path][1:] for path in paths], out, VSS, VDD, names)
+    return dict(zip(paths, arcs)), names.count
+
+
+def _faces(edges, out, rail, supply, names):
     """(drain, source) in the dual network for every (top, bottom) edge."""
 
     # Every edge, the virtual one included, is split at a middle node so that the
@@ -147,19 +276,6 @@ def _dual(edges, out, rail, supply, names):
             if face not in face_names:
                 face_names[face] = names()
     return [(face_names[tail], face_names[head]) for tail, head in arcs]
-
-
-def swap_construction(tree, out="OUT"):
-    """PMOS network by swapping series and parallel on the tree, between out and VDD."""
-    names = _Names(out, "p")
-    graph = nx.MultiGraph()
-    number = 0
-    for literal, top, bottom in _place(tree, out, VDD, Or, names):
-        for drain, source in _chain(top, bottom, literal.depth, names):
-            graph.add_edge(drain, source, key=f"MP{number}", gate=literal.name, kind="p",
-                           drain=drain, source=source)
-            number += 1
-    return graph
 
 
 # EVALUATION

@@ -1,4 +1,4 @@
-name = "FA"
+name = "FA_MIRROR"
 function = "CO = (A.B)+(CI.(A+B)); S = A^B^CI"
 inputs = ["A", "B", "CI"]
 outputs = ["CO", "S"]
@@ -6,10 +6,12 @@ outputs = ["CO", "S"]
 [[stage]]
 out = "CON"
 f = "(A.B)+(CI.(A+B))"
+pmos = "mirror"
 
 [[stage]]
 out = "SN"
 f = "(A.B.CI)+(CON.(A+B+CI))"
+pmos = "mirror"
 
 [[stage]]
 out = "CO"

@@ -1,0 +1,20 @@
+name = "FA_DUAL"
+function = "CO = (A.B)+(CI.(A+B)); S = A^B^CI"
+inputs = ["A", "B", "CI"]
+outputs = ["CO", "S"]
+
+[[stage]]
+out = "CON"
+f = "(A.B)+(CI.(A+B))"
+
+[[stage]]
+out = "SN"
+f = "(A.B.CI)+(CON.(A+B+CI))"
+
+[[stage]]
+out = "CO"
+f = "CON"
+
+[[stage]]
+out = "S"
+f = "SN"
