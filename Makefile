@@ -46,6 +46,7 @@ signoff: cells
 check:
 	@start=$$(date +%s); $(MAKE) --no-print-directory cells && echo "time: make cells $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(PYTHON) -m pytest -q && echo "time: pytest $$(( $$(date +%s) - start )) s"
+	@echo "listed misses (tests/cases/misses.txt):" && { grep . tests/cases/misses.txt || echo "none"; }
 	@start=$$(date +%s); signoff run signoff/bolt.toml && echo "time: signoff run $$(( $$(date +%s) - start )) s"
 
 clean:

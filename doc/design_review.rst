@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, by three reviewers who each looked for one kind of failure (ordinary operation, limits and errors, budgets) and reported only faults they could show with a case. The table keeps every finding with the test or run that covers it now, or the open item and the work that will cover it. A second reading of the plan raised three more cases, which follow the table.
+The plan was reviewed before any design work by three reviewers who each looked for one kind of failure (ordinary operation, limits and errors, budgets) and reported only faults they could show with a case. A second round followed two measurements of the landed tool. The tables keep every finding with the test or run that covers it now, or the open item and the work that will cover it. A second reading of the plan raised three more cases, which follow the tables.
 
 First review
 ------------
@@ -41,9 +41,45 @@ First review
    * - R7
      - A brute force over all placements of six columns took 28 s a gate in Python.
      - Orders and pairings are enumerated, orientations are picked by a dynamic programme along the row, and six columns is the cap.
-     - pending: the brute force comes with the work that completes the networks. tests/test_euler.py already compares the search with a separate exact programme on a corpus, in about 10 s for the whole of pytest.
+     - tests/test_orders.py ``test_corpus_against_the_brute_force`` runs the brute force of tests/brute.py on every gate of tests/cases/corpus.toml in both spellings, alone and with an output inverter. It enumerates series orders, pairings and column orders, with orientations by a dynamic programme along the row, and takes 7 s for the corpus on one thread. ``test_brute_force_refuses_more_columns`` holds the cap at six columns. CI prints the duration of every slow test.
 
 Noted and not a fault: whether specify delays taken from the typical table could fall outside the slow table's range. No case was shown.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - id
+     - finding
+     - change to the plan
+     - covered by
+   * - orders
+     - The break count depended on how the expression was spelled, because the spelling set the NMOS series orders and networkx's embedding the PMOS ones, and neither the search nor the brute force permuted them. ``(A.B)+(C.D)+E`` got one break and ``(A.B)+E+(C.D)`` none.
+     - The order of every series group in both networks is a variable of the trail search, and the cover keeps the networks of its orders for the layout and the schematic.
+     - tests/test_orders.py: ``test_both_spellings_cost_the_same`` on every gate of the corpus, ``test_brute_force_finds_the_order_that_the_spelling_hides`` on the case above, ``test_reordered_dual_is_the_first_method_in_that_order``, and in tests/test_schematic.py ``test_schematic_has_the_orders_of_the_cover``. The score command (tests/score.py) finds no gate whose break count depends on the spelling in 200 random gates from seed 1.
+   * - R8
+     - PDLY2_1's trail orders ask two or three nets to cross a trail where one Metal1 track passes.
+     - Placement enumerates every least-cost cover and drops a placement whose crossing demand exceeds a trail's capacity.
+     - pending: ``plan:cell:PDLY2_1`` until the placement stage and the router for complex gates exist.
+   * - R9
+     - The router costs 58 ms a net on PDLY2_1, which breaks the budget of ``make cells`` at 48 placements and 10 rounds.
+     - Placements are pruned first, later rounds reroute only the nets in conflict, and the counts come from a measurement of PDLY2_1.
+     - pending with the router (``plan:cell:PDLY2_1``).
+   * - R10
+     - A pad centred in DLYS2_1's second A column overlaps the stepped VSS Activ beside it.
+     - Each pad window is clipped against the Activ of both neighbouring gaps.
+     - pending with the router. DLYS2_1's pads are clean in signoff drc today.
+   * - R11
+     - An equal-cost cover with the AOI22's NMOS stacks swapped fails LVS if it is placed after the schematic is written.
+     - The schematic is written from the networks of the cover that is placed.
+     - tests/test_schematic.py ``test_schematic_has_the_orders_of_the_cover`` and ``test_built_schematic_is_the_cover_of_dlys2_1``. The placement stage that may pick another cover is pending with the router.
+   * - R12
+     - Every trail of the AOI22 ends in one row on a net inside it, so PDLY2_1 needs two breaks and 13 sites.
+     - The plan states two breaks and 13 sites.
+     - tests/test_euler.py ``test_pdly2_1_over_every_series_order`` holds the break count at two. The row length is pending with the layout (``plan:cell:PDLY2_1``).
 
 Second reading of the plan
 --------------------------
@@ -61,7 +97,7 @@ Three more cases were raised by reading the plan and the specification. Each was
    * - S1
      - PDLY2_1's tap select: with A at 1, S falling opens the T1.S branch before SN rises, so both pull-down branches of Z are briefly off. The schematic run (``pdly2_select.sp`` at typ, slow and fast, S edges of 0.0966 ns to 2.5 ns) shows Z rising by up to 167 mV, while X leaves its rail by at most 3.9 mV. The consensus term A.T1 removes the hazard but makes the fall at X 64 ps to 78 ps slower.
      - The planned AOI22 is kept. The rule joins the specification: a select input that changes with A held moves X by at most 5 % of VDD at every corner, for PDLY2_1 and for PDLY4_1's tap select.
-     - rows ``pdly2_glitch`` and ``pdly4_glitch``, pending until the cells are drawn. Their benches rerun the select deck on the extracted netlist, where a slower SN widens the window.
+     - rows ``pdly2_glitch`` and ``pdly4_glitch``, pending until the cells are drawn. Their benches rerun the select deck on the extracted netlist, where a slower SN widens the window. The deck puts the PMOS pair on A and SN at VDD, while the cover that the tool now chooses for PDLY2_1 puts it at Z, so the figures above describe another netlist until the study is rerun on PDLY2_1 as drawn.
    * - S2
      - Hold is fixed by the shorter edge. On the shorter edge the planned DLYS2_1 and DLYS4_1 give 21.3 and 21.5 ps/um2 against 23.5 ps/um2 for sg13g2_dlygate4sd3_1 (ngspice, typ). For 400 ps on both edges in whole cells ours still need less area (21.78 um2 against 29.03 um2 or more). A first-stage PMOS of 0.45 um lengthens the shorter edge of both cells and evens the edges.
      - DLYS2_1 is drawn with a first-stage Wp of 0.45 um (shorter edge 164.1 ps against 154.5 ps). Datasheet delay and delay per um2 use the shorter of rise and fall, for kit cells too. The rule joins the specification: every cell needs less area than the kit's buffers and dlygate cells in series need for its shorter-edge delay on both edges, at every corner.

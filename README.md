@@ -2,7 +2,27 @@
 
 bolt-stack draws static CMOS cells for IHP SG13G2 from their Boolean expressions, and holds a library of dense delay and hold-fix cells built with it. Block teams use the cells to fix hold after clock-tree synthesis in less area than the kit's buffers and dlygate cells.
 
-A cell source (cells/CELL.toml) lists the stages of the cell, each one complex gate `OUT = !(f)`. The tool `boltcell` builds the NMOS network of every stage, takes the PMOS network as its dual graph, searches a common Euler trail through both, places the columns, routes poly and Metal1 inside the cell and writes a Magic Tcl script. Magic 8.3 draws the GDS and the LEF from it, and a KLayout step sets the pSD bands of the kit's template. The schematic is written from the graphs, never from the layout.
+A cell source (cells/CELL.toml) lists the stages of the cell, each one complex gate `OUT = !(f)`. The tool `boltcell` builds the NMOS network of every stage, takes the PMOS network as its dual graph, searches common Euler trails through both, places the columns, routes poly and Metal1 inside the cell and writes a Magic Tcl script. Magic 8.3 draws the GDS and the LEF from it, and a KLayout step sets the pSD bands of the kit's template. The schematic is written from the networks that the trail search chose, never from the layout.
+
+## Networks and trails
+
+A dual graph is unique only up to the order of the devices in each series group, so the order of every series group in both networks is a variable of the trail search, not of the spelling or of networkx's planar embedding. `(A.B)+(C.D)+E` and `(A.B)+E+(C.D)` get the same cover. The search tries every choice of orders, best lower bound first, and skips a choice whose bound cannot beat the best cover so far. Within one choice it is a depth-first search over (NMOS net, PMOS net, devices left) with memoisation. The cover keeps the networks of its orders, and the layout and the schematic are written from them, so LVS, benches and layout describe one netlist.
+
+A stage whose function is self-dual may ask for `pmos = "mirror"`, which gives its PMOS network the NMOS topology and gates. The tool refuses it for any other stage after checking every input vector.
+
+The search counts the states that it expands over all choices of orders, and stops at 50000, which also caps the number of choices looked at. It then finishes the cover with the best-ranked moves, and the tcl step's summary line says that the cover is not known to be the least. The conventional adder needs 18662 states, PDLY2_1 293 and DLYS2_1 3.
+
+The tests check the networks and the search against constructions of their own:
+
+| test | what it compares |
+|---|---|
+| tests/test_network.py | for every AND/OR expression of up to six distinct inputs, and a fixed set with repeated signals and stacks, on every input vector: the NMOS network conducts exactly when f holds, and the PMOS network exactly when it does not, for the face dual in two series orders, the lecture's first method and, on self-dual stages, the mirror |
+| tests/test_orders.py | the dual in any series order against the first method in that order, as labelled graphs; both spellings of every gate in tests/cases/corpus.toml against each other; the cover of every gate, alone and with an output inverter, against the brute force; the mirror adder's break count against the bound from its odd nets |
+| tests/test_euler.py | the trail search on fixed orders against a separate exact programme, the validity function on broken covers, and the search limit |
+
+The brute force (tests/brute.py) builds both networks by the first method in every series order, tries every pairing of same-signal devices and every column order, and picks the source and drain orientations of each order with a dynamic programme along the row. It takes at most six columns, and the lecture's seven-column exercise S = AB + DC + BCD is run at seven (1.3 s). A mismatch is printed by `make check` from tests/cases/misses.txt and does not fail the tests. The list is empty in the run below.
+
+`python3 tests/score.py --seed N --count M` draws M random gates of up to six columns from seed N and prints, as a score, how many have a break count above the brute force's and how many change their break count when respelled. Seed 1 with 200 gates gives 0 and 0, against 31 that would depend on the spelling if the search kept the spelled orders (50 s on one thread).
 
 ## Setting up and running
 
@@ -43,6 +63,7 @@ Sizes and counts are checked against the rule table before anything is drawn. A 
 | stack depth (`A*N`) | at most 8 |
 | fingers | at most 16 |
 | row | the least row that the columns need (gates at their L, Gat.b between them, a contacted end at each side and Act.b for abutment) within 64 sites (30.72 um) |
+| `pmos` | `"dual"` (the default) or `"mirror"`, and a mirror stage's f has at most 12 signals, because it is checked on every input vector |
 
 ## Sign-off configuration
 
@@ -86,5 +107,5 @@ The study of the second review's cases (`python3 benches/review/run_review.py`) 
 | mag/, spice/, lef/ | generated views, committed |
 | benches/review/ | ngspice decks and runner of the study of the second review's cases |
 | signoff/ | bolt.toml, bolt.limits.toml and pending |
-| tests/ | pytest, with tests/cases for inputs we write (cell sources, rule tables, views and build cases) and tests/faults for the deliberate test bugs |
+| tests/ | pytest, the first PMOS method (lecture.py), the brute force (brute.py) and the score command (score.py), with tests/cases for inputs we write (cell sources, rule tables, views, build cases, the corpus of small gates and the list of misses) and tests/faults for the deliberate test bugs |
 | doc/ | template.md, design_review.rst and review_cases.md |
