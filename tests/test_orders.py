@@ -119,6 +119,16 @@ def test_wrong_number_of_orders():
         build(gate_cell("A.B"), spelled_orders(gate_cell("A.B")) * 2)
 
 
+def test_least_order_found_first_or_later():
+    # Spelled one way the least order comes first, spelled the other way it comes later.
+    first = gate_cell("(A.B)+E+(C.D)")
+    later = gate_cell("(A.B)+(C.D)+E")
+    assert search(build(first)).breaks == 0 and search(build(later)).breaks == 1
+    found_first, found_later = cover(first), cover(later)
+    assert found_first.orders == spelled_orders(first) and found_first.breaks == 0
+    assert found_later.orders != spelled_orders(later) and found_later.breaks == 0
+
+
 def test_the_issue_cases_agree():
     first = cover(gate_cell("(A.B)+(C.D)+E", True))
     second = cover(gate_cell("(A.B)+E+(C.D)", True))
@@ -302,7 +312,10 @@ def test_score_command():
     assert any(line.startswith("depend on spelling: ") for line in lines)
 
 
-def test_score_command_refuses_a_bad_count():
-    result = subprocess.run([sys.executable, str(ROOT / "tests" / "score.py"), "--seed", "1", "--count", "0"],
+@pytest.mark.parametrize("arguments", [["--seed", "1", "--count", "0"], ["--seed", "1", "--count", "x"],
+                                       ["--count", "3"], ["--seed", "one", "--count", "3"]])
+def test_score_command_refuses_bad_arguments(arguments):
+    result = subprocess.run([sys.executable, str(ROOT / "tests" / "score.py"), *arguments],
                             capture_output=True, text=True)
-    assert result.returncode != 0
+    assert result.returncode == 2 and result.stdout == ""
+    assert "score.py: error:" in result.stderr

@@ -10,7 +10,7 @@ A dual graph is unique only up to the order of the devices in each series group,
 
 A stage whose function is self-dual may ask for `pmos = "mirror"`, which gives its PMOS network the NMOS topology and gates. The tool refuses it for any other stage after checking every input vector.
 
-The search counts the states that it expands over all choices of orders, and stops at 50000, which also caps the number of choices looked at. It then finishes the cover with the best-ranked moves, and the tcl step's summary line says that the cover is not known to be the least. The conventional adder needs 18662 states, PDLY2_1 293 and DLYS2_1 3.
+The search counts the states that it expands over all choices of orders, and stops at 50000, which also caps the number of choices looked at. It then finishes the cover with the best-ranked moves, and the tcl step's summary line says that the cover is not known to be the least. A run of `euler.cover` on this checkout on 2026-12-19 counted 18662 states for the conventional adder (tests/cases/cells/FA_DUAL.toml), 18 for the mirror adder, 293 for PDLY2_1 and 3 for DLYS2_1.
 
 The tests check the networks and the search against constructions of their own:
 
@@ -20,7 +20,7 @@ The tests check the networks and the search against constructions of their own:
 | tests/test_orders.py | the dual in any series order against the first method in that order, as labelled graphs; both spellings of every gate in tests/cases/corpus.toml against each other; the cover of every gate, alone and with an output inverter, against the brute force; the mirror adder's break count against the bound from its odd nets |
 | tests/test_euler.py | the trail search on fixed orders against a separate exact programme, the validity function on broken covers, and the search limit |
 
-The brute force (tests/brute.py) builds both networks by the first method in every series order, tries every pairing of same-signal devices and every column order, and picks the source and drain orientations of each order with a dynamic programme along the row. It takes at most six columns, and the lecture's seven-column exercise S = AB + DC + BCD is run at seven (1.3 s). A mismatch is printed by `make check` from tests/cases/misses.txt and does not fail the tests. The list is empty in the run below.
+The brute force (tests/brute.py) builds both networks by the first method in every series order, tries every pairing of same-signal devices and every column order, and picks the source and drain orientations of each order with a dynamic programme along the row. It takes at most six columns, and the lecture's seven-column exercise S = AB + DC + BCD is run at seven, which took 1.3 s to 1.8 s in runs on this machine. A mismatch is written to tests/cases/misses.txt, which `make check` prints, and does not fail the tests. The list was empty in the CI run of the table below.
 
 `python3 tests/score.py --seed N --count M` draws M random gates of up to six columns from seed N and prints, as a score, how many have a break count above the brute force's and how many change their break count when respelled. Seed 1 with 200 gates gives 0 and 0, against 31 that would depend on the spelling if the search kept the spelled orders (50 s on one thread).
 
@@ -89,11 +89,11 @@ DLYS2_1 keeps the architecture's four sites. Its row is 1.69 um of Activ, not 1.
 
 | step | time | run |
 |---|---|---|
-| install (`pip install -e ".[test]"`) | 7 s | `bash .ci/run` in a fresh clone with an empty HOME and boltcell not installed, 2026-12-19, 8 cores |
+| install (`pip install -e ".[test]"`) | 8 s | `bash .ci/run` in a fresh clone with an empty HOME and boltcell not installed, 2026-12-19, 8 cores |
 | `make cells`, DLYS2_1 | 2 s | the same run |
-| pytest | 23 s | the same run |
-| `signoff run signoff/bolt.toml`, whole, with the lower_spacing fault | 22 s | the same run |
-| `bash .ci/run`, from the install step to the verdict | 54 s | the same run |
+| pytest, 568 tests, one thread | 51 s | the same run, whose log lists the ten slowest tests (the brute force on the corpus 7.2 s) |
+| `signoff run signoff/bolt.toml`, whole, with the lower_spacing fault | 27 s | the same run |
+| `bash .ci/run`, from the install step to the verdict | 87 s | the same run |
 
 The study of the second review's cases (`python3 benches/review/run_review.py`) is not part of CI. It takes 100 s on one thread.
 
