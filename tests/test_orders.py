@@ -40,9 +40,9 @@ def columns(text):
 def corpus_cases():
     for gate in CORPUS:
         for spelling in gate["spellings"]:
-            yield gate["name"], spelling, False
+            yield gate, spelling, False
             if columns(spelling) + 1 <= MAX_COLUMNS:
-                yield gate["name"], spelling, True
+                yield gate, spelling, True
 
 
 def case_name(name, spelling, inverter):
@@ -164,7 +164,7 @@ def test_both_spellings_cost_the_same(gate):
     for inverter in (False, True):
         costs = set()
         for spelling in gate["spellings"]:
-            found = cover(gate_cell(spelling, inverter))
+            found = cover(gate_cell(spelling, inverter, gate.get("pmos", "dual")))
             assert found.exact
             assert check(found.nets, found.trails) == []
             costs.add((found.breaks, found.contacted_gaps))
@@ -174,15 +174,15 @@ def test_both_spellings_cost_the_same(gate):
 def test_corpus_against_the_brute_force():
     misses = []
     compared = 0
-    for name, spelling, inverter in corpus_cases():
-        cell = gate_cell(spelling, inverter)
+    for gate, spelling, inverter in corpus_cases():
+        cell = gate_cell(spelling, inverter, gate.get("pmos", "dual"))
         found = cover(cell)
         assert found.exact
         widest = WIDEST_GATE if not inverter else MAX_COLUMNS
         best = brute_force(cell, widest)
         compared += 1
         if (found.breaks, found.contacted_gaps) != best:
-            misses.append(f"{case_name(name, spelling, inverter)}: search {found.breaks} breaks and "
+            misses.append(f"{case_name(gate['name'], spelling, inverter)}: search {found.breaks} breaks and "
                           f"{found.contacted_gaps} contacted gaps, brute force {best[0]} and {best[1]}")
     record("brute force", misses)
     assert compared == sum(1 for _ in corpus_cases())
@@ -278,6 +278,21 @@ def test_limit_of_orders_and_states():
     found = cover(chain(2), limit=1)
     assert not found.exact
     assert check(found.nets, found.trails) == []
+
+
+def test_orders_looked_at_just_past_the_cap():
+    cell = load(CELLS / "PDLY2_1.toml", DEFAULTS)
+    assert len(list(series_orders(cell))) == 8
+    assert cover(cell, orders=8).exact
+    short = cover(cell, orders=7)
+    assert not short.exact
+    assert check(short.nets, short.trails) == []
+
+
+@pytest.mark.parametrize("orders", [0, -1, 1.5, True, "8", None])
+def test_bad_cap_of_orders(orders):
+    with pytest.raises(ValueError, match="orders must be a positive integer"):
+        cover(gate_cell("A.B"), orders=orders)
 
 
 def test_cover_limit_just_past_what_is_needed():

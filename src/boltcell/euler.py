@@ -243,6 +243,7 @@ class _Problem:
 
 _DEAD = (1 << 60, 0)  # cost of a state from which no valid cover follows
 LIMIT = 50000  # expanded states of one cover, over all series orders
+ORDERS = 5040  # choices of series orders looked at, every order of seven items in one group
 
 
 def _add(first, second):
@@ -253,9 +254,9 @@ def _less(first, second):
     return (first[0] - second[0], first[1] - second[1])
 
 
-def _check_limit(limit):
+def _check_limit(limit, name="limit"):
     if isinstance(limit, bool) or not isinstance(limit, int) or limit < 1:
-        raise ValueError(f"limit must be a positive integer, not {limit!r}")
+        raise ValueError(f"{name} must be a positive integer, not {limit!r}")
 
 
 def search(nets, limit=LIMIT):
@@ -273,26 +274,28 @@ def search(nets, limit=LIMIT):
     return Cover(trails, breaks, contacted, exact, expanded, nets, nets.orders)
 
 
-def cover(cell, limit=LIMIT):
+def cover(cell, limit=LIMIT, orders=ORDERS):
     """The least cover of a cell over every choice of series orders, each order searched as in search.
 
     Orders are taken in the order of their lower bounds, and an order whose
     bound cannot beat the best cover so far is not searched. limit counts the
-    states expanded over all orders, and also caps the number of orders looked
-    at. A cover cut short by either has exact = False.
+    states expanded over all orders, and orders caps the choices of orders
+    looked at, the spelled orders first. A cover cut short by either has
+    exact = False.
     """
     _check_limit(limit)
+    _check_limit(orders, "orders")
     exact = True
     choices = []
-    for orders in network.series_orders(cell):
-        if len(choices) == limit:
+    for choice in network.series_orders(cell):
+        if len(choices) == orders:
             exact = False
             break
-        choices.append(orders)
+        choices.append(choice)
 
     ranked = []
-    for number, orders in enumerate(choices):
-        nets = network.build(cell, orders)
+    for number, choice in enumerate(choices):
+        nets = network.build(cell, choice)
         problem = _Problem(nets)
         root = (None, None, (1 << len(problem.devices)) - 1, None)
         ranked.append((problem.bound(root), number, nets, problem))

@@ -113,3 +113,8 @@ spellings = ["(A.B)+(C.(A+B))", "((B+A).C)+(B.A)"]
 [[gate]]
 name = "stacked_aoi21"
 spellings = ["(A*2.B)+C", "C+(B.A*2)"]
+
+[[gate]]
+name = "majority_mirror"
+spellings = ["(A.B)+(C.(A+B))", "((B+A).C)+(B.A)"]
+pmos = "mirror"

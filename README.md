@@ -4,26 +4,6 @@ bolt-stack draws static CMOS cells for IHP SG13G2 from their Boolean expressions
 
 A cell source (cells/CELL.toml) lists the stages of the cell, each one complex gate `OUT = !(f)`. The tool `boltcell` builds the NMOS network of every stage, takes the PMOS network as its dual graph, searches common Euler trails through both, places the columns, routes poly and Metal1 inside the cell and writes a Magic Tcl script. Magic 8.3 draws the GDS and the LEF from it, and a KLayout step sets the pSD bands of the kit's template. The schematic is written from the networks that the trail search chose, never from the layout.
 
-## Networks and trails
-
-A dual graph is unique only up to the order of the devices in each series group, so the order of every series group in both networks is a variable of the trail search, not of the spelling or of networkx's planar embedding. `(A.B)+(C.D)+E` and `(A.B)+E+(C.D)` get the same cover. The search tries every choice of orders, best lower bound first, and skips a choice whose bound cannot beat the best cover so far. Within one choice it is a depth-first search over (NMOS net, PMOS net, devices left) with memoisation. The cover keeps the networks of its orders, and the layout and the schematic are written from them, so LVS, benches and layout describe one netlist.
-
-A stage whose function is self-dual may ask for `pmos = "mirror"`, which gives its PMOS network the NMOS topology and gates. The tool refuses it for any other stage after checking every input vector.
-
-The search counts the states that it expands over all choices of orders, and stops at 50000, which also caps the number of choices looked at. It then finishes the cover with the best-ranked moves, and the tcl step's summary line says that the cover is not known to be the least. A run of `euler.cover` on this checkout on 2026-12-19 counted 18662 states for the conventional adder (tests/cases/cells/FA_DUAL.toml), 18 for the mirror adder, 293 for PDLY2_1 and 3 for DLYS2_1.
-
-The tests check the networks and the search against constructions of their own:
-
-| test | what it compares |
-|---|---|
-| tests/test_network.py | for every AND/OR expression of up to six distinct inputs, and a fixed set with repeated signals and stacks, on every input vector: the NMOS network conducts exactly when f holds, and the PMOS network exactly when it does not, for the face dual in two series orders, the lecture's first method and, on self-dual stages, the mirror |
-| tests/test_orders.py | the dual in any series order against the first method in that order, as labelled graphs; both spellings of every gate in tests/cases/corpus.toml against each other; the cover of every gate, alone and with an output inverter, against the brute force; the mirror adder's break count against the bound from its odd nets |
-| tests/test_euler.py | the trail search on fixed orders against a separate exact programme, the validity function on broken covers, and the search limit |
-
-The brute force (tests/brute.py) builds both networks by the first method in every series order, tries every pairing of same-signal devices and every column order, and picks the source and drain orientations of each order with a dynamic programme along the row. It takes at most six columns, and the lecture's seven-column exercise S = AB + DC + BCD is run at seven, which took 1.3 s to 1.8 s in runs on this machine. A mismatch is written to tests/cases/misses.txt, which `make check` prints, and does not fail the tests. The list was empty in the CI run of the table below.
-
-`python3 tests/score.py --seed N --count M` draws M random gates of up to six columns from seed N and prints, as a score, how many have a break count above the brute force's and how many change their break count when respelled. Seed 1 with 200 gates gives 0 and 0, against 31 that would depend on the spelling if the search kept the spelled orders (50 s on one thread).
-
 ## Setting up and running
 
 The machine needs Magic 8.3, netgen, KLayout, ngspice 45, Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT` and the sign-off command `signoff`. A fresh machine is set up by the two commands below, run from the repository's root.
@@ -64,6 +44,26 @@ Sizes and counts are checked against the rule table before anything is drawn. A 
 | fingers | at most 16 |
 | row | the least row that the columns need (gates at their L, Gat.b between them, a contacted end at each side and Act.b for abutment) within 64 sites (30.72 um) |
 | `pmos` | `"dual"` (the default) or `"mirror"`, and a mirror stage's f has at most 12 signals, because it is checked on every input vector |
+
+## Networks and trails
+
+A dual graph is unique only up to the order of the devices in each series group, so the order of every series group in both networks is a variable of the trail search, not of the spelling or of networkx's planar embedding. `(A.B)+(C.D)+E` and `(A.B)+E+(C.D)` get the same cover. The search tries every choice of orders, best lower bound first, and skips a choice whose bound cannot beat the best cover so far. Within one choice it is a depth-first search over (NMOS net, PMOS net, devices left) with memoisation. The cover keeps the networks of its orders, and the layout and the schematic are written from them, so LVS, benches and layout describe one netlist.
+
+A stage whose function is self-dual may ask for `pmos = "mirror"`, which gives its PMOS network the NMOS topology and gates. The tool refuses it for any other stage after checking every input vector.
+
+The search counts the states that it expands over all choices of orders and stops at 50000. It looks at no more than 5040 choices of orders (every order of one group of seven distinct items), the spelled orders first. When the state count is reached, the cover being searched is finished with the best-ranked moves. When either count is reached, the tcl step's summary line says that the cover is not known to be the least. A run of `euler.cover` on this checkout on 2026-12-19 counted 18662 states for the conventional adder (tests/cases/cells/FA_DUAL.toml), 18 for the mirror adder, 293 for PDLY2_1 and 3 for DLYS2_1.
+
+The tests check the networks and the search against constructions of their own:
+
+| test | what it compares |
+|---|---|
+| tests/test_network.py | for every AND/OR expression of up to six distinct inputs, and a fixed set with repeated signals and stacks, on every input vector: the NMOS network conducts exactly when f holds, and the PMOS network exactly when it does not, for the face dual in two series orders, the lecture's first method and, on self-dual stages, the mirror |
+| tests/test_orders.py | the dual in any series order against the first method in that order, as labelled graphs; both spellings of every gate in tests/cases/corpus.toml against each other; the cover of every gate, alone and with an output inverter, against the brute force; the mirror adder's break count against the bound from its odd nets |
+| tests/test_euler.py | the trail search on fixed orders against a separate exact programme, the validity function on broken covers, and the search limit |
+
+The brute force (tests/brute.py) builds both networks by the first method in every series order, tries every pairing of same-signal devices and every column order, and picks the source and drain orientations of each order with a dynamic programme along the row. It takes at most six columns, and the lecture's seven-column exercise S = AB + DC + BCD is run at seven, which took 1.3 s to 1.8 s in runs on this machine. A mismatch is written to tests/cases/misses.txt, which `make check` prints, and does not fail the tests. The list was empty in the CI run of the table below.
+
+`python3 tests/score.py --seed N --count M` draws M random gates of up to six columns from seed N and prints, as a score, how many have a break count above the brute force's and how many change their break count when respelled. Seed 1 with 200 gates gives 0 and 0, against 31 that would depend on the spelling if the search kept the spelled orders (50 s on one thread).
 
 ## Sign-off configuration
 
