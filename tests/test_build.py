@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from boltcell import cli, views
+from boltcell import cli, euler, views
 from seeds import outputs_under_hash_seeds
 from test_gds import read_built
 
@@ -148,6 +148,23 @@ def test_name_that_differs_from_the_file_name_overwrites_nothing(tmp_path, capsy
                        "OTHER.toml, and every view is named by the cell")
     assert left(out, "OTHER") == []
     assert {path.read_text() for path in views.paths(out, "DLYS2_1").values()} == {"from an earlier build\n"}
+
+
+# SUMMARY LINE
+def test_summary_line_says_when_the_cover_is_not_known_to_be_least(tmp_path, capsys, monkeypatch):
+    whole = euler.cover
+    monkeypatch.setattr(euler, "cover", lambda cell: whole(cell, limit=1))
+    assert cli.main(["tcl", str(ROOT / "cells" / "DLYS2_1.toml"), "--rules", str(RULES),
+                     "--out", str(tmp_path)]) == 0
+    line = capsys.readouterr().out.strip()
+    assert "breaks (search limit reached, so not known to be the least), row " in line
+
+
+def test_summary_line_of_a_least_cover(tmp_path, capsys):
+    assert cli.main(["tcl", str(ROOT / "cells" / "DLYS2_1.toml"), "--rules", str(RULES),
+                     "--out", str(tmp_path)]) == 0
+    line = capsys.readouterr().out.strip()
+    assert line.startswith("DLYS2_1: 1 trails, 0 breaks, row 1.690 um, 4 sites, 7.26 um2, routed in ")
 
 
 # TEST SET-UP
