@@ -289,6 +289,13 @@ def test_orders_looked_at_just_past_the_cap():
     assert check(short.nets, short.trails) == []
 
 
+def test_a_long_series_group_is_not_listed_before_the_cap():
+    # Twelve items in one group have 479001600 orders, so only a lazy enumeration ends.
+    found = cover(gate_cell("A.B.C.D.E.F.G.H.I.J.K.L", True), orders=10)
+    assert not found.exact and found.breaks == 0
+    assert check(found.nets, found.trails) == []
+
+
 @pytest.mark.parametrize("orders", [0, -1, 1.5, True, "8", None])
 def test_bad_cap_of_orders(orders):
     with pytest.raises(ValueError, match="orders must be a positive integer"):

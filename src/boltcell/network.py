@@ -57,9 +57,20 @@ def _orders_of_group(node):
             yield order
 
 
+def _product(makers):
+    """itertools.product over fresh iterators from makers, without listing any factor first."""
+    if not makers:
+        yield ()
+        return
+    for first in makers[0]():
+        for rest in _product(makers[1:]):
+            yield (first,) + rest
+
+
 def _orders_of_network(tree, kind):
     groups = series_groups(tree, kind)
-    for choice in itertools.product(*(list(_orders_of_group(node)) for _, node in groups)):
+    makers = [lambda node=node: _orders_of_group(node) for _, node in groups]
+    for choice in _product(makers):
         yield tuple((path, order) for (path, _), order in zip(groups, choice))
 
 
@@ -74,8 +85,12 @@ def _stage_orders(stage):
 
 
 def series_orders(cell):
-    """Every choice of series orders of a cell, the spelled orders first, generated lazily."""
-    return itertools.product(*(list(_stage_orders(stage)) for stage in cell.stages))
+    """Every choice of series orders of a cell, the spelled orders first.
+
+    The choices are generated one at a time, because a group of twelve items
+    alone has 479001600 orders and the search looks at only the first few thousand.
+    """
+    return _product([lambda stage=stage: _stage_orders(stage) for stage in cell.stages])
 
 
 def spelled_orders(cell):
@@ -185,12 +200,10 @@ def _reorder(tree, arcs, orders):
             (top,) = tails - heads
             (bottom,) = heads - tails
             items.append((leaves, top, bottom))
-        junctions = [_group_top(items)]
-        chain = []
-        while len(chain) < len(items):
-            index = next(index for index, item in enumerate(items) if item[1] == junctions[-1])
-            chain.append(index)
-            junctions.append(items[index][2])
+        bottoms = {bottom for _, _, bottom in items}
+        junctions = [next(top for _, top, _ in items if top not in bottoms)]
+        while len(junctions) <= len(items):
+            junctions.append(next(bottom for _, top, bottom in items if top == junctions[-1]))
         for position, index in enumerate(order):
             leaves, top, bottom = items[index]
             rename = {top: junctions[position], bottom: junctions[position + 1]}
@@ -198,12 +211,6 @@ def _reorder(tree, arcs, orders):
                 drain, source = arcs[leaf]
                 arcs[leaf] = (rename.get(drain, drain), rename.get(source, source))
     return arcs
-
-
-def _group_top(items):
-    bottoms = {bottom for _, _, bottom in items}
-    (top,) = [top for _, top, _ in items if top not in bottoms]
-    return top
 
 
 # DUAL GRAPH
