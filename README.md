@@ -91,8 +91,8 @@ DLYS2_1 keeps the architecture's four sites. Its row is 1.69 um of Activ, not 1.
 |---|---|---|
 | install (`pip install -e ".[test]"`) | 7 s | `bash .ci/run` in a fresh clone with an empty HOME and boltcell not installed, 2026-12-19, 8 cores |
 | `make cells`, DLYS2_1 | 2 s | the same run |
-| pytest, 582 tests, one thread | 48 s | the same run, whose log lists the ten slowest tests (the brute force on the corpus 6.9 s) |
-| `signoff run signoff/bolt.toml`, whole, with the lower_spacing fault | 24 s | the same run |
+| pytest, 583 tests, one thread | 48 s | the same run, whose log lists the ten slowest tests (the brute force on the corpus 6.7 s) |
+| `signoff run signoff/bolt.toml`, whole, with the lower_spacing fault | 25 s | the same run |
 | `bash .ci/run`, from the install step to the verdict | 83 s | the same run |
 
 The study of the second review's cases (`python3 benches/review/run_review.py`) is not part of CI. It takes 100 s on one thread.
