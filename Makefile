@@ -7,7 +7,7 @@ CELLS := DLYS2_1
 RULES := rules/sg13g2.toml
 SOURCES := $(shell find src/boltcell -name '*.py')
 
-.PHONY: all cells views test signoff check clean
+.PHONY: all cells cases views test signoff check reach clean
 .SECONDARY:
 .DELETE_ON_ERROR:
 
@@ -29,6 +29,21 @@ build/mag/%.tcl build/spice/%.spice: cells/%.toml $(RULES) $(SOURCES) build/.pac
 build/gds/%.gds build/lef/%.lef: build/mag/%.tcl build/spice/%.spice $(RULES)
 	$(PYTHON) -m boltcell.cli gds $* --rules $(RULES) --out build
 
+# TEST CASE CELLS
+# Every cell source of tests/cases/cells, built to measure the builder. A source that the builder
+# refuses or cannot route gives its message as its result, which is not an error here.
+CASES := $(basename $(notdir $(wildcard tests/cases/cells/*.toml)))
+
+cases: $(foreach cell,$(CASES),build/cases/$(cell).result)
+	@cat $^
+
+build/cases/%.result: tests/cases/cells/%.toml $(RULES) $(SOURCES) build/.packages
+	@mkdir -p build/cases
+	@if $(PYTHON) -m boltcell.cli tcl $< --rules $(RULES) --out build/cases > build/cases/$*.log 2>&1 \
+	  && $(PYTHON) -m boltcell.cli gds $* --rules $(RULES) --out build/cases >> build/cases/$*.log 2>&1; \
+	then grep "^$*:" build/cases/$*.log > $@; \
+	else echo "$*: stopped: $$(tail -n 1 build/cases/$*.log)" > $@; fi
+
 # copies the built views over the committed ones
 views: cells
 	for cell in $(CELLS); do \
@@ -48,6 +63,10 @@ check:
 	@start=$$(date +%s); $(PYTHON) -m pytest -q && echo "time: pytest $$(( $$(date +%s) - start )) s"
 	@echo "listed misses (tests/cases/misses.txt):" && { grep . tests/cases/misses.txt || echo "none"; }
 	@start=$$(date +%s); signoff run signoff/bolt.toml && echo "time: signoff run $$(( $$(date +%s) - start )) s"
+
+# score of the small corpus gates, never part of check
+reach: build/.packages
+	$(PYTHON) tests/reach.py
 
 clean:
 	rm -rf build

@@ -59,13 +59,15 @@ paint nsd
 # POLY
 box 0.485um 0.300um 0.615um 3.480um
 paint poly
-box 0.485um 1.605um 0.925um 1.905um
+box 0.485um 0.730um 0.925um 0.860um
 paint poly
-box 0.555um 1.605um 0.855um 1.905um
+box 0.485um 2.050um 0.770um 2.180um
+paint poly
+box 0.555um 1.965um 0.855um 2.265um
 paint poly
 box 0.795um 0.300um 0.925um 3.480um
 paint poly
-box 1.250um 1.605um 1.550um 1.905um
+box 1.250um 1.510um 1.550um 1.810um
 paint poly
 box 1.335um 0.300um 1.465um 3.480um
 paint poly
@@ -73,29 +75,29 @@ paint poly
 # NDC
 box 0.185um 0.550um 0.345um 0.710um
 paint ndc
-box 1.065um 0.710um 1.225um 0.870um
+box 1.065um 0.630um 1.225um 0.790um
 paint ndc
-box 1.575um 0.710um 1.735um 0.870um
+box 1.575um 0.785um 1.735um 0.945um
 paint ndc
-box 1.575um 1.050um 1.735um 1.210um
+box 1.575um 1.125um 1.735um 1.285um
 paint ndc
 
 # PDC
-box 0.185um 2.995um 0.345um 3.155um
+box 0.185um 2.920um 0.345um 3.080um
 paint pdc
-box 1.050um 2.995um 1.210um 3.155um
+box 1.050um 3.070um 1.210um 3.230um
 paint pdc
-box 1.575um 2.265um 1.735um 2.425um
+box 1.575um 2.140um 1.735um 2.300um
 paint pdc
-box 1.575um 2.605um 1.735um 2.765um
+box 1.575um 2.480um 1.735um 2.640um
 paint pdc
-box 1.575um 2.945um 1.735um 3.105um
+box 1.575um 2.820um 1.735um 2.980um
 paint pdc
 
 # PC
-box 0.625um 1.675um 0.785um 1.835um
+box 0.625um 2.035um 0.785um 2.195um
 paint pc
-box 1.320um 1.675um 1.480um 1.835um
+box 1.320um 1.580um 1.480um 1.740um
 paint pc
 
 # PSC
@@ -123,45 +125,39 @@ box 0.000um -0.220um 1.920um 0.220um
 paint metal1
 box 0.000um 3.560um 1.920um 4.000um
 paint metal1
-box 0.185um 0.500um 0.345um 1.420um
+box 0.185um 0.500um 0.345um 3.130um
 paint metal1
-box 0.185um 1.260um 1.125um 1.420um
+box 0.185um 1.580um 1.480um 1.740um
 paint metal1
-box 0.185um 2.360um 0.345um 3.205um
+box 0.625um 1.985um 0.785um 2.245um
 paint metal1
-box 0.185um 2.360um 1.125um 2.520um
+box 0.625um 2.020um 1.040um 2.180um
 paint metal1
-box 0.400um 1.600um 0.560um 2.180um
+box 0.785um 2.020um 0.880um 2.245um
 paint metal1
-box 0.400um 1.625um 0.785um 1.785um
+box 0.880um 2.020um 1.040um 2.600um
 paint metal1
-box 0.560um 1.625um 0.785um 1.885um
+box 1.050um 0.220um 1.210um 0.790um
 paint metal1
-box 0.965um 1.260um 1.125um 2.520um
+box 1.050um 0.630um 1.225um 0.790um
 paint metal1
-box 0.965um 1.625um 1.480um 1.785um
+box 1.050um 3.020um 1.210um 3.560um
 paint metal1
-box 1.050um 2.945um 1.210um 3.720um
+box 1.065um 0.580um 1.225um 0.840um
 paint metal1
-box 1.065um 0.060um 1.225um 0.920um
+box 1.320um 1.530um 1.480um 1.790um
 paint metal1
-box 1.320um 1.625um 1.480um 1.885um
+box 1.360um 1.180um 1.830um 1.340um
 paint metal1
-box 1.360um 1.180um 1.820um 1.340um
+box 1.360um 2.020um 1.735um 2.180um
 paint metal1
-box 1.360um 2.315um 1.575um 2.600um
+box 1.575um 0.735um 1.735um 1.340um
 paint metal1
-box 1.360um 2.315um 1.735um 2.475um
+box 1.575um 2.020um 1.830um 2.300um
 paint metal1
-box 1.575um 0.660um 1.735um 1.260um
+box 1.575um 2.090um 1.735um 3.030um
 paint metal1
-box 1.575um 1.100um 1.820um 1.260um
-paint metal1
-box 1.575um 2.215um 1.735um 3.155um
-paint metal1
-box 1.575um 2.215um 1.820um 2.375um
-paint metal1
-box 1.660um 1.100um 1.820um 2.375um
+box 1.670um 1.180um 1.830um 2.195um
 paint metal1
 
 # PORTS
@@ -170,7 +166,7 @@ label X c metal1
 port make 1
 port class output
 port use signal
-box 0.475um 1.675um 0.485um 1.685um
+box 0.955um 2.095um 0.965um 2.105um
 label A c metal1
 port make 2
 port class input

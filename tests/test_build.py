@@ -153,7 +153,7 @@ def test_name_that_differs_from_the_file_name_overwrites_nothing(tmp_path, capsy
 # SUMMARY LINE
 def test_summary_line_says_when_the_cover_is_not_known_to_be_least(tmp_path, capsys, monkeypatch):
     whole = euler.cover
-    monkeypatch.setattr(euler, "cover", lambda cell: whole(cell, limit=1))
+    monkeypatch.setattr(euler, "cover", lambda cell, limit, orders: whole(cell, limit=1, orders=orders))
     assert cli.main(["tcl", str(ROOT / "cells" / "DLYS2_1.toml"), "--rules", str(RULES),
                      "--out", str(tmp_path)]) == 0
     line = capsys.readouterr().out.strip()

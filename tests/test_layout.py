@@ -44,9 +44,11 @@ def test_wide_first_stage_gives_the_architecture_arithmetic():
 
 
 def test_cell_grows_a_site_just_past_four():
+    # pSD.c 0.18 less the band's 0.07 overhang keeps Activ 0.11 from each side, more than half of Act.b
     site = TABLE.t("site")
-    assert layout.cell_sites(TABLE, 4 * site - TABLE["Act.b"]) == 4
-    assert layout.cell_sites(TABLE, 4 * site - TABLE["Act.b"] + 5) == 5
+    assert TABLE.row_margin() == 110
+    assert layout.cell_sites(TABLE, 4 * site - 220) == 4
+    assert layout.cell_sites(TABLE, 4 * site - 220 + 5) == 5
 
 
 # BUILT CELL
@@ -60,10 +62,10 @@ def test_dlys2_1_is_four_sites(dlys2_1):
     assert dlys2_1.placement.width == 1920
 
 
-def test_activ_keeps_half_a_space_from_the_sides(dlys2_1):
+def test_activ_keeps_the_row_margin_from_the_sides(dlys2_1):
     diffusion = [s.box for s in dlys2_1.placement.shapes if s.layer in ("ndiff", "pdiff")]
-    assert min(b.x1 for b in diffusion) >= TABLE["Act.b"] // 2
-    assert max(b.x2 for b in diffusion) <= dlys2_1.placement.width - TABLE["Act.b"] // 2
+    assert min(b.x1 for b in diffusion) >= TABLE.row_margin()
+    assert max(b.x2 for b in diffusion) <= dlys2_1.placement.width - TABLE.row_margin()
 
 
 def test_devices_stay_in_their_row_windows(dlys2_1):
@@ -113,7 +115,7 @@ def test_every_signal_pin_holds_two_track_points(dlys2_1):
 
 
 def test_poly_contacts_keep_gat_b_between_signals(dlys2_1):
-    pads = dlys2_1.placement.pads
+    pads = dlys2_1.routed.pads
     pad = TABLE["Cnt.a"] + 2 * TABLE["Cnt.d"]
     for a, b in itertools.combinations(pads, 2):
         if a.net != b.net:

@@ -20,11 +20,11 @@ def test_committed_script_is_complete():
     assert views.check_script((ROOT / "mag" / "DLYS2_1.tcl").read_text(), "DLYS2_1") == 1920
 
 
-@pytest.mark.parametrize("cut", [97, 191, 195])
-def test_script_cut_short_is_refused(cut):
+@pytest.mark.parametrize("left_off", [96, 5, 1])  # lines cut from the end
+def test_script_cut_short_is_refused(left_off):
     lines = (ROOT / "mag" / "DLYS2_1.tcl").read_text().splitlines()
     with pytest.raises(ViewError, match="does not end in its end line"):
-        views.check_script("\n".join(lines[:cut]) + "\n", "DLYS2_1")
+        views.check_script("\n".join(lines[:-left_off]) + "\n", "DLYS2_1")
 
 
 def test_script_of_another_cell_is_refused():

@@ -3,11 +3,11 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cellsource, euler, layout, magic, route, schematic, sizes
+from . import cellsource, euler, layout, magic, placement, route, schematic, sizes
 from .rules import Rules
 
-GROWTH_SITES = 3
-SHIFTS = (0, -40, 40, -80, 80)
+GROWTH_SITES = 2  # sites added one at a time to a cell that does not route
+PLACEMENTS = 8  # placements routed at one width, best first
 
 
 @dataclass
@@ -15,6 +15,7 @@ class Built:
     cell: object
     nets: object
     cover: object
+    plan: object
     placement: object
     routed: object
     tcl: str
@@ -28,15 +29,6 @@ def defaults(rules: Rules) -> dict:
             "ln": rules["Gat.a"] / 1000, "lp": rules["Gat.a"] / 1000, "fingers": 1}
 
 
-def route_order(nets) -> list:
-    """Rails, then nets in both rows, then the rest, each group by name."""
-    names = set(nets.nmos.nodes) | set(nets.pmos.nodes)
-    names |= {data["gate"] for graph in (nets.nmos, nets.pmos) for _, _, data in graph.edges(data=True)}
-    both = sorted(n for n in names if n in nets.nmos.nodes and n in nets.pmos.nodes and n not in layout.RAILS)
-    rest = sorted(n for n in names if n not in both and n not in layout.RAILS)
-    return ["VSS", "VDD"] + both + rest
-
-
 def build(rules: Rules, source: Path) -> Built:
     source = Path(source)
     cell = cellsource.load(source, defaults(rules))
@@ -45,29 +37,30 @@ def build(rules: Rules, source: Path) -> Built:
         raise cellsource.CellSourceError(
             f"{source}: cell {cell.name}: the name differs from the file name {source.name}, "
             "and every view is named by the cell")
-    cover = euler.cover(cell)
-    nets = cover.nets
-    problems = euler.check(nets, cover.trails)
-    if problems:
-        raise layout.LayoutError(f"{cell.name}: invalid trail cover: {problems[0]}")
+    covers = euler.least_covers(cell)
+    for cover in covers:
+        problems = euler.check(cover.nets, cover.trails)
+        if problems:
+            raise layout.LayoutError(f"{cell.name}: invalid trail cover: {problems[0]}")
     ports = list(cell.outputs) + list(cell.inputs)
-    order = route_order(nets)
 
-    least = None
+    least = layout.cell_sites(rules, layout.row_length(rules, covers[0].nets, covers[0].trails))
+    tried = 0
     last_error = None
-    for extra in range(GROWTH_SITES + 1):
-        for shift in SHIFTS:
-            placement = layout.place(rules, nets, cover.trails, cell.name, shift=shift,
-                                     sites=(least + extra) if least else None)
-            least = least or placement.sites
-            if extra and placement.sites != least + extra:
-                continue
+    for sites in range(least, least + GROWTH_SITES + 1):
+        plans, dropped = placement.plans(rules, cell.name, covers, sites)
+        for plan in plans[:PLACEMENTS]:
+            drawn = layout.place(rules, plan.cover.nets, plan.trails, cell.name, sites)
+            tried += 1
             try:
-                routed = route.route(rules, placement, ports, order)
+                routed = route.route(rules, drawn, ports)
             except route.RouteError as error:
                 last_error = error
                 continue
-            tcl = magic.write(placement, routed, cell, schematic.source_name(source), rules.t("height"))
-            spice = schematic.write(cell, nets)
-            return Built(cell, nets, cover, placement, routed, tcl, spice)
-    raise layout.LayoutError(f"{cell.name} does not route in {least + GROWTH_SITES} sites: {last_error}")
+            tcl = magic.write(drawn, routed, cell, schematic.source_name(source), rules.t("height"))
+            spice = schematic.write(cell, plan.cover.nets, plan.trails)
+            return Built(cell, plan.cover.nets, plan.cover, plan, drawn, routed, tcl, spice)
+        if not plans and last_error is None:
+            last_error = f"every one of its {dropped} placements asks more nets to cross a trail than it can pass"
+    raise layout.LayoutError(f"{cell.name} does not route in {least + GROWTH_SITES} sites "
+                             f"({tried} placements routed): {last_error}")

@@ -59,7 +59,7 @@ def cmd_tcl(args) -> int:
     least = "" if built.cover.exact else " (search limit reached, so not known to be the least)"
     print(f"{name}: {len(built.cover.trails)} trails, {built.cover.breaks} breaks{least}, "
           f"row {placement.row_length / 1000:.3f} um, {placement.sites} sites, "
-          f"{placement.width * table.t('height') / 1e6:.2f} um2, routed in {built.routed.attempts} attempts")
+          f"{placement.width * table.t('height') / 1e6:.2f} um2, routed in {built.routed.rounds} rounds")
     return 0
 
 

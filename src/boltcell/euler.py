@@ -1,5 +1,6 @@
 import re
 from dataclasses import dataclass, field
+from functools import lru_cache
 
 from . import network
 
@@ -47,8 +48,12 @@ def _edges(graph):
 
 # CONTACTS
 
+@lru_cache(maxsize=512)
 def contacted_nets(nets):
-    """Per row, the nets that need a contact wherever they fall between two columns."""
+    """Per row, the nets that need a contact wherever they fall between two columns.
+
+    The sets are shared between callers, so they must not be changed.
+    """
     ports = set(nets.inputs) | set(nets.outputs)
     gates = {data["gate"] for graph in (nets.nmos, nets.pmos) for _, _, data in graph.edges(data=True)}
     rows = {}
@@ -320,6 +325,103 @@ def cover(cell, limit=LIMIT, orders=ORDERS):
     _, trails, nets = best
     breaks, contacted = cost(nets, trails)
     return Cover(trails, breaks, contacted, exact, expanded, nets, nets.orders)
+
+
+COVERS = 128  # least covers handed to placement
+
+
+def least_covers(cell, count=COVERS, limit=LIMIT, orders=ORDERS):
+    """The least cover of a cell, then other covers of the same cost, up to count in all.
+
+    Other covers are other groupings of the devices into trails, other paths
+    inside a trail, and the same under other series orders. Each grouping is
+    listed once, in the search's own order and direction of its trails. limit
+    counts the states expanded by the enumeration over all orders.
+    """
+    _check_limit(count, "count")
+    best = cover(cell, limit, orders)
+    found = [best]
+    if not best.trails:
+        return found
+    target = (len(best.trails), best.contacted_gaps)
+    seen = {tuple(map(tuple, best.trails))}
+    expanded = 0
+    for number, choice in enumerate(network.series_orders(cell)):
+        if number == orders or len(found) == count or expanded >= limit:
+            break
+        nets = network.build(cell, choice)
+        problem = _Problem(nets)
+        root = (None, None, (1 << len(problem.devices)) - 1, None)
+        if problem.bound(root) > target:
+            continue
+        walk = _Walk(problem, target, limit - expanded)
+        for trails in walk:
+            key = tuple(map(tuple, trails))
+            if key in seen:
+                continue
+            seen.add(key)
+            breaks, contacted = cost(nets, trails)
+            found.append(Cover(trails, breaks, contacted, best.exact, best.expanded, nets, nets.orders))
+            if len(found) == count:
+                break
+        expanded += walk.expanded
+    return found
+
+
+class _Walk:
+    """Every cover of exactly the target cost, as lists of trails.
+
+    A depth-first walk that leaves a move whose bound passes what is left of
+    the target in either part, and remembers the states that led to no cover
+    with what was left at the time.
+    """
+
+    def __init__(self, problem, target, limit):
+        self.problem = problem
+        self.target = target
+        self.limit = limit
+        self.expanded = 0
+
+    def __iter__(self):
+        problem = self.problem
+        root = (None, None, (1 << len(problem.devices)) - 1, None)
+        dead = set()
+        frames = [[root, self.target, problem.ranked(root), 0, False]]  # state, left, options, next, found below
+        moves = []
+        while frames:
+            current = frames[-1]
+            state, left, options, position, _ = current
+            if position == len(options) or self.expanded >= self.limit:
+                if not current[4]:
+                    dead.add((state, left))
+                frames.pop()
+                if frames:
+                    moves.pop()
+                    frames[-1][4] = frames[-1][4] or current[4]
+                continue
+            current[3] += 1
+            outcome, _, added, move, following = options[position]
+            rest = _less(left, added)
+            if outcome[0] > left[0] or outcome[1] > left[1] or (following, rest) in dead:
+                continue
+            if not following[2]:
+                if rest == (0, int(following[0] is not None)):
+                    current[4] = True
+                    yield _trails(problem, moves + [move])
+                continue
+            self.expanded += 1
+            moves.append(move)
+            frames.append([following, rest, problem.ranked(following), 0, False])
+
+
+def _trails(problem, moves):
+    trails = [[]]
+    for move in moves:
+        if move is None:
+            trails.append([])
+        else:
+            trails[-1].append(problem.column(move))
+    return [trail for trail in trails if trail]
 
 
 def _search(problem, budget, limit):

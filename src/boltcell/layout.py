@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 from dataclasses import dataclass, field
+from functools import lru_cache
 
 from .euler import contacted_nets
 from .rules import Rules
@@ -51,13 +52,14 @@ class Stack:
     net: str
     row: str  # "n" or "p"
     x: int  # cut centre
-    cuts: list  # cut centre y, ordered from the preferred one outwards
+    cuts: list  # cut centre y, bottom to top
+    gap: int  # index of the gap over the whole row, ends of trails included
     chosen: list = field(default_factory=list)
 
 
 @dataclass
 class Pad:
-    """Poly contact of one group of neighbouring gates of one signal."""
+    """Poly contact, centred on x and y."""
     net: str
     x: int
     y: int
@@ -70,9 +72,8 @@ class Placement:
     sites: int
     columns: list  # (Column, gate x1, gate x2)
     trails: list  # per trail, (x of Activ start, x of Activ end)
-    shapes: list  # fixed shapes: diffusion, poly, wells, ties
+    shapes: list  # fixed shapes: diffusion, poly columns, wells, ties
     stacks: list
-    pads: list
     row_length: int
 
 
@@ -110,12 +111,16 @@ def row_length(rules: Rules, nets, trails) -> int:
     return total
 
 
+@lru_cache(maxsize=512)
+def _devices(graph) -> dict:
+    return {key: data for _, _, key, data in graph.edges(keys=True, data=True)}
+
+
 def _device(nets, row, device) -> dict:
-    graph = nets.nmos if row == "n" else nets.pmos
-    for _, _, key, data in graph.edges(keys=True, data=True):
-        if key == device:
-            return data
-    raise LayoutError(f"device {device} not in the network")
+    found = _devices(nets.nmos if row == "n" else nets.pmos).get(device)
+    if found is None:
+        raise LayoutError(f"device {device} not in the network")
+    return found
 
 
 def _height(nets, row, device) -> int:
@@ -169,28 +174,33 @@ def _trail_length(rules: Rules, nets, trail) -> int:
 
 
 def cell_sites(rules: Rules, length: int) -> int:
-    needed = length + rules["Act.b"]  # half of Act.b on each side
+    needed = length + 2 * rules.row_margin()
     site = rules.t("site")
     return -(-needed // site)
 
 
 # PLACEMENT
 
-def place(rules: Rules, nets, trails, name: str, sites: int | None = None, shift: int = 0) -> Placement:
-    """Columns left to right, diffusion with steps, poly columns and pads, contact stacks, ties and wells."""
+def place(rules: Rules, nets, trails, name: str, sites: int | None = None) -> Placement:
+    """Columns left to right, diffusion with steps, poly columns, contact stacks, ties and wells.
+
+    Width beyond the least goes to the breaks, where the links of the trail
+    ends leave the least room for wires to pass, and a single trail is centred.
+    """
     length = row_length(rules, nets, trails)
     least = cell_sites(rules, length)
     sites = max(sites or least, least)
     width = sites * rules.t("site")
-    slack = width - rules["Act.b"] - length
-    x = rules["Act.b"] // 2 + _snap(rules, slack // 2) + shift
-    x = min(max(x, rules["Act.b"] // 2), width - rules["Act.b"] // 2 - length)
+    slack = width - 2 * rules.row_margin() - length
+    share = _snap(rules, slack // (len(trails) - 1)) if len(trails) > 1 else 0
+    x = rules.row_margin() + _snap(rules, (slack - share * max(len(trails) - 1, 0)) // 2)
 
     nrow, prow = rules.nmos_row(), rules.pmos_row()
     shapes, stacks, columns, spans = [], [], [], []
+    gap_index = 0
     for trail_index, trail in enumerate(trails):
         if trail_index:
-            x += rules["Act.b"]
+            x += rules["Act.b"] + share
         start = x
         gaps = _trail_gaps(rules, nets, trail)
         gate_boxes = []
@@ -200,7 +210,8 @@ def place(rules: Rules, nets, trails, name: str, sites: int | None = None, shift
             gap_x1, gap_x2 = x, x + gap
             for row, (node, h_left, h_right, contacted) in rows.items():
                 _draw_gap(rules, shapes, stacks, row, node, gap_x1, gap_x2, h_left, h_right, contacted,
-                          nrow if row == "n" else prow)
+                          nrow if row == "n" else prow, gap_index)
+            gap_index += 1
             x = gap_x2
             if right is not None:
                 length_right = _gate_length(nets, right)
@@ -219,8 +230,6 @@ def place(rules: Rules, nets, trails, name: str, sites: int | None = None, shift
     for column, x1, x2 in columns:
         shapes.append(Shape("poly", Box(x1, poly_bottom, x2, poly_top), column.gate))
 
-    pads = _place_pads(rules, shapes, columns, stacks, nrow, prow)
-
     # TIES, RAILS AND WELLS
     tie = rules.t("tie_height")
     height = rules.t("height")
@@ -234,7 +243,7 @@ def place(rules: Rules, nets, trails, name: str, sites: int | None = None, shift
     well = rules.t("nwell_overhang")
     shapes.append(Shape("nwell", Box(-well, rules.t("nwell_bottom"), width + well, rules.t("nwell_top")), "VDD"))
 
-    return Placement(name, width, sites, columns, spans, shapes, stacks, pads, length)
+    return Placement(name, width, sites, columns, spans, shapes, stacks, length)
 
 
 def _snap(rules: Rules, value: int) -> int:
@@ -247,7 +256,7 @@ def _row_box(row, nrow, prow, x1, x2, height) -> Box:
     return Box(x1, prow[1] - height, x2, prow[1])
 
 
-def _draw_gap(rules, shapes, stacks, row, node, x1, x2, h_left, h_right, contacted, window):
+def _draw_gap(rules, shapes, stacks, row, node, x1, x2, h_left, h_right, contacted, window, gap):
     """Diffusion of one gap in one row, and the contact stack that fits in it."""
     layer = "ndiff" if row == "n" else "pdiff"
     span = rules.contact_span()
@@ -298,60 +307,50 @@ def _draw_gap(rules, shapes, stacks, row, node, x1, x2, h_left, h_right, contact
             height = span
     centre -= centre % rules.grid
     region = box(centre - half, centre + half, height)
-    cuts = _cut_positions(rules, region.y1 + rules["Cnt.c"], region.y2 - rules["Cnt.c"])
+    cuts = cut_positions(rules, region.y1 + rules["Cnt.c"], region.y2 - rules["Cnt.c"])
     if not cuts:
         raise LayoutError(f"no contact fits for {node} in the {row} row at x {centre / 1000:.3f}")
-    stacks.append(Stack(node, row, centre, cuts))
+    stacks.append(Stack(node, row, centre, cuts, gap))
 
 
-def _cut_positions(rules: Rules, low: int, high: int) -> list:
-    size, space = rules["Cnt.a"], rules["Cnt.b"]
-    count = (high - low - size) // (size + space) + 1
-    if high - low < size:
+CUT_STEP = 85  # between the places a contact cut may take along a stack
+
+
+def cut_positions(rules: Rules, low: int, high: int) -> list:
+    """Centres a single cut may take between two Activ edges less their enclosure, both ends included."""
+    half = rules["Cnt.a"] // 2
+    first, last = low + half, high - half
+    if last < first:
         return []
-    used = count * size + (count - 1) * space
-    start = low + (high - low - used) // 2
-    start -= start % rules.grid
-    return [start + size // 2 + index * (size + space) for index in range(count)]
+    count = -(-(last - first) // CUT_STEP)
+    positions = {first, last}
+    for index in range(1, count):
+        value = first + (last - first) * index // count
+        positions.add(value - value % rules.grid)
+    return sorted(positions)
 
 
-def _place_pads(rules, shapes, columns, stacks, nrow, prow):
-    """One poly contact for every run of neighbouring columns of one signal, in the row between the rows."""
-    pad_y = (nrow[1] + prow[0]) // 2
-    pad_half = rules["Cnt.a"] // 2 + rules["Cnt.d"]
-    space = rules["Gat.b"]
-    metal_half = rules["Cnt.a"] // 2
-    groups = []
-    for column, x1, x2 in columns:
-        if groups and groups[-1][0] == column.gate:
-            groups[-1][2] = x2
-        else:
-            groups.append([column.gate, x1, x2])
+# POLY CONTACTS
 
-    pads = []
-    left_limit = None  # right edge of the last poly drawn in the pad row
-    for index, (gate, x1, x2) in enumerate(groups):
-        low = x1 - pad_half
-        high = x2 + pad_half
-        if left_limit is not None:
-            low = max(low, left_limit + space)
-        if index + 1 < len(groups):
-            high = min(high, groups[index + 1][1] - space)
-        low_centre, high_centre = low + pad_half, high - pad_half
-        if low_centre > high_centre:
-            raise LayoutError(f"no room for the poly contact of {gate} between x {low / 1000:.3f} and {high / 1000:.3f}")
-        foreign = [stack.x for stack in stacks if stack.net != gate]
-        best = None
-        for centre in range(low_centre - low_centre % rules.grid, high_centre + 1, rules.grid):
-            if centre < low_centre:
-                continue
-            clearance = min((abs(centre - x) - 2 * metal_half for x in foreign), default=10**6)
-            score = (min(clearance, rules["M1.b"]), -abs(centre - (x1 + x2) // 2))
-            if best is None or score > best[0]:
-                best = (score, centre)
-        centre = best[1]
-        shapes.append(Shape("poly", Box(centre - pad_half, pad_y - pad_half, centre + pad_half, pad_y + pad_half), gate))
-        shapes.append(Shape("poly", Box(min(x1, centre - pad_half), pad_y - pad_half, max(x2, centre + pad_half), pad_y + pad_half), gate))
-        pads.append(Pad(gate, centre, pad_y))
-        left_limit = max(x2, centre + pad_half)
-    return pads
+ACTIV = ("ndiff", "pdiff", "psd", "nsd")
+
+
+def activ(placement) -> list:
+    """Every Activ box of a placement: devices, contacted ends and ties."""
+    return [shape.box for shape in placement.shapes if shape.layer in ACTIV]
+
+
+def pad_box(rules: Rules, x: int, y: int) -> Box:
+    half = rules["Cnt.a"] // 2 + rules["Cnt.d"]
+    return Box(x - half, y - half, x + half, y + half)
+
+
+def cut_box(rules: Rules, x: int, y: int) -> Box:
+    half = rules["Cnt.a"] // 2
+    return Box(x - half, y - half, x + half, y + half)
+
+
+def pad_clear(rules: Rules, boxes, x: int, y: int) -> bool:
+    """A poly contact at x, y keeps its poly Gat.d and its cut Cnt.e from every Activ box."""
+    pad, cut = pad_box(rules, x, y), cut_box(rules, x, y)
+    return all(pad.separated(box, rules["Gat.d"]) and cut.separated(box, rules["Cnt.e"]) for box in boxes)

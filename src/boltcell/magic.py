@@ -20,7 +20,7 @@ def write(placement, routed, cell, source: str, height: int) -> str:
         "select top cell",
         "erase *",
     ]
-    shapes = list(placement.shapes) + list(routed.cuts) + list(routed.metal)
+    shapes = list(placement.shapes) + list(routed.poly) + list(routed.cuts) + list(routed.metal)
     for layer in PAINT_ORDER:
         boxes = sorted({(s.box.x1, s.box.y1, s.box.x2, s.box.y2) for s in shapes if s.layer == layer})
         if not boxes:

@@ -9,7 +9,7 @@ RULE_NAMES = (
     "NW.c", "NW.d", "NW.e", "NW.f",
     "Act.a", "Act.b",
     "Gat.a", "Gat.b", "Gat.c", "Gat.d",
-    "pSD.c1", "pSD.d1", "pSD.i", "pSD.j",
+    "pSD.c", "pSD.c1", "pSD.d1", "pSD.i", "pSD.j",
     "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f",
     "M1.a", "M1.b", "M1.c1", "M1.d",
 )
@@ -58,6 +58,10 @@ class Rules:
         top = min(self.template["psd_pmos_band"][1] - self["pSD.i"],
                   self.template["nwell_top"] - self["NW.c"])
         return bottom, top
+
+    def row_margin(self) -> int:
+        """Activ to each side of the cell: half of Act.b, and pSD.c inside the pSD band's overhang."""
+        return max(self["Act.b"] // 2, self["pSD.c"] - self.template["psd_overhang"])
 
     # COLUMN ARITHMETIC
     def contact_span(self) -> int:

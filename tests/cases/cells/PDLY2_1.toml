@@ -20,6 +20,8 @@ f = "D1"
 [[stage]]
 out = "Z"
 f = "(A.SN)+(T1.S)"
+wn = 0.74
+wp = 1.12
 
 [[stage]]
 out = "X"

@@ -15,6 +15,7 @@ grid = 0.005  # SG13G2 Layout Rules, section 3.1 Grid Rules
 "Gat.b" = { value = 0.18, cite = "5.8 GatPoly", what = "GatPoly space or notch" }
 "Gat.c" = { value = 0.18, cite = "5.8 GatPoly", what = "GatPoly extension over Activ" }
 "Gat.d" = { value = 0.07, cite = "5.8 GatPoly", what = "GatPoly space to Activ" }
+"pSD.c" = { value = 0.18, cite = "5.10 pSD", what = "pSD enclosure of P+Activ in NWell" }
 "pSD.c1" = { value = 0.03, cite = "5.10 pSD", what = "pSD enclosure of P+Activ in PWell" }
 "pSD.d1" = { value = 0.03, cite = "5.10 pSD", what = "pSD space to N+Activ in NWell" }
 "pSD.i" = { value = 0.30, cite = "5.10 pSD", what = "pSD enclosure of PFET gate" }

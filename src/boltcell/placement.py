@@ -1,0 +1,187 @@
+from __future__ import annotations
+
+import itertools
+from dataclasses import dataclass
+
+from . import layout
+from .euler import Column
+from .rules import Rules
+
+ARRANGEMENTS = 8192  # orders and directions of trails looked at, over every cover
+COMPETING = 1000  # nm of net span that one pair of pads competing for one site costs
+
+
+@dataclass(frozen=True)
+class Plan:
+    cover: object  # euler.Cover whose networks and series orders the trails follow
+    trails: tuple  # per trail, its columns left to right as drawn
+    span: int  # summed horizontal span of the nets, nm
+    competing: int  # neighbouring columns of two signals whose pads cannot sit at one height
+    demand: int  # most nets asked to cross one wall
+    capacity: int  # what that wall can pass
+    number: int  # place in the enumeration, which settles a tie
+
+    @property
+    def score(self):
+        return self.span + COMPETING * self.competing
+
+
+@dataclass(frozen=True)
+class Wall:
+    net: str
+    x1: int
+    x2: int
+    crossing: tuple  # nets with a contact or gate on both sides
+    capacity: int
+
+
+def reverse(trail) -> tuple:
+    """A trail drawn right to left."""
+    return tuple(Column(column.gate, column.stage, column.ndev, column.pdev,
+                        column.nright, column.nleft, column.pright, column.pleft) for column in reversed(trail))
+
+
+def arrangements(trails):
+    """Every order of the trails, each trail in both directions, less the mirror image of one already given."""
+    for order in itertools.permutations(range(len(trails))):
+        for flips in itertools.product((False, True), repeat=len(trails)):
+            mirror = (order[::-1], tuple(not flip for flip in flips[::-1]))
+            if mirror < (order, flips):
+                continue
+            yield tuple(reverse(trails[index]) if flip else tuple(trails[index]) for index, flip in zip(order, flips))
+
+
+# CROSSINGS
+
+def terminals(drawn) -> dict:
+    """Net -> x of every diffusion contact and gate column of the net."""
+    found = {}
+    for stack in drawn.stacks:
+        found.setdefault(stack.net, []).append(stack.x)
+    for column, x1, x2 in drawn.columns:
+        found.setdefault(column.gate, []).append((x1 + x2) // 2)
+    return found
+
+
+def tracks_between(rules: Rules, low: int, high: int) -> int:
+    """Metal1 wires that fit between two Metal1 edges."""
+    room = high - low - rules["M1.b"]
+    return max(0, room // (rules["M1.a"] + rules["M1.b"]))
+
+
+def _reach(rules: Rules) -> int:
+    """Least distance between two contact stacks that lets a wire jog between them."""
+    return 2 * rules["M1.a"] + 2 * rules["M1.b"]
+
+
+def _near(rules, stacks, wall):
+    """Stacks of the wall's row that a wire passing the wall must pass at the same height."""
+    ordered = sorted(stacks, key=lambda stack: stack.x)
+    at = ordered.index(wall)
+    reach = _reach(rules)
+    found = []
+    for step in (-1, 1):
+        index = at
+        while 0 <= index + step < len(ordered) and abs(ordered[index + step].x - ordered[index].x) < reach:
+            index += step
+            found.append(ordered[index])
+    return found
+
+
+def _capacity(rules: Rules, drawn, nstack, pstack) -> int:
+    """Metal1 wires that pass above the wall's PMOS contact and below its NMOS contact."""
+    reach = rules["Cnt.a"] // 2 + rules["M1.c1"]
+    height = rules.t("height")
+    rail = rules.t("rail_width") // 2
+
+    low, high = min(pstack.cuts) + reach, height - rail
+    for stack in _near(rules, [s for s in drawn.stacks if s.row == "p"], pstack):
+        if stack.net == "VDD":
+            high = min(high, max(stack.cuts) - reach)
+        elif stack.net != pstack.net:
+            low = max(low, min(stack.cuts) + reach)
+    above = tracks_between(rules, low, high)
+
+    low, high = rail, max(nstack.cuts) - reach
+    for stack in _near(rules, [s for s in drawn.stacks if s.row == "n"], nstack):
+        if stack.net == "VSS":
+            low = max(low, min(stack.cuts) + reach)
+        elif stack.net != nstack.net:
+            high = min(high, max(stack.cuts) - reach)
+    below = tracks_between(rules, low, high)
+    return above + below
+
+
+def walls(rules: Rules, drawn) -> list:
+    """Every gap whose NMOS and PMOS contacts are one net other than a rail, which its Metal1 link walls off."""
+    places = terminals(drawn)
+    found = []
+    by_gap = {}
+    for stack in drawn.stacks:
+        by_gap.setdefault(stack.gap, {})[stack.row] = stack
+    for gap, rows in sorted(by_gap.items()):
+        if "n" not in rows or "p" not in rows or rows["n"].net != rows["p"].net or rows["n"].net in layout.RAILS:
+            continue
+        net = rows["n"].net
+        x1, x2 = sorted((rows["n"].x, rows["p"].x))
+        crossing = tuple(sorted(other for other, xs in places.items()
+                                if other != net and other not in layout.RAILS
+                                and min(xs) < x1 and max(xs) > x2))
+        capacity = _capacity(rules, drawn, rows["n"], rows["p"]) + _poly_passes(rules, drawn, x1, x2, crossing)
+        found.append(Wall(net, x1, x2, crossing, capacity))
+    return found
+
+
+def _poly_passes(rules: Rules, drawn, x1, x2, crossing) -> int:
+    """Crossing nets whose gate column is next to the wall, so that a poly jog can pass under its link."""
+    left = [column for column, _, right in drawn.columns if right <= x1]
+    right = [column for column, left_edge, _ in drawn.columns if left_edge >= x2]
+    beside = set()
+    if left:
+        beside.add(left[-1].gate)
+    if right:
+        beside.add(right[0].gate)
+    return len(beside & set(crossing))
+
+
+# COST
+
+def span(drawn) -> int:
+    return sum(max(xs) - min(xs) for net, xs in terminals(drawn).items() if net not in layout.RAILS)
+
+
+def competing(rules: Rules, drawn) -> int:
+    """Neighbouring columns of two signals closer than two pads side by side allow."""
+    pitch = rules["Cnt.a"] + 2 * rules["Cnt.d"] + rules["Gat.b"]
+    count = 0
+    for (first, x1, x2), (second, y1, y2) in zip(drawn.columns, drawn.columns[1:]):
+        if first.gate != second.gate and (y1 + y2) // 2 - (x1 + x2) // 2 < pitch:
+            count += 1
+    return count
+
+
+def plans(rules: Rules, name: str, covers, sites: int | None = None, count: int = ARRANGEMENTS):
+    """Placements of every cover that no wall stops, best first, and the number that walls stopped."""
+    kept = []
+    dropped = 0
+    number = 0
+    for cover in covers:
+        for trails in arrangements(cover.trails):
+            if number == count:
+                break
+            drawn = layout.place(rules, cover.nets, trails, name, sites)
+            found = walls(rules, drawn)
+            worst = max(found, key=lambda wall: (len(wall.crossing) - wall.capacity, wall.x1), default=None)
+            demand = len(worst.crossing) if worst else 0
+            capacity = worst.capacity if worst else 0
+            if worst and demand > capacity:
+                dropped += 1
+            else:
+                kept.append(Plan(cover, trails, span(drawn), competing(rules, drawn), demand, capacity, number))
+            number += 1
+    return ranked(kept), dropped
+
+
+def ranked(found) -> list:
+    """Best score first, and in the order of enumeration between equal scores."""
+    return sorted(found, key=lambda plan: (plan.score, plan.number))
