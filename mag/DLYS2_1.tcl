@@ -61,9 +61,9 @@ box 0.485um 0.300um 0.615um 3.480um
 paint poly
 box 0.485um 0.730um 0.925um 0.860um
 paint poly
-box 0.485um 2.050um 0.770um 2.180um
+box 0.610um 1.965um 0.910um 2.265um
 paint poly
-box 0.555um 1.965um 0.855um 2.265um
+box 0.710um 2.050um 0.925um 2.180um
 paint poly
 box 0.795um 0.300um 0.925um 3.480um
 paint poly
@@ -95,7 +95,7 @@ box 1.575um 2.820um 1.735um 2.980um
 paint pdc
 
 # PC
-box 0.625um 2.035um 0.785um 2.195um
+box 0.680um 2.035um 0.840um 2.195um
 paint pc
 box 1.320um 1.580um 1.480um 1.740um
 paint pc
@@ -129,11 +129,11 @@ box 0.185um 0.500um 0.345um 3.130um
 paint metal1
 box 0.185um 1.580um 1.480um 1.740um
 paint metal1
-box 0.625um 1.985um 0.785um 2.245um
+box 0.680um 1.985um 0.840um 2.245um
 paint metal1
-box 0.625um 2.020um 1.040um 2.180um
+box 0.680um 2.020um 1.040um 2.180um
 paint metal1
-box 0.785um 2.020um 0.880um 2.245um
+box 0.840um 2.020um 0.880um 2.245um
 paint metal1
 box 0.880um 2.020um 1.040um 2.600um
 paint metal1
@@ -149,15 +149,15 @@ box 1.320um 1.530um 1.480um 1.790um
 paint metal1
 box 1.360um 1.180um 1.830um 1.340um
 paint metal1
-box 1.360um 2.020um 1.735um 2.180um
+box 1.360um 2.020um 1.830um 2.180um
 paint metal1
 box 1.575um 0.735um 1.735um 1.340um
 paint metal1
-box 1.575um 2.020um 1.830um 2.300um
-paint metal1
 box 1.575um 2.090um 1.735um 3.030um
 paint metal1
-box 1.670um 1.180um 1.830um 2.195um
+box 1.575um 2.140um 1.830um 2.300um
+paint metal1
+box 1.670um 1.180um 1.830um 2.300um
 paint metal1
 
 # PORTS

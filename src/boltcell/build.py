@@ -61,6 +61,9 @@ def build(rules: Rules, source: Path) -> Built:
             spice = schematic.write(cell, plan.cover.nets, plan.trails)
             return Built(cell, plan.cover.nets, plan.cover, plan, drawn, routed, tcl, spice)
         if not plans and last_error is None:
-            last_error = f"every one of its {dropped} placements asks more nets to cross a trail than it can pass"
+            wall = dropped[0].wall
+            last_error = (f"every one of its {len(dropped)} placements asks more nets to cross a trail than it can "
+                          f"pass, the nearest {len(wall.crossing)} nets ({', '.join(wall.crossing)}) across the link "
+                          f"of {wall.net} at x {wall.x1 / 1000:.3f} um, which passes {wall.capacity}")
     raise layout.LayoutError(f"{cell.name} does not route in {least + GROWTH_SITES} sites "
                              f"({tried} placements routed): {last_error}")

@@ -313,16 +313,17 @@ def _draw_gap(rules, shapes, stacks, row, node, x1, x2, h_left, h_right, contact
     stacks.append(Stack(node, row, centre, cuts, gap))
 
 
-CUT_STEP = 85  # between the places a contact cut may take along a stack
-
-
 def cut_positions(rules: Rules, low: int, high: int) -> list:
-    """Centres a single cut may take between two Activ edges less their enclosure, both ends included."""
+    """Centres a single cut may take between two Activ edges less their enclosure, both ends included.
+
+    The places are at most a quarter of the cut pitch apart.
+    """
     half = rules["Cnt.a"] // 2
     first, last = low + half, high - half
     if last < first:
         return []
-    count = -(-(last - first) // CUT_STEP)
+    step = (rules["Cnt.a"] + rules["Cnt.b"]) // 4
+    count = -(-(last - first) // step)
     positions = {first, last}
     for index in range(1, count):
         value = first + (last - first) * index // count

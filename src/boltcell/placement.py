@@ -1,7 +1,7 @@
 from __future__ import annotations
 
 import itertools
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from . import layout
 from .euler import Column
@@ -20,6 +20,7 @@ class Plan:
     demand: int  # most nets asked to cross one wall
     capacity: int  # what that wall can pass
     number: int  # place in the enumeration, which settles a tie
+    wall: object = field(default=None, compare=False)  # the Wall that asks most beyond what it can pass
 
     @property
     def score(self):
@@ -161,24 +162,27 @@ def competing(rules: Rules, drawn) -> int:
 
 
 def plans(rules: Rules, name: str, covers, sites: int | None = None, count: int = ARRANGEMENTS):
-    """Placements of every cover that no wall stops, best first, and the number that walls stopped."""
-    kept = []
-    dropped = 0
+    """Placements of every cover that no wall stops, best first, and those that a wall stops.
+
+    The stopped ones come least short of the wall's capacity first.
+    """
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise ValueError(f"count must be a positive integer, not {count!r}")
+    kept, dropped = [], []
     number = 0
     for cover in covers:
         for trails in arrangements(cover.trails):
             if number == count:
                 break
             drawn = layout.place(rules, cover.nets, trails, name, sites)
-            found = walls(rules, drawn)
-            worst = max(found, key=lambda wall: (len(wall.crossing) - wall.capacity, wall.x1), default=None)
+            worst = max(walls(rules, drawn), key=lambda wall: (len(wall.crossing) - wall.capacity, -wall.x1),
+                        default=None)
             demand = len(worst.crossing) if worst else 0
             capacity = worst.capacity if worst else 0
-            if worst and demand > capacity:
-                dropped += 1
-            else:
-                kept.append(Plan(cover, trails, span(drawn), competing(rules, drawn), demand, capacity, number))
+            plan = Plan(cover, trails, span(drawn), competing(rules, drawn), demand, capacity, number, worst)
+            (dropped if demand > capacity else kept).append(plan)
             number += 1
+    dropped.sort(key=lambda plan: (plan.demand - plan.capacity, plan.score, plan.number))
     return ranked(kept), dropped
 
 

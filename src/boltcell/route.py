@@ -9,8 +9,7 @@ from .layout import Box, LayoutError, Pad, Placement, Shape, activ, cut_box, pad
 from .rules import Rules
 
 ROUNDS = 16  # negotiation rounds of one placement
-FILL = 170  # most space between neighbouring grid lines, half the Metal1 pitch
-POLY_STEP = 60  # spacing of the poly grid lines in the gap between the rows
+POLY_STEP = 60  # nm between the poly grid lines in the gap between the rows, a resolution and no rule
 VIA = 500  # nm of Metal1 that one poly contact costs
 POLY = 3  # a nm of poly wire costs as much as this many of Metal1
 HISTORY = 300  # cost added to a node for every round in which it was shared
@@ -41,7 +40,7 @@ def _um(value: int) -> str:
     return f"{value / 1000:.3f}"
 
 
-def _spread(values, low, high, step):
+def _spread(values, low, high, step, grid):
     """Sorted values between low and high, with lines added wherever two are further apart than step."""
     values = sorted({v for v in values if low <= v <= high} | {low, high})
     filled = []
@@ -49,12 +48,12 @@ def _spread(values, low, high, step):
         filled.append(a)
         count = -(-(b - a) // step)
         for index in range(1, count):
-            filled.append(_grid_round(a + (b - a) * index // count))
+            filled.append(_grid_round(a + (b - a) * index // count, grid))
     filled.append(values[-1])
     return sorted(set(filled))
 
 
-def _grid_round(value, grid=5):
+def _grid_round(value, grid):
     return value - value % grid
 
 
@@ -126,8 +125,9 @@ class Grid:
             if kind == POLYSILICON and self._pad_fits(rules, x, y):
                 xs.add(x)
                 ys.add(y)
-        self.metal_xs = _spread(xs, edge, self.width - edge, FILL)
-        self.metal_ys = _spread(ys, rail + half, height - rail - half, FILL)
+        fill = (rules["M1.a"] + rules["M1.b"]) // 2  # half the Metal1 pitch between grid lines at most
+        self.metal_xs = _spread(xs, edge, self.width - edge, fill, rules.grid)
+        self.metal_ys = _spread(ys, rail + half, height - rail - half, fill, rules.grid)
         fixed = list(self.rails.items())
         for y in self.metal_ys:
             for x in self.metal_xs:
@@ -158,16 +158,21 @@ class Grid:
         reach = rules["Gat.a"] + rules["Gat.b"] + rules["Cnt.d"] + rules["Cnt.a"] // 2 + half  # column to a pad beside it
         centres = sorted((box.x1 + box.x2) // 2 for _, box in self.columns)
         xs = set(centres)
+        # pads off the centre that still overlap their own column, for columns at the stack pitch
+        pad = rules["Cnt.a"] // 2 + rules["Cnt.d"]
+        for centre in centres:
+            for offset in (pad - half, pad, pad + half - rules.grid):
+                xs.update((_grid_round(centre - offset, rules.grid), _grid_round(centre + offset, rules.grid)))
         edge = rules["Gat.b"] // 2 + rules["Cnt.a"] // 2 + rules["Cnt.d"]
         bounds = [edge] + centres + [self.width - edge]
         for left, right in zip(bounds, bounds[1:]):
             # pads beside a column, and poly wires across wide field
             for x in (left + reach, right - reach, (left + right) // 2):
                 if left < x < right:
-                    xs.add(_grid_round(x))
+                    xs.add(_grid_round(x, rules.grid))
         nrow, prow = rules.nmos_row(), rules.pmos_row()
         low, high = nrow[0] + rules["Gat.d"] + half, prow[1] - rules["Gat.d"] - half
-        ys = set(range(low - low % 5, high, POLY_STEP))
+        ys = set(range(low - low % rules.grid, high, POLY_STEP))
         # the edges of every pad window, so that a narrow window keeps a line
         pad = rules["Cnt.a"] // 2 + rules["Cnt.e"]
         for box in self.activ:

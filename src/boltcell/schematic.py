@@ -32,8 +32,11 @@ def write(cell, nets, trails=None):
         placed = {}
         for trail in trails:
             for column in trail:
-                placed[("n", column.ndev)] = (column.nleft, column.gate, column.nright)
-                placed[("p", column.pdev)] = (column.pleft, column.gate, column.pright)
+                for key, ends in ((("n", column.ndev), (column.nleft, column.gate, column.nright)),
+                                  (("p", column.pdev), (column.pleft, column.gate, column.pright))):
+                    if key in placed:
+                        raise ValueError(f"{cell.name}: device {key[1]} is placed in two columns")
+                    placed[key] = ends
     for graph in (nets.nmos, nets.pmos):
         devices = sorted(graph.edges(keys=True, data=True), key=lambda edge: device_order(edge[2]))
         for _, _, device, data in devices:
