@@ -21,7 +21,7 @@ First review
    * - R2
      - The planned widths were short: DLYS4_1 with a four-deep output stage needed over 7 sites, PDLY2_1 has four odd NMOS nets and needs a break, DLYS4_2 needed 11 sites.
      - Widths are computed from the rule table for every cell with the plain output inverter.
-     - tests/test_layout.py holds DLYS2_1 to 1.90 um (four sites) and the architecture's arithmetic to 1.84 um for a first stage wide enough for a contact. DLYS4_1 and PDLY2_1 are pending with their layouts.
+     - tests/test_layout.py holds DLYS2_1 to 1.91 um (four sites) and the architecture's arithmetic to 1.85 um for a first stage wide enough for a contact, both with 0.11 um of margin at each side, which pSD.c sets. tests/test_route.py holds PDLY2_1 of tests/cases to 5.77 um of row and 13 sites. DLYS4_1 is pending with its layout.
    * - R3
      - The ihp-sg13g2 platform never reads ADDITIONAL_LIBS, and OpenSTA stops linking at the fast corner without our fast Liberty.
      - Our Liberty goes in through ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS, and the fast corner is characterised with the first Liberty.
@@ -63,23 +63,23 @@ Second review
    * - R8
      - PDLY2_1's trail orders ask two or three nets to cross a trail where one Metal1 track passes.
      - Placement enumerates every least-cost cover and drops a placement whose crossing demand exceeds a trail's capacity.
-     - pending: ``plan:cell:PDLY2_1`` until the placement stage and the router for complex gates exist.
+     - tests/test_placement.py: ``test_wall_at_capacity_keeps_the_placement_and_one_more_drops_it``, ``test_worst_wall_decides_in_either_order``, ``test_walls_split_kept_and_dropped_plans``, ``test_dlys2_1_walls_match_hand_values`` and ``test_walls_count_only_nets_on_both_sides``. PDLY2_1 of tests/cases routed in the cover that the finding names, as trails [Z S], [S SN A T1] and [D1 A A], and passed signoff's drc, lvs, lef, abutment and original checks in a scratch configuration on 2026-12-19.
    * - R9
      - The router costs 58 ms a net on PDLY2_1, which breaks the budget of ``make cells`` at 48 placements and 10 rounds.
      - Placements are pruned first, later rounds reroute only the nets in conflict, and the counts come from a measurement of PDLY2_1.
-     - pending with the router (``plan:cell:PDLY2_1``).
+     - The overview "bolt-stack", section Placement and routing, gives the counts and the runs of PDLY2_1 on 2026-12-19 that set them (10 ms to 19 ms a net routing, 0.8 s to 1.8 s a placement). ``make -j2 cells cases`` took 18 s on 2 cores in a run of the same day. tests/test_route.py ``test_unroutable_cell_stops_after_a_bounded_count_of_routes`` holds a cell that does not route to at most eight placements at each of three widths.
    * - R10
      - A pad centred in DLYS2_1's second A column overlaps the stepped VSS Activ beside it.
      - Each pad window is clipped against the Activ of both neighbouring gaps.
-     - pending with the router. DLYS2_1's pads are clean in signoff drc today.
+     - tests/test_route.py ``test_pad_sites_keep_clear_of_activ_and_other_gates`` draws every pad site of every corpus gate of up to four inputs, at the full rows and at the AOI sizes, and checks Gat.d and Cnt.e to Activ with KLayout, apart from the router's own check. ``test_every_gate_column_reaches_a_pad_site`` runs on the same gates.
    * - R11
      - An equal-cost cover with the AOI22's NMOS stacks swapped fails LVS if it is placed after the schematic is written.
-     - The schematic is written from the networks of the cover that is placed.
-     - tests/test_schematic.py ``test_schematic_has_the_orders_of_the_cover`` and ``test_built_schematic_is_the_cover_of_dlys2_1``. The placement stage that may pick another cover is pending with the router.
+     - The schematic is written from the columns of the placement that the router accepted.
+     - tests/test_route.py ``test_schematic_follows_the_columns`` on DLYS2_1 and PDLY2_1, ``test_schematic_refuses_columns_that_disagree`` and ``test_schematic_refuses_a_device_placed_twice``, and signoff lvs on PDLY2_1 in the scratch run of R8.
    * - R12
      - Every trail of the AOI22 ends in one row on a net inside it, so PDLY2_1 needs two breaks and 13 sites.
      - The plan states two breaks and 13 sites.
-     - tests/test_euler.py ``test_pdly2_1_over_every_series_order`` holds the break count at two. The row length is pending with the layout (``plan:cell:PDLY2_1``).
+     - tests/test_euler.py ``test_pdly2_1_over_every_series_order`` holds the break count at two, and tests/test_route.py ``test_pdly2_1_builds_at_two_breaks_and_thirteen_sites`` holds the built row at 5.77 um and 13 sites.
 
 Second reading of the plan
 --------------------------

@@ -28,18 +28,18 @@ def test_contacted_end_and_gap_widths():
 
 
 def test_dlys2_1_row_length_matches_hand_value():
-    # 0.105 + 0.37 end + 0.13 + 0.18 stack gap + 0.13 + 0.41 stepped gap + 0.13 + 0.34 end + 0.105
+    # 0.11 + 0.37 end + 0.13 + 0.18 stack gap + 0.13 + 0.41 stepped gap + 0.13 + 0.34 end + 0.11
     _, nets, cover = networks(ROOT / "cells" / "DLYS2_1.toml")
     length = layout.row_length(TABLE, nets, cover.trails)
-    assert length + TABLE["Act.b"] == 1900
+    assert length + 2 * TABLE.row_margin() == 1910
     assert layout.cell_sites(TABLE, length) == 4
 
 
 def test_wide_first_stage_gives_the_architecture_arithmetic():
-    # 0.105 + 0.34 + 0.13 + 0.18 + 0.13 + 0.38 + 0.13 + 0.34 + 0.105 = 1.84 um, 4 sites, 7.26 um2
+    # 0.11 + 0.34 + 0.13 + 0.18 + 0.13 + 0.38 + 0.13 + 0.34 + 0.11 = 1.85 um, 4 sites, 7.26 um2
     _, nets, cover = networks(ROOT / "tests" / "cases" / "sources" / "DLYS2_1_wide.toml")
     length = layout.row_length(TABLE, nets, cover.trails)
-    assert length + TABLE["Act.b"] == 1840
+    assert length + 2 * TABLE.row_margin() == 1850
     assert layout.cell_sites(TABLE, length) * TABLE.t("site") * TABLE.t("height") == 7257600
 
 

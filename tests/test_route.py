@@ -10,6 +10,7 @@ import pytest
 
 from boltcell import build, euler, expression, layout, route, rules, schematic
 from boltcell.cellsource import Cell, Stage
+from misses import record
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLE = rules.load(ROOT / "rules" / "sg13g2.toml")
@@ -330,3 +331,26 @@ def test_pdly2_1_poly_keeps_gat_b_between_nets(pdly2_1):
     poly = by_net(pdly2_1.routed.poly + columns)
     for (first, one), (second, other) in itertools.combinations(sorted(poly.items()), 2):
         assert apart(one, other, TABLE["Gat.b"]), (first, second)
+
+
+# CELLS OF THE TEST CASES
+def test_pdly2_1_builds_at_two_breaks_and_thirteen_sites(pdly2_1):
+    # 5.77 um of row and 0.11 um at each side (pSD.c 0.18 less the band's 0.07) is 5.99 um, 13 sites
+    assert pdly2_1.cover.breaks == 2
+    assert pdly2_1.placement.row_length == 5770
+    assert pdly2_1.placement.sites == 13
+
+    # the tap select is narrower than the rows, so its gap holds two levels of poly contacts
+    tap = [line.split() for line in pdly2_1.spice.splitlines() if line.startswith("XM") and " Z_" in line]
+    assert {(fields[0][2], fields[6]) for fields in tap} == {("N", "w=740.00n"), ("P", "w=1120.00n")}
+
+
+@pytest.mark.parametrize("name", ["FA_DUAL", "FA_MIRROR"])
+def test_adders_route_or_are_listed(name):
+    try:
+        build.build(TABLE, CELLS / f"{name}.toml")
+        misses = []
+    except layout.LayoutError as error:
+        assert f"{name} does not route in" in str(error)
+        misses = [str(error)]
+    record(f"cells {name}", misses)

@@ -44,7 +44,10 @@ def build(rules: Rules, source: Path) -> Built:
             raise layout.LayoutError(f"{cell.name}: invalid trail cover: {problems[0]}")
     ports = list(cell.outputs) + list(cell.inputs)
 
-    least = layout.cell_sites(rules, layout.row_length(rules, covers[0].nets, covers[0].trails))
+    try:
+        least = layout.cell_sites(rules, layout.row_length(rules, covers[0].nets, covers[0].trails))
+    except layout.LayoutError as error:
+        raise layout.LayoutError(f"{cell.name}: {error}") from None
     tried = 0
     last_error = None
     for sites in range(least, least + GROWTH_SITES + 1):
