@@ -61,7 +61,7 @@ The tests check the networks and the search against constructions of their own:
 | tests/test_orders.py | the dual in any series order against the first method in that order, as labelled graphs; both spellings of every gate in tests/cases/corpus.toml against each other; the cover of every gate, alone and with an output inverter, against the brute force; the mirror adder's break count against the bound from its odd nets |
 | tests/test_euler.py | the trail search on fixed orders against a separate exact programme, the validity function on broken covers, and the search limit |
 
-The brute force (tests/brute.py) builds both networks by the first method in every series order, tries every pairing of same-signal devices and every column order, and picks the source and drain orientations of each order with a dynamic programme along the row. It takes at most six columns, and the lecture's seven-column exercise S = AB + DC + BCD is run at seven, which took 1.3 s to 1.8 s in runs on this machine. A mismatch is written to tests/cases/misses.txt, which `make check` prints, and does not fail the tests. The list was empty in the CI run of the table below.
+The brute force (tests/brute.py) builds both networks by the first method in every series order, tries every pairing of same-signal devices and every column order, and picks the source and drain orientations of each order with a dynamic programme along the row. It takes at most six columns, and the lecture's seven-column exercise S = AB + DC + BCD is run at seven, which took 1.3 s to 1.8 s in runs on this machine. A mismatch is written to tests/cases/misses.txt, which `make check` prints, and does not fail the tests. The list held no brute-force mismatch in the CI run of the table below.
 
 `python3 tests/score.py --seed N --count M` draws M random gates of up to six columns from seed N and prints, as a score, how many have a break count above the brute force's and how many change their break count when respelled. Seed 1 with 200 gates gives 0 and 0, against 31 that would depend on the spelling if the search kept the spelled orders (50 s on one thread).
 
@@ -131,9 +131,11 @@ DLYS2_1 keeps the architecture's four sites. Its row is 1.69 um of Activ, not 1.
 |---|---|---|
 | install (`pip install -e ".[test]"`) | 7 s | `bash .ci/run` in a fresh clone with an empty HOME and boltcell not installed, 2026-12-19, 8 cores |
 | `make cells`, DLYS2_1 | 2 s | the same run |
-| pytest, 583 tests, one thread | 48 s | the same run, whose log lists the ten slowest tests (the brute force on the corpus 6.7 s) |
-| `signoff run signoff/bolt.toml`, whole, with the lower_spacing fault | 25 s | the same run |
-| `bash .ci/run`, from the install step to the verdict | 83 s | the same run |
+| pytest, 754 tests, one thread | 85 s | the same run, whose log lists the ten slowest tests (building PDLY2_1 9.7 s, the conventional adder 9.3 s) |
+| `signoff run signoff/bolt.toml`, whole, with the lower_spacing fault | 26 s | the same run |
+| `bash .ci/run`, from the install step to the verdict | 119 s | the same run |
+| `make -j2 cells cases`, DLYS2_1 and every cell source of tests/cases/cells | 18 s | `taskset -c 0,1` on this machine, 2026-12-19 |
+| `make reach`, 100 cells and signoff on them | 82 s | 8 jobs on this machine, 2026-12-19 |
 
 The study of the second review's cases (`python3 benches/review/run_review.py`) is not part of CI. It takes 100 s on one thread.
 
