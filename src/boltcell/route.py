@@ -70,9 +70,9 @@ class Grid:
         rail = rules.t("rail_width") // 2
         self.rails = {"VSS": Box(0, -rail, self.width, rail), "VDD": Box(0, height - rail, self.width, height + rail)}
         self.activ = activ(placement)
-        self.columns = [(column.gate, Box(x1, min(s.box.y1 for s in placement.shapes if s.layer == "poly"), x2,
-                                          max(s.box.y2 for s in placement.shapes if s.layer == "poly")))
-                        for column, x1, x2 in placement.columns]
+        nrow, prow = rules.nmos_row(), rules.pmos_row()
+        bottom, top = nrow[0] - rules["Gat.c"], prow[1] + rules["Gat.c"]  # as layout.place draws the columns
+        self.columns = [(column.gate, Box(x1, bottom, x2, top)) for column, x1, x2 in placement.columns]
         self.space = {METAL: rules["M1.b"], POLYSILICON: rules["Gat.b"]}
         self.metal_half = rules["M1.a"] // 2
         self.poly_half = rules["Gat.a"] // 2
@@ -274,9 +274,6 @@ class Grid:
         found = tuple(sorted(near))
         self._conflicts[node] = found
         return found
-
-    def near_column(self, box):
-        return [net for net, other in self.columns if not box.separated(other, self.space[POLYSILICON])]
 
 
 # NEGOTIATED ROUTING
