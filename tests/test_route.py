@@ -354,3 +354,72 @@ def test_adders_route_or_are_listed(name):
         assert f"{name} does not route in" in str(error)
         misses = [str(error)]
     record(f"cells {name}", misses)
+
+
+# LIMITS OF THE ROUTER
+def test_pdly2_1_routes_in_its_rounds_and_not_in_one_less(pdly2_1):
+    used = pdly2_1.routed.rounds
+    assert used > 1
+    assert route.Router(TABLE, redraw(pdly2_1), ports(pdly2_1.cell)).run(used) == used
+    with pytest.raises(route.RouteError, match=f"after {used - 1} rounds"):
+        route.Router(TABLE, redraw(pdly2_1), ports(pdly2_1.cell)).run(used - 1)
+
+
+@pytest.mark.parametrize("rounds", [0, -1, True, "16"], ids=repr)
+def test_router_refuses_a_bad_round_count(dlys2_1, rounds):
+    with pytest.raises(ValueError):
+        route.Router(TABLE, redraw(dlys2_1), ports(dlys2_1.cell)).run(rounds)
+
+
+def test_pad_keeps_cnt_e_from_activ_and_not_5_nm_less():
+    # the cut's half (0.08 um) and Cnt.e (0.14 um) put the pad's centre 0.22 um from Activ
+    activ = [layout.Box(0, 0, 1000, 1000)]
+    assert layout.pad_clear(TABLE, activ, 500, 1220)
+    assert not layout.pad_clear(TABLE, activ, 500, 1215)
+    assert layout.pad_clear(TABLE, activ, 1220, 500)
+    assert not layout.pad_clear(TABLE, activ, 1215, 500)
+
+
+def test_pads_closer_than_the_cut_pitch_keep_one_cut():
+    # cuts 0.16 um wide at Cnt.b 0.18 um: centres 0.34 um apart keep both
+    for apart, cuts in ((340, 2), (335, 1)):
+        pads = [layout.Pad("A", 1000, 1600), layout.Pad("A", 1000, 1600 + apart)]
+        cut_shapes = [layout.Shape("pc", layout.cut_box(TABLE, pad.x, pad.y), "A") for pad in pads]
+        metal = []
+        kept = route._join_pads(TABLE, pads, metal, cut_shapes)
+        assert (len(kept), len(cut_shapes)) == (cuts, cuts)
+        assert len(metal) == 2 - cuts
+
+
+def test_pads_of_two_nets_are_never_joined():
+    pads = [layout.Pad("A", 1000, 1600), layout.Pad("B", 1000, 1700)]
+    cut_shapes = [layout.Shape("pc", layout.cut_box(TABLE, pad.x, pad.y), pad.net) for pad in pads]
+    assert route._join_pads(TABLE, pads, [], cut_shapes) == pads
+
+
+def small_metal_grid():
+    rail = TABLE.t("rail_width") // 2
+    height = TABLE.t("height")
+    return dataclasses.make_dataclass("Frame", ["width", "rails"])(
+        1920, {"VSS": layout.Box(0, -rail, 1920, rail), "VDD": layout.Box(0, height - rail, 1920, height + rail)})
+
+
+def metal_area(metal, net):
+    return region([shape.box for shape in metal if shape.net == net]).area()
+
+
+def test_metal1_piece_at_m1_d_stays_and_5_nm_less_grows():
+    # 0.2 um by 0.45 um is exactly M1.d (0.09 um2); 0.2 um by 0.445 um falls short
+    for height, grows in ((450, False), (445, True)):
+        metal = [layout.Shape("metal1", layout.Box(800, 1500, 1000, 1500 + height), "A")]
+        route._fill_area(TABLE, small_metal_grid(), metal)
+        assert (len(metal) > 1) == grows
+        assert metal_area(metal, "A") >= TABLE["M1.d"]
+
+
+def test_metal1_piece_that_cannot_grow_stops_the_route():
+    hemmed = [layout.Shape("metal1", layout.Box(800, 1500, 960, 1760), "A")]
+    for box in ((460, 1000, 620, 2300), (1140, 1000, 1300, 2300), (460, 1000, 1300, 1320), (460, 1940, 1300, 2300)):
+        hemmed.append(layout.Shape("metal1", layout.Box(*box), "B"))
+    with pytest.raises(route.RouteError, match="smaller than M1.d"):
+        route._fill_area(TABLE, small_metal_grid(), hemmed)

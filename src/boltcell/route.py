@@ -5,7 +5,7 @@ import itertools
 from collections import defaultdict
 from dataclasses import dataclass
 
-from .layout import Box, LayoutError, Pad, Placement, Shape, activ, cut_box, pad_box
+from .layout import Box, LayoutError, Pad, Placement, Shape, activ, cut_box, pad_box, pad_clear
 from .rules import Rules
 
 ROUNDS = 16  # negotiation rounds of one placement
@@ -220,10 +220,10 @@ class Grid:
             self._link(number, metal, VIA // 2)
 
     def _pad_fits(self, rules, x, y):
-        pad, cut = pad_box(rules, x, y), cut_box(rules, x, y)
-        if not (self._off_activ(pad, rules["Gat.d"]) and self._off_activ(cut, rules["Cnt.e"])):
+        if not pad_clear(rules, self.activ, x, y):
             return False
         # a pad that stops short of a column leaves a poly notch with its own and is too near another
+        pad = pad_box(rules, x, y)
         return all(pad.overlaps(box) or pad.separated(box, rules["Gat.b"]) for _, box in self.columns)
 
     # DIFFUSION CONTACTS
@@ -425,6 +425,8 @@ class Router:
 
     # WHOLE CELL
     def run(self, rounds=ROUNDS):
+        if isinstance(rounds, bool) or not isinstance(rounds, int) or rounds < 1:
+            raise ValueError(f"rounds must be a positive integer, not {rounds!r}")
         nets = self.nets()
         pending = list(nets)
         for number in range(1, rounds + 1):
