@@ -92,7 +92,7 @@ Each arrangement is routed once, best first, eight at each width from the least 
 | rounds | 16 | 8 rounds for the placement that routed |
 | sites added | 2 | none needed, the whole build took 10.7 s on one core |
 
-PDLY2_1 builds at two breaks and 13 sites (5.77 um of row, 23.59 um2), with its AOI22 at Wn 0.74 um and Wp 1.12 um, and passed signoff's drc, lvs, lef, abutment and original checks in a scratch configuration (`signoff run ... --only drc,lvs,lef,abutment,original`, 2026-12-19). `make -j2 cells cases` builds DLYS2_1 and every cell source of tests/cases/cells in 18 s on 2 cores (`taskset -c 0,1`, 2026-12-19). Of those sources, AOI_BANG and SMALL are refused by design, and both adders stop with every placement dropped by a wall, which tests/cases/misses.txt lists.
+PDLY2_1 builds at two breaks and 13 sites (5.77 um of row, 23.59 um2), with its AOI22 at Wn 0.74 um and Wp 1.12 um. As built by `make cases`, PDLY2_1 and DLYS2_2 passed signoff's drc, lvs, lef, abutment and original checks in a scratch configuration that lists only them, outside the repository (`signoff run CONFIG --only drc,lvs,lef,abutment,original`, 2026-12-19). `make -j2 cells cases` builds DLYS2_1 and every cell source of tests/cases/cells in 18 s on 2 cores (`taskset -c 0,1`, 2026-12-19). Of those sources, AOI_BANG and SMALL are refused by design, and both adders stop with every placement dropped by a wall, which tests/cases/misses.txt lists.
 
 ### Reach
 
