@@ -11,6 +11,7 @@ import pytest
 from boltcell import build, euler, expression, layout, route, rules, schematic
 from boltcell.cellsource import Cell, Stage
 from misses import record
+from seeds import outputs_under_hash_seeds
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLE = rules.load(ROOT / "rules" / "sg13g2.toml")
@@ -423,3 +424,16 @@ def test_metal1_piece_that_cannot_grow_stops_the_route():
         hemmed.append(layout.Shape("metal1", layout.Box(*box), "B"))
     with pytest.raises(route.RouteError, match="smaller than M1.d"):
         route._fill_area(TABLE, small_metal_grid(), hemmed)
+
+
+# ORDER
+def test_negotiated_route_does_not_depend_on_the_hash_seed():
+    # AOI21 at the AOI sizes with an output inverter takes 14 rounds of negotiation
+    script = ("from boltcell import build, rules\n"
+              f"table = rules.load({str(ROOT / 'rules' / 'sg13g2.toml')!r})\n"
+              f"built = build.build(table, {str(CASES / 'AOI21_INV.toml')!r})\n"
+              "print(built.routed.rounds)\n"
+              "print(built.tcl)\n")
+    outputs = outputs_under_hash_seeds(script)
+    assert len(outputs) == 1
+    assert int(outputs.pop().splitlines()[0]) > 1
