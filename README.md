@@ -103,7 +103,7 @@ PDLY2_1 builds at two breaks and 13 sites (5.77 um of row, 23.59 um2), with its 
 | full rows | 25 of 25 | 21 of 25 |
 | Wn 0.74 um, Wp 1.12 um | 25 of 25 | 21 of 25 |
 
-The run of 2026-12-19 on 8 cores took 82 s (build 55 s, signoff 27 s) and passed 92 of 100. The eight misses are gates with an output inverter: majority and its mirror at both sizes, the lecture's AB + DC + BCD at both sizes, ((A.B)+C).D at the full rows and (A.B.C)+D at the AOI sizes. The router as it stood before this placement stage passed 24 of 100 in the same command.
+The run of 2026-12-19 on 8 cores took 60 s (build 45 s, signoff 15 s) and passed 92 of 100. The eight misses are gates with an output inverter: majority and its mirror at both sizes, the lecture's AB + DC + BCD at both sizes, ((A.B)+C).D at the full rows and (A.B.C)+D at the AOI sizes. The router as it stood before this placement stage passed 24 of 100 in the same command.
 
 ## Sign-off configuration
 
@@ -135,7 +135,7 @@ DLYS2_1 keeps the architecture's four sites. Its row is 1.69 um of Activ, not 1.
 | `signoff run signoff/bolt.toml`, whole, with the lower_spacing fault | 26 s | the same run |
 | `bash .ci/run`, from the install step to the verdict | 119 s | the same run |
 | `make -j2 cells cases`, DLYS2_1 and every cell source of tests/cases/cells | 18 s | `taskset -c 0,1` on this machine, 2026-12-19 |
-| `make reach`, 100 cells and signoff on them | 82 s | 8 jobs on this machine, 2026-12-19 |
+| `make reach`, 100 cells and signoff on them | 60 s | 8 jobs on this machine, 2026-12-19 |
 
 The study of the second review's cases (`python3 benches/review/run_review.py`) is not part of CI. It takes 100 s on one thread.
 
