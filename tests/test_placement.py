@@ -276,3 +276,21 @@ def test_least_covers_refuse_a_bad_count(pdly2_1, count):
     cell, _ = pdly2_1
     with pytest.raises(ValueError, match="count must be a positive integer"):
         euler.least_covers(cell, count=count)
+
+
+def test_least_covers_stop_at_the_state_limit(pdly2_1):
+    # 293 states find the least cover, and the enumeration after it gets a budget of its own
+    cell, covers = pdly2_1
+    assert euler.cover(cell, limit=293).exact and not euler.cover(cell, limit=292).exact
+    short = euler.least_covers(cell, limit=293)
+    assert short[0] == covers[0]
+    assert 1 < len(short) < len(covers)
+    assert all((c.breaks, c.contacted_gaps) == (covers[0].breaks, covers[0].contacted_gaps) for c in short)
+    assert all(not euler.check(c.nets, c.trails) for c in short)
+
+
+@pytest.mark.parametrize("limit", [0, True, "300"], ids=repr)
+def test_least_covers_refuse_a_bad_limit(pdly2_1, limit):
+    cell, _ = pdly2_1
+    with pytest.raises(ValueError, match="limit must be a positive integer"):
+        euler.least_covers(cell, limit=limit)

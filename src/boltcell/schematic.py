@@ -50,7 +50,6 @@ def write(cell, nets, trails=None):
                 if column_gate != gate or {left, right} != {drain, source}:
                     raise ValueError(f"{cell.name}: device {device} ({drain} {gate} {source}) is placed "
                                      f"as {left} {column_gate} {right}")
-                drain, source = (left, right) if left == drain else (right, left)
             lines.append(f"X{device} {drain} {gate} {source} {bulk} {model} "
                          f"w={_nanometres(data['w'])} l={_nanometres(data['l'])} ng=1 m=1")
     if placed:
