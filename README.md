@@ -131,9 +131,9 @@ DLYS2_1 keeps the architecture's four sites. Its row is 1.69 um of Activ, not 1.
 |---|---|---|
 | install (`pip install -e ".[test]"`) | 7 s | `bash .ci/run` in a fresh clone with an empty HOME and boltcell not installed, 2026-12-19, 8 cores |
 | `make cells`, DLYS2_1 | 2 s | the same run |
-| pytest, 765 tests, one thread | 84 s | the same run, whose log lists the ten slowest tests |
-| `signoff run signoff/bolt.toml`, whole, with the lower_spacing fault | 22 s | the same run |
-| `bash .ci/run`, from the install step to the verdict | 115 s | the same run |
+| pytest, 769 tests, one thread | 85 s | the same run, whose log lists the ten slowest tests |
+| `signoff run signoff/bolt.toml`, whole, with the lower_spacing fault | 24 s | the same run |
+| `bash .ci/run`, from the install step to the verdict | 117 s | the same run |
 | `make -j2 cells cases`, DLYS2_1 and every cell source of tests/cases/cells | 18 s | `taskset -c 0,1` on this machine, 2026-12-19 |
 | `make reach`, 100 cells and signoff on them | 60 s | 8 jobs on this machine, 2026-12-19 |
 
