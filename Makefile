@@ -1,23 +1,31 @@
 # bolt-stack: cells, views and sign-off for IHP SG13G2
 
-PYTHON ?= python3
+VENV := $(CURDIR)/.venv
+PYTHON := $(VENV)/bin/python
 export PYTHON_EXE ?= $(PYTHON)
 export PYTHONPATH := $(CURDIR)/src
 CELLS := DLYS2_1
 RULES := rules/sg13g2.toml
 SOURCES := $(shell find src/boltcell -name '*.py')
 
-.PHONY: all cells cases views test signoff check reach clean
+.PHONY: all cells cases views test signoff check reach bench clean
 .SECONDARY:
 .DELETE_ON_ERROR:
 
 all: cells
 
-# PYTHON PACKAGES
-# boltcell itself is installed in editable mode, so the boltcell command and every
-# interpreter that a test starts import this checkout's src/.
-build/.packages: pyproject.toml
-	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -e ".[test]"
+# PYTHON ENVIRONMENT
+# boltcell is installed in editable mode into the checkout's own .venv, so two clones never
+# take each other's boltcell. make PYTHON=... uses that interpreter as it is and makes no .venv.
+# .NOTINTERMEDIATE is needed because .SECONDARY makes every target intermediate, and make
+# would then never make a removed .venv again.
+.NOTINTERMEDIATE: $(VENV)/pyvenv.cfg
+
+$(VENV)/pyvenv.cfg:
+	python3.11 -m venv --clear $(VENV)
+
+build/.packages: pyproject.toml $(if $(filter file,$(origin PYTHON)),$(VENV)/pyvenv.cfg)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e ".[test]"
 	mkdir -p build && touch $@
 
 # CELLS
@@ -67,6 +75,10 @@ check:
 # score of the small corpus gates, never part of check
 reach: build/.packages
 	$(PYTHON) tests/reach.py
+
+# never part of check
+bench: build/.packages
+	$(PYTHON) tests/bench.py
 
 clean:
 	rm -rf build
