@@ -6,6 +6,11 @@ load DLYS2_1 -silent
 select top cell
 erase *
 
+# DEVICES
+# gate A nmos MN0 pmos MP0
+# gate A nmos MN1 pmos MP1
+# gate D1 nmos MN2 pmos MP2
+
 # NWELL
 box -0.240um 1.750um 2.160um 4.170um
 paint nwell

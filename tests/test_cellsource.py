@@ -71,6 +71,9 @@ BAD = {
     "unknown_stage_key": "cell BAD: stage 1 (out X): unknown stage key 'wnn'",
     "name_number": "name must be a string, not an integer",
     "name_bad": "is not a valid cell name",
+    "sg13g2_inv_1": "cell sg13g2_inv_1: name 'sg13g2_inv_1' begins with sg13g2_, the prefix of the kit's cells",
+    "kit_name_case": "cell SG13G2_Inv_1: name 'SG13G2_Inv_1' begins with sg13g2_",
+    "kit_prefix_alone": "cell sg13g2_: name 'sg13g2_' begins with sg13g2_",
     "function_empty": "cell BAD: function is empty",
     "inputs_string": "cell BAD: inputs must be a list of strings, not a string",
     "inputs_empty": "cell BAD: inputs is empty",
@@ -142,6 +145,12 @@ def test_most_fingers_pass():
     assert MAX_FINGERS == 16
     cell = load(SOURCES / "fingers_16.toml", DEFAULTS)
     assert [stage.fingers for stage in cell.stages] == [1, 16]
+
+
+@pytest.mark.parametrize("name, cell", [("kit_prefix_no_underscore", "sg13g2inv_1"),
+                                        ("kit_prefix_inside", "DLY_sg13g2_1")])
+def test_name_near_the_kit_prefix_passes(name, cell):
+    assert load(SOURCES / f"{name}.toml", DEFAULTS).name == cell
 
 
 def test_nesting_message_names_the_limit():

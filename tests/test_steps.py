@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -6,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from boltcell import cli
+from boltcell import cli, views
 
 ROOT = Path(__file__).resolve().parents[1]
 PSD_STEP = ROOT / "src" / "boltcell" / "psd.py"
@@ -112,3 +113,158 @@ def test_psd_step_without_the_cell_width_fails(tmp_path):
                            str(source), str(tmp_path / "out.gds"), "CELL"], capture_output=True, text=True)
     assert done.returncode != 0 and "usage" in done.stderr
     assert not (tmp_path / "out.gds").exists()
+
+
+# FILE ERRORS
+# Each gives one line and exit 1, and leaves no view of the cell.
+CELL = ROOT / "cells" / "DLYS2_1.toml"
+SOURCES = ROOT / "tests" / "cases" / "sources"
+BUILT = ROOT / "tests" / "cases" / "build"
+
+
+def refused(capsys, *arguments):
+    status = cli.main([str(argument) for argument in arguments])
+    message = capsys.readouterr().err
+    assert status == 1 and len(message.splitlines()) == 1 and message.startswith("boltcell: ")
+    return message.strip()
+
+
+def stale(out, cell="DLYS2_1"):
+    for path in views.paths(out, cell).values():
+        views.stage(path, "from an earlier build\n")
+        views.commit(path)
+
+
+def scripted(out):
+    """out with the Magic script and schematic of DLYS2_1 from tests/cases/build, and no GDS or LEF."""
+    for kind in ("tcl", "spice"):
+        target = views.paths(out, "DLYS2_1")[kind]
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(BUILT / target.name, target)
+    return out
+
+
+def left(out, cell="DLYS2_1"):
+    return sorted(kind for kind, path in views.paths(out, cell).items() if path.is_file())
+
+
+@pytest.mark.parametrize("step", ["tcl", "gds"])
+def test_out_that_is_a_file_is_refused(step, tmp_path, capsys):
+    out = tmp_path / "build"
+    out.write_text("a file\n")
+    target = CELL if step == "tcl" else "DLYS2_1"
+    assert refused(capsys, step, target, "--out", out) == f"boltcell: --out {out} is not a folder"
+    assert out.read_text() == "a file\n"
+
+
+@pytest.mark.parametrize("step", ["tcl", "gds"])
+def test_out_below_a_file_is_refused(step, tmp_path, capsys):
+    (tmp_path / "file").write_text("a file\n")
+    out = tmp_path / "file" / "build"
+    target = CELL if step == "tcl" else "DLYS2_1"
+    message = refused(capsys, step, target, "--out", out)
+    assert message == f"boltcell: --out {out} is below {tmp_path / 'file'}, which is not a folder"
+
+
+def test_out_that_cannot_be_made_is_refused(capsys):
+    # root may write a chmod'ed folder, but no one makes a folder in /proc
+    out = Path("/proc/boltcell")
+    assert not out.exists()
+    message = refused(capsys, "tcl", CELL, "--rules", RULES, "--out", out)
+    assert message == f"boltcell: cannot write the views of DLYS2_1 in {out} ({out}: No such file or directory)"
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("blocked, reason", [("mag", "Not a directory"), ("mag/DLYS2_1.tcl", "Is a directory")])
+def test_tcl_step_that_cannot_remove_an_old_view_is_refused(blocked, reason, tmp_path, capsys):
+    stale(tmp_path)
+    (tmp_path / "mag" / "DLYS2_1.tcl").unlink()
+    if blocked == "mag":
+        (tmp_path / "mag").rmdir()
+        (tmp_path / "mag").write_text("a file\n")
+    else:
+        (tmp_path / blocked).mkdir()
+    message = refused(capsys, "tcl", CELL, "--rules", RULES, "--out", tmp_path)
+    assert message == (f"boltcell: cannot remove the old views of DLYS2_1 in {tmp_path} "
+                       f"({tmp_path / 'mag' / 'DLYS2_1.tcl'}: {reason})")
+    assert left(tmp_path) == []
+
+
+@pytest.mark.parametrize("source, rules, problem", [
+    (SOURCES, RULES, f"{SOURCES}: cannot read the cell source (Is a directory)"),
+    (SOURCES / "no_such_cell.toml", RULES, "cannot read the cell source (No such file or directory)"),
+    (Path("/proc/self/mem"), RULES, "/proc/self/mem: cannot read the cell source (Input/output error)"),
+    (CELL, Path("/proc/self/mem"), "/proc/self/mem: cannot read the rule table (Input/output error)"),
+])
+def test_tcl_step_with_an_unreadable_input_is_refused(source, rules, problem, tmp_path, capsys):
+    stale(tmp_path, source.stem)
+    assert problem in refused(capsys, "tcl", source, "--rules", rules, "--out", tmp_path)
+    assert left(tmp_path, source.stem) == []
+
+
+def test_tcl_step_refuses_a_kit_name_and_keeps_files_of_that_name(tmp_path, capsys):
+    stale(tmp_path, "sg13g2_inv_1")
+    message = refused(capsys, "tcl", SOURCES / "sg13g2_inv_1.toml", "--rules", RULES, "--out", tmp_path)
+    assert "cell sg13g2_inv_1: name 'sg13g2_inv_1' begins with sg13g2_" in message
+    assert {path.read_text() for path in views.paths(tmp_path, "sg13g2_inv_1").values()} == {"from an earlier build\n"}
+
+
+@pytest.mark.parametrize("cell", ["sg13g2_inv_1", "SG13G2_Inv_1", "sg13g2_"])
+def test_gds_step_refuses_a_kit_name_and_keeps_files_of_that_name(cell, tmp_path, capsys):
+    stale(tmp_path, cell)
+    message = refused(capsys, "gds", cell, "--rules", RULES, "--out", tmp_path)
+    assert message == (f"boltcell: {cell} begins with sg13g2_, the prefix of the kit's cells, "
+                       "so it would shadow a kit cell in a block")
+    assert left(tmp_path, cell) == sorted(("tcl", "spice", "gds", "lef"))
+
+
+def test_gds_step_takes_a_name_near_the_kit_prefix(tmp_path, capsys):
+    message = refused(capsys, "gds", "sg13g2inv_1", "--rules", RULES, "--out", tmp_path)
+    assert message.endswith("not found: run the tcl step of sg13g2inv_1 first")
+
+
+def test_gds_step_with_a_folder_for_its_script_is_refused(tmp_path, capsys):
+    script = scripted(tmp_path) / "mag" / "DLYS2_1.tcl"
+    script.unlink()
+    script.mkdir()
+    assert refused(capsys, "gds", "DLYS2_1", "--rules", RULES, "--out", tmp_path) == f"boltcell: {script} is not a file"
+    assert left(tmp_path) == []
+
+
+def test_gds_step_with_an_unreadable_schematic_is_refused(tmp_path, capsys):
+    schematic = scripted(tmp_path) / "spice" / "DLYS2_1.spice"
+    schematic.unlink()
+    schematic.symlink_to("/proc/self/mem")
+    message = refused(capsys, "gds", "DLYS2_1", "--rules", RULES, "--out", tmp_path)
+    assert message == f"boltcell: cannot read {schematic} (Input/output error)"
+    assert left(tmp_path) == [] and not schematic.is_symlink()
+
+
+def test_gds_step_with_an_unreadable_rule_table_is_refused(tmp_path, capsys):
+    message = refused(capsys, "gds", "DLYS2_1", "--rules", "/proc/self/mem", "--out", scripted(tmp_path))
+    assert message == "boltcell: /proc/self/mem: cannot read the rule table (Input/output error)"
+    assert left(tmp_path) == []
+
+
+@pytest.mark.parametrize("blocked, path, reason", [
+    ("gds", "gds/DLYS2_1.gds", "Not a directory"),
+    ("gds/DLYS2_1.gds/", "gds/DLYS2_1.gds", "Is a directory"),
+    ("lef", "lef/DLYS2_1.lef", "Not a directory"),
+])
+def test_gds_step_that_cannot_place_its_views_is_refused(blocked, path, reason, tmp_path, capsys):
+    scripted(tmp_path)
+    if blocked.endswith("/"):
+        (tmp_path / blocked).mkdir(parents=True)
+    else:
+        (tmp_path / blocked).write_text("a file\n")
+    message = refused(capsys, "gds", "DLYS2_1", "--rules", RULES, "--out", tmp_path)
+    assert message == f"boltcell: cannot build the GDS of DLYS2_1 ({tmp_path / path}: {reason})"
+    assert left(tmp_path) == []
+
+
+def test_gds_step_that_cannot_make_its_magic_folder_is_refused(tmp_path, capsys):
+    (scripted(tmp_path) / "magic").write_text("a file\n")
+    message = refused(capsys, "gds", "DLYS2_1", "--rules", RULES, "--out", tmp_path)
+    assert message == (f"boltcell: cannot build the GDS of DLYS2_1 "
+                       f"({tmp_path.resolve() / 'magic' / 'DLYS2_1'}: Not a directory)")
+    assert left(tmp_path) == []

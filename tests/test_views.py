@@ -9,6 +9,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "views"
 PORTS = ["X", "A", "VDD", "VSS"]
 LEF = (CASES / "DLYS2_1.lef").read_text()
+SCRIPT = (ROOT / "tests" / "cases" / "build" / "DLYS2_1.tcl").read_text()
+SCHEMATIC = (ROOT / "tests" / "cases" / "build" / "DLYS2_1.spice").read_text()
+GATES = {"MN0": "A", "MP0": "A", "MN1": "A", "MP1": "A", "MN2": "D1", "MP2": "D1"}
 
 
 def check_lef(text, ports=PORTS, width=1920, height=3780):
@@ -50,6 +53,29 @@ def test_empty_script_is_refused():
         views.check_script("", "CELL")
 
 
+# DEVICES OF THE SCRIPT
+def test_script_names_the_devices_of_every_column_in_order():
+    devices = views.script_devices(SCRIPT, "DLYS2_1")
+    assert devices == GATES and list(devices) == ["MN0", "MP0", "MN1", "MP1", "MN2", "MP2"]
+
+
+def without(text, line):
+    assert text.count(line) == 1
+    return text.replace(line, "")
+
+
+@pytest.mark.parametrize("text, problem", [
+    (without(SCRIPT, "# DEVICES\n"), "0 DEVICES sections, not one"),
+    (SCRIPT.replace("# NWELL\n", "# DEVICES\n# gate A nmos MN9 pmos MP9\n\n# NWELL\n"), "2 DEVICES sections, not one"),
+    (SCRIPT.replace("# gate A nmos MN1 pmos MP1\n", "# gate A nmos MN1\n"), "not read: '# gate A nmos MN1'"),
+    (SCRIPT.replace("# gate D1 nmos MN2 pmos MP2\n", "# gate D1 nmos MN1 pmos MP2\n"), "places device MN1 twice"),
+    (SCRIPT.replace("# DEVICES\n", "# DEVICES\n\n"), "names no device"),
+])
+def test_garbled_devices_section_is_refused(text, problem):
+    with pytest.raises(ViewError, match=problem):
+        views.script_devices(text, "DLYS2_1")
+
+
 # SCHEMATIC
 def test_ports_in_schematic_order():
     assert views.subckt_ports((ROOT / "spice" / "DLYS2_1.spice").read_text(), "DLYS2_1") == PORTS
@@ -65,6 +91,59 @@ def test_ports_in_schematic_order():
 def test_schematic_without_exactly_one_subcircuit_is_refused(text):
     with pytest.raises(ViewError, match="exactly one .subckt DLYS2_1"):
         views.subckt_ports(text, "DLYS2_1")
+
+
+def test_devices_of_the_schematic_match_the_script():
+    assert views.schematic_devices(SCHEMATIC, "DLYS2_1") == GATES
+    views.check_devices(GATES, views.schematic_devices(SCHEMATIC, "DLYS2_1"), "DLYS2_1")
+
+
+@pytest.mark.parametrize("end", [".ends\n\n  \n", ".ENDS\n", ".ends DLYS2_1\n"])
+def test_schematic_may_end_in_blank_lines_or_a_named_ends(end):
+    assert views.schematic_devices(without(SCHEMATIC, ".ends\n") + end, "DLYS2_1") == GATES
+
+
+@pytest.mark.parametrize("kept", range(len(SCHEMATIC.splitlines())))  # lines kept from the start
+def test_schematic_cut_short_is_refused(kept):
+    text = "".join(SCHEMATIC.splitlines(keepends=True)[:kept])
+    with pytest.raises(ViewError, match="does not end in .ends, so it is cut short"):
+        views.schematic_devices(text, "DLYS2_1")
+
+
+@pytest.mark.parametrize("text, problem", [
+    (SCHEMATIC.replace(".ends\n", "+ m=2\n.ends\n"), "not read: '\\+ m=2'"),
+    (SCHEMATIC.replace(".ends\n", ".param w=1\n.ends\n"), "not read: '.param w=1'"),
+    (SCHEMATIC.replace(".ends\n", "XMN9 X A VSS\n.ends\n"), "not read: 'XMN9 X A VSS'"),
+    ("XMN9 X A VSS VSS sg13_lv_nmos\n" + SCHEMATIC, "not read: 'XMN9"),
+    (SCHEMATIC.replace(".ends\n", "XMN0 X A VSS VSS sg13_lv_nmos\n.ends\n"), "has device MN0 twice"),
+    (without(SCHEMATIC, ".subckt DLYS2_1 X A VDD VSS\n"), "exactly one .subckt DLYS2_1"),
+    (SCHEMATIC.replace(".ends\n", ".ends DLYS4_1\n"), "does not end in .ends"),
+    (SCHEMATIC + "* after the end\n", "does not end in .ends"),
+    (SCHEMATIC + ".ends\n", "not read: '.ends'"),
+])
+def test_garbled_schematic_is_refused(text, problem):
+    with pytest.raises(ViewError, match=problem):
+        views.schematic_devices(text, "DLYS2_1")
+
+
+@pytest.mark.parametrize("order, first", [(list(GATES), "MN0"), (list(reversed(GATES)), "MN2")])
+def test_first_device_missing_from_the_schematic_in_script_order(order, first):
+    lines = [line for line in SCHEMATIC.splitlines(keepends=True) if not line.startswith(("XMN0 ", "XMN2 "))]
+    schematic = views.schematic_devices("".join(lines), "DLYS2_1")
+    with pytest.raises(ViewError, match=f"the schematic of DLYS2_1 lacks device {first} of the Magic script"):
+        views.check_devices({device: GATES[device] for device in order}, schematic, "DLYS2_1")
+
+
+def test_device_on_another_gate_is_refused():
+    schematic = views.schematic_devices(SCHEMATIC.replace("XMP2 X D1 ", "XMP2 X A "), "DLYS2_1")
+    with pytest.raises(ViewError, match="has device MP2 on gate A, not on D1 as in the Magic script"):
+        views.check_devices(GATES, schematic, "DLYS2_1")
+
+
+def test_device_that_the_script_does_not_place_is_refused():
+    script = {device: gate for device, gate in GATES.items() if device != "MP1"}
+    with pytest.raises(ViewError, match="has device MP1, which the Magic script does not place"):
+        views.check_devices(script, views.schematic_devices(SCHEMATIC, "DLYS2_1"), "DLYS2_1")
 
 
 # LEF
@@ -132,6 +211,18 @@ def test_staged_view_appears_only_when_committed(tmp_path):
     views.commit(target)
     assert target.read_bytes() == b"\x00\x02"
     assert sorted(path.name for path in target.parent.iterdir()) == ["CELL.gds"]
+
+
+def test_remove_takes_every_view_it_can_then_raises(tmp_path):
+    for path in views.paths(tmp_path, "CELL").values():
+        views.stage(path, "x")
+        views.commit(path)
+    tcl = views.paths(tmp_path, "CELL")["tcl"]
+    tcl.unlink()
+    tcl.mkdir()
+    with pytest.raises(IsADirectoryError):
+        views.remove(tmp_path, "CELL")
+    assert [path for path in tmp_path.rglob("*") if path.is_file()] == []
 
 
 def test_remove_takes_every_view_and_partial_file_of_one_cell_only(tmp_path):

@@ -5,7 +5,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .expression import ExpressionError, literals, parse, signals, value
+from .expression import ExpressionError, canonical, literals, parse, signals, value
 
 
 class CellSourceError(ValueError):
@@ -45,6 +45,7 @@ _FOLDED_RAILS = {rail.casefold() for rail in RAILS}
 _CELL_KEYS = ("name", "function", "inputs", "outputs", "stage")
 _STAGE_KEYS = ("out", "f", "pmos") + SIZES
 _NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
+KIT_PREFIX = "sg13g2_"  # the kit's own cells, compared without case as SPICE does
 _INTERNAL = re.compile(r"(.+)_[np][0-9]+\Z", re.IGNORECASE)
 
 
@@ -88,6 +89,9 @@ def load(path, defaults):
     name = _string(where, data, "name")
     if not _NAME.match(name):
         where.fail(f"name {name!r} is not a valid cell name")
+    if name.casefold().startswith(KIT_PREFIX):
+        where.fail(f"name {name!r} begins with {KIT_PREFIX}, the prefix of the kit's cells, "
+                   "so it would shadow a kit cell in a block")
     where.cell = name
     function = _string(where, data, "function")
     inputs = _names(where, data, "inputs")
@@ -193,7 +197,7 @@ def _stage(where, table, defaults):
     if not isinstance(f, str):
         where.fail(f"f must be a string, not {_type(f)}")
     try:
-        tree = parse(f)
+        tree = canonical(parse(f))
     except ExpressionError as error:
         where.fail(f"f: {error}")
     sizes = {key: _size(where, key, table[key]) if key in table else defaults[key] for key in SIZES}

@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from . import build, rules as rule_table, views
-from .cellsource import CellSourceError
+from .cellsource import KIT_PREFIX, CellSourceError
 from .expression import ExpressionError
 from .layout import LayoutError
 
@@ -28,58 +28,104 @@ def _fail(message: str) -> int:
     return 1
 
 
+def _refuse(out: Path, cell: str, message: str) -> int:
+    _discard(out, cell)
+    return _fail(message)
+
+
+def _discard(out: Path, cell: str) -> None:
+    # Views that bear a kit name are left alone, because an --out at the kit's library
+    # folder would otherwise lose the kit's own sg13g2_stdcell views.
+    if _kit_name(cell):
+        return
+    try:
+        views.remove(out, cell)
+    except OSError:
+        pass  # the step's own message stands, and remove() has taken every view it could
+
+
+def _kit_name(cell: str) -> bool:
+    return cell.casefold().startswith(KIT_PREFIX)
+
+
+def _reason(error: OSError) -> str:
+    if error.filename is not None and error.strerror:
+        return f"{error.filename}: {error.strerror}"
+    return error.strerror or str(error)
+
+
+def _check_out(out: Path) -> None:
+    for folder in (out, *out.parents):
+        if not folder.exists():
+            continue
+        if folder.is_dir():
+            return
+        if folder == out:
+            raise StepError(f"--out {out} is not a folder")
+        raise StepError(f"--out {out} is below {folder}, which is not a folder")
+
+
 # Each step first removes the views that it writes, and every view of the cell when it
 # fails, so build/ never holds a view that a complete run did not write.
 def cmd_tcl(args) -> int:
     source = Path(args.source)
     out = Path(args.out)
-    views.remove(out, source.stem)
+    cell = source.stem
+    try:
+        _check_out(out)
+        if not _kit_name(cell):
+            views.remove(out, cell)
+    except StepError as error:
+        return _fail(str(error))
+    except OSError as error:
+        return _refuse(out, cell, f"cannot remove the old views of {cell} in {out} ({_reason(error)})")
+
     try:
         table = rule_table.load(args.rules)
         built = build.build(table, source)
     except (rule_table.RuleError, CellSourceError, ExpressionError, LayoutError) as error:
-        views.remove(out, source.stem)
-        return _fail(str(error))
+        return _refuse(out, cell, str(error))
     except BaseException:
-        views.remove(out, source.stem)
+        _discard(out, cell)
         raise
 
-    name = built.cell.name
-    targets = views.paths(out, name)
+    targets = views.paths(out, cell)
     try:
         views.stage(targets["tcl"], built.tcl)
         views.stage(targets["spice"], built.spice)
         views.commit(targets["tcl"])
         views.commit(targets["spice"])
     except OSError as error:
-        views.remove(out, name)
-        return _fail(f"cannot write the views of {name} in {out} ({error.strerror})")
+        return _refuse(out, cell, f"cannot write the views of {cell} in {out} ({_reason(error)})")
 
     placement = built.placement
     least = "" if built.cover.exact else " (search limit reached, so not known to be the least)"
-    print(f"{name}: {len(built.cover.trails)} trails, {built.cover.breaks} breaks{least}, "
+    print(f"{cell}: {len(built.cover.trails)} trails, {built.cover.breaks} breaks{least}, "
           f"row {placement.row_length / 1000:.3f} um, {placement.sites} sites, "
           f"{placement.width * table.t('height') / 1e6:.2f} um2, routed in {built.routed.rounds} rounds")
     return 0
 
 
 def cmd_gds(args) -> int:
-    if not CELL_NAME.match(args.cell):
-        return _fail(f"{args.cell!r} is not a cell name")
+    cell = args.cell
+    if not CELL_NAME.match(cell):
+        return _fail(f"{cell!r} is not a cell name")
+    if _kit_name(cell):
+        return _fail(f"{cell} begins with {KIT_PREFIX}, the prefix of the kit's cells, "
+                     "so it would shadow a kit cell in a block")
     out = Path(args.out)
-    targets = views.paths(out, args.cell)
-    for kind in ("gds", "lef"):
-        targets[kind].unlink(missing_ok=True)
+    targets = views.paths(out, cell)
     try:
+        _check_out(out)
+        for kind in ("gds", "lef"):
+            targets[kind].unlink(missing_ok=True)
         _gds(args, out, targets)
     except (StepError, views.ViewError, rule_table.RuleError) as error:
-        views.remove(out, args.cell)
-        return _fail(str(error))
+        return _refuse(out, cell, str(error))
     except OSError as error:
-        views.remove(out, args.cell)
-        return _fail(f"cannot build the GDS of {args.cell} ({error})")
+        return _refuse(out, cell, f"cannot build the GDS of {cell} ({_reason(error)})")
     except BaseException:
-        views.remove(out, args.cell)
+        _discard(out, cell)
         raise
     return 0
 
@@ -87,11 +133,15 @@ def cmd_gds(args) -> int:
 def _gds(args, out: Path, targets: dict) -> None:
     cell = args.cell
     for kind in ("tcl", "spice"):
-        if not targets[kind].is_file():
+        if not targets[kind].exists():
             raise StepError(f"{targets[kind]} not found: run the tcl step of {cell} first")
+        if not targets[kind].is_file():
+            raise StepError(f"{targets[kind]} is not a file")
     table = rule_table.load(args.rules)
-    width = views.check_script(targets["tcl"].read_text(errors="replace"), cell)
-    ports = views.subckt_ports(targets["spice"].read_text(errors="replace"), cell)
+    script, schematic = (_read(targets[kind]) for kind in ("tcl", "spice"))
+    width = views.check_script(script, cell)
+    ports = views.subckt_ports(schematic, cell)
+    views.check_devices(views.script_devices(script, cell), views.schematic_devices(schematic, cell), cell)
 
     magic = shutil.which("magic")
     if magic is None:
@@ -146,6 +196,13 @@ def _gds(args, out: Path, targets: dict) -> None:
     views.stage(targets["gds"], final.read_bytes())
     views.commit(targets["lef"])
     views.commit(targets["gds"])
+
+
+def _read(path: Path) -> str:
+    try:
+        return path.read_text(errors="replace")
+    except OSError as error:
+        raise StepError(f"cannot read {path} ({error.strerror or error})") from None
 
 
 def _run(command: list, work: Path, tool: str, cell: str) -> subprocess.CompletedProcess:

@@ -198,6 +198,14 @@ def parse(text):
     return _Parser(text).stage()
 
 
+def canonical(tree):
+    """The tree with the items of every And and Or sorted by their text, so that no spelling reaches the build."""
+    if isinstance(tree, Lit):
+        return tree
+    items = sorted((canonical(item) for item in tree.items), key=render)
+    return type(tree)(tuple(items))
+
+
 def signals(tree):
     """Signal names of a tree in order of first use."""
     return list(dict.fromkeys(literal.name for literal in literals(tree)))

@@ -1,7 +1,7 @@
 from __future__ import annotations
 
 from .layout import LayoutError
-from .views import end_line
+from .views import DEVICES, device_line, end_line
 
 PAINT_ORDER = ("nwell", "ndiff", "pdiff", "psd", "nsd", "poly", "ndc", "pdc", "pc", "psc", "nsc", "metal1")
 
@@ -20,6 +20,13 @@ def write(placement, routed, cell, source: str, height: int) -> str:
         "select top cell",
         "erase *",
     ]
+
+    # DEVICES
+    lines.append("")
+    lines.append(DEVICES)
+    for column, _, _ in placement.columns:
+        lines.append(device_line(column.gate, column.ndev, column.pdev))
+
     shapes = list(placement.shapes) + list(routed.poly) + list(routed.cuts) + list(routed.metal)
     for layer in PAINT_ORDER:
         boxes = sorted({(s.box.x1, s.box.y1, s.box.x2, s.box.y2) for s in shapes if s.layer == layer})

@@ -23,9 +23,16 @@ def paths(out: Path, cell: str) -> dict:
 
 
 def remove(out: Path, cell: str) -> None:
+    """Remove every view of cell and its partial files, then raise the first error met, if any."""
+    failed = None
     for path in paths(out, cell).values():
-        path.unlink(missing_ok=True)
-        _temporary(path).unlink(missing_ok=True)
+        for each in (path, _temporary(path)):
+            try:
+                each.unlink(missing_ok=True)
+            except OSError as error:
+                failed = failed or error
+    if failed:
+        raise failed
 
 
 def _temporary(path: Path) -> Path:
@@ -72,6 +79,41 @@ def check_script(text: str, cell: str) -> int:
     return _nanometres(match.group(1))
 
 
+# DEVICES
+# The script names the gate and both devices of every column, so that the gds step can
+# match the schematic to it before Magic runs.
+
+DEVICES = "# DEVICES"
+_DEVICE = re.compile(r"# gate (\S+) nmos (\S+) pmos (\S+)\Z")
+
+
+def device_line(gate: str, nmos: str, pmos: str) -> str:
+    return f"# gate {gate} nmos {nmos} pmos {pmos}"
+
+
+def script_devices(text: str, cell: str) -> dict:
+    """Gate of every device that the Magic script of cell places, by device id, in column order."""
+    lines = text.splitlines()
+    heads = [index for index, line in enumerate(lines) if line == DEVICES]
+    if len(heads) != 1:
+        raise ViewError(f"the Magic script of {cell} has {len(heads)} DEVICES sections, not one")
+    gates = {}
+    for line in lines[heads[0] + 1:]:
+        if not line.strip():
+            break
+        match = _DEVICE.fullmatch(line)
+        if not match:
+            raise ViewError(f"the Magic script of {cell} has a line in its DEVICES section that is not read: {line!r}")
+        gate, nmos, pmos = match.groups()
+        for device in (nmos, pmos):
+            if device in gates:
+                raise ViewError(f"the Magic script of {cell} places device {device} twice")
+            gates[device] = gate
+    if not gates:
+        raise ViewError(f"the Magic script of {cell} names no device in its DEVICES section")
+    return gates
+
+
 # SCHEMATIC
 
 def subckt_ports(text: str, cell: str) -> list:
@@ -79,6 +121,43 @@ def subckt_ports(text: str, cell: str) -> list:
     if len(heads) != 1 or len(heads[0]) < 2 or heads[0][1] != cell:
         raise ViewError(f"the schematic of {cell} does not hold exactly one .subckt {cell}")
     return heads[0][2:]
+
+
+def schematic_devices(text: str, cell: str) -> dict:
+    """Gate of every device of the schematic of cell, by device id; its last line must be its .ends."""
+    lines = [line.strip() for line in text.splitlines()]
+    while lines and not lines[-1]:
+        lines.pop()
+    end = lines[-1].split() if lines else []
+    if not end or end[0].lower() != ".ends" or end[1:] not in ([], [cell]):
+        raise ViewError(f"the schematic of {cell} does not end in .ends, so it is cut short or not ours")
+    subckt_ports(text, cell)
+    head = next(index for index, line in enumerate(lines) if line.lower().startswith(".subckt"))
+    gates = {}
+    for index, line in enumerate(lines[:-1]):
+        if index == head or not line or line.startswith("*"):
+            continue
+        fields = line.split()
+        if index < head or line[0] not in "Xx" or len(fields) < 6 or len(fields[0]) < 2:
+            raise ViewError(f"the schematic of {cell} has a line that is not read: {line!r}")
+        device = fields[0][1:]
+        if device in gates:
+            raise ViewError(f"the schematic of {cell} has device {device} twice")
+        gates[device] = fields[2]
+    return gates
+
+
+def check_devices(script: dict, schematic: dict, cell: str) -> None:
+    """The schematic must hold exactly the devices of the Magic script, each on its gate."""
+    for device, gate in script.items():
+        if device not in schematic:
+            raise ViewError(f"the schematic of {cell} lacks device {device} of the Magic script")
+        if schematic[device] != gate:
+            raise ViewError(f"the schematic of {cell} has device {device} on gate {schematic[device]}, "
+                            f"not on {gate} as in the Magic script")
+    extra = [device for device in schematic if device not in script]
+    if extra:
+        raise ViewError(f"the schematic of {cell} has device {extra[0]}, which the Magic script does not place")
 
 
 # LEF
