@@ -26,9 +26,10 @@ def copy_project(target):
 
 
 def make(project, *targets, **environment):
-    # a make of its own, not a sub-make of the make that may be running pytest
+    # a make of its own, not a sub-make of the make that may be running pytest, with this
+    # interpreter, because the copied project has no .venv of its own
     inherited = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
-    return subprocess.run(["make", "--no-print-directory", *targets], cwd=project, capture_output=True, text=True,
+    return subprocess.run(["make", "--no-print-directory", f"PYTHON={sys.executable}", *targets], cwd=project, capture_output=True, text=True,
                           env=dict(inherited, **environment))
 
 
@@ -114,6 +115,36 @@ def test_lef_that_magic_writes_is_checked(project, lines, problem):
     assert left(project / "build", "DLYS2_1") == []
 
 
+# A SCHEMATIC THAT DIFFERS FROM THE MAGIC SCRIPT
+def test_schematic_cut_in_half_stops_make_and_leaves_no_view(project):
+    schematic = project / "build" / "spice" / "DLYS2_1.spice"
+    lines = schematic.read_text().splitlines(keepends=True)
+    schematic.write_text("".join(lines[:len(lines) // 2]))
+    done = make(project, "cells")
+    assert done.returncode != 0
+    assert messages(done.stderr) == ["boltcell: the schematic of DLYS2_1 does not end in .ends, "
+                                     "so it is cut short or not ours"]
+    assert left(project / "build", "DLYS2_1") == []
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    ("XMN1 D1_n0 A VSS VSS sg13_lv_nmos w=150.00n l=130.00n ng=1 m=1\n", "",
+     "the schematic of DLYS2_1 lacks device MN1 of the Magic script"),
+    ("XMP2 X D1 VDD", "XMP2 X A VDD", "the schematic of DLYS2_1 has device MP2 on gate A, not on D1 as in the Magic script"),
+])
+def test_schematic_without_a_device_of_the_script_is_refused_before_magic(project, old, new, problem):
+    schematic = project / "build" / "spice" / "DLYS2_1.spice"
+    text = schematic.read_text()
+    assert text.count(old) == 1
+    schematic.write_text(text.replace(old, new))
+    shutil.rmtree(project / "build" / "magic")
+    done = boltcell(project, "gds", "DLYS2_1")
+    assert done.returncode == 1
+    assert done.stderr.splitlines() == [f"boltcell: {problem}"]
+    assert left(project / "build", "DLYS2_1") == []
+    assert not (project / "build" / "magic").exists()
+
+
 def test_gds_step_without_a_schematic_fails(project):
     (project / "build" / "spice" / "DLYS2_1.spice").unlink()
     done = boltcell(project, "gds", "DLYS2_1")
@@ -152,8 +183,8 @@ def test_name_that_differs_from_the_file_name_overwrites_nothing(tmp_path, capsy
 
 # SUMMARY LINE
 def test_summary_line_says_when_the_cover_is_not_known_to_be_least(tmp_path, capsys, monkeypatch):
-    whole = euler.cover
-    monkeypatch.setattr(euler, "cover", lambda cell, limit, orders: whole(cell, limit=1, orders=orders))
+    whole = euler.least_covers
+    monkeypatch.setattr(euler, "least_covers", lambda cell: whole(cell, limit=1))
     assert cli.main(["tcl", str(ROOT / "cells" / "DLYS2_1.toml"), "--rules", str(RULES),
                      "--out", str(tmp_path)]) == 0
     line = capsys.readouterr().out.strip()

@@ -260,7 +260,8 @@ def test_dual_adder():
     assert check(found.nets, found.trails) == []
     assert sum(len(trail) for trail in found.trails) == 14
     odd = sorted(net for net in found.nets.nmos if found.nets.nmos.degree(net) % 2)
-    assert odd == ["CO", "CON_n1", "S", "VSS"]
+    assert len(odd) == 4 and {"CO", "S", "VSS"} < set(odd)
+    assert [net for net in odd if net.startswith("CON_n")]  # one inner net of the carry stage
     assert found.breaks == 1
 
 

@@ -242,7 +242,8 @@ def test_mirror_adder():
         renamed = nx.relabel_nodes(pmos, {"VDD": "VSS"})
         assert same_network(nmos, renamed, stage.out, "VSS"), stage.out
     odd = sorted(net for net in nets.nmos if nets.nmos.degree(net) % 2)
-    assert len(odd) == 4 and {"VSS", "CO", "S"} < set(odd)
+    # four odd nets under every series order, which ones following the orders of the cover
+    assert len(odd) == 4 and {"CO", "S"} < set(odd)
     bound = max(odd_net_bound(nets.nmos), odd_net_bound(nets.pmos))
     assert found.exact and check(nets, found.trails) == []
     misses = []

@@ -279,12 +279,15 @@ def test_least_covers_refuse_a_bad_count(pdly2_1, count):
 
 
 def test_least_covers_stop_at_the_state_limit(pdly2_1):
-    # 293 states find the least cover, and the enumeration after it gets a budget of its own
+    # the search and the enumeration after it share one count of states
     cell, covers = pdly2_1
-    assert euler.cover(cell, limit=293).exact and not euler.cover(cell, limit=292).exact
-    short = euler.least_covers(cell, limit=293)
+    least = euler.cover(cell)
+    assert least.exact and not euler.cover(cell, limit=least.expanded - 1).exact
+    assert euler.least_covers(cell, limit=least.expanded) == covers[:1]
+    short = euler.least_covers(cell, limit=least.expanded + 50)
     assert short[0] == covers[0]
     assert 1 < len(short) < len(covers)
+    assert short[0].searched <= least.expanded + 50 < covers[0].searched
     assert all((c.breaks, c.contacted_gaps) == (covers[0].breaks, covers[0].contacted_gaps) for c in short)
     assert all(not euler.check(c.nets, c.trails) for c in short)
 

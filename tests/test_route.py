@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from boltcell import build, euler, expression, layout, route, rules, schematic
+from boltcell import build, cellsource, euler, expression, layout, placement, route, rules, schematic
 from boltcell.cellsource import Cell, Stage
 from misses import record
 from seeds import outputs_under_hash_seeds
@@ -289,22 +289,86 @@ def test_schematic_refuses_a_device_placed_twice(dlys2_1):
 
 # A CELL THAT DOES NOT ROUTE
 @pytest.mark.parametrize("placements, growth", [(build.PLACEMENTS, build.GROWTH_SITES), (2, 1), (1, 0)])
-def test_unroutable_cell_stops_after_a_bounded_count_of_routes(monkeypatch, placements, growth):
+def test_routes_of_a_cell_are_bounded_by_placements_orientations_and_sites(monkeypatch, placements, growth):
+    # a router that always fails, so that the count is the bound and no route ends the loop early
     widths = []
-    real = route.route
+    arrangements = []
 
-    def counting(rules, placement, ports, *args, **kwargs):
-        widths.append(placement.sites)
-        return real(rules, placement, ports, *args, **kwargs)
+    def failing(rules, drawn, ports, *args, **kwargs):
+        widths.append(drawn.sites)
+        arrangements.append(tuple(column for column, _, _ in drawn.columns))
+        raise route.RouteError("Y", "no route, as this test asks")
 
-    monkeypatch.setattr(build.route, "route", counting)
+    monkeypatch.setattr(build.route, "route", failing)
     monkeypatch.setattr(build, "PLACEMENTS", placements)
     monkeypatch.setattr(build, "GROWTH_SITES", growth)
-    with pytest.raises(layout.LayoutError, match="AND2_OR_AND_INV does not route in") as error:
-        build.build(TABLE, CASES / "AND2_OR_AND_INV.toml")
-    assert 0 < len(widths) <= placements * (growth + 1)
+    with pytest.raises(layout.LayoutError, match="AOI21_INV does not route in") as error:
+        build.build(TABLE, CASES / "AOI21_INV.toml")
     assert len(set(widths)) == growth + 1
+    cell = cellsource.load(CASES / "AOI21_INV.toml", build.defaults(TABLE))
+    covers = euler.least_covers(cell)
+    kept = [len(placement.plans(TABLE, cell.name, covers, sites)[0]) for sites in sorted(set(widths))]
+    assert len(widths) == sum(2 * min(placements, count) for count in kept) <= 2 * placements * (growth + 1)
     assert f"does not route in {max(widths)} sites ({len(widths)} placements routed)" in str(error.value)
+    assert "no route, as this test asks" in str(error.value)
+
+    # at each width the best arrangements are routed as enumerated, then mirrored in the same order
+    start = 0
+    for count in kept:
+        tried = min(placements, count)
+        drawn, mirrored = arrangements[start:start + tried], arrangements[start + tried:start + 2 * tried]
+        for one, other in zip(drawn, mirrored):
+            assert [column.gate for column in other] == [column.gate for column in reversed(one)]
+        start += 2 * tried
+
+
+def test_cell_that_routes_is_not_routed_again(monkeypatch):
+    calls = []
+    real = route.route
+
+    def counting(*args, **kwargs):
+        calls.append(1)
+        return real(*args, **kwargs)
+
+    monkeypatch.setattr(build.route, "route", counting)
+    built = build.build(TABLE, CASES / "INV_2F.toml")
+    assert len(calls) == built.work["routes"] >= 1
+
+
+def test_routes_stop_at_the_count_of_grid_visits():
+    work = {}
+    with pytest.raises(layout.LayoutError, match="AOI21_INV stopped routing at 6 sites") as error:
+        build.build(TABLE, CASES / "AOI21_INV.toml", visits=1000, work=work)
+    assert "visited 1000 grid nodes" in str(error.value)
+    assert work["visits"] == 1001 and work["routes"] == 1
+
+
+def test_visits_just_enough_for_a_route_pass():
+    work = {}
+    build.build(TABLE, CASES / "AOI21_INV.toml", work=work)
+    used = work["visits"]
+    assert build.build(TABLE, CASES / "AOI21_INV.toml", visits=used).routed
+    with pytest.raises(layout.LayoutError, match="stopped routing"):
+        build.build(TABLE, CASES / "AOI21_INV.toml", visits=used - 1)
+
+
+def test_least_row_past_64_sites_stops_after_the_search():
+    # 24 parallel devices pass the lower bound of the row (30.71 um), and their cover needs contacted
+    # gaps: 0.68 um of ends, 24 gates of 1.07 um and 23 gaps of 0.38 um, with 0.11 um at each side
+    with pytest.raises(layout.LayoutError) as error:
+        build.build(TABLE, ROOT / "tests" / "cases" / "build" / "LONG_ROW.toml")
+    assert str(error.value) == "LONG_ROW: its least row of 35.100 um needs 74 sites, more than the 64-site limit"
+
+
+def test_single_stage_of_64_sites_builds():
+    built = build.build(TABLE, ROOT / "tests" / "cases" / "bench" / "WIDE64.toml")
+    assert built.placement.sites == 64
+
+
+@pytest.mark.parametrize("limit", [0, -5, True, 2.5], ids=repr)
+def test_bad_visit_count_is_refused(limit):
+    with pytest.raises(ValueError, match="limit must be a positive integer"):
+        route.Work(limit)
 
 
 # RULES OF THE ROUTED PDLY2_1
@@ -416,6 +480,28 @@ def test_metal1_piece_at_m1_d_stays_and_5_nm_less_grows():
         route._fill_area(TABLE, small_metal_grid(), metal)
         assert (len(metal) > 1) == grows
         assert metal_area(metal, "A") >= TABLE["M1.d"]
+
+
+def test_piece_whose_growth_overlaps_itself_still_reaches_m1_d():
+    # two pad tops joined by a bar, 0.29 um by 0.26 um at most: lengthening the tall pad along x first
+    # covers the bar again, so the step is taken once more
+    metal = [layout.Shape("metal1", layout.Box(800, 1565, 960, 1825), "C"),
+             layout.Shape("metal1", layout.Box(800, 1600, 1055, 1760), "C")]
+    for box in ((460, 1300, 620, 2300), (800, 1000, 1300, 1385), (800, 2005, 1300, 2300)):
+        metal.append(layout.Shape("metal1", layout.Box(*box), "B"))
+    route._fill_area(TABLE, small_metal_grid(), metal)
+    assert metal_area(metal, "C") >= TABLE["M1.d"]
+
+
+def test_grown_piece_leaves_no_notch_with_its_own_net():
+    # the short piece may not grow to within M1.b of the other piece of its net, so it grows the other way
+    metal = [layout.Shape("metal1", layout.Box(800, 1580, 1100, 1740), "C"),
+             layout.Shape("metal1", layout.Box(1400, 1300, 1560, 2300), "C")]
+    route._fill_area(TABLE, small_metal_grid(), metal)
+    grown = region([shape.box for shape in metal if shape.net == "C"])
+    for piece in grown.each():
+        assert piece.area() >= TABLE["M1.d"]
+    assert grown.space_check(TABLE["M1.b"]).is_empty()
 
 
 def test_metal1_piece_that_cannot_grow_stops_the_route():

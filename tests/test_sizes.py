@@ -40,7 +40,7 @@ def test_size_error_is_a_cell_source_error():
 # EACH LIMIT, JUST INSIDE AND JUST PAST
 @pytest.mark.parametrize("name", [
     "wn_at_act_a", "wn_at_nmos_row", "wp_at_pmos_row", "ln_at_gat_a",
-    "inverter_16_fingers", "row_at_limit",
+    "inverter_16_fingers", "row_at_limit", "columns_at_limit",
 ])
 def test_just_inside_passes(name):
     check(CASES / f"{name}.toml")
@@ -86,6 +86,27 @@ def test_overflow_names_the_stage_that_crosses_the_limit(name, stage):
     message = refusal(name)
     assert f": {stage}: its columns take the row past" in message
     assert message.endswith("the cell needs at least 31.090 um")
+
+
+# COLUMNS
+def test_one_column_past_the_limit_fails():
+    # 16 columns of an eight-deep stack, 8 of a two-deep one and an inverter
+    assert refusal("columns_over_limit").endswith(
+        "cell COLUMNS_OVER_LIMIT: its stages have 25 gate columns with stacks and fingers, "
+        "more than the 24 that a cell may have")
+
+
+@pytest.mark.parametrize("name, columns", [("AND90", 90), ("OR45_AND2", 90), ("INV40", 40)])
+def test_worst_sources_past_the_column_limit_are_refused(name, columns):
+    path = ROOT / "tests" / "cases" / "bench" / f"{name}.toml"
+    with pytest.raises(sizes.SizeError) as caught:
+        check(path)
+    assert str(caught.value) == (f"{path}: cell {name}: its stages have {columns} gate columns with stacks and "
+                                 "fingers, more than the 24 that a cell may have")
+
+
+def test_row_limit_is_checked_before_the_column_limit():
+    assert "its columns take the row past" in refusal("stack_8_16_fingers")
 
 
 # ORDER OF SIZE FAULTS

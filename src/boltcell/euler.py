@@ -28,6 +28,8 @@ class Cover:
     expanded: int = 0
     nets: object = field(default=None, compare=False, repr=False)  # the networks that the trails place
     orders: tuple = ()  # series orders of those networks, as network.series_orders gives them
+    searched: int = field(default=0, compare=False)  # states of the search and the enumeration of covers
+    choices: int = field(default=0, compare=False)  # choices of series orders looked at
 
 
 def device_order(device):
@@ -247,7 +249,7 @@ class _Problem:
 
 
 _DEAD = (1 << 60, 0)  # cost of a state from which no valid cover follows
-LIMIT = 50000  # expanded states of one cover, over all series orders
+LIMIT = 120000  # expanded states of the search and of the enumeration of covers together
 ORDERS = 5040  # choices of series orders looked at, every order of seven items in one group
 
 
@@ -279,6 +281,26 @@ def search(nets, limit=LIMIT):
     return Cover(trails, breaks, contacted, exact, expanded, nets, nets.orders)
 
 
+def _root(problem):
+    return (None, None, (1 << len(problem.devices)) - 1, None)
+
+
+def _choices(cell, orders):
+    """(bound, number, networks, problem) of each choice of series orders looked at, best bound first.
+
+    Also whether every choice was looked at. orders caps the count, the
+    spelled orders first.
+    """
+    choices = []
+    for number, choice in enumerate(network.series_orders(cell)):
+        if number == orders:
+            return sorted(choices, key=lambda item: item[:2]), False
+        nets = network.build(cell, choice)
+        problem = _Problem(nets)
+        choices.append((problem.bound(_root(problem)), number, nets, problem))
+    return sorted(choices, key=lambda item: item[:2]), True
+
+
 def cover(cell, limit=LIMIT, orders=ORDERS):
     """The least cover of a cell over every choice of series orders, each order searched as in search.
 
@@ -290,25 +312,13 @@ def cover(cell, limit=LIMIT, orders=ORDERS):
     """
     _check_limit(limit)
     _check_limit(orders, "orders")
-    exact = True
-    choices = []
-    for choice in network.series_orders(cell):
-        if len(choices) == orders:
-            exact = False
-            break
-        choices.append(choice)
+    return _least(*_choices(cell, orders), limit)
 
-    ranked = []
-    for number, choice in enumerate(choices):
-        nets = network.build(cell, choice)
-        problem = _Problem(nets)
-        root = (None, None, (1 << len(problem.devices)) - 1, None)
-        ranked.append((problem.bound(root), number, nets, problem))
-    ranked.sort(key=lambda item: item[:2])
 
+def _least(choices, exact, limit):
     best = None
     expanded = 0
-    for bound, _, nets, problem in ranked:
+    for bound, _, nets, problem in choices:
         budget = best[0] if best else _DEAD
         if bound >= budget:
             continue
@@ -336,23 +346,25 @@ def least_covers(cell, count=COVERS, limit=LIMIT, orders=ORDERS):
     Other covers are other groupings of the devices into trails, other paths
     inside a trail, and the same under other series orders. Each grouping is
     listed once, in the search's own order and direction of its trails. limit
-    counts the states expanded by the enumeration over all orders.
+    counts the states expanded by the search and the enumeration together, and
+    the choices of series orders are built once for both.
     """
     _check_limit(count, "count")
-    best = cover(cell, limit, orders)
+    _check_limit(limit)
+    _check_limit(orders, "orders")
+    choices, complete = _choices(cell, orders)
+    best = _least(choices, complete, limit)
     found = [best]
     if not best.trails:
+        best.searched, best.choices = best.expanded, len(choices)
         return found
     target = (len(best.trails), best.contacted_gaps)
     seen = {tuple(map(tuple, best.trails))}
-    expanded = 0
-    for number, choice in enumerate(network.series_orders(cell)):
-        if number == orders or len(found) == count or expanded >= limit:
+    expanded = best.expanded
+    for bound, _, nets, problem in sorted(choices, key=lambda item: item[1]):
+        if len(found) == count or expanded >= limit:
             break
-        nets = network.build(cell, choice)
-        problem = _Problem(nets)
-        root = (None, None, (1 << len(problem.devices)) - 1, None)
-        if problem.bound(root) > target:
+        if bound > target:
             continue
         walk = _Walk(problem, target, limit - expanded)
         for trails in walk:
@@ -365,6 +377,9 @@ def least_covers(cell, count=COVERS, limit=LIMIT, orders=ORDERS):
             if len(found) == count:
                 break
         expanded += walk.expanded
+    for found_cover in found:
+        found_cover.searched = expanded
+        found_cover.choices = len(choices)
     return found
 
 
@@ -384,7 +399,7 @@ class _Walk:
 
     def __iter__(self):
         problem = self.problem
-        root = (None, None, (1 << len(problem.devices)) - 1, None)
+        root = _root(problem)
         dead = set()
         frames = [[root, self.target, problem.ranked(root), 0, False]]  # state, left, options, next, found below
         moves = []
@@ -434,7 +449,7 @@ def _search(problem, budget, limit):
     its budget in floor as a lower bound, and is searched again only under a
     larger budget.
     """
-    root = (None, None, (1 << len(problem.devices)) - 1, None)
+    root = _root(problem)
     memo = {}  # state -> (cost, (column, next state) or None)
     floor = {}  # state -> a cost that the state cannot go below
     exact = True

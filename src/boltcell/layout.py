@@ -246,6 +246,11 @@ def place(rules: Rules, nets, trails, name: str, sites: int | None = None) -> Pl
     return Placement(name, width, sites, columns, spans, shapes, stacks, length)
 
 
+def column_centre(rules: Rules, x1: int, x2: int) -> int:
+    """Centre of a gate column on the grid, half a grid step left of the middle for a column of odd L."""
+    return _snap(rules, (x1 + x2) // 2)
+
+
 def _snap(rules: Rules, value: int) -> int:
     return value - value % rules.grid
 

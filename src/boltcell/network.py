@@ -47,14 +47,43 @@ def series_groups(tree, kind, path=()):
 
 
 def _orders_of_group(node):
-    """Item orders of one group, the spelled order first, one order for each sequence of distinct items."""
+    """Item orders of one group, the spelled order first, one order for each sequence of distinct items.
+
+    Equal items are one class, and the sequences of classes are stepped through
+    in lexicographic order, so a group of n copies of one item gives one order
+    and no permutation of its items is ever listed twice.
+    """
     texts = [render(item) for item in node.items]
-    seen = set()
-    for order in itertools.permutations(range(len(node.items))):
-        sequence = tuple(texts[index] for index in order)
-        if sequence not in seen:
-            seen.add(sequence)
-            yield order
+    classes = {}
+    spelled = tuple(classes.setdefault(text, len(classes)) for text in texts)
+    members = [[index for index, item in enumerate(spelled) if item == number] for number in range(len(classes))]
+
+    def order(sequence):
+        taken = [iter(indices) for indices in members]
+        return tuple(next(taken[number]) for number in sequence)
+
+    yield order(spelled)
+    sequence = sorted(spelled)
+    while True:
+        if tuple(sequence) != spelled:
+            yield order(sequence)
+        if not _next_permutation(sequence):
+            return
+
+
+def _next_permutation(sequence):
+    """Step a list to its next permutation in lexicographic order, False after the last."""
+    pivot = len(sequence) - 2
+    while pivot >= 0 and sequence[pivot] >= sequence[pivot + 1]:
+        pivot -= 1
+    if pivot < 0:
+        return False
+    swap = len(sequence) - 1
+    while sequence[swap] <= sequence[pivot]:
+        swap -= 1
+    sequence[pivot], sequence[swap] = sequence[swap], sequence[pivot]
+    sequence[pivot + 1:] = reversed(sequence[pivot + 1:])
+    return True
 
 
 def _product(makers):

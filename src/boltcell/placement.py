@@ -7,7 +7,8 @@ from . import layout
 from .euler import Column
 from .rules import Rules
 
-ARRANGEMENTS = 8192  # orders and directions of trails looked at, over every cover
+ARRANGEMENTS = 8192  # orders and directions of trails looked at at one width, over every cover
+DRAWN = 32768  # columns drawn at one width, which leaves a cell of many columns fewer arrangements
 COMPETING = 1000  # nm of net span that one pair of pads competing for one site costs
 
 
@@ -40,6 +41,11 @@ def reverse(trail) -> tuple:
     """A trail drawn right to left."""
     return tuple(Column(column.gate, column.stage, column.ndev, column.pdev,
                         column.nright, column.nleft, column.pright, column.pleft) for column in reversed(trail))
+
+
+def mirror(trails) -> tuple:
+    """An arrangement drawn in the other orientation, its trails in reverse order and each reversed."""
+    return tuple(reverse(trail) for trail in reversed(trails))
 
 
 def arrangements(trails):
@@ -75,10 +81,11 @@ def _reach(rules: Rules) -> int:
     return 2 * rules["M1.a"] + 2 * rules["M1.b"]
 
 
-def _near(rules, stacks, wall):
-    """Stacks of the wall's row that a wire passing the wall must pass at the same height."""
-    ordered = sorted(stacks, key=lambda stack: stack.x)
-    at = ordered.index(wall)
+def _near(rules, ordered, at):
+    """Stacks of the wall's row that a wire passing the wall must pass at the same height.
+
+    ordered holds the row's stacks by x, and at is the place of the wall's own.
+    """
     reach = _reach(rules)
     found = []
     for step in (-1, 1):
@@ -89,14 +96,14 @@ def _near(rules, stacks, wall):
     return found
 
 
-def _capacity(rules: Rules, drawn, nstack, pstack) -> int:
+def _capacity(rules: Rules, rows, nstack, pstack) -> int:
     """Metal1 wires that pass above the wall's PMOS contact and below its NMOS contact."""
     reach = rules["Cnt.a"] // 2 + rules["M1.c1"]
     height = rules.t("height")
     rail = rules.t("rail_width") // 2
 
     low, high = min(pstack.cuts) + reach, height - rail
-    for stack in _near(rules, [s for s in drawn.stacks if s.row == "p"], pstack):
+    for stack in _near(rules, rows["p"], _place_of(rows["p"], pstack)):
         if stack.net == "VDD":
             high = min(high, max(stack.cuts) - reach)
         elif stack.net != pstack.net:
@@ -104,7 +111,7 @@ def _capacity(rules: Rules, drawn, nstack, pstack) -> int:
     above = tracks_between(rules, low, high)
 
     low, high = rail, max(nstack.cuts) - reach
-    for stack in _near(rules, [s for s in drawn.stacks if s.row == "n"], nstack):
+    for stack in _near(rules, rows["n"], _place_of(rows["n"], nstack)):
         if stack.net == "VSS":
             low = max(low, min(stack.cuts) + reach)
         elif stack.net != nstack.net:
@@ -113,22 +120,28 @@ def _capacity(rules: Rules, drawn, nstack, pstack) -> int:
     return above + below
 
 
+def _place_of(ordered, stack) -> int:
+    return next(index for index, other in enumerate(ordered) if other is stack)
+
+
 def walls(rules: Rules, drawn) -> list:
     """Every gap whose NMOS and PMOS contacts are one net other than a rail, which its Metal1 link walls off."""
     places = terminals(drawn)
+    ordered = {row: sorted((stack for stack in drawn.stacks if stack.row == row), key=lambda stack: stack.x)
+               for row in "np"}
     found = []
     by_gap = {}
     for stack in drawn.stacks:
         by_gap.setdefault(stack.gap, {})[stack.row] = stack
-    for gap, rows in sorted(by_gap.items()):
-        if "n" not in rows or "p" not in rows or rows["n"].net != rows["p"].net or rows["n"].net in layout.RAILS:
+    for gap, stacks in sorted(by_gap.items()):
+        if "n" not in stacks or "p" not in stacks or stacks["n"].net != stacks["p"].net or stacks["n"].net in layout.RAILS:
             continue
-        net = rows["n"].net
-        x1, x2 = sorted((rows["n"].x, rows["p"].x))
+        net = stacks["n"].net
+        x1, x2 = sorted((stacks["n"].x, stacks["p"].x))
         crossing = tuple(sorted(other for other, xs in places.items()
                                 if other != net and other not in layout.RAILS
                                 and min(xs) < x1 and max(xs) > x2))
-        capacity = _capacity(rules, drawn, rows["n"], rows["p"]) + _poly_passes(rules, drawn, x1, x2, crossing)
+        capacity = _capacity(rules, ordered, stacks["n"], stacks["p"]) + _poly_passes(rules, drawn, x1, x2, crossing)
         found.append(Wall(net, x1, x2, crossing, capacity))
     return found
 
@@ -156,7 +169,7 @@ def competing(rules: Rules, drawn) -> int:
     pitch = rules["Cnt.a"] + 2 * rules["Cnt.d"] + rules["Gat.b"]
     count = 0
     for (first, x1, x2), (second, y1, y2) in zip(drawn.columns, drawn.columns[1:]):
-        if first.gate != second.gate and (y1 + y2) // 2 - (x1 + x2) // 2 < pitch:
+        if first.gate != second.gate and layout.column_centre(rules, y1, y2) - layout.column_centre(rules, x1, x2) < pitch:
             count += 1
     return count
 
@@ -170,6 +183,8 @@ def plans(rules: Rules, name: str, covers, sites: int | None = None, count: int 
         raise ValueError(f"count must be a positive integer, not {count!r}")
     kept, dropped = [], []
     number = 0
+    columns = sum(len(trail) for trail in covers[0].trails) if covers else 0
+    count = min(count, max(1, DRAWN // max(columns, 1)))
     for cover in covers:
         for trails in arrangements(cover.trails):
             if number == count:

@@ -5,7 +5,7 @@ import itertools
 from collections import defaultdict
 from dataclasses import dataclass
 
-from .layout import Box, LayoutError, Pad, Placement, Shape, activ, cut_box, pad_box, pad_clear
+from .layout import Box, LayoutError, Pad, Placement, Shape, activ, column_centre, cut_box, pad_box, pad_clear
 from .rules import Rules
 
 ROUNDS = 16  # negotiation rounds of one placement
@@ -16,6 +16,7 @@ HISTORY = 300  # cost added to a node for every round in which it was shared
 SHARED = 400  # cost of a node that one other net comes too near, times the present factor
 PRESENT = 0.5  # first present factor, grown every round
 GROWTH = 1.8
+VISITS = 4_000_000  # grid nodes that the routes of one cell may visit, over every placement tried
 
 METAL, POLYSILICON, PAD, CONTACT = "m", "p", "v", "c"
 
@@ -24,6 +25,21 @@ class RouteError(LayoutError):
     def __init__(self, net: str, message: str):
         super().__init__(message)
         self.net = net
+
+
+class RouteLimit(LayoutError):
+    pass
+
+
+@dataclass
+class Work:
+    """Grid nodes visited by the path searches, shared by every router of one cell."""
+    limit: int = VISITS
+    visits: int = 0
+
+    def __post_init__(self):
+        if isinstance(self.limit, bool) or not isinstance(self.limit, int) or self.limit < 1:
+            raise ValueError(f"limit must be a positive integer, not {self.limit!r}")
 
 
 @dataclass
@@ -70,6 +86,10 @@ class Grid:
         rail = rules.t("rail_width") // 2
         self.rails = {"VSS": Box(0, -rail, self.width, rail), "VDD": Box(0, height - rail, self.width, height + rail)}
         self.activ = activ(placement)
+        self.activ_bins = defaultdict(list)
+        for box in self.activ:
+            for column in range(box.x1 // self.BIN, box.x2 // self.BIN + 1):
+                self.activ_bins[column].append(box)
         nrow, prow = rules.nmos_row(), rules.pmos_row()
         bottom, top = nrow[0] - rules["Gat.c"], prow[1] + rules["Gat.c"]  # as layout.place draws the columns
         self.columns = [(column.gate, Box(x1, bottom, x2, top)) for column, x1, x2 in placement.columns]
@@ -116,7 +136,7 @@ class Grid:
         edge = rules["M1.b"] // 2 + half
         placement = self.placement
         xs = {stack.x for stack in placement.stacks}
-        xs |= {(x1 + x2) // 2 for _, x1, x2 in placement.columns}
+        xs |= {column_centre(rules, x1, x2) for _, x1, x2 in placement.columns}
         xs |= set(range(rules.t("track_x"), self.width, rules.t("track_x")))
         ys = {y for stack in placement.stacks for y in stack.cuts}
         ys |= set(range(rules.t("track_y"), height, rules.t("track_y")))
@@ -156,7 +176,7 @@ class Grid:
     def _poly(self, rules):
         half = self.poly_half
         reach = rules["Gat.a"] + rules["Gat.b"] + rules["Cnt.d"] + rules["Cnt.a"] // 2 + half  # column to a pad beside it
-        centres = sorted((box.x1 + box.x2) // 2 for _, box in self.columns)
+        centres = sorted(column_centre(rules, box.x1, box.x2) for _, box in self.columns)
         xs = set(centres)
         # pads off the centre that still overlap their own column, for columns at the stack pitch
         pad = rules["Cnt.a"] // 2 + rules["Cnt.d"]
@@ -197,7 +217,15 @@ class Grid:
         self._lines(POLYSILICON, self.poly_xs, self.poly_ys, POLY, clear)
 
     def _off_activ(self, box, space):
-        return all(box.separated(other, space) for other in self.activ)
+        return all(box.separated(other, space) for other in self._activ_near(box, space))
+
+    def _activ_near(self, box, space):
+        """Activ boxes that reach within space of the box along x, each once."""
+        found = {}
+        for column in range((box.x1 - space) // self.BIN, (box.x2 + space) // self.BIN + 1):
+            for other in self.activ_bins.get(column, ()):
+                found[id(other)] = other
+        return found.values()
 
     # POLY CONTACTS
     def _pads(self, rules):
@@ -220,7 +248,8 @@ class Grid:
             self._link(number, metal, VIA // 2)
 
     def _pad_fits(self, rules, x, y):
-        if not pad_clear(rules, self.activ, x, y):
+        reach = rules["Cnt.a"] // 2 + rules["Cnt.d"] + max(rules["Gat.d"], rules["Cnt.e"])
+        if not pad_clear(rules, self._activ_near(Box(x, y, x, y), reach), x, y):
             return False
         # a pad that stops short of a column leaves a poly notch with its own and is too near another
         pad = pad_box(rules, x, y)
@@ -279,8 +308,10 @@ class Grid:
 # NEGOTIATED ROUTING
 
 class Router:
-    def __init__(self, rules: Rules, placement: Placement, ports: list, grid: Grid | None = None):
+    def __init__(self, rules: Rules, placement: Placement, ports: list, grid: Grid | None = None,
+                 work: Work | None = None):
         self.rules = rules
+        self.work = work or Work()
         self.placement = placement
         self.ports = list(ports)
         self.grid = grid or Grid(rules, placement)
@@ -315,7 +346,7 @@ class Router:
                                             f"{_um(stack.x)} can reach Metal1")
             terminals[stack.net].append(frozenset(nodes))
         for column, x1, x2 in self.placement.columns:
-            centre = (x1 + x2) // 2
+            centre = column_centre(self.rules, x1, x2)
             nodes = [node for node, kind in enumerate(grid.kind)
                      if kind == POLYSILICON and grid.point[node][0] == centre and grid.owner[node] == column.gate]
             if not nodes:
@@ -364,11 +395,15 @@ class Router:
             heap.append((0, node))
         heapq.heapify(heap)
         done = set()
+        work = self.work
         while heap:
             cost, node = heapq.heappop(heap)
             if node in done:
                 continue
             done.add(node)
+            work.visits += 1
+            if work.visits > work.limit:
+                raise RouteLimit(f"the routes visited {work.limit} grid nodes, the most that one cell may take")
             if node in targets:
                 path = [node]
                 while path[-1] in previous:
@@ -533,33 +568,33 @@ def _join_pads(rules, pads, metal, cuts):
 
 
 def _fill_area(rules, grid, metal):
-    """Grow every piece of Metal1 smaller than M1.d along its longest box until it is large enough."""
+    """Grow every piece of Metal1 smaller than M1.d along its longest box until it is large enough.
+
+    A grown piece keeps M1.b from other nets, and from its own net's other
+    pieces unless it joins them, so growing never leaves a notch.
+    """
     space, least = rules["M1.b"], rules["M1.d"]
     low_x, high_x = space // 2, grid.width - space // 2
     for net in sorted({shape.net for shape in metal} - set(grid.rails)):
-        boxes = merge([shape.box for shape in metal if shape.net == net])
         others = [shape.box for shape in metal if shape.net != net]
-        for piece in _pieces(boxes):
+        pieces = _pieces(merge([shape.box for shape in metal if shape.net == net]))
+        for index, piece in enumerate(pieces):
             area = _area(piece)
             if area >= least:
                 continue
+            own = [box for number, other in enumerate(pieces) if number != index for box in other]
             grown = None
             for box in sorted(piece, key=lambda box: -max(box.x2 - box.x1, box.y2 - box.y1)):
                 width, height = box.x2 - box.x1, box.y2 - box.y1
                 for axis in (("y", "x") if height >= width else ("x", "y")):
                     across = width if axis == "y" else height
-                    extra = -(-(least - area) // across)
-                    extra += -extra % rules.grid
                     for side in (1, -1):
-                        if axis == "y":
-                            candidate = Box(box.x1, box.y1 - extra, box.x2, box.y2) if side < 0 else \
-                                Box(box.x1, box.y1, box.x2, box.y2 + extra)
-                        else:
-                            candidate = Box(box.x1 - extra, box.y1, box.x2, box.y2) if side < 0 else \
-                                Box(box.x1, box.y1, box.x2 + extra, box.y2)
-                        inside = low_x <= candidate.x1 and candidate.x2 <= high_x
-                        if inside and all(candidate.separated(other, space) for other in others):
-                            grown = candidate
+                        grown = _grow(rules, piece, box, axis, side, across, least, area,
+                                      lambda candidate: (low_x <= candidate.x1 and candidate.x2 <= high_x
+                                                         and all(candidate.separated(other, space) for other in others)
+                                                         and all(candidate.separated(other, space)
+                                                                 or _share_edge(candidate, other) for other in own)))
+                        if grown:
                             break
                     if grown:
                         break
@@ -569,17 +604,49 @@ def _fill_area(rules, grid, metal):
                 box = piece[0]
                 raise RouteError(net, f"a piece of Metal1 of {net} at x {_um(box.x1)} y {_um(box.y1)} is smaller "
                                       "than M1.d and cannot grow")
+            piece.append(grown)
             metal.append(Shape("metal1", grown, net))
 
 
+def _grow(rules, piece, box, axis, side, across, least, area, clear):
+    """The box lengthened on one side until the piece reaches least, or None when it meets something first.
+
+    The step is taken again while the new part overlaps the rest of the piece.
+    """
+    extra = 0
+    for _ in range(8):
+        extra += -(-(least - area) // across)
+        extra += -extra % rules.grid
+        if axis == "y":
+            candidate = Box(box.x1, box.y1 - extra, box.x2, box.y2) if side < 0 else Box(box.x1, box.y1, box.x2, box.y2 + extra)
+        else:
+            candidate = Box(box.x1 - extra, box.y1, box.x2, box.y2) if side < 0 else Box(box.x1, box.y1, box.x2 + extra, box.y2)
+        if not clear(candidate):
+            return None
+        area = _area(piece + [candidate])
+        if area >= least:
+            return candidate
+    return None
+
+
 def _pieces(boxes):
-    """Boxes grouped into the pieces that touch."""
+    """Boxes grouped into the pieces that they form.
+
+    Two boxes that meet at a corner alone stay apart, because the layout
+    tools see two polygons there, each of which must reach M1.d.
+    """
     pieces = []
     for box in boxes:
-        joined = [piece for piece in pieces if any(box.touches(other) for other in piece)]
+        joined = [piece for piece in pieces if any(_share_edge(box, other) for other in piece)]
         merged = [box] + [other for piece in joined for other in piece]
         pieces = [piece for piece in pieces if piece not in joined] + [merged]
     return pieces
+
+
+def _share_edge(first, second) -> bool:
+    across = min(first.x2, second.x2) - max(first.x1, second.x1)
+    along = min(first.y2, second.y2) - max(first.y1, second.y1)
+    return across >= 0 and along >= 0 and (across > 0 or along > 0)
 
 
 def _area(piece):
@@ -697,9 +764,9 @@ def merge(boxes: list) -> list:
     return sorted(boxes, key=lambda b: (b.x1, b.y1, b.x2, b.y2))
 
 
-def route(rules: Rules, placement: Placement, ports: list, rounds: int = ROUNDS) -> Routed:
+def route(rules: Rules, placement: Placement, ports: list, rounds: int = ROUNDS, work: Work | None = None) -> Routed:
     for stack in placement.stacks:
         stack.chosen = []
-    router = Router(rules, placement, ports)
+    router = Router(rules, placement, ports, work=work)
     used = router.run(rounds)
     return draw(router, used)

@@ -4,6 +4,7 @@ from .cellsource import CellSourceError, _Where
 from .expression import literals
 
 MAX_SITES = 64  # widest cell, in sites
+MAX_COLUMNS = 24  # gate columns of a cell, stacks and fingers included, which bounds the work of a build
 
 
 class SizeError(CellSourceError):
@@ -59,6 +60,12 @@ def check(rules, cell) -> None:
         where.stage = (overflow, cell.stages[overflow].out)
         where.fail(f"its columns take the row past the {MAX_SITES}-site limit ({_um(limit)} um), "
                    f"the cell needs at least {_um(width)} um")
+
+    # COLUMNS
+    where.stage = None
+    if columns > MAX_COLUMNS:
+        where.fail(f"its stages have {columns} gate columns with stacks and fingers, "
+                   f"more than the {MAX_COLUMNS} that a cell may have")
 
 
 def _value(where, key, value):

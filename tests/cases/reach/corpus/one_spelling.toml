@@ -1,0 +1,3 @@
+[[gate]]
+name = "and2"
+spellings = ["A.B"]

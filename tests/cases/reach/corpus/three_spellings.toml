@@ -1,0 +1,3 @@
+[[gate]]
+name = "and3"
+spellings = ["A.B.C", "C.B.A", "B.A.C"]

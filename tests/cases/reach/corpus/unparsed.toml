@@ -1,0 +1,3 @@
+[[gate]]
+name = "aoi21"
+spellings = ["(A.B)+C", "C+(A.B"]
