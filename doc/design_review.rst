@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by three reviewers who each looked for one kind of failure (ordinary operation, limits and errors, budgets) and reported only faults they could show with a case. A second round followed two measurements of the landed tool. The tables keep every finding with the test or run that covers it now, or the open item and the work that will cover it. A second reading of the plan raised three more cases, which follow the tables.
+The plan was reviewed before any design work by three reviewers who each looked for one kind of failure (ordinary operation, limits and errors, budgets) and reported only faults they could show with a case. A second round followed two measurements of the landed tool, and a third read the landed placement and router beside a probe of 151 bad inputs. The tables keep every finding with the test or run that covers it now, or the open item and the work that will cover it. A second reading of the plan raised three more cases, which follow the tables.
 
 First review
 ------------
@@ -67,7 +67,7 @@ Second review
    * - R9
      - The router costs 58 ms a net on PDLY2_1, which breaks the budget of ``make cells`` at 48 placements and 10 rounds.
      - Placements are pruned first, later rounds reroute only the nets in conflict, and the counts come from a measurement of PDLY2_1.
-     - The overview "bolt-stack", section Placement and routing, gives the counts and the runs of PDLY2_1 on 2026-12-19 that set them (10 ms to 19 ms a net routing, 0.8 s to 1.8 s a placement). ``make -j2 cells cases`` took 18 s on 2 cores in a run of the same day. tests/test_route.py ``test_unroutable_cell_stops_after_a_bounded_count_of_routes`` holds a cell that does not route to at most eight placements at each of three widths.
+     - The overview "bolt-stack", section Placement and routing, gives the counts and the runs of PDLY2_1 on 2026-12-19 that set them (10 ms to 19 ms a net routing, 0.8 s to 1.8 s a placement). ``make -j2 cells cases`` took 18 s on 2 cores in a run of the same day. tests/test_route.py ``test_routes_of_a_cell_are_bounded_by_placements_orientations_and_sites`` holds a build to at most eight placements at each of three widths, each in both orientations (R14).
    * - R10
      - A pad centred in DLYS2_1's second A column overlaps the stepped VSS Activ beside it.
      - Each pad window is clipped against the Activ of both neighbouring gaps.
@@ -80,6 +80,38 @@ Second review
      - Every trail of the AOI22 ends in one row on a net inside it, so PDLY2_1 needs two breaks and 13 sites.
      - The plan states two breaks and 13 sites.
      - tests/test_euler.py ``test_pdly2_1_over_every_series_order`` holds the break count at two, and tests/test_route.py ``test_pdly2_1_builds_at_two_breaks_and_thirteen_sites`` holds the built row at 5.77 um and 13 sites.
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - id
+     - finding
+     - change to the plan
+     - covered by
+   * - R13
+     - AOI21 with an output inverter at the AOI sizes built at 6 sites spelled ``(A.B)+C`` and at 7 sites spelled ``C+(A.B)``, because the spelling decided which arrangements were enumerated and routed. 15 of the 100 reach cases changed with the spelling.
+     - Every stage is put in a canonical form right after parsing, the items of each AND and OR sorted by their text. Each arrangement that is routed is routed as enumerated and, when that fails, mirrored.
+     - tests/test_canonical.py: ``test_both_spellings_of_every_corpus_gate_give_one_network`` on every gate of the corpus, ``test_both_spellings_of_aoi21_with_inverter_give_one_script`` on the case above (6 sites in both spellings), and ``test_spellings_give_one_tree``. ``make reach`` builds every reach case in both spellings and compares their Magic scripts.
+   * - R14
+     - The test of the bounded count of router runs used a cell that routes once spelled the other way.
+     - The bound is tested with a router that always fails, and the cells that no arrangement routes are kept apart.
+     - tests/test_route.py ``test_routes_of_a_cell_are_bounded_by_placements_orientations_and_sites`` with a router that always fails, and ``test_adders_route_or_are_listed`` for the two adders, which every placement's walls stop.
+   * - R15
+     - A gate length of 0.135 um put column centres at 0.447 um, off the 5 nm grid, and Magic snapped the pad to 0.445 um.
+     - The centre of a column of odd L is taken half a grid step left of its middle, so its poly and Metal1 nodes, pads and wires stay on the grid.
+     - tests/test_canonical.py ``test_every_coordinate_of_an_odd_length_cell_is_on_the_grid`` on two cells with L of 0.135, 0.145 and 0.255 um, and ``test_column_centre_stays_on_the_grid``.
+   * - R16
+     - Eleven copies of one signal in a series group took 164 s, and a one-stage AND of 90 inputs, an OR of 45 two-input ANDs and a chain of 40 inverters ran past 2 minutes.
+     - Distinct orders of a group are generated directly. A cell may have at most 24 gate columns, and its least row must fit 64 sites. The search has one count of states, the arrangements drawn at one width are bounded by a count of columns too, and the routes of one cell by a count of grid nodes visited.
+     - tests/test_canonical.py ``test_each_distinct_order_once_the_spelled_one_first`` and ``test_eleven_copies_of_one_signal_have_one_order``, tests/test_sizes.py ``test_one_column_past_the_limit_fails``, tests/test_placement.py ``test_least_covers_stop_at_the_state_limit``, tests/test_route.py ``test_routes_stop_at_the_count_of_grid_visits``. ``make bench`` builds the worst sources of each kind within the limits, and the overview "bolt-stack", section Bounded work, gives its run.
+   * - R17
+     - A cell named sg13g2_inv_1 built with exit 0 and wrote a macro of the kit's name, a schematic cut after a build passed the gds step, and an output folder that cannot be written gave a traceback.
+     - Names with the kit's prefix are refused, the gds step checks the schematic's end and its devices against the script's, and every file error is one message.
+     - tests/test_cellsource.py (kit names in any case, and the names just beside the prefix), tests/test_views.py (the schematic cut after every line, a missing device, a wrong gate, the script's device section), tests/test_steps.py (an --out that is a file or below one, an output folder under /proc, unreadable inputs, blocked folders) and tests/test_build.py (a cut schematic stops ``make cells``).
 
 Second reading of the plan
 --------------------------

@@ -6,14 +6,14 @@ A cell source (cells/CELL.toml) lists the stages of the cell, each one complex g
 
 ## Setting up and running
 
-The machine needs Magic 8.3, netgen, KLayout, ngspice 45, Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT` and the sign-off command `signoff`. A fresh machine is set up by the two commands below, run from the repository's root.
+The machine needs Magic 8.3, netgen, KLayout, ngspice 45, Python 3.11 with its venv module (Debian's python3.11-venv), the IHP SG13G2 kit under `$PDK_ROOT` and the sign-off command `signoff`. A fresh machine is set up by the two commands below, run from the repository's root.
 
 | command | what it does |
 |---|---|
-| `make` | installs boltcell with `pip install -e ".[test]"` (networkx, klayout and pytest come with it), then builds the library: schematic, Magic Tcl, GDS and LEF of every drawn cell, in build/ |
+| `make` | creates the virtual environment .venv from python3.11 and installs boltcell there with `pip install -e ".[test]"` (networkx, klayout and pytest come with it), then builds the library: schematic, Magic Tcl, GDS and LEF of every drawn cell, in build/ |
 | `make check` | builds what is stale, runs pytest, then runs `signoff run signoff/bolt.toml` whole on what was just built |
 
-After `make`, the `boltcell` command is on the PATH and `python3 -m pytest` runs the tests alone. A test that needs a built view fails with the command that builds it when the view is missing.
+After `make`, the tool is `.venv/bin/boltcell` and `.venv/bin/python -m pytest` runs the tests alone. Every target of the Makefile runs the interpreter of .venv, so two clones never share an install. The pSD step alone runs `$PYTHON_EXE` where that is set, which must have the klayout module. A test that needs a built view fails with the command that builds it when the view is missing.
 
 `signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, the list of what is not met or not built yet, which CI prints.
 
@@ -23,12 +23,14 @@ After `make`, the `boltcell` command is on the PATH and `python3 -m pytest` runs
 
 | command | writes |
 |---|---|
-| `boltcell tcl cells/CELL.toml` | build/mag/CELL.tcl and build/spice/CELL.spice |
-| `boltcell gds CELL` | build/gds/CELL.gds and build/lef/CELL.lef, through Magic and the pSD step |
+| `.venv/bin/boltcell tcl cells/CELL.toml` | build/mag/CELL.tcl and build/spice/CELL.spice |
+| `.venv/bin/boltcell gds CELL` | build/gds/CELL.gds and build/lef/CELL.lef, through Magic and the pSD step |
 
 Both take `--rules` (default rules/sg13g2.toml) and `--out` (default build). Each step first removes the views that it writes, writes them under temporary names and renames them into place only when the step is complete. A step that fails prints one line that starts with `boltcell:`, exits with 1 and leaves no view of that cell, so make and signoff never take a partial cell for a built one. The Makefile also deletes the target of any recipe that fails.
 
-The gds step refuses a Magic script that does not end in its own end line, which Magic must also echo when it gets there. It then requires Magic's LEF to place the cell on CoreSite with symmetry X Y, at the width of the script's FIXED_BBOX and the template's height, with every port of the schematic as a Metal1 pin, and the GDS boundary (189/4) to be one box of that size.
+Both steps refuse a cell name that begins with `sg13g2_` in any case, because the cell would shadow a kit cell in a block, and they neither remove nor write a file of such a name. A file error, such as an `--out` that is not a folder or an input that cannot be read, also ends the step with one `boltcell:` line.
+
+The gds step refuses a Magic script that does not end in its own end line, which Magic must also echo when it gets there. Before Magic runs, it requires the schematic to end in its `.ends` and to hold every device of the script's DEVICES section (the gate and the NMOS and PMOS device of each column) on the same gate, and no other device. It then requires Magic's LEF to place the cell on CoreSite with symmetry X Y, at the width of the script's FIXED_BBOX and the template's height, with every port of the schematic as a Metal1 pin, and the GDS boundary (189/4) to be one box of that size.
 
 ### Limits of a cell source
 
@@ -36,22 +38,25 @@ Sizes and counts are checked against the rule table before anything is drawn. A 
 
 | item | limit |
 |---|---|
-| cell name | equal to the file name of the source, because every view is named by the cell |
+| cell name | equal to the file name of the source, because every view is named by the cell, and not beginning with `sg13g2_` |
 | W | on the 0.005 um grid, at least Act.a (0.15 um), at most the row window (Wn 0.96 um, Wp 1.23 um) |
 | L | on the 0.005 um grid, at least Gat.a (0.13 um), at most 64 sites (30.72 um) |
 | parentheses | at most 32 levels deep |
 | stack depth (`A*N`) | at most 8 |
 | fingers | at most 16 |
-| row | the least row that the columns need (gates at their L, Gat.b between them, a contacted end at each side and Act.b for abutment) within 64 sites (30.72 um) |
+| row | the least row that the columns need (gates at their L, Gat.b between them, a contacted end at each side and Act.b for abutment) within 64 sites (30.72 um), and after the trail search the row of the least cover within 64 sites too |
+| gate columns | at most 24 in the cell, stacks and fingers included, because the work of a build grows with them (section Bounded work) |
 | `pmos` | `"dual"` (the default) or `"mirror"`, and a mirror stage's f has at most 12 signals, because it is checked on every input vector |
 
 ## Networks and trails
 
-A dual graph is unique only up to the order of the devices in each series group, so the order of every series group in both networks is a variable of the trail search, not of the spelling or of networkx's planar embedding. `(A.B)+(C.D)+E` and `(A.B)+E+(C.D)` get the same cover. The search tries every choice of orders, best lower bound first, and skips a choice whose bound cannot beat the best cover so far. Within one choice it is a depth-first search over (NMOS net, PMOS net, devices left) with memoisation. The cover keeps the networks of its orders, and the layout and the schematic are written from them, so LVS, benches and layout describe one netlist.
+Every stage is put in a canonical form right after parsing: the items of each AND and OR are sorted by their text, at every level. `(A.B)+C` and `C+(B.A)` are then one tree, so the spelling reaches neither the enumeration of covers and placements nor the names of inner nets and devices, and both spellings give the same cell. The stage's own text is kept for messages.
+
+A dual graph is unique only up to the order of the devices in each series group, so the order of every series group in both networks is a variable of the trail search, not of networkx's planar embedding. The distinct orders of a group are generated directly, each sequence of equal items once, so a group of eleven copies of one signal has one order. The search tries every choice of orders, best lower bound first, and skips a choice whose bound cannot beat the best cover so far. Within one choice it is a depth-first search over (NMOS net, PMOS net, devices left) with memoisation. The cover keeps the networks of its orders, and the layout and the schematic are written from them, so LVS, benches and layout describe one netlist.
 
 A stage whose function is self-dual may ask for `pmos = "mirror"`, which gives its PMOS network the NMOS topology and gates. The tool refuses it for any other stage after checking every input vector.
 
-The search counts the states that it expands over all choices of orders and stops at 50000. It looks at no more than 5040 choices of orders (every order of one group of seven distinct items), the spelled orders first. When the state count is reached, the cover being searched is finished with the best-ranked moves. When either count is reached, the tcl step's summary line says that the cover is not known to be the least. A run of `euler.cover` on this checkout on 2026-12-19 counted 18662 states for the conventional adder (tests/cases/cells/FA_DUAL.toml), 18 for the mirror adder, 293 for PDLY2_1 and 3 for DLYS2_1.
+The search has one count: the states expanded by the search for the least cover and by the enumeration of the other covers of its cost (section Placement and routing) together, which stops at 120000. It looks at no more than 5040 choices of orders (every order of one group of seven distinct items), the canonical orders first, and builds each choice once for both. When the state count is reached, the cover being searched is finished with the best-ranked moves. When either count is reached, the tcl step's summary line says that the cover is not known to be the least. Runs of `euler.cover` on this checkout on 2026-12-20 counted 103930 states for the conventional adder (tests/cases/cells/FA_DUAL.toml, 2304 choices, all of one lower bound, the least cover found at the 1225th), 15 for the mirror adder, 293 for PDLY2_1 and 3 for DLYS2_1. The adder's count set the limit.
 
 The tests check the networks and the search against constructions of their own:
 
@@ -60,14 +65,15 @@ The tests check the networks and the search against constructions of their own:
 | tests/test_network.py | for every AND/OR expression of up to six distinct inputs, and a fixed set with repeated signals and stacks, on every input vector: the NMOS network conducts exactly when f holds, and the PMOS network exactly when it does not, for the face dual in two series orders, the lecture's first method and, on self-dual stages, the mirror |
 | tests/test_orders.py | the dual in any series order against the first method in that order, as labelled graphs; both spellings of every gate in tests/cases/corpus.toml against each other; the cover of every gate, alone and with an output inverter, against the brute force; the mirror adder's break count against the bound from its odd nets |
 | tests/test_euler.py | the trail search on fixed orders against a separate exact programme, the validity function on broken covers, and the search limit |
+| tests/test_canonical.py | both spellings of every corpus gate against each other as canonical trees, the two spellings of AOI21 with an output inverter as whole Magic scripts, the distinct orders of groups with repeated items against every permutation, and every coordinate of cells with odd gate lengths against the grid |
 
 The brute force (tests/brute.py) builds both networks by the first method in every series order, tries every pairing of same-signal devices and every column order, and picks the source and drain orientations of each order with a dynamic programme along the row. It takes at most six columns, and the lecture's seven-column exercise S = AB + DC + BCD is run at seven, which took 1.3 s to 1.8 s in runs on this machine. A mismatch is written to tests/cases/misses.txt, which `make check` prints, and does not fail the tests. The list held no brute-force mismatch in the CI run of the table below.
 
-`python3 tests/score.py --seed N --count M` draws M random gates of up to six columns from seed N and prints, as a score, how many have a break count above the brute force's and how many change their break count when respelled. Seed 1 with 200 gates gives 0 and 0, against 31 that would depend on the spelling if the search kept the spelled orders (50 s on one thread).
+`.venv/bin/python tests/score.py --seed N --count M` draws M random gates of up to six columns from seed N and prints, as a score, how many have a break count above the brute force's and how many change their break count when respelled. Seed 1 with 200 gates gives 0 and 0, against 31 that would depend on the spelling if the search kept the spelled orders (50 s on one thread).
 
 ## Placement and routing
 
-The search gives every cover of least cost, not only one: other groupings of the stages into trails, other paths inside a trail, and the same under other series orders, up to 128 covers. The placement stage (src/boltcell/placement.py) takes every order and direction of the trails of each cover, less mirror images, up to 8192 arrangements, and draws each one. Width beyond the least goes to the breaks, or centres a single trail.
+The search gives every cover of least cost, not only one: other groupings of the stages into trails, other paths inside a trail, and the same under other series orders, up to 128 covers. The placement stage (src/boltcell/placement.py) takes every order and direction of the trails of each cover, less mirror images, and draws each one. At one width it draws at most 8192 arrangements and at most 32768 columns, so a cell of more than four columns gets fewer arrangements (INV24's 24 columns get 1365). Width beyond the least goes to the breaks, or centres a single trail.
 
 A gap whose NMOS and PMOS contacts are one net other than a rail is a wall, because the Metal1 that joins the two contacts runs from row to row. Every net with a contact or a gate on both sides of a wall must cross it. A wall passes the Metal1 tracks that fit above its PMOS contact and below its NMOS contact, counted against the contacts of the same row nearer than two Metal1 pitches and the stacks that run to the rails, and one poly jog for each crossing net whose gate column is next to the wall. An arrangement whose worst wall is asked to pass more nets than it can is dropped before routing. The rest are ranked by the summed horizontal span of their nets, plus 1 um for each pair of neighbouring columns of two signals closer than two poly contacts side by side (0.48 um), and ties keep the order of enumeration.
 
@@ -82,28 +88,55 @@ The router (src/boltcell/route.py) works on a grid of nodes for one placement:
 
 Every stack and every gate column of a net is a terminal, reached at any of its nodes, and VDD and VSS are reached at their rails. A node that comes nearer than the layer's space (M1.b or Gat.b) to a fixed shape of one net is that net's alone. Nets are routed by negotiated congestion. The first round routes every net, each from its first terminal to the nearest one left and on until all are joined, and a port goes on to two track points. A later round reroutes only the nets that come too near another net, a node costs more each round in which it was shared, and the present factor on nodes that other nets use grows by 1.8 a round from 0.5. After the routes are found, two cuts of one stack or one pad closer than the cut pitch keep one cut and a bar, every further cut that keeps M1.b from other nets is added, notches are filled, and a piece of Metal1 smaller than M1.d grows until it is large enough. Widths and spaces come only from the rule table.
 
-Each arrangement is routed once, best first, eight at each width from the least to two sites more, and a cell that does not route stops with the net and the place where it failed. The counts were set from runs of PDLY2_1 (tests/cases/cells/PDLY2_1.toml) on this machine on 2026-12-19:
+The eight best arrangements at each width, from the least to two sites more, are routed as enumerated and then, in the same order, mirrored, because the router is not symmetric under a mirror image. A cell that does not route stops with the net and the place where it failed. The path searches of one cell may visit at most 4000000 grid nodes over every placement tried, and a cell that reaches that count stops with a message that says so. The counts were set from runs of PDLY2_1 (tests/cases/cells/PDLY2_1.toml) on this machine on 2026-12-20, with the other cores busy:
 
 | item | count | measured on PDLY2_1 |
 |---|---|---|
-| covers | 128 | 96 covers of least cost in 0.19 s |
-| arrangements | 8192 | 2304 drawn and judged in 2.3 s a width, 2172 of them dropped by a wall at 13 sites |
-| placements routed at one width | 8 | 0.8 s to 1.8 s a placement, 10 ms to 19 ms a net routing, the fifth routed |
+| covers | 128 | 96 covers of least cost in 0.24 s, 2987 states with the search |
+| arrangements | 8192, and 32768 columns | 2304 drawn and judged in 3.3 s a width, 2172 of them dropped by a wall at 13 sites |
+| placements routed at one width | 8, each in both orientations | 1.6 s to 3.3 s and 105000 to 220000 grid visits a placement, the sixth as enumerated routed |
 | rounds | 16 | 8 rounds for the placement that routed |
-| sites added | 2 | none needed, the whole build took 10.7 s on one core |
+| grid visits | 4000000 | 951697 for the whole build |
+| sites added | 2 | none needed, the tcl step took 19 s on one core |
 
-PDLY2_1 builds at two breaks and 13 sites (5.77 um of row, 23.59 um2), with its AOI22 at Wn 0.74 um and Wp 1.12 um. As built by `make cases`, PDLY2_1 and DLYS2_2 passed signoff's drc, lvs, lef, abutment and original checks in a scratch configuration that lists only them, outside the repository (`signoff run CONFIG --only drc,lvs,lef,abutment,original`, 2026-12-19). `make -j2 cells cases` builds DLYS2_1 and every cell source of tests/cases/cells in 18 s on 2 cores (`taskset -c 0,1`, 2026-12-19). Of those sources, AOI_BANG and SMALL are refused by design, and both adders stop with every placement dropped by a wall, which tests/cases/misses.txt lists.
+PDLY2_1 builds at two breaks and 13 sites (5.77 um of row, 23.59 um2), with its AOI22 at Wn 0.74 um and Wp 1.12 um, in the trails [Z S], [S SN A T1] and [D1 A A]. As built by `make cases`, PDLY2_1 and DLYS2_2 passed signoff's drc, lvs, lef, abutment and original checks in a scratch configuration that lists only them, outside the repository (`signoff run CONFIG --only drc,lvs,lef,abutment,original`, 2026-12-20). `make -j2 cells cases` builds DLYS2_1 and every cell source of tests/cases/cells in 29 s on 2 cores (`taskset -c 0,1`, 2026-12-20). Of those sources, AOI_BANG and SMALL are refused by design, and both adders stop with every placement dropped by a wall, which tests/cases/misses.txt lists.
 
 ### Reach
 
-`make reach` (tests/reach.py) builds every single-stage gate of up to four inputs of tests/cases/corpus.toml, alone and with an output inverter, at the full rows and at Wn 0.74 um / Wp 1.12 um, in a scratch folder, then runs signoff's drc, lvs and lef on them in a scratch configuration. A gate passes when it builds and passes all three. The score is not part of CI, and the gates that fail are written to tests/cases/misses.txt with their messages.
+`make reach` (tests/reach.py) builds every single-stage gate of up to four inputs of tests/cases/corpus.toml, alone and with an output inverter, at the full rows and at Wn 0.74 um / Wp 1.12 um, in both of its spellings, in a scratch folder, then runs signoff's drc, lvs and lef on them in a scratch configuration. A gate passes when it builds and passes all three. The Magic scripts of the two spellings of each case are compared line by line, apart from the line that quotes the source and with the cell name replaced. The score is not part of CI, and the gates that fail, and the cases whose spellings differ, are written to tests/cases/misses.txt with their messages.
 
 | size | alone | with an output inverter |
 |---|---|---|
-| full rows | 25 of 25 | 21 of 25 |
-| Wn 0.74 um, Wp 1.12 um | 25 of 25 | 21 of 25 |
+| full rows | 25 of 25 | 22 of 25 |
+| Wn 0.74 um, Wp 1.12 um | 25 of 25 | 22 of 25 |
 
-The run of 2026-12-19 on 8 cores took 60 s (build 45 s, signoff 15 s) and passed 92 of 100. The eight misses are gates with an output inverter: majority and its mirror at both sizes, the lecture's AB + DC + BCD at both sizes, ((A.B)+C).D at the full rows and (A.B.C)+D at the AOI sizes. The router as it stood before this placement stage passed 24 of 100 in the same command.
+The run of 2026-12-20 on 4 cores took 360 s (build 308 s, signoff 52 s) and passed 94 of 100 in each spelling, with no case whose spellings differ in Tcl or in result. The six misses are gates with an output inverter: majority and its mirror at both sizes, and the lecture's AB + DC + BCD at both sizes, which reaches the count of grid visits. The run of 2026-12-19, before the canonical form, passed 92 of 100 in the first spelling.
+
+### Bounded work
+
+Every step of a build stops at a count, never at a time, and a source past a stated limit is refused with one message before any of them:
+
+| step | count |
+|---|---|
+| cell source | at most 24 gate columns, stacks and fingers included, and the least row of the cover within 64 sites |
+| series orders | at most 5040 choices, the distinct orders of each group generated directly |
+| trail search and the enumeration of other covers | 120000 states together, at most 128 covers |
+| placement, at each width | at most 8192 arrangements and 32768 columns drawn |
+| routing | 8 placements a width in both orientations, 16 rounds each, 3 widths, and 4000000 grid nodes visited over the whole cell |
+
+`make bench` (tests/bench.py) builds the worst source of each kind in tests/cases/bench one after the other, each in an interpreter of its own, and prints its time, its work counts and its result. It is a benchmark, not a test, and not part of `make check`. AND90, OR45_AND2 and INV40 are the sources that ran past 2 minutes before these limits, and AND24, OR12_AND2 and INV24 are the same kinds at the column limit. The run of 2026-12-20, `taskset -c 0 make bench` on this machine with the other cores busy, took 148 s in all:
+
+| case | source | time | states | choices | covers | arrangements | routes | grid visits | result |
+|---|---|---|---|---|---|---|---|---|---|
+| AND24 | one-stage AND of 24 inputs | 62.1 s | 5866 | 5040 | 128 | 384 | 48 | 2603768 | does not route in 29 sites |
+| AND90 | one-stage AND of 90 inputs | 0.6 s | | | | | | | refused, 90 gate columns |
+| INV24 | chain of 24 inverters | 12.1 s | 813 | 1 | 128 | 1365 | 1 | 89568 | built, 39 sites |
+| INV40 | chain of 40 inverters | 0.6 s | | | | | | | refused, 40 gate columns |
+| OR12_AND2 | OR of 12 two-input ANDs | 69.2 s | 120000 | 5040 | 1 | 1365 | 11 | 4000001 | stopped at the count of grid visits, at 32 sites |
+| OR45_AND2 | OR of 45 two-input ANDs | 0.4 s | | | | | | | refused, 90 gate columns |
+| OR_A11 | OR of 11 copies of A | 0.7 s | 51 | 1 | 4 | 4 | 1 | 20289 | built, 13 sites |
+| OR_A24 | OR of 24 copies of A | 1.5 s | 116 | 1 | 4 | 4 | 1 | 88047 | built, 27 sites |
+| WIDE64 | one inverter at L 29.8 um, 64 sites | 0.6 s | 1 | 1 | 2 | 2 | 1 | 2069 | built, 64 sites |
 
 ## Sign-off configuration
 
@@ -129,7 +162,7 @@ DLYS2_1 keeps the architecture's four sites. Its row is 1.69 um of Activ, not 1.
 
 | step | time | run |
 |---|---|---|
-| install (`pip install -e ".[test]"`) | 7 s | `bash .ci/run` in a fresh clone with an empty HOME and boltcell not installed, 2026-12-19, 8 cores |
+| install (.venv from python3.11, then `pip install -e ".[test]"`) | 7 s | `bash .ci/run` in a fresh clone with an empty HOME and boltcell not installed, 2026-12-19, 8 cores |
 | `make cells`, DLYS2_1 | 2 s | the same run |
 | pytest, 769 tests, one thread | 85 s | the same run, whose log lists the ten slowest tests |
 | `signoff run signoff/bolt.toml`, whole, with the lower_spacing fault | 24 s | the same run |
@@ -149,5 +182,5 @@ The study of the second review's cases (`python3 benches/review/run_review.py`) 
 | mag/, spice/, lef/ | generated views, committed |
 | benches/review/ | ngspice decks and runner of the study of the second review's cases |
 | signoff/ | bolt.toml, bolt.limits.toml and pending |
-| tests/ | pytest, the first PMOS method (lecture.py), the brute force (brute.py), the score command (score.py) and the reach score (reach.py), with tests/cases for inputs we write (cell sources, rule tables, views, build and placement cases, the corpus of small gates and the list of misses) and tests/faults for the deliberate test bugs |
+| tests/ | pytest, the first PMOS method (lecture.py), the brute force (brute.py), the score command (score.py), the reach score (reach.py) and the benchmark of the worst sources (bench.py), with tests/cases for inputs we write (cell sources, rule tables, views, build, placement, grid and benchmark cases, the corpus of small gates and the list of misses) and tests/faults for the deliberate test bugs |
 | doc/ | template.md, design_review.rst and review_cases.md |
