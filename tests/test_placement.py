@@ -246,6 +246,22 @@ def test_reverse_swaps_the_ends_of_every_column():
     assert placement.reverse(backwards) == tuple(trail)
 
 
+def test_columns_drawn_at_one_width_bound_the_arrangements(pdly2_1, monkeypatch):
+    # PDLY2_1 has 9 columns, so 45 columns drawn give 5 arrangements and 44 give 4
+    cell, covers = pdly2_1
+    for drawn, count in ((45, 5), (44, 4), (8, 1)):
+        monkeypatch.setattr(placement, "DRAWN", drawn)
+        kept, dropped = placement.plans(TABLE, cell.name, covers)
+        assert len(kept) + len(dropped) == count
+
+
+def test_mirror_reverses_the_order_and_every_trail():
+    trails = ((column("A", "a0", "a1"), column("B", "a1", "a2")), (column("C", "c0", "c1"),))
+    flipped = placement.mirror(trails)
+    assert [[c.gate for c in trail] for trail in flipped] == [["C"], ["B", "A"]]
+    assert placement.mirror(flipped) == trails
+
+
 # LEAST COVERS
 def test_least_covers_share_the_least_cost_and_are_valid(pdly2_1):
     _, covers = pdly2_1
