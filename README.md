@@ -162,13 +162,15 @@ DLYS2_1 keeps the architecture's four sites. Its row is 1.69 um of Activ, not 1.
 
 | step | time | run |
 |---|---|---|
-| install (.venv from python3.11, then `pip install -e ".[test]"`) | 7 s | `bash .ci/run` in a fresh clone with an empty HOME and boltcell not installed, 2026-12-19, 8 cores |
+| install (.venv from python3.11, then `pip install -e ".[test]"`) | 26 s | `bash .ci/run` in a fresh clone with an empty HOME, 2026-12-20, 8 cores |
 | `make cells`, DLYS2_1 | 2 s | the same run |
-| pytest, 769 tests, one thread | 85 s | the same run, whose log lists the ten slowest tests |
-| `signoff run signoff/bolt.toml`, whole, with the lower_spacing fault | 24 s | the same run |
-| `bash .ci/run`, from the install step to the verdict | 117 s | the same run |
-| `make -j2 cells cases`, DLYS2_1 and every cell source of tests/cases/cells | 18 s | `taskset -c 0,1` on this machine, 2026-12-19 |
-| `make reach`, 100 cells and signoff on them | 60 s | 8 jobs on this machine, 2026-12-19 |
+| pytest, 941 tests, one thread | 171 s | the same run, whose log lists the ten slowest tests |
+| `signoff run signoff/bolt.toml`, whole, with the lower_spacing fault | 43 s | the same run |
+| `bash .ci/run`, from the install step to the verdict | 243 s | the same run |
+| `bash .ci/run` under `env -i`, HOME an empty folder and PATH the system folders alone | 220 s | a fresh clone of the commit before, 2026-12-20, 8 cores (install 20 s, pytest 157 s for 939 tests, signoff 40 s) |
+| `make -j2 cells cases`, DLYS2_1 and every cell source of tests/cases/cells | 29 s | `taskset -c 0,1` on this machine, 2026-12-20 |
+| `make reach`, 200 cells and signoff on them | 360 s | 4 jobs on this machine, 2026-12-20 |
+| `make bench`, nine sources one after the other | 148 s | one core on this machine, 2026-12-20 |
 
 The study of the second review's cases (`python3 benches/review/run_review.py`) is not part of CI. It takes 100 s on one thread.
 
