@@ -1,4 +1,3 @@
-import itertools
 from dataclasses import dataclass
 from functools import lru_cache
 
