@@ -4,7 +4,7 @@ VENV := $(CURDIR)/.venv
 PYTHON := $(VENV)/bin/python
 export PYTHON_EXE ?= $(PYTHON)
 export PYTHONPATH := $(CURDIR)/src
-CELLS := DLYS2_1
+CELLS := DLYS2_1 DLYS4_1 PDLY2_1
 RULES := rules/sg13g2.toml
 SOURCES := $(shell find src/boltcell -name '*.py')
 

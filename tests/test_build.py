@@ -27,10 +27,11 @@ def copy_project(target):
 
 def make(project, *targets, **environment):
     # a make of its own, not a sub-make of the make that may be running pytest, with this
-    # interpreter, because the copied project has no .venv of its own
+    # interpreter, because the copied project has no .venv of its own. Only DLYS2_1 is made,
+    # because it builds in seconds and PDLY2_1 takes about 20 s.
     inherited = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
-    return subprocess.run(["make", "--no-print-directory", f"PYTHON={sys.executable}", *targets], cwd=project, capture_output=True, text=True,
-                          env=dict(inherited, **environment))
+    return subprocess.run(["make", "--no-print-directory", f"PYTHON={sys.executable}", "CELLS=DLYS2_1", *targets],
+                          cwd=project, capture_output=True, text=True, env=dict(inherited, **environment))
 
 
 def boltcell(project, *arguments):

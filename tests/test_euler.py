@@ -12,6 +12,7 @@ from seeds import outputs_under_hash_seeds
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "tests" / "cases" / "cells"
+SOURCES = [ROOT / "cells" / "PDLY2_1.toml", CELLS / "FA_DUAL.toml", CELLS / "FA_MIRROR.toml"]
 DEFAULTS = {"wn": 0.96, "wp": 1.23, "ln": 0.13, "lp": 0.13, "fingers": 1}
 
 
@@ -195,7 +196,7 @@ def test_fingered_anchor_runs_either_way():
 
 
 @pytest.mark.parametrize("path", [ROOT / "cells" / "DLYS2_1.toml", CELLS / "DLYS2_2.toml",
-                                  CELLS / "PDLY2_1.toml"], ids=lambda path: path.stem)
+                                  ROOT / "cells" / "PDLY2_1.toml"], ids=lambda path: path.stem)
 def test_cells_match_reference(path):
     nets = build(load(path, DEFAULTS))
     cover = search(nets)
@@ -243,7 +244,7 @@ def test_pairing_beyond_the_dual():
 
 
 def test_pdly2_1_needs_breaks():
-    nets = build(load(CELLS / "PDLY2_1.toml", DEFAULTS))
+    nets = build(load(ROOT / "cells" / "PDLY2_1.toml", DEFAULTS))
     odd = [net for net in nets.nmos.nodes if nets.nmos.degree(net) % 2]
     assert sorted(odd) == ["D1", "SN", "T1", "X"]
     cover = search(nets)
@@ -266,7 +267,7 @@ def test_dual_adder():
 
 
 def test_pdly2_1_over_every_series_order():
-    found = cover(load(CELLS / "PDLY2_1.toml", DEFAULTS))
+    found = cover(load(ROOT / "cells" / "PDLY2_1.toml", DEFAULTS))
     assert found.exact and found.breaks == 2
     assert check(found.nets, found.trails) == []
 
@@ -282,7 +283,7 @@ def test_limit_of_one_is_not_exact():
 
 
 def test_limit_just_past_what_is_needed():
-    nets = build(load(CELLS / "PDLY2_1.toml", DEFAULTS))
+    nets = build(load(ROOT / "cells" / "PDLY2_1.toml", DEFAULTS))
     needed = search(nets).expanded
     assert needed > 1
     at_limit = search(nets, limit=needed)
@@ -293,7 +294,7 @@ def test_limit_just_past_what_is_needed():
     assert (short.breaks, short.contacted_gaps) >= (at_limit.breaks, at_limit.contacted_gaps)
 
 
-@pytest.mark.parametrize("path", [CELLS / "PDLY2_1.toml", CELLS / "FA_DUAL.toml", CELLS / "AOI_BANG.toml"],
+@pytest.mark.parametrize("path", [ROOT / "cells" / "PDLY2_1.toml", CELLS / "FA_DUAL.toml", CELLS / "AOI_BANG.toml"],
                          ids=lambda path: path.stem)
 @pytest.mark.parametrize("limit", [1, 2, 5, 17])
 def test_fallback_is_valid(path, limit):
@@ -323,12 +324,12 @@ def test_same_cover_under_other_hash_seeds():
         "from boltcell.network import build\n"
         "from boltcell.euler import cover, search\n"
         "defaults = dict(wn=0.96, wp=1.23, ln=0.13, lp=0.13, fingers=1)\n"
-        "for name in ('PDLY2_1', 'FA_DUAL', 'FA_MIRROR'):\n"
-        f"    cell = load({str(CELLS)!r} + '/' + name + '.toml', defaults)\n"
+        f"for path in {[str(path) for path in SOURCES]!r}:\n"
+        f"    cell = load(path, defaults)\n"
         "    nets = build(cell)\n"
         "    print(search(nets))\n"
         "    print(search(nets, limit=3))\n"
-        "    if name != 'FA_DUAL':\n"
+        "    if not path.endswith('FA_DUAL.toml'):\n"
         "        print(cover(cell))\n"
         "        print(cover(cell, limit=3))\n"
     )
@@ -389,7 +390,7 @@ def test_check_gates_differ():
 
 
 def test_check_stages_differ():
-    nets = build(load(CELLS / "PDLY2_1.toml", DEFAULTS))
+    nets = build(load(ROOT / "cells" / "PDLY2_1.toml", DEFAULTS))
     trails = search(nets).trails
     for trail in trails:
         for place, column in enumerate(trail):

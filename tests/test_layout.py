@@ -43,6 +43,32 @@ def test_wide_first_stage_gives_the_architecture_arithmetic():
     assert layout.cell_sites(TABLE, length) * TABLE.t("site") * TABLE.t("height") == 7257600
 
 
+def test_dlys4_1_row_length_matches_hand_value():
+    # 0.11 + 0.37 end + 5 x 0.13 + 3 x 0.18 stack gaps + 0.41 stepped gap + 0.34 end + 0.11
+    _, nets, cover = networks(ROOT / "cells" / "DLYS4_1.toml")
+    length = layout.row_length(TABLE, nets, cover.trails)
+    assert (cover.breaks, length + 2 * TABLE.row_margin()) == (0, 2530)
+    assert layout.cell_sites(TABLE, length) == 6
+
+
+def test_dlys4_1_with_a_wide_first_stage_gives_the_architecture_arithmetic():
+    # 0.11 + 0.34 + 5 x 0.13 + 3 x 0.18 + 0.38 + 0.34 + 0.11 = 2.47 um, 6 sites, 10.89 um2
+    _, nets, cover = networks(ROOT / "tests" / "cases" / "sources" / "DLYS4_1_wide.toml")
+    length = layout.row_length(TABLE, nets, cover.trails)
+    assert length + 2 * TABLE.row_margin() == 2470
+    assert layout.cell_sites(TABLE, length) * TABLE.t("site") * TABLE.t("height") == 10886400
+
+
+def test_pdly2_1_row_length_matches_hand_value():
+    # trails [Z S] 1.32, AOI22 [S SN A T1] 0.34 + 4 x 0.13 + 3 x 0.38 + 0.34 = 2.34 and
+    # [D1 A A] 0.34 + 3 x 0.13 + 0.41 + 0.18 + 0.37 = 1.69, with two breaks of 0.21:
+    # 5.77 um, and 5.99 um with the sides, 13 sites, 23.59 um2
+    _, nets, cover = networks(ROOT / "cells" / "PDLY2_1.toml")
+    length = layout.row_length(TABLE, nets, cover.trails)
+    assert (cover.breaks, length) == (2, 5770)
+    assert layout.cell_sites(TABLE, length) * TABLE.t("site") * TABLE.t("height") == 23587200
+
+
 def test_cell_grows_a_site_just_past_four():
     # pSD.c 0.18 less the band's 0.07 overhang keeps Activ 0.11 from each side, more than half of Act.b
     site = TABLE.t("site")

@@ -14,6 +14,7 @@ from seeds import outputs_under_hash_seeds
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "tests" / "cases" / "cells"
+SOURCES = [ROOT / "cells" / "PDLY2_1.toml", CELLS / "FA_DUAL.toml", CELLS / "FA_MIRROR.toml"]
 DEFAULTS = {"wn": 0.96, "wp": 1.23, "ln": 0.13, "lp": 0.13, "fingers": 1}
 
 LECTURE = [
@@ -250,7 +251,7 @@ def test_drain_faces_the_output(text):
 
 
 def test_stages_share_rails_and_outputs():
-    cell = load(CELLS / "PDLY2_1.toml", DEFAULTS)
+    cell = load(ROOT / "cells" / "PDLY2_1.toml", DEFAULTS)
     nets = build(cell)
     for out in ("SN", "D1", "T1", "Z", "X"):
         assert out in nets.nmos and out in nets.pmos
@@ -271,8 +272,8 @@ def test_same_result_under_other_hash_seeds():
         "from boltcell.cellsource import load\n"
         "from boltcell.network import build\n"
         "defaults = dict(wn=0.96, wp=1.23, ln=0.13, lp=0.13, fingers=1)\n"
-        "for name in ('PDLY2_1', 'FA_DUAL', 'FA_MIRROR'):\n"
-        f"    nets = build(load({str(CELLS)!r} + '/' + name + '.toml', defaults))\n"
+        f"for path in {[str(path) for path in SOURCES]!r}:\n"
+        f"    nets = build(load(path, defaults))\n"
         "    for graph in (nets.nmos, nets.pmos):\n"
         "        print(sorted((key, sorted(data.items())) for _, _, key, data in graph.edges(keys=True, data=True)))\n"
     )
@@ -351,7 +352,7 @@ def test_evaluate_dlys2_1():
 
 
 def test_evaluate_needs_every_input():
-    cell = load(CELLS / "PDLY2_1.toml", DEFAULTS)
+    cell = load(ROOT / "cells" / "PDLY2_1.toml", DEFAULTS)
     with pytest.raises(ValueError, match="no value for input 'S'"):
         evaluate(cell, {"A": 1})
 

@@ -282,7 +282,7 @@ def test_limit_of_orders_and_states():
 
 
 def test_orders_looked_at_just_past_the_cap():
-    cell = load(CELLS / "PDLY2_1.toml", DEFAULTS)
+    cell = load(ROOT / "cells" / "PDLY2_1.toml", DEFAULTS)
     assert len(list(series_orders(cell))) == 8
     assert cover(cell, orders=8).exact
     short = cover(cell, orders=7)
@@ -304,7 +304,7 @@ def test_bad_cap_of_orders(orders):
 
 
 def test_cover_limit_just_past_what_is_needed():
-    cell = load(CELLS / "PDLY2_1.toml", DEFAULTS)
+    cell = load(ROOT / "cells" / "PDLY2_1.toml", DEFAULTS)
     needed = cover(cell).expanded
     at_limit = cover(cell, limit=needed)
     short = cover(cell, limit=needed - 1)

@@ -35,7 +35,7 @@ def dlys2_1():
 
 @pytest.fixture(scope="module")
 def pdly2_1():
-    cell = load(CELLS / "PDLY2_1.toml")
+    cell = load(ROOT / "cells" / "PDLY2_1.toml")
     return cell, euler.least_covers(cell)
 
 

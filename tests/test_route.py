@@ -52,7 +52,7 @@ def dlys2_1():
 
 @pytest.fixture(scope="module")
 def pdly2_1():
-    return build.build(TABLE, CELLS / "PDLY2_1.toml")
+    return build.build(TABLE, ROOT / "cells" / "PDLY2_1.toml")
 
 
 # PAD SITES OF THE CORPUS

@@ -107,7 +107,7 @@ def test_drain_is_nearer_the_output(path):
             assert [node for node in directed if directed.out_degree(node) == 0] == [rail]
 
 
-@pytest.mark.parametrize("path", [ROOT / "cells" / "DLYS2_1.toml", CELLS / "PDLY2_1.toml", CELLS / "FA_DUAL.toml"],
+@pytest.mark.parametrize("path", [ROOT / "cells" / "DLYS2_1.toml", ROOT / "cells" / "PDLY2_1.toml", CELLS / "FA_DUAL.toml"],
                          ids=lambda path: path.stem)
 def test_netlist_read_back_is_complementary(path):
     cell, text = netlist(path)
@@ -151,7 +151,7 @@ def column_ends(text):
     return ends
 
 
-@pytest.mark.parametrize("path", [CELLS / "PDLY2_1.toml", CELLS / "FA_MIRROR.toml"], ids=lambda path: path.stem)
+@pytest.mark.parametrize("path", [ROOT / "cells" / "PDLY2_1.toml", CELLS / "FA_MIRROR.toml"], ids=lambda path: path.stem)
 def test_schematic_has_the_orders_of_the_cover(path):
     cell = load(path, DEFAULTS)
     found = cover(cell)

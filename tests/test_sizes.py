@@ -123,11 +123,11 @@ LIBRARY = sorted((ROOT / "cells").glob("*.toml"))
 
 
 def test_library_is_there():
-    assert ROOT / "cells" / "DLYS2_1.toml" in LIBRARY
+    assert [path.stem for path in LIBRARY] == ["DLYS2_1", "DLYS4_1", "PDLY2_1"]
 
 
 @pytest.mark.parametrize("path", LIBRARY + [
-    ROOT / "tests" / "cases" / "cells" / f"{name}.toml" for name in ("AOI_BANG", "DLYS2_2", "FA_DUAL", "FA_MIRROR", "PDLY2_1")])
+    ROOT / "tests" / "cases" / "cells" / f"{name}.toml" for name in ("AOI_BANG", "DLYS2_2", "FA_DUAL", "FA_MIRROR")])
 def test_project_cells_pass(path):
     check(path)
 

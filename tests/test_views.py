@@ -234,3 +234,70 @@ def test_remove_takes_every_view_and_partial_file_of_one_cell_only(tmp_path):
     views.remove(tmp_path, "CELL")
     left = sorted(str(path.relative_to(tmp_path)) for path in tmp_path.rglob("*") if path.is_file())
     assert left == ["gds/OTHER.gds", "lef/OTHER.lef", "mag/OTHER.tcl", "spice/OTHER.spice"]
+
+
+# PIN ACCESS
+TRACKS = (CASES / "TRACKS.lef").read_text()
+
+
+def access(text, pins, width=1920, margin=240):
+    views.check_pin_access(text, "TRACKS", pins, width, 3780, 480, 420, margin)
+
+
+@pytest.mark.parametrize("cell", ["DLYS2_1", "DLYS4_1", "PDLY2_1"])
+def test_committed_pins_hold_two_track_points(cell):
+    text = (ROOT / "lef" / f"{cell}.lef").read_text()
+    ports = views.subckt_ports((ROOT / "spice" / f"{cell}.spice").read_text(), cell)
+    width = round(float(text.split("SIZE ")[1].split()[0]) * 1000)
+    views.check_pin_access(text, cell, [p for p in ports if p not in ("VDD", "VSS")], width, 3780, 480, 420, 240)
+
+
+def test_track_points_of_a_pin_count_edges_and_each_point_once():
+    rects = views.pin_rects(TRACKS, "TRACKS", "X")
+    assert views.track_points(rects, 1920, 3780, 480, 420, 240) == [(1440, 1260), (1440, 1680), (1440, 2100)]
+    assert views.track_points(views.pin_rects(TRACKS, "TRACKS", "B"), 1920, 3780, 480, 420, 240) == [(960, 840)]
+    access(TRACKS, ["X", "A"])
+
+
+@pytest.mark.parametrize("margin, holds", [(480, True), (485, False)])
+def test_track_point_at_the_margin_counts_from_either_side(margin, holds):
+    # A sits at x 0.48 from the left side and X at x 1.44, 0.48 from the right side
+    for pin in ("A", "X"):
+        if holds:
+            access(TRACKS, [pin], margin=margin)
+        else:
+            with pytest.raises(ViewError, match=f"pin {pin} of TRACKS holds 0 track points"):
+                access(TRACKS, [pin], margin=margin)
+
+
+@pytest.mark.parametrize("old, new", [("0.400 2.020 0.560 2.560", "0.400 2.020 0.475 2.560"),
+                                      ("0.400 2.020 0.560 2.560", "0.400 2.020 0.560 2.515")])
+def test_rect_just_short_of_a_track_point_loses_it(old, new):
+    access(TRACKS.replace(old, old.replace("2.560", "2.520")), ["A"])
+    with pytest.raises(ViewError, match="pin A of TRACKS holds [01] track points"):
+        access(TRACKS.replace(old, new), ["A"])
+
+
+@pytest.mark.parametrize("pins", [["A", "B"], ["B", "A"]])
+def test_pin_with_one_point_fails_in_either_order(pins):
+    with pytest.raises(ViewError, match="pin B of TRACKS holds 1 track points"):
+        access(TRACKS, pins)
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    ("RECT 0.400 2.020 0.560 2.560 ;", "RECT 0.400 2.020 0.560 ;", "not read"),
+    ("RECT 0.400 2.020 0.560 2.560 ;", "POLYGON 0.4 2.0 0.5 2.0 0.5 2.5 ;", "not read"),
+    ("      LAYER Metal1 ;\n        RECT 0.400", "        RECT 0.400", "before any LAYER"),
+    ("PIN A\n", "PIN A_gone\n", "no pin A"),
+    ("END TRACKS\n", "", "no complete MACRO"),
+])
+def test_garbled_or_missing_pin_fails(old, new, problem):
+    assert old in TRACKS
+    with pytest.raises(ViewError, match=problem):
+        access(TRACKS.replace(old, new), ["A"])
+
+
+def test_pin_on_metal2_alone_holds_no_point():
+    text = TRACKS.replace("      LAYER Metal1 ;\n        RECT 0.400", "      LAYER Metal2 ;\n        RECT 0.400")
+    with pytest.raises(ViewError, match="pin A of TRACKS holds 0 track points"):
+        access(text, ["A"])

@@ -173,6 +173,9 @@ def _gds(args, out: Path, targets: dict) -> None:
         raise StepError(f"Magic stopped before the end of the script of {cell}: see {work / 'magic.log'}")
     lef_text = lef.read_text(errors="replace")
     views.check_lef(lef_text, cell, ports, width, table.t("height"), "CoreSite")
+    signals = [port for port in ports if port not in ("VDD", "VSS")]
+    views.check_pin_access(lef_text, cell, signals, width, table.t("height"),
+                           table.t("track_x"), table.t("track_y"), table.t("pin_margin"))
 
     # PSD BANDS AND BOUNDARY
     python = os.environ.get("PYTHON_EXE", sys.executable)

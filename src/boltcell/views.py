@@ -196,5 +196,55 @@ def check_lef(text: str, cell: str, ports: list, width: int, height: int, site: 
             raise ViewError(f"the LEF of {cell} has no Metal1 shape on pin {name}")
 
 
+# PIN ACCESS
+# A block router reaches a pin at the points of its track grid, so every signal pin must
+# hold at least two of them on Metal1, clear of the cell's sides.
+
+_PORT_LINE = re.compile(r"LAYER (\S+) ;|RECT (-?[0-9.]+) (-?[0-9.]+) (-?[0-9.]+) (-?[0-9.]+) ;")
+
+
+def pin_rects(text: str, cell: str, pin: str) -> list:
+    """Metal1 rectangles of one pin of cell in its LEF, in nm; any other line of a PORT fails."""
+    macro = re.search(rf"^MACRO {re.escape(cell)}\n(.*?)^END {re.escape(cell)}\n", text, re.M | re.S)
+    if not macro:
+        raise ViewError(f"the LEF of {cell} has no complete MACRO {cell}")
+    found = re.search(rf"^  PIN {re.escape(pin)}\n(.*?)^  END {re.escape(pin)}\n", macro.group(1), re.M | re.S)
+    if not found:
+        raise ViewError(f"the LEF of {cell} has no pin {pin}")
+    rects = []
+    for port in re.findall(r"^\s+PORT\n(.*?)^\s+END\n", found.group(1), re.M | re.S):
+        layer = None
+        for line in port.splitlines():
+            match = _PORT_LINE.fullmatch(line.strip())
+            if not match:
+                raise ViewError(f"the LEF of {cell} has a line in pin {pin} that is not read: {line.strip()!r}")
+            if match.group(1):
+                layer = match.group(1)
+            elif layer is None:
+                raise ViewError(f"the LEF of {cell} has a RECT of pin {pin} before any LAYER")
+            elif layer == "Metal1":
+                rects.append(tuple(_nanometres(value) for value in match.groups()[1:]))
+    return rects
+
+
+def track_points(rects: list, width: int, height: int, pitch_x: int, pitch_y: int, margin: int) -> list:
+    """Points of the track grid inside any of rects, edges included, at least margin from both sides."""
+    points = set()
+    for x1, y1, x2, y2 in rects:
+        for x in range(-(-max(x1, margin) // pitch_x) * pitch_x, min(x2, width - margin) + 1, pitch_x):
+            for y in range(-(-max(y1, 0) // pitch_y) * pitch_y, min(y2, height) + 1, pitch_y):
+                points.add((x, y))
+    return sorted(points)
+
+
+def check_pin_access(text: str, cell: str, pins: list, width: int, height: int,
+                     pitch_x: int, pitch_y: int, margin: int, least: int = 2) -> None:
+    for pin in pins:
+        points = track_points(pin_rects(text, cell, pin), width, height, pitch_x, pitch_y, margin)
+        if len(points) < least:
+            raise ViewError(f"pin {pin} of {cell} holds {len(points)} track points on Metal1 "
+                            f"at least {margin / 1000:.2f} um from the sides, fewer than {least}")
+
+
 def _nanometres(text: str) -> int:
     return round(float(text) * 1000)
