@@ -17,11 +17,11 @@ First review
    * - R1
      - An NMOS row from 0.41 um to 1.51 um puts its gate 0.23 um from the substrate tie's pSD band (pSD.j needs 0.30 um) and its Activ 0.24 um from NWell (NW.d needs 0.31 um).
      - The NMOS row is 0.48 um to 1.44 um, derived at run time from pSD.j, NW.d and the bands. Output inverters use the full row, so every cell draws the band edges.
-     - tests/test_rules.py ``test_nmos_row_window_matches_hand_values`` against 0.48 and 1.44 um, and signoff drc and abutment on DLYS2_1 in every CI run. DLYS4_1 and PDLY2_1 are covered once drawn (signoff/pending, ``plan:cell``).
+     - tests/test_rules.py ``test_nmos_row_window_matches_hand_values`` against 0.48 and 1.44 um, and signoff drc and abutment on DLYS2_1, DLYS4_1 and PDLY2_1 in every CI run.
    * - R2
      - The planned widths were short: DLYS4_1 with a four-deep output stage needed over 7 sites, PDLY2_1 has four odd NMOS nets and needs a break, DLYS4_2 needed 11 sites.
      - Widths are computed from the rule table for every cell with the plain output inverter.
-     - tests/test_layout.py holds DLYS2_1 to 1.91 um (four sites) and the architecture's arithmetic to 1.85 um for a first stage wide enough for a contact, both with 0.11 um of margin at each side, which pSD.c sets. tests/test_route.py holds PDLY2_1 of tests/cases to 5.77 um of row and 13 sites. DLYS4_1 is pending with its layout.
+     - tests/test_layout.py holds each drawn cell to a hand sum of its row, with 0.11 um of margin at each side, which pSD.c sets: ``test_dlys2_1_row_length_matches_hand_value`` (1.91 um, four sites), ``test_dlys4_1_row_length_matches_hand_value`` (2.53 um, six sites) and ``test_pdly2_1_row_length_matches_hand_value`` (two breaks, 5.77 um of row, 13 sites). ``test_wide_first_stage_gives_the_architecture_arithmetic`` and ``test_dlys4_1_with_a_wide_first_stage_gives_the_architecture_arithmetic`` hold the architecture's 1.85 um and 2.47 um for a first stage wide enough for a contact. tests/test_route.py ``test_pdly2_1_builds_at_two_breaks_and_thirteen_sites`` holds the routed cell to the same figures.
    * - R3
      - The ihp-sg13g2 platform never reads ADDITIONAL_LIBS, and OpenSTA stops linking at the fast corner without our fast Liberty.
      - Our Liberty goes in through ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS, and the fast corner is characterised with the first Liberty.
@@ -63,7 +63,7 @@ Second review
    * - R8
      - PDLY2_1's trail orders ask two or three nets to cross a trail where one Metal1 track passes.
      - Placement enumerates every least-cost cover and drops a placement whose crossing demand exceeds a trail's capacity.
-     - tests/test_placement.py: ``test_wall_at_capacity_keeps_the_placement_and_one_more_drops_it``, ``test_worst_wall_decides_in_either_order``, ``test_walls_split_kept_and_dropped_plans``, ``test_dlys2_1_walls_match_hand_values`` and ``test_walls_count_only_nets_on_both_sides``. PDLY2_1 of tests/cases routed in the cover that the finding names, as trails [Z S], [S SN A T1] and [D1 A A], and passed signoff's drc, lvs, lef, abutment and original checks in a scratch configuration on 2026-12-19.
+     - tests/test_placement.py: ``test_wall_at_capacity_keeps_the_placement_and_one_more_drops_it``, ``test_worst_wall_decides_in_either_order``, ``test_walls_split_kept_and_dropped_plans``, ``test_dlys2_1_walls_match_hand_values`` and ``test_walls_count_only_nets_on_both_sides``. PDLY2_1 routes in the cover that the finding names, as trails [Z S], [S SN A T1] and [D1 A A], and passes signoff's drawn checks in every CI run.
    * - R9
      - The router costs 58 ms a net on PDLY2_1, which breaks the budget of ``make cells`` at 48 placements and 10 rounds.
      - Placements are pruned first, later rounds reroute only the nets in conflict, and the counts come from a measurement of PDLY2_1.
@@ -75,11 +75,11 @@ Second review
    * - R11
      - An equal-cost cover with the AOI22's NMOS stacks swapped fails LVS if it is placed after the schematic is written.
      - The schematic is written from the columns of the placement that the router accepted.
-     - tests/test_route.py ``test_schematic_follows_the_columns`` on DLYS2_1 and PDLY2_1, ``test_schematic_refuses_columns_that_disagree`` and ``test_schematic_refuses_a_device_placed_twice``, and signoff lvs on PDLY2_1 in the scratch run of R8.
+     - tests/test_route.py ``test_schematic_follows_the_columns`` on DLYS2_1 and PDLY2_1, ``test_schematic_refuses_columns_that_disagree`` and ``test_schematic_refuses_a_device_placed_twice``, and signoff lvs on PDLY2_1 in every CI run.
    * - R12
      - Every trail of the AOI22 ends in one row on a net inside it, so PDLY2_1 needs two breaks and 13 sites.
      - The plan states two breaks and 13 sites.
-     - tests/test_euler.py ``test_pdly2_1_over_every_series_order`` holds the break count at two, and tests/test_route.py ``test_pdly2_1_builds_at_two_breaks_and_thirteen_sites`` holds the built row at 5.77 um and 13 sites.
+     - tests/test_euler.py ``test_pdly2_1_over_every_series_order`` holds the break count at two under every series order, tests/test_layout.py ``test_pdly2_1_row_length_matches_hand_value`` holds the row to the hand sum of 5.77 um and 13 sites, and tests/test_route.py ``test_pdly2_1_builds_at_two_breaks_and_thirteen_sites`` holds the routed cell to the same. PDLY2_1 passes signoff's drawn checks in every CI run.
 
 Third review
 ------------
@@ -127,12 +127,12 @@ Three more cases were raised by reading the plan and the specification. Each was
      - change
      - covered by
    * - S1
-     - PDLY2_1's tap select: with A at 1, S falling opens the T1.S branch before SN rises, so both pull-down branches of Z are briefly off. The schematic run (``pdly2_select.sp`` at typ, slow and fast, S edges of 0.0966 ns to 2.5 ns) shows Z rising by up to 167 mV, while X leaves its rail by at most 3.9 mV. The consensus term A.T1 removes the hazard but makes the fall at X 64 ps to 78 ps slower.
+     - PDLY2_1's tap select: with A at 1, S falling opens the T1.S branch before SN rises, so both pull-down branches of Z are briefly off. The run on the planned schematic (``pdly2_select.sp`` at typ, slow and fast, S edges of 0.0966 ns to 2.5 ns) showed Z rising by up to 167 mV, while X left its rail by at most 3.9 mV. The consensus term A.T1 removed the hazard but made the fall at X 64 ps to 78 ps slower.
      - The planned AOI22 is kept. The rule joins the specification: a select input that changes with A held moves X by at most 5 % of VDD at every corner, for PDLY2_1 and for PDLY4_1's tap select.
-     - rows ``pdly2_glitch`` and ``pdly4_glitch``, pending until the cells are drawn. Their benches rerun the select deck on the extracted netlist, where a slower SN widens the window. The deck puts the PMOS pair on A and SN at VDD, while the cover that the tool now chooses for PDLY2_1 puts it at Z, so the figures above describe another netlist until the study is rerun on PDLY2_1 as drawn.
+     - row ``pdly2_glitch``: benches/pdly2_glitch.sp runs the twelve select cases on the extracted PDLY2_1 at every corner in every CI run. Rerun on PDLY2_1 as drawn (2026-12-20), with the PMOS pair on A and SN at Z, Z rose by up to 213 mV and X left its rail by at most 4.71 mV (0.357 % of VDD, fast corner, extracted). Row ``pdly4_glitch`` is pending until PDLY4_1 is drawn.
    * - S2
      - Hold is fixed by the shorter edge. On the shorter edge the planned DLYS2_1 and DLYS4_1 give 21.3 and 21.5 ps/um2 against 23.5 ps/um2 for sg13g2_dlygate4sd3_1 (ngspice, typ). For 400 ps on both edges in whole cells ours still need less area (21.78 um2 against 29.03 um2 or more). A first-stage PMOS of 0.45 um lengthens the shorter edge of both cells and evens the edges.
-     - DLYS2_1 is drawn with a first-stage Wp of 0.45 um (shorter edge 164.1 ps against 154.5 ps). Datasheet delay and delay per um2 use the shorter of rise and fall, for kit cells too. The rule joins the specification: every cell needs less area than the kit's buffers and dlygate cells in series need for its shorter-edge delay on both edges, at every corner.
+     - DLYS2_1, DLYS4_1 and PDLY2_1's two-deep stage are drawn with a first-stage Wp of 0.45 um (shorter edge of DLYS2_1 164.1 ps against 154.5 ps, of DLYS4_1 261.2 ps against 234.5 ps). Datasheet delay and delay per um2 use the shorter of rise and fall, for kit cells too. The rule joins the specification: every cell needs less area than the kit's buffers and dlygate cells in series need for its shorter-edge delay on both edges, at every corner.
      - row ``hold_area``, pending until Liberty of our cells exists.
    * - S3
      - A second edge that follows the first within a few delays is faster than the single edge, because the inner nodes of the stacks have not settled. Within 5 % or 2 ps it needs an interval of 0.4 ns for DLYS2_1, 0.9 ns for DLYS4_1 and 4.25 ns for DLYL4_1 (typ, schematic). A small part of the difference (1 ps in DLYS2_1, up to 50 ps in the DLYL4_1 fall) decays only through leakage, over microseconds.

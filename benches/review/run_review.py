@@ -22,20 +22,19 @@ FAILED = []
 
 
 # RUNNING
-# The kit's .spiceinit is copied into the run folder, because ngspice reads it only
-# from the working folder and the repository holds no kit files.
-def prepare():
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    RUN.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(kit, RUN / ".spiceinit")
-
-
+# Each deck runs in its own folder with a copy of the kit's .spiceinit, because ngspice
+# reads it only from the working folder and the repository holds no kit files.
 def run(deck):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    folder = RUN / Path(deck).stem
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(kit, folder / ".spiceinit")
     env = dict(os.environ)
     env.setdefault("PDK_ROOT", "/opt/pdk")
     env["PDK"] = "ihp-sg13g2"
+    env["OMP_NUM_THREADS"] = "1"
     start = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", str(HERE / deck)], cwd=RUN, env=env,
+    result = subprocess.run(["ngspice", "-b", str(HERE / deck)], cwd=folder, env=env,
                             capture_output=True, text=True)
     seconds = time.monotonic() - start
     text = result.stdout + result.stderr
@@ -123,8 +122,8 @@ def select_glitch():
         pairs, seconds = run(deck)
         total += seconds
         figures = {name: number(value) for name, value in pairs}
-        print("variant  S edge  A  S      X (V)    X off rail (mV)  Z off rail (mV)")
-        for variant in ("plan", "fix"):
+        print("variant  S edge  A  S      X (V)    X off rail (mV)  X off rail (%)  Z off rail (mV)")
+        for variant in ("drawn", "fix"):
             for edge in ("fast", "1n", "2n5"):
                 for state, x_word, z_word in (("a1_sfall", "min", "zmax"), ("a1_srise", "min", "zmax"),
                                               ("a0_sfall", "max", "zmin"), ("a0_srise", "max", "zmin")):
@@ -136,19 +135,24 @@ def select_glitch():
                     x_off = vdd - x if x_word == "min" else x
                     z_off = z if z_word == "zmax" else vdd - z
                     print(f"{variant:7}  {edge:6}  {state[1]}  {state[3:]:5}  {x:7.4f}  "
-                          f"{x_off * 1e3:15.2f}  {z_off * 1e3:15.1f}")
+                          f"{x_off * 1e3:15.2f}  {x_off / vdd * 100:14.3f}  {z_off * 1e3:15.1f}")
         print()
 
     pairs, seconds = run("pdly2_delay.sp")
     total += seconds
     figures = {name: number(value) for name, value in pairs}
     print("variant  S  rise (ps)  fall (ps)  mean (ps)")
-    for variant in ("plan", "fix"):
+    for variant in ("drawn", "fix"):
+        delays = {}
         for select in ("s0", "s1"):
             rise = need(figures, f"{variant}_{select}_rise")
             fall = need(figures, f"{variant}_{select}_fall")
             mean = None if rise is None or fall is None else (rise + fall) / 2
+            delays[select] = (rise, fall, mean)
             print(f"{variant:7}  {select[1]}  {ps(rise):>9}  {ps(fall):>9}  {ps(mean):>9}")
+        steps = [None if low is None or high is None else high - low
+                 for low, high in zip(delays["s0"], delays["s1"])]
+        print(f"{variant:7}  step  {ps(steps[0]):>6}  {ps(steps[1]):>9}  {ps(steps[2]):>9}")
     print()
     return total
 
@@ -274,9 +278,15 @@ def second_edge():
     return total
 
 
-def main():
-    prepare()
-    total = select_glitch() + hold() + second_edge()
+PARTS = {"select": select_glitch, "hold": hold, "second_edge": second_edge}
+
+
+def main(names):
+    unknown = [name for name in names if name not in PARTS]
+    if unknown:
+        print(f"# unknown part {', '.join(unknown)}; the parts are {', '.join(PARTS)}")
+        return 2
+    total = sum(PARTS[name]() for name in names or PARTS)
     print(f"# total ngspice time {total:.1f} s")
     if FAILED:
         print(f"# failures: {'; '.join(FAILED)}")
@@ -285,4 +295,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

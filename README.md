@@ -30,7 +30,13 @@ Both take `--rules` (default rules/sg13g2.toml) and `--out` (default build). Eac
 
 Both steps refuse a cell name that begins with `sg13g2_` in any case, because the cell would shadow a kit cell in a block, and they neither remove nor write a file of such a name. A file error, such as an `--out` that is not a folder or an input that cannot be read, also ends the step with one `boltcell:` line.
 
-The gds step refuses a Magic script that does not end in its own end line, which Magic must also echo when it gets there. Before Magic runs, it requires the schematic to end in its `.ends` and to hold every device of the script's DEVICES section (the gate and the NMOS and PMOS device of each column) on the same gate, and no other device. It then requires Magic's LEF to place the cell on CoreSite with symmetry X Y, at the width of the script's FIXED_BBOX and the template's height, with every port of the schematic as a Metal1 pin, and the GDS boundary (189/4) to be one box of that size.
+The gds step refuses a Magic script that does not end in its own end line, which Magic must also echo when it gets there. Before Magic runs, it requires the schematic to end in its `.ends` and to hold every device of the script's DEVICES section (the gate and the NMOS and PMOS device of each column) on the same gate, and no other device. It then requires Magic's LEF to place the cell on CoreSite with symmetry X Y, at the width of the script's FIXED_BBOX and the template's height, with every port of the schematic as a Metal1 pin, and the GDS boundary (189/4) to be one box of that size. Every signal pin in that LEF must hold at least two points of the block's track grid (x = 0.48 i um, y = 0.42 j um) inside its Metal1 rectangles, edges included, at least 0.24 um from the cell's sides, which is where a block router reaches it. views.track_points finds these points (um) in the committed LEF files of 2026-12-20:
+
+| cell | X | A | S |
+|---|---|---|---|
+| DLYS2_1 | (1.44, 1.26), (1.44, 2.10) | (0.96, 2.10), (0.96, 2.52) | |
+| DLYS4_1 | x 2.40 at y 0.84, 1.26, 2.10, 2.52 and 2.94 | (1.44, 0.84), (1.44, 1.26) | |
+| PDLY2_1 | (0.48, 1.26), (0.48, 2.52) | (3.36, 2.52), (3.84, 2.52) | (1.92, 2.10), (2.40, 2.10) |
 
 ### Limits of a cell source
 
@@ -88,7 +94,7 @@ The router (src/boltcell/route.py) works on a grid of nodes for one placement:
 
 Every stack and every gate column of a net is a terminal, reached at any of its nodes, and VDD and VSS are reached at their rails. A node that comes nearer than the layer's space (M1.b or Gat.b) to a fixed shape of one net is that net's alone. Nets are routed by negotiated congestion. The first round routes every net, each from its first terminal to the nearest one left and on until all are joined, and a port goes on to two track points. A later round reroutes only the nets that come too near another net, a node costs more each round in which it was shared, and the present factor on nodes that other nets use grows by 1.8 a round from 0.5. After the routes are found, two cuts of one stack or one pad closer than the cut pitch keep one cut and a bar, every further cut that keeps M1.b from other nets is added, notches are filled, and a piece of Metal1 smaller than M1.d grows until it is large enough. Widths and spaces come only from the rule table.
 
-The eight best arrangements at each width, from the least to two sites more, are routed as enumerated and then, in the same order, mirrored, because the router is not symmetric under a mirror image. A cell that does not route stops with the net and the place where it failed. The path searches of one cell may visit at most 4000000 grid nodes over every placement tried, and a cell that reaches that count stops with a message that says so. The counts were set from runs of PDLY2_1 (tests/cases/cells/PDLY2_1.toml) on this machine on 2026-12-20, with the other cores busy:
+The eight best arrangements at each width, from the least to two sites more, are routed as enumerated and then, in the same order, mirrored, because the router is not symmetric under a mirror image. A cell that does not route stops with the net and the place where it failed. The path searches of one cell may visit at most 4000000 grid nodes over every placement tried, and a cell that reaches that count stops with a message that says so. The counts were set from runs of PDLY2_1 on this machine on 2026-12-20, with the other cores busy, when its source was still in tests/cases with a first-stage Wp of 0.15 um:
 
 | item | count | measured on PDLY2_1 |
 |---|---|---|
@@ -99,7 +105,7 @@ The eight best arrangements at each width, from the least to two sites more, are
 | grid visits | 4000000 | 951697 for the whole build |
 | sites added | 2 | none needed, the tcl step took 19 s on one core |
 
-PDLY2_1 builds at two breaks and 13 sites (5.77 um of row, 23.59 um2), with its AOI22 at Wn 0.74 um and Wp 1.12 um, in the trails [Z S], [S SN A T1] and [D1 A A]. As built by `make cases`, PDLY2_1 and DLYS2_2 passed signoff's drc, lvs, lef, abutment and original checks in a scratch configuration that lists only them, outside the repository (`signoff run CONFIG --only drc,lvs,lef,abutment,original`, 2026-12-20). `make -j2 cells cases` builds DLYS2_1 and every cell source of tests/cases/cells in 29 s on 2 cores (`taskset -c 0,1`, 2026-12-20). Of those sources, AOI_BANG and SMALL are refused by design, and both adders stop with every placement dropped by a wall, which tests/cases/misses.txt lists.
+PDLY2_1 routes at two breaks and 13 sites in the cover of the second review's R8 (section Cells). As built by `make cases`, DLYS2_2 of tests/cases passed signoff's drc, lvs, lef, abutment and original checks in a scratch configuration that lists only it and PDLY2_1, outside the repository (`signoff run CONFIG --only drc,lvs,lef,abutment,original`, 2026-12-20). `make -j2 cells cases` builds the three cells and every cell source of tests/cases/cells in 28 s on 2 cores (`taskset -c 0,1`, 2026-12-20). Of those sources, AOI_BANG and SMALL are refused by design, and both adders stop with every placement dropped by a wall, which tests/cases/misses.txt lists.
 
 ### Reach
 
@@ -140,23 +146,28 @@ Every step of a build stops at a count, never at a time, and a source past a sta
 
 ## Sign-off configuration
 
-signoff/bolt.limits.toml holds the specification: the kit, the three corners (typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C) and the rows that every cell must meet. signoff/bolt.toml names the drawn cells, their views, the committed views that must equal the rebuilt ones, and the planted faults.
+signoff/bolt.limits.toml holds the specification: the kit, the three corners (typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C) and the rows that every cell must meet. signoff/bolt.toml names the drawn cells, their views, the committed views that must equal the rebuilt ones, the benches of the specification rows, and the planted faults.
 
 | fault | patch | must fail |
 |---|---|---|
 | lower_spacing | tests/faults/lower_spacing.patch lowers Gat.b in rules/sg13g2.toml from 0.18 um to 0.17 um | drc |
+| merge_break | tests/faults/merge_break.patch makes the Magic script writer paint Activ across every diffusion break, so PDLY2_1's trails merge | lvs |
 
 bolt.toml lists only cells that are drawn. A listed cell without a layout ends every drawn check in an error, and signoff's faults check then cannot count a fault's new failure in that check. The cells still to be drawn stand in signoff/pending under `plan:cell`.
 
 ## Cells
 
-| cell | function | structure | trails | breaks | width | area |
-|---|---|---|---|---|---|---|
-| DLYS2_1 | X = A | inverter stacked two deep (Wn 0.15 um, Wp 0.45 um), output inverter (Wn 0.96 um, Wp 1.23 um) | 1 | 0 | 4 sites, 1.92 um | 7.26 um2 |
+| cell | function | structure | trails | breaks | row | width | area |
+|---|---|---|---|---|---|---|---|
+| DLYS2_1 | X = A | inverter stacked two deep (Wn 0.15 um, Wp 0.45 um), output inverter | 1 | 0 | 1.69 um | 4 sites, 1.92 um | 7.26 um2 |
+| DLYS4_1 | X = A | inverter stacked four deep (Wn 0.15 um, Wp 0.45 um), output inverter | 1 | 0 | 2.31 um | 6 sites, 2.88 um | 10.89 um2 |
+| PDLY2_1 | X = A, S = 1 takes the late tap | select inverter, inverter stacked two deep (Wn 0.15 um, Wp 0.45 um) and inverter to the late tap T1, AOI22 tap select (Wn 0.74 um, Wp 1.12 um), output inverter | 3 | 2 | 5.77 um | 13 sites, 6.24 um | 23.59 um2 |
 
-The figures come from `make cells` in the CI run of 2026-12-19 on this repository (8 cores), which printed the trail count, break count, row length and sites of each cell. The other cells of the architecture stand in signoff/pending until they are drawn.
+Stages without sizes take the full rows (Wn 0.96 um, Wp 1.23 um). The row is the Activ from the first trail's start to the last one's end, and the cell adds 0.11 um at each side, which keeps pSD.c (0.18 um) inside the template's pSD band that ends 0.07 um beyond the cell. The figures come from `make cells` in the CI run named under Run times, which printed the trail count, break count, row length and sites of each cell, and tests/test_layout.py holds every row to a hand sum. The other cells of the architecture stand in signoff/pending until they are drawn.
 
-DLYS2_1 keeps the architecture's four sites. Its row is 1.69 um of Activ, not 1.63 um, because the first-stage NMOS at W 0.15 um is narrower than a contact needs (0.30 um), so the contacted end and the gap shared with the output inverter each step their Activ 0.07 um (Gat.d) away from the narrow gate, which adds 0.03 um to each. With 0.11 um at both sides, which keeps pSD.c (0.18 um) inside the template's pSD band that ends 0.07 um beyond the cell, the cell needs 1.91 um of its 1.92 um. The first-stage PMOS is 0.45 um wide, not 0.15 um, because that evens the two edges and lengthens the shorter one, which is the one that fixes hold (note "Select glitch, hold edge and second edge", section Shorter edge for hold).
+Every cell keeps the architecture's width in sites. DLYS2_1's row is 1.69 um, not 1.63 um, and DLYS4_1's is 2.31 um, not 2.25 um, because the first-stage NMOS at W 0.15 um is narrower than a contact needs (0.30 um). The contacted end and the gap shared with the output inverter then each step their Activ 0.07 um (Gat.d) away from the narrow gate, which adds 0.03 um to each. With the sides, DLYS2_1 needs 1.91 um of its 1.92 um and DLYS4_1 2.53 um of its 2.88 um. The first-stage PMOS of the stacked stages is 0.45 um wide, not 0.15 um, because that evens the two edges and lengthens the shorter one, which is the one that fixes hold (note "Select glitch, hold edge and second edge", section Shorter edge for hold).
+
+PDLY2_1 has two breaks, the least count that the trail search finds with every series order free, because every trail of the AOI22 ends in one row on a net inside it (design review, R12). Its trails are [Z S] (output inverter and select inverter), [S SN A T1] (the AOI22) and [D1 A A] (tap inverter and stacked stage). The row of 5.77 um is the hand sum of those trails and two breaks of 0.21 um (Act.b). The architecture's table of cells gives 5.78 um for the same row, 0.01 um more than this sum and the review's figure, and both give 13 sites.
 
 ## Run times
 
@@ -172,7 +183,7 @@ DLYS2_1 keeps the architecture's four sites. Its row is 1.69 um of Activ, not 1.
 | `make reach`, 200 cells and signoff on them | 360 s | 4 jobs on this machine, 2026-12-20 |
 | `make bench`, nine sources one after the other | 148 s | one core on this machine, 2026-12-20 |
 
-The study of the second review's cases (`python3 benches/review/run_review.py`) is not part of CI. It takes 100 s on one thread.
+The study of the second review's cases (`python3 benches/review/run_review.py`) is not part of CI. It took 189 s on one thread on 2026-12-20.
 
 ## Layout of the repository
 
@@ -182,6 +193,7 @@ The study of the second review's cases (`python3 benches/review/run_review.py`) 
 | cells/ | one cell source a cell |
 | rules/sg13g2.toml | the rule table, read at run time |
 | mag/, spice/, lef/ | generated views, committed |
+| benches/ | ngspice decks of the specification rows (pdly2_glitch.sp), which signoff's spec check runs at every corner on the extracted netlists |
 | benches/review/ | ngspice decks and runner of the study of the second review's cases |
 | signoff/ | bolt.toml, bolt.limits.toml and pending |
 | tests/ | pytest, the first PMOS method (lecture.py), the brute force (brute.py), the score command (score.py), the reach score (reach.py) and the benchmark of the worst sources (bench.py), with tests/cases for inputs we write (cell sources, rule tables, views, build, placement, grid and benchmark cases, the corpus of small gates and the list of misses) and tests/faults for the deliberate test bugs |

@@ -1,63 +1,95 @@
 # Select glitch, hold edge and second edge
 
-PDLY2_1, DLYS2_1, DLYS4_1 and DLYL4_1 exist so far only as planned schematics (bolt-stack architecture, section Cells). A second reading of the plan raised three cases against them: a glitch at X when S changes in PDLY2_1, a claim that the kit's delay gates win on area once only the shorter edge counts for hold, and a slower or faster second edge when data toggles soon after the first. Each case was run on schematic netlists with the kit's models and no parasitics. The decks, their netlists and a runner are in benches/review.
+DLYS2_1, DLYS4_1 and PDLY2_1 are now drawn, and DLYL4_1 exists only as a planned schematic (bolt-stack architecture, section Cells). A second reading of the plan raised three cases against these cells: a glitch at X when S changes in PDLY2_1, a claim that the kit's delay gates win on area once only the shorter edge counts for hold, and a slower or faster second edge when data toggles soon after the first. The hold and second-edge cases were run on the planned schematic netlists with the kit's models and no parasitics. The select glitch was run again on PDLY2_1 as drawn, on its schematic and on its extracted netlist. The decks, their netlists and a runner are in benches/review, and the specification's glitch bench is benches/pdly2_glitch.sp.
 
 ## Setup
 
-- Netlists are in benches/review/cells.inc. DLYS2_1 has the devices of spice/DLYS2_1.spice, with the first-stage widths as parameters (Wn 0.15 um, Wp 0.15 um as planned unless a table gives another). Like the schematic writer's output, our netlists carry no junction areas, while the kit's own netlists do.
+- Netlists are in benches/review/cells.inc. DLYS2_1 has the devices of spice/DLYS2_1.spice, with the first-stage widths as parameters (Wn 0.15 um, Wp 0.15 um as planned unless a table gives another). PDLY2_1 has the devices, sizes and series orders of spice/PDLY2_1.spice. Like the schematic writer's output, our netlists carry no junction areas, while the kit's own netlists and the extracted ones do.
 - Corner is typ (mos_tt, 1.2 V, 25 C) unless a table says otherwise. The slow and fast corners are the project's (ss, 1.08 V, 125 C and ff, 1.32 V, -40 C).
 - Input edges are ideal ramps of 0.0966 ns from 20 % to 80 %, the kit Liberty's slew thresholds, so a full ramp takes 0.161 ns. X drives 5 fF. Delays are taken at 50 % and transitions from 20 % to 80 %.
 - Every single-edge delay starts from the DC state, with one copy of the cell for each edge.
 - The planned DLYS2_1 gives 190.7 ps mean, 154.5 ps rise and 227.0 ps fall here, against 190, 155 and 226 ps in the plan's own planning run of the same schematic, so the two runs agree.
-- `python3 benches/review/run_review.py` runs all ten decks one after another on one thread, in build/review with a copy of the kit's .spiceinit, and prints the tables below. It exits with 1 when a deck fails or a figure is missing. A whole run takes 80 s to 100 s, and two runs gave identical figures.
+- `python3 benches/review/run_review.py` runs all ten decks one after another on one thread, each in its own folder under build/review with a copy of the kit's .spiceinit, and prints the tables below. Naming a part (`select`, `hold` or `second_edge`) runs only its decks. It exits with 1 when a deck fails or a figure is missing. A whole run took 189 s on 2026-12-20, and two runs gave identical figures.
 
-PDLY2_1 was sized as follows (W and L in um). The output inverter of every cell is Wn 0.96, Wp 1.23, L 0.13.
+PDLY2_1 is drawn with the sizes below (W and L in um). The output inverter of every cell is Wn 0.96, Wp 1.23, L 0.13.
 
 | stage | function | NMOS | PMOS |
 |---|---|---|---|
-| select inverter | SN = !S | 0.15 / 0.13 | 0.15 / 0.13 |
-| stacked inverter | D1 = !(A.A) | 2 x 0.15 / 0.13 | 2 x 0.15 / 0.13 |
-| tap inverter | T1 = !D1 | 0.15 / 0.13 | 0.15 / 0.13 |
-| tap select, planned | Z = !((A.SN)+(T1.S)) | 0.30 / 0.13 | 0.30 / 0.13 |
-| tap select, with consensus term | Z = !((A.SN)+(T1.S)+(A.T1)) | 0.30 / 0.13 | 0.30 / 0.13 |
+| select inverter | SN = !S | 0.96 / 0.13 | 1.23 / 0.13 |
+| stacked inverter | D1 = !(A.A) | 2 x 0.15 / 0.13 | 2 x 0.45 / 0.13 |
+| tap inverter | T1 = !D1 | 0.96 / 0.13 | 1.23 / 0.13 |
+| tap select, drawn | Z = !((A.SN)+(T1.S)) | 0.74 / 0.13 | 1.12 / 0.13 |
+| tap select, with consensus term | Z = !((A.SN)+(T1.S)+(A.T1)) | 0.74 / 0.13 | 1.12 / 0.13 |
 
-In the planned AOI22 the PMOS pair on A and SN sits next to VDD. The node between the pairs is then charged before S falls, which makes this the worse of the two orders for the glitch.
+In the drawn AOI22 the NMOS on A and on T1 sit at Z, above those on SN and S. The PMOS pair on S and T1 sits at VDD and the pair on A and SN at Z, which is the reverse of the planned order. While A and S are high, the node Z_p0 between the PMOS pairs is held low through the PMOS on SN instead of being charged to VDD. The stage with the consensus term keeps these sizes and orders and adds a pair on A and T1 next to Z in both networks, so its pull-up is three devices deep. Both stages use the same device widths, and the stage with the term has two more devices of each type. The planned netlist of the earlier study (AOI22 at 0.30 um, select and tap inverters at 0.15 um, the PMOS pair on A and SN at VDD) is no longer in cells.inc, and its figures are not repeated here.
 
 ## Select glitch in PDLY2_1
 
-`pdly2_select.sp` holds A at 1 while S falls and then rises, then holds A at 0 while S falls and rises again. It drives the planned stage and the stage with the A.T1 term side by side, with S edges of 0.0966 ns, 1 ns and 2.5 ns (20 % to 80 %). `pdly2_select_ss.sp` and `pdly2_select_ff.sp` repeat it at the slow and fast corners. X should stay at its rail throughout. The tables give how far X and the AOI output Z leave their rails, in mV.
+`pdly2_select.sp` holds A at 1 while S falls and then rises, then holds A at 0 while S falls and rises again. It drives PDLY2_1 as drawn and the stage with the A.T1 term side by side, with S edges of 0.0966 ns, 1 ns and 2.5 ns (20 % to 80 %). `pdly2_select_ss.sp` and `pdly2_select_ff.sp` repeat it at the slow and fast corners. The first S fall with A high starts from the DC state. X should stay at its rail throughout.
 
-At typ, the worst over the three S edges:
+The specification's bench `pdly2_glitch` runs the same twelve cases (A high and low, S falling and rising, three S edges) on one PDLY2_1 with 5 fF on X, in a single transient of 164 ns. S switches down and up once before the measured edges with A high, and again with A low, so every measured S edge follows the opposite edge by 10 ns. Each measure window runs from the start of its S edge to 8 ns later. The bench prints the excursion of X and of Z for each case in mV (for example `x_a1_sfall_1n_mv` and `z_a1_sfall_1n_mv`), the worst of each (`x_worst_mv`, `z_worst_mv`) and `x_excursion_pct`, the worst X excursion as a share of VDD. The specification row pdly2_glitch holds that figure to at most 5 % at every corner on the extracted netlist.
 
-| A | S | planned X | planned Z | with A.T1, X | with A.T1, Z |
+Every glitch deck runs with a 5 ps step limit. On copies of `pdly2_select.sp` and of the spec bench (extracted netlist) at typ, a 20 ps limit read the Z peaks of the fast S edges 15 % to 21 % low, and a 1 ps limit moved no figure by more than 1.3 mV or 2.5 %.
+
+The runs were made on 2026-12-20 with ngspice-45 on one thread:
+
+| run | command | PDLY2_1 netlist |
+|---|---|---|
+| review | `python3 benches/review/run_review.py select` | schematic as drawn, in benches/review/cells.inc |
+| spec bench, extracted | `signoff sim signoff/bolt.toml pdly2_glitch --corner typ_1p20V_25C`, and the same with `slow_1p08V_125C` and `fast_1p32V_m40C` | Magic's extraction of the layout as `signoff extract signoff/bolt.toml PDLY2_1` writes it, with junction areas and 48 coupling capacitances but no wire resistance |
+| spec bench, schematic | the typ command with `--schematic` | spice/PDLY2_1.spice |
+
+The tables give how far X and Z leave their rails, in mV. At typ on the schematic (review run), the worst over the three S edges is:
+
+| A | S | drawn X | drawn Z | with A.T1, X | with A.T1, Z |
 |---|---|---|---|---|---|
-| 1 | falls | 3.84 | 160.3 | 0.32 | 5.9 |
-| 1 | rises | 1.02 | 15.2 | 0.75 | 3.5 |
-| 0 | falls | 0.26 | 13.6 | 0.18 | 11.6 |
-| 0 | rises | 0.48 | 3.4 | 0.29 | 2.8 |
+| 1 | falls | 3.10 | 120.7 | 0.61 | 8.8 |
+| 1 | rises | 1.92 | 67.1 | 0.99 | 3.7 |
+| 0 | falls | 1.22 | 7.8 | 0.93 | 6.5 |
+| 0 | rises | 2.01 | 70.0 | 0.82 | 47.0 |
 
-The planned stage with A at 1 and S falling is the only state that shows a real hazard. Its figures for each edge and corner are given below.
+With A high and S falling, the pull-down through T1 and S turns off as S falls, before SN has risen far enough to turn on the pull-down through A and SN. Meanwhile the PMOS on S turns on and charges Z through Z_p0 and the PMOS on SN. This is the static hazard of the AOI22, and the A.T1 term removes it. In the other states Z moves only by coupling from S. The largest of these is A low with S rising (70.0 mV), which the term reduces but does not remove.
 
-| S edge | typ X | typ Z | slow X | slow Z | fast X | fast Z |
-|---|---|---|---|---|---|---|
-| 0.0966 ns | 3.48 | 100.3 | 3.27 | 101.0 | 3.88 | 113.8 |
-| 1 ns | 3.84 | 141.1 | 3.79 | 140.0 | 3.74 | 155.9 |
-| 2.5 ns | 3.65 | 160.3 | 3.65 | 162.5 | 3.04 | 166.8 |
+The hazard state for each S edge:
 
-The hazard is real at Z. Both pull-down branches are briefly off, and Z rises by up to 167 mV, more with slow S edges than with fast ones. The output inverter does not pass it, and X moves by at most 3.9 mV at any corner. With the A.T1 term, X stays within 0.9 mV and Z within 14 mV at every corner.
+| run | netlist | corner | 0.0966 ns, X | 0.0966 ns, Z | 1 ns, X | 1 ns, Z | 2.5 ns, X | 2.5 ns, Z |
+|---|---|---|---|---|---|---|---|---|
+| review | schematic | typ | 2.30 | 46.0 | 1.82 | 61.0 | 3.10 | 120.7 |
+| review | schematic | slow | 1.60 | 38.0 | 0.98 | 35.7 | 1.66 | 67.9 |
+| review | schematic | fast | 2.44 | 50.3 | 4.53 | 148.7 | 3.95 | 177.8 |
+| spec bench | schematic | typ | 2.23 | 45.5 | 2.46 | 79.1 | 3.14 | 122.1 |
+| spec bench | extracted | typ | 2.55 | 77.6 | 3.39 | 137.9 | 3.45 | 166.0 |
+| spec bench | extracted | slow | 2.01 | 66.9 | 1.84 | 88.0 | 2.66 | 131.1 |
+| spec bench | extracted | fast | 3.09 | 95.3 | 4.71 | 195.5 | 3.80 | 212.8 |
 
-`pdly2_delay.sp` gives the cost of the term, A to X with S held (ps):
+The review decks start this state from DC, and the spec bench starts it 10 ns after S rises. Z_p0 then sits higher. A copy of the spec bench that measured Z_p0 just before each S fall gave 0.21 V from DC and 0.36 V to 0.37 V 10 ns after an S rise (schematic, typ). On the schematic at typ this history raises the Z peak at a 1 ns S edge from 61.0 mV to 79.1 mV and moves the other two edges by less than 1.5 mV. Under the same bench at typ, the extracted netlist raises the Z peak by 36 % to 74 % over the schematic.
+
+The worst of all twelve cases at each corner, which is the figure that the specification judges:
+
+| corner | run | netlist | X (mV) | X (% of VDD) | Z (mV) |
+|---|---|---|---|---|---|
+| typ | review | schematic | 3.10 | 0.258 | 120.7 |
+| typ | spec bench | schematic | 3.14 | 0.262 | 122.1 |
+| typ | spec bench | extracted | 3.45 | 0.288 | 166.0 |
+| slow | review | schematic | 2.33 | 0.216 | 67.9 |
+| slow | spec bench | extracted | 3.69 | 0.342 | 131.1 |
+| fast | review | schematic | 4.53 | 0.343 | 177.8 |
+| fast | spec bench | extracted | 4.71 | 0.357 | 212.8 |
+
+The worst X comes from the hazard state, except at slow, where it comes from A high with a fast S rise on both netlists (Z moves 45.5 mV on the schematic and 28.3 mV on the extracted netlist). There the step of S reaches X by coupling, not through Z.
+
+`pdly2_delay.sp` gives A to X with S held, on the drawn schematic and the stage with the A.T1 term at typ (review run, ps):
 
 | tap select | S | rise | fall | mean |
 |---|---|---|---|---|
-| planned | 0 | 168.9 | 226.2 | 197.5 |
-| planned | 1 | 211.3 | 246.9 | 229.1 |
-| with A.T1 | 0 | 161.9 | 290.2 | 226.1 |
-| with A.T1 | 1 | 198.0 | 325.1 | 261.6 |
+| drawn | 0 | 114.0 | 136.5 | 125.3 |
+| drawn | 1 | 271.6 | 272.8 | 272.2 |
+| with A.T1 | 0 | 149.0 | 216.4 | 182.7 |
+| with A.T1 | 1 | 249.5 | 316.1 | 282.8 |
 
-The term adds an NMOS pair in parallel with the other two and a PMOS pair in series with the other two. The pull-up of Z is then three devices deep, so the fall at X is 64 ps slower at S = 0 and 78 ps slower at S = 1. The extra pull-down makes the rise 7 ps and 13 ps faster. The step between the two select codes is 31.6 ps as planned and 35.5 ps with the term.
+The drawn cell steps by 147.0 ps from S = 0 to S = 1 on the mean, by 157.6 ps on the rise and by 136.3 ps on the fall. These are schematic figures, and the delay deck was not run on the extracted netlist. With the term the pull-up of Z is three devices deep, so the fall at X is 79.9 ps slower at S = 0 and 43.3 ps slower at S = 1. At S = 0 the rise is also 35.0 ps slower, because Z carries more devices. At S = 1 the A.T1 pull-down works alongside the T1.S branch and the rise is 22.1 ps faster. The step between the select codes shrinks to 100.1 ps with the term.
 
-**Verdict: does not hold.** Z glitches by up to 167 mV, but X stays within 3.9 mV of its rail. The A.T1 term removes the glitch at the price of 64 to 78 ps on the falling edge, so the planned AOI22 should stay. The deck should be run again on the extracted netlist, because a slower SN after layout widens the window.
+**Verdict: does not hold.** The drawn AOI22 has the hazard at Z. With A high and S falling, Z rises by up to 178 mV on the schematic and 213 mV on the extracted netlist, both at the fast corner with a 2.5 ns S edge. The output inverter does not pass it. On the extracted netlist X leaves its rail by at most 4.71 mV, or 0.357 % of VDD, which meets the specification row at every corner. The A.T1 term would hold Z within 10 mV in that state on the schematic, but it costs 80 ps on the falling edge at S = 0 and two devices of each type, so the drawn AOI22 should stay.
 
 ## Shorter edge for hold
 
