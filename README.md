@@ -173,13 +173,14 @@ PDLY2_1 has two breaks, the least count that the trail search finds with every s
 
 | step | time | run |
 |---|---|---|
-| install (.venv from python3.11, then `pip install -e ".[test]"`) | 26 s | `bash .ci/run` in a fresh clone with an empty HOME, 2026-12-20, 8 cores |
-| `make cells`, DLYS2_1 | 2 s | the same run |
-| pytest, 941 tests, one thread | 171 s | the same run, whose log lists the ten slowest tests |
-| `signoff run signoff/bolt.toml`, whole, with the lower_spacing fault | 43 s | the same run |
-| `bash .ci/run`, from the install step to the verdict | 243 s | the same run |
-| `bash .ci/run` under `env -i`, HOME an empty folder and PATH the system folders alone | 220 s | a fresh clone of the commit before, 2026-12-20, 8 cores (install 20 s, pytest 157 s for 939 tests, signoff 40 s) |
-| `make -j2 cells cases`, DLYS2_1 and every cell source of tests/cases/cells | 29 s | `taskset -c 0,1` on this machine, 2026-12-20 |
+| install (.venv from python3.11, then `pip install -e ".[test]"`) | 19 s | `bash .ci/run` in a fresh clone with an empty HOME, 2026-12-20, 8 cores |
+| `make cells`, DLYS2_1, DLYS4_1 and PDLY2_1 | 20 s | the same run |
+| pytest, 966 tests, one thread | 161 s | the same run, whose log lists the ten slowest tests |
+| `signoff run signoff/bolt.toml`, whole, with the lower_spacing and merge_break faults | 68 s | the same run |
+| `bash .ci/run`, from the install step to the verdict | 268 s | the same run |
+| `bash .ci/run` under `env -i`, HOME an empty folder and PATH the system folders alone | 220 s | a fresh clone made before DLYS4_1 and PDLY2_1 joined the library, 2026-12-20, 8 cores (install 20 s, pytest 157 s for 939 tests, signoff 40 s) |
+| `make -j2 cells cases`, the three cells and every cell source of tests/cases/cells | 28 s | `taskset -c 0,1` on this machine, 2026-12-20 |
+| `make cells`, the three cells | 20 s | `taskset -c 0` on this machine, 2026-12-20 |
 | `make reach`, 200 cells and signoff on them | 360 s | 4 jobs on this machine, 2026-12-20 |
 | `make bench`, nine sources one after the other | 148 s | one core on this machine, 2026-12-20 |
 
