@@ -8,11 +8,11 @@ CELLS := DLYS2_1 DLYS4_1 PDLY2_1
 RULES := rules/sg13g2.toml
 SOURCES := $(shell find src/boltcell -name '*.py')
 
-.PHONY: all cells cases views test signoff check reach bench clean
+.PHONY: all cells lib cases views test signoff check reach bench clean
 .SECONDARY:
 .DELETE_ON_ERROR:
 
-all: cells
+all: cells lib
 
 # PYTHON ENVIRONMENT
 # boltcell is installed in editable mode into the checkout's own .venv, so two clones never
@@ -37,6 +37,23 @@ build/mag/%.tcl build/spice/%.spice: cells/%.toml $(RULES) $(SOURCES) build/.pac
 build/gds/%.gds build/lef/%.lef: build/mag/%.tcl build/spice/%.spice $(RULES)
 	$(PYTHON) -m boltcell.cli gds $* --rules $(RULES) --out build
 
+# EXTRACTION, LIBERTY AND VERILOG
+# Characterisation runs on the very netlist that signoff's own checks simulate.
+CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+LIBS := $(foreach corner,$(CORNERS),build/lib/bolt_$(corner).lib)
+CHARACTERISER := src/boltcell/characterise.py src/boltcell/liberty.py src/boltcell/templates/library.lib.j2
+
+lib: $(LIBS) $(foreach cell,$(CELLS),build/verilog/$(cell).v)
+
+build/extracted/%.spice: build/gds/%.gds build/spice/%.spice
+	signoff extract signoff/bolt.toml $*
+
+$(LIBS) &: $(foreach cell,$(CELLS),build/extracted/$(cell).spice cells/$(cell).toml) rules/characterise.toml signoff/bolt.limits.toml $(CHARACTERISER) build/.packages
+	$(PYTHON) -m boltcell.cli lib $(CELLS)
+
+build/verilog/%.v: cells/%.toml build/lib/bolt_typ_1p20V_25C.lib src/boltcell/verilog.py
+	$(PYTHON) -m boltcell.cli verilog $*
+
 # TEST CASE CELLS
 # Every cell source of tests/cases/cells, built to measure the builder. A source that the builder
 # refuses or cannot route gives its message as its result, which is not an error here.
@@ -53,21 +70,24 @@ build/cases/%.result: tests/cases/cells/%.toml $(RULES) $(SOURCES) build/.packag
 	else echo "$*: stopped: $$(tail -n 1 build/cases/$*.log)" > $@; fi
 
 # copies the built views over the committed ones
-views: cells
+views: cells lib
 	for cell in $(CELLS); do \
-	  cp build/mag/$$cell.tcl mag/ && cp build/spice/$$cell.spice spice/ && cp build/lef/$$cell.lef lef/; \
+	  cp build/mag/$$cell.tcl mag/ && cp build/spice/$$cell.spice spice/ && cp build/lef/$$cell.lef lef/ \
+	  && cp build/verilog/$$cell.v verilog/; \
 	done
+	cp $(LIBS) lib/
 
 # TESTS AND SIGN-OFF
 test: build/.packages
 	$(PYTHON) -m pytest -q
 
-signoff: cells
+signoff: cells lib
 	signoff run signoff/bolt.toml
 
 # builds what is stale, then pytest, then the whole sign-off on what was just built
 check:
 	@start=$$(date +%s); $(MAKE) --no-print-directory cells && echo "time: make cells $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory lib && echo "time: make lib $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(PYTHON) -m pytest -q && echo "time: pytest $$(( $$(date +%s) - start )) s"
 	@echo "listed misses (tests/cases/misses.txt):" && { grep . tests/cases/misses.txt || echo "none"; }
 	@start=$$(date +%s); signoff run signoff/bolt.toml && echo "time: signoff run $$(( $$(date +%s) - start )) s"

@@ -1,5 +1,4 @@
 PDLY2_1 select glitch at X, S changing with A held high and low
-.param vdd=1.2
 
 * EDGES
 * Edge times are 20 % to 80 %, as in the kit Liberty, so every ramp is the time over 0.6.

@@ -33,11 +33,11 @@ First review
    * - R5
      - Four-deep stacked output stages gave 149 ps (typ) and 230 ps (slow) of output transition into 5 fF, and long L in both stages up to 639 ps.
      - Every delay cell ends in a plain minimum-L inverter at the full row widths. The out_transition row is 0.15 ns at every corner.
-     - DLYS2_1 is drawn so (spice/DLYS2_1.spice). The row itself is pending (``bolt:spec:out_transition``) until its bench and the extracted netlists are characterised.
+     - Every cell is drawn so (spice/\*.spice). benches/out_transition.sp holds the row at the three corners on the extracted netlists in every CI run. The runs of 2026-12-20 (``signoff sim signoff/bolt.toml out_transition`` at each corner, recorded in benches/results.md) gave 0.062 ns at typ, 0.102 ns at slow and 0.042 ns at fast, DLYS4_1 being the slowest.
    * - R6
      - One deck with 49 copies of DLYS4_1 took 283 s for one edge and then stopped, which breaks CI's hour.
      - One ngspice run a grid point, 5 x 5 points from the kit's index, a pool of nproc workers, ``make lib`` within 13 minutes on 2 cores.
-     - pending: ``bolt:liberty`` and ``bolt:arcs`` until the characteriser exists.
+     - ``make lib`` runs one ngspice deck for each grid point and side state in a pool of workers, and every CI log prints its time. The overview "bolt-stack", section Run times, gives it with its run. signoff's liberty and arcs checks pass on the three cells at every corner.
    * - R7
      - A brute force over all placements of six columns took 28 s a gate in Python.
      - Orders and pairings are enumerated, orientations are picked by a dynamic programme along the row, and six columns is the cap.

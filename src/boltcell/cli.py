@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import build, rules as rule_table, views
+from . import build, cellsource, rules as rule_table, views
 from .cellsource import KIT_PREFIX, CellSourceError
 from .expression import ExpressionError
 from .layout import LayoutError
@@ -215,6 +215,69 @@ def _run(command: list, work: Path, tool: str, cell: str) -> subprocess.Complete
         raise StepError(f"{tool} did not finish {cell} within {TOOL_TIMEOUT} s") from None
 
 
+def cmd_lib(args) -> int:
+    from . import characterise, liberty
+
+    out = Path(args.out)
+    corners_wanted = args.corners
+    try:
+        _check_out(out)
+        corner_list = characterise.corners(Path(args.limits))
+        names = [corner.name for corner in corner_list]
+        unknown = [name for name in corners_wanted or [] if name not in names]
+        if unknown:
+            raise StepError(f"corner {unknown[0]} is not in {args.limits}")
+        if corners_wanted:
+            corner_list = [corner for corner in corner_list if corner.name in corners_wanted]
+        targets = {corner.name: out / f"{args.library}_{corner.name}.lib" for corner in corner_list}
+        for target in targets.values():
+            target.unlink(missing_ok=True)
+        setting = characterise.settings(Path(args.settings))
+        defaults = build.defaults(rule_table.load(args.rules))
+        cells = [cellsource.load(Path(args.sources) / f"{name}.toml", defaults) for name in args.cells]
+        workers = args.jobs or os.cpu_count() or 1
+        found = characterise.characterise(cells, corner_list, setting, Path(args.extracted), Path(args.lef),
+                                          Path(args.runs), workers)
+        command = f"boltcell lib {' '.join(args.cells)}"
+        for corner in corner_list:
+            name = f"{args.library}_{corner.name}"
+            views.stage(targets[corner.name], liberty.write(name, corner, setting, found[corner.name], command))
+        for target in targets.values():
+            views.commit(target)
+    except (StepError, characterise.CharacteriseError, CellSourceError, ExpressionError,
+            rule_table.RuleError, liberty.LibertyError) as error:
+        return _fail(str(error))
+    except OSError as error:
+        return _fail(f"cannot write the Liberty ({_reason(error)})")
+    for target in targets.values():
+        print(f"wrote {target}")
+    return 0
+
+
+def cmd_verilog(args) -> int:
+    from . import characterise, liberty, verilog
+
+    out = Path(args.out)
+    target = out / f"{args.cell}.v"
+    try:
+        _check_out(out)
+        target.unlink(missing_ok=True)
+        setting = characterise.settings(Path(args.settings))
+        source = Path(args.sources) / f"{args.cell}.toml"
+        cell = cellsource.load(source, build.defaults(rule_table.load(args.rules)))
+        library = liberty.read(Path(args.lib))
+        text = verilog.write(cell, library, setting, library.args[0], str(source))
+        views.stage(target, text)
+        views.commit(target)
+    except (StepError, characterise.CharacteriseError, CellSourceError, ExpressionError, rule_table.RuleError,
+            liberty.LibertyError, verilog.VerilogError) as error:
+        return _fail(f"{args.cell}: {error}")
+    except OSError as error:
+        return _fail(f"cannot write the Verilog of {args.cell} ({_reason(error)})")
+    print(f"wrote {target}")
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="boltcell")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -228,6 +291,28 @@ def main(argv=None) -> int:
     gds.add_argument("--rules", default="rules/sg13g2.toml")
     gds.add_argument("--out", default="build")
     gds.set_defaults(run=cmd_gds)
+    lib = commands.add_parser("lib", help="Liberty of cells at the specification's corners, from ngspice runs")
+    lib.add_argument("cells", nargs="+")
+    lib.add_argument("--library", default="bolt")
+    lib.add_argument("--corners", nargs="*", help="names of the corners to run, all by default")
+    lib.add_argument("--limits", default="signoff/bolt.limits.toml")
+    lib.add_argument("--settings", default="rules/characterise.toml")
+    lib.add_argument("--rules", default="rules/sg13g2.toml")
+    lib.add_argument("--sources", default="cells")
+    lib.add_argument("--extracted", default="build/extracted")
+    lib.add_argument("--lef", default="build/lef")
+    lib.add_argument("--runs", default="build/characterise")
+    lib.add_argument("--out", default="build/lib")
+    lib.add_argument("--jobs", type=int, default=0, help="ngspice runs at once, the number of cores by default")
+    lib.set_defaults(run=cmd_lib)
+    model = commands.add_parser("verilog", help="Verilog model of one cell with specify delays from a Liberty")
+    model.add_argument("cell")
+    model.add_argument("--lib", default="build/lib/bolt_typ_1p20V_25C.lib")
+    model.add_argument("--settings", default="rules/characterise.toml")
+    model.add_argument("--rules", default="rules/sg13g2.toml")
+    model.add_argument("--sources", default="cells")
+    model.add_argument("--out", default="build/verilog")
+    model.set_defaults(run=cmd_verilog)
     args = parser.parse_args(argv)
     return args.run(args)
 

@@ -10,14 +10,14 @@ The machine needs Magic 8.3, netgen, KLayout, ngspice 45, Python 3.11 with its v
 
 | command | what it does |
 |---|---|
-| `make` | creates the virtual environment .venv from python3.11 and installs boltcell there with `pip install -e ".[test]"` (networkx, klayout and pytest come with it), then builds the library: schematic, Magic Tcl, GDS and LEF of every drawn cell, in build/ |
-| `make check` | builds what is stale, runs pytest, then runs `signoff run signoff/bolt.toml` whole on what was just built |
+| `make` | creates the virtual environment .venv from python3.11 and installs boltcell there with `pip install -e ".[test]"` (networkx, klayout, jinja2 and pytest come with it), then builds the library in build/: schematic, Magic Tcl, GDS and LEF of every drawn cell, its extracted netlist, the Liberty of each corner and the Verilog models |
+| `make check` | builds what is stale, runs pytest, then runs `signoff run signoff/bolt.toml` whole on what was just built, printing the time of each step |
 
 After `make`, the tool is `.venv/bin/boltcell` and `.venv/bin/python -m pytest` runs the tests alone. Every target of the Makefile runs the interpreter of .venv, so two clones never share an install. The pSD step alone runs `$PYTHON_EXE` where that is set, which must have the klayout module. A test that needs a built view fails with the command that builds it when the view is missing.
 
 `signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, the list of what is not met or not built yet, which CI prints.
 
-`make views` copies the built schematic, Magic Tcl and LEF over the committed ones in spice/, mag/ and lef/. signoff's rebuilt check compares the two.
+`make views` copies the built schematic, Magic Tcl, LEF, Liberty and Verilog over the committed ones in spice/, mag/, lef/, lib/ and verilog/. signoff's rebuilt check compares the two, the Liberty within 1 % or 0.5 ps.
 
 ### One cell by hand
 
@@ -144,14 +144,59 @@ Every step of a build stops at a count, never at a time, and a source past a sta
 | OR_A24 | OR of 24 copies of A | 1.5 s | 116 | 1 | 4 | 4 | 1 | 88047 | built, 27 sites |
 | WIDE64 | one inverter at L 29.8 um, 64 sites | 0.6 s | 1 | 1 | 2 | 2 | 1 | 2069 | built, 64 sites |
 
+## Liberty and Verilog
+
+`make lib` characterises every drawn cell at the three corners of the specification and writes build/lib/bolt_CORNER.lib and build/verilog/CELL.v. The netlist is build/extracted/CELL.spice, which `signoff extract` writes, so the tables describe the very netlist that signoff's arcs and logic checks simulate. Each run is one ngspice deck in a folder of its own under build/characterise, with the kit's MOS models of the corner (cornerMOSlv.lib, mos_tt, mos_ss or mos_ff), the kit's compiled PSP models, `.option seed=1` and one thread. The runs go to a pool of as many workers as the machine has cores (`--jobs` sets another count).
+
+| item | value |
+|---|---|
+| input transition, ns | 0.0186, 0.0966, 0.3294, 1.263, 2.5074 |
+| load, pF a drive unit | 0.001, 0.0234, 0.0648, 0.18, 0.3 |
+| thresholds | delay at 50 %, transition from 20 % to 80 %, of VDD |
+| input edge | a straight ramp, 0 to VDD in the transition over 0.6 |
+| window of each edge | twice the ramp, then 2 ns and 40 ns a pF of load |
+| step limit | a 20th of the faster of the ramp and an output edge of 10 ps and 4 ns a pF, held within 1 ps and 50 ps |
+
+The index values are five of the seven of the kit's own tables, so our tables compare with the kit's point by point, and the largest load is the kit's max_capacitance of a _1 cell. rules/characterise.toml holds these values.
+
+- Every arc gets one run for each grid point and each side state, in which the input rises from the operating point and falls one window later. Each run gives the delay and transition of both output edges and their internal energy: the supply's charge over the window times VDD, less the leakage of the state that the edge ends in and, on the output's rise, the load's C V^2.
+- PDLY2_1's arc from A to X has tables `when` S, `when` !S and an unconditioned one, which at each point and edge takes the delay, transition and energy of the slower select code.
+- Pin capacitance is the charge into the pin over the swing, on both edges at 0.0966 ns and 5 fF, the larger over the other inputs' states. S also gets its own rise and fall energy, with A held at either level.
+- Leakage is measured for every input state from the operating point, as the power that VDD and every input held at VDD deliver. cell_leakage_power is the mean over the states.
+- A run that fails, prints an error or lacks a measure stops `make lib` with the path of its deck, and no Liberty is written.
+- A step limit set by the input ramp alone read the transition of 30 ps output edges up to 24 % long at slow inputs, which signoff's arcs check found. The output edge now bounds the step as well.
+
+The fall of each run follows the rise by one window, not the operating point. The floating inner nodes of the stacks then make the fall up to about 1 % faster than from DC, as benches/results.md shows for PDLY2_1 at S = 1. This errs on the short side, which is the pessimistic one for hold.
+
+The Verilog model of a cell is its stated function as a continuous assignment and one specify path for each arc of the typical Liberty, each with the cell_rise and cell_fall entry at 0.0966 ns and the least load of the index that is at least 5 fF (0.0234 pF). A comment on each path names the entry. PDLY2_1 has a path `if (!S)`, one `if (S)` and an `ifnone` path with the slower code.
+
+| test | second path |
+|---|---|
+| tests/test_verilog.py | each specify delay against the table entry that its comment names, in every model |
+| tests/test_liberty.py | our interpolation at 0.2 ns and 10 fF, between grid points, against the bilinear sum worked from the four values, and the kit's sg13g2_buf_1 at 0.0966 ns and 5 fF against the hand value of 95.2 ps |
+| tests/test_spec_benches.py | the figures of the out_transition and pdly2_step benches against our Liberty at 0.0966 ns and 5 fF, within 6 % at every corner |
+
+A characteriser run at 5 fF itself gave the benches' figures for PDLY2_1 within 0.2 % at typ (2026-12-20). The rest of the difference, up to 4.8 %, is the linear interpolation across the load step from 1 fF to 23.4 fF.
+
+## Specification benches
+
+signoff's spec check runs every bench of benches/ at the three corners on the extracted netlists. Each drives its inputs with a 0.0966 ns ramp and loads X with 5 fF. benches/results.md holds every figure of the out_transition and pdly2_step runs of 2026-12-20 (`signoff sim`), and the note "Select glitch, hold edge and second edge" those of pdly2_glitch.
+
+| row | limit | typ | slow | fast |
+|---|---|---|---|---|
+| out_transition, the slowest output edge of the three cells | at most 0.15 ns | 0.062 ns | 0.102 ns | 0.042 ns |
+| pdly2_step, the smaller of the rise and fall steps from S = 0 to S = 1 | at least 5 ps | 110.5 ps | 173.0 ps | 72.7 ps |
+| pdly2_glitch, X off its rail while S changes | at most 5 % of VDD | 0.288 % | 0.342 % | 0.357 % |
+
 ## Sign-off configuration
 
-signoff/bolt.limits.toml holds the specification: the kit, the three corners (typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C) and the rows that every cell must meet. signoff/bolt.toml names the drawn cells, their views, the committed views that must equal the rebuilt ones, the benches of the specification rows, and the planted faults.
+signoff/bolt.limits.toml holds the specification: the kit, the three corners (typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C) and the rows that every cell must meet. signoff/bolt.toml names the drawn cells, their views, the Liberty of each corner, the committed views that must equal the rebuilt ones, the benches of the specification rows, and the planted faults.
 
 | fault | patch | must fail |
 |---|---|---|
 | lower_spacing | tests/faults/lower_spacing.patch lowers Gat.b in rules/sg13g2.toml from 0.18 um to 0.17 um | drc |
 | merge_break | tests/faults/merge_break.patch makes the Magic script writer paint Activ across every diffusion break, so PDLY2_1's trails merge | lvs |
+| swap_select | tests/faults/swap_select.patch swaps A and S in PDLY2_1's stages, so the cell gives X = S | logic |
 
 bolt.toml lists only cells that are drawn. A listed cell without a layout ends every drawn check in an error, and signoff's faults check then cannot count a fault's new failure in that check. The cells still to be drawn stand in signoff/pending under `plan:cell`.
 
