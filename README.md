@@ -218,11 +218,12 @@ PDLY2_1 has two breaks, the least count that the trail search finds with every s
 
 | step | time | run |
 |---|---|---|
-| install (.venv from python3.11, then `pip install -e ".[test]"`) | 19 s | `bash .ci/run` in a fresh clone with an empty HOME, 2026-12-20, 8 cores |
-| `make cells`, DLYS2_1, DLYS4_1 and PDLY2_1 | 20 s | the same run |
-| pytest, 966 tests, one thread | 161 s | the same run, whose log lists the ten slowest tests |
-| `signoff run signoff/bolt.toml`, whole, with the lower_spacing and merge_break faults | 68 s | the same run |
-| `bash .ci/run`, from the install step to the verdict | 268 s | the same run |
+| install (.venv from python3.11, then `pip install -e ".[test]"`) | 24 s | `taskset -c 0,1 bash .ci/run` in a fresh clone with an empty HOME, 2026-12-20, on 2 cores of this machine |
+| `make cells`, DLYS2_1, DLYS4_1 and PDLY2_1 | 21 s | the same run |
+| `make lib`, extraction, 342 ngspice runs for three cells at three corners, Liberty and Verilog | 279 s | the same run, 2 workers |
+| pytest, 1065 tests, one thread | 137 s | the same run, whose log lists the ten slowest tests |
+| `signoff run signoff/bolt.toml`, whole, with the lower_spacing, merge_break and swap_select faults | 170 s | the same run |
+| `bash .ci/run`, from the install step to the verdict | 632 s | the same run |
 | `bash .ci/run` under `env -i`, HOME an empty folder and PATH the system folders alone | 220 s | a fresh clone made before DLYS4_1 and PDLY2_1 joined the library, 2026-12-20, 8 cores (install 20 s, pytest 157 s for 939 tests, signoff 40 s) |
 | `make -j2 cells cases`, the three cells and every cell source of tests/cases/cells | 28 s | `taskset -c 0,1` on this machine, 2026-12-20 |
 | `make cells`, the three cells | 20 s | `taskset -c 0` on this machine, 2026-12-20 |
