@@ -236,12 +236,13 @@ The study of the second review's cases (`python3 benches/review/run_review.py`) 
 
 | path | contents |
 |---|---|
-| src/boltcell/ | the package: expression, cellsource, sizes, network, euler, rules, placement, layout, route, magic, schematic, psd, views, build, cli |
+| src/boltcell/ | the package: expression, cellsource, sizes, network, euler, rules, placement, layout, route, magic, schematic, psd, views, build, characterise, liberty (with its template in templates/), verilog, cli |
 | cells/ | one cell source a cell |
 | rules/sg13g2.toml | the rule table, read at run time |
-| mag/, spice/, lef/ | generated views, committed |
-| benches/ | ngspice decks of the specification rows (pdly2_glitch.sp), which signoff's spec check runs at every corner on the extracted netlists |
+| rules/characterise.toml | the characterisation grid, thresholds and run sizes |
+| mag/, spice/, lef/, lib/, verilog/ | generated views, committed |
+| benches/ | ngspice decks of the specification rows (out_transition.sp, pdly2_step.sp, pdly2_glitch.sp), which signoff's spec check runs at every corner on the extracted netlists, and results.md, the record of their runs |
 | benches/review/ | ngspice decks and runner of the study of the second review's cases |
 | signoff/ | bolt.toml, bolt.limits.toml and pending |
-| tests/ | pytest, the first PMOS method (lecture.py), the brute force (brute.py), the score command (score.py), the reach score (reach.py) and the benchmark of the worst sources (bench.py), with tests/cases for inputs we write (cell sources, rule tables, views, build, placement, grid and benchmark cases, the corpus of small gates and the list of misses) and tests/faults for the deliberate test bugs |
+| tests/ | pytest, the first PMOS method (lecture.py), the brute force (brute.py), the score command (score.py), the reach score (reach.py) and the benchmark of the worst sources (bench.py), with tests/cases for inputs we write (cell sources, rule tables, views, build, placement, grid, characterisation and benchmark cases, the corpus of small gates and the list of misses) and tests/faults for the deliberate test bugs |
 | doc/ | template.md, design_review.rst and review_cases.md |
