@@ -8,7 +8,7 @@ CELLS := DLYS2_1 DLYS4_1 PDLY2_1
 RULES := rules/sg13g2.toml
 SOURCES := $(shell find src/boltcell -name '*.py')
 
-.PHONY: all cells lib cases views test signoff check reach bench clean
+.PHONY: all cells lib block cases views test signoff check reach bench clean
 .SECONDARY:
 .DELETE_ON_ERROR:
 
@@ -77,11 +77,31 @@ views: cells lib
 	done
 	cp $(LIBS) lib/
 
+# DEMONSTRATION BLOCK
+# ORFS runs with every file of its own under build/block/work, on 2 cores. Its Python scripts
+# need PyYAML, which .venv lacks, so PYTHON_EXE and PYTHONPATH are taken out of its environment.
+BLOCK_RESULTS := build/block/work/results/ihp-sg13g2/holdfix/base
+BLOCK_INPUTS := $(wildcard block/*) $(foreach cell,$(CELLS),build/gds/$(cell).gds build/lef/$(cell).lef) $(LIBS:build/%=%)
+
+block: build/block/6_final.odb
+	@grep -h "_ns \|_um2 " build/block/sta.log build/block/final.txt
+
+build/block/6_final.odb build/block/6_final.gds build/block/6_final.v build/block/6_final.spef &: $(BLOCK_INPUTS) build/.packages
+	rm -rf build/block/work && mkdir -p build/block
+	envsubst '$$FLOW_HOME' < block/synth.ys | yosys -q -l build/block/synth.log -s /dev/stdin
+	env -u PYTHON_EXE -u PYTHONPATH $(MAKE) --no-print-directory -C $(FLOW_HOME) \
+	  DESIGN_CONFIG=$(CURDIR)/block/config.mk BOLT_ROOT=$(CURDIR) NUM_CORES=2 > build/block/flow.log 2>&1 \
+	  || { tail -n 30 build/block/flow.log; exit 1; }
+	cp $(foreach view,odb gds v spef,$(BLOCK_RESULTS)/6_final.$(view)) build/block/
+	openroad -exit -no_init -db build/block/6_final.odb block/report.tcl > build/block/final.txt
+	sta -no_splash -exit block/sta.tcl > build/block/sta.log
+	$(PYTHON) -m boltcell.cli block build/block/final.txt --sta build/block/sta.log --cells $(CELLS)
+
 # TESTS AND SIGN-OFF
 test: build/.packages
 	$(PYTHON) -m pytest -q
 
-signoff: cells lib
+signoff: cells lib block
 	signoff run signoff/bolt.toml
 
 # builds what is stale, then pytest, then the whole sign-off on what was just built
@@ -90,6 +110,7 @@ check:
 	@start=$$(date +%s); $(MAKE) --no-print-directory lib && echo "time: make lib $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(PYTHON) -m pytest -q && echo "time: pytest $$(( $$(date +%s) - start )) s"
 	@echo "listed misses (tests/cases/misses.txt):" && { grep . tests/cases/misses.txt || echo "none"; }
+	@start=$$(date +%s); $(MAKE) --no-print-directory block && echo "time: make block $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); signoff run signoff/bolt.toml && echo "time: signoff run $$(( $$(date +%s) - start )) s"
 
 # score of the small corpus gates, never part of check

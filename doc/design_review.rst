@@ -25,11 +25,11 @@ First review
    * - R3
      - The ihp-sg13g2 platform never reads ADDITIONAL_LIBS, and OpenSTA stops linking at the fast corner without our fast Liberty.
      - Our Liberty goes in through ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS, and the fast corner is characterised with the first Liberty.
-     - pending: ``bolt:routed`` and ``plan:block:holdfix`` until the demonstration block is routed.
+     - block/config.mk links our Liberty of all three corners, and ``make block`` places and routes ``holdfix`` with CORNERS = slow fast in every CI run. block/sta.tcl links the slow and fast Liberty and reports both corners. The run of 2026-12-20 (``make block`` on 2 cores) gave setup slack of 2.387 ns at slow and 2.889 ns at fast, and hold slack of 0.480 ns and 0.197 ns, and signoff's routed check passed.
    * - R4
      - remove_buffers in global placement deletes our X = A cells, so the block does not use every cell.
      - A hook before floorplan repair sets set_dont_touch on every instance of our cells.
-     - pending: ``bolt:routed`` until signoff's routed check sees every row cell in the block.
+     - block/dont_touch.tcl is ORFS's PRE_FLOORPLAN_TCL hook, and our cells are in DONT_USE_CELLS. In the run of 2026-12-20 all 24 instances of holdfix.v (8 of each cell) reached the routed block, signoff's routed check found every row cell as now drawn, and the block step of ``make block`` found each cell in rows of both orientations with both supplies joined. That run found that global_connect skips dont_touch instances, so the hook joins the supply pins first.
    * - R5
      - Four-deep stacked output stages gave 149 ps (typ) and 230 ps (slow) of output transition into 5 fF, and long L in both stages up to 639 ps.
      - Every delay cell ends in a plain minimum-L inverter at the full row widths. The out_transition row is 0.15 ns at every corner.

@@ -278,6 +278,22 @@ def cmd_verilog(args) -> int:
     return 0
 
 
+def cmd_block(args) -> int:
+    from . import block
+
+    try:
+        report = block.read_report(_read(Path(args.report)))
+        counts = block.check_instances(report["instances"], args.cells)
+        slack = block.read_slack(_read(Path(args.sta)), args.corners)
+    except (StepError, block.BlockError) as error:
+        return _fail(f"block: {error}")
+    for cell, count in counts.items():
+        print(f"{cell}: {count['north']} in north rows, {count['south']} in south rows")
+    for corner, (setup, hold) in slack.items():
+        print(f"{corner}: setup slack {setup:.3f} ns, hold slack {hold:.3f} ns")
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="boltcell")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -313,6 +329,12 @@ def main(argv=None) -> int:
     model.add_argument("--sources", default="cells")
     model.add_argument("--out", default="build/verilog")
     model.set_defaults(run=cmd_verilog)
+    block = commands.add_parser("block", help="bolt instances, supplies and slack of the routed demonstration block")
+    block.add_argument("report", help="what block/report.tcl printed on the routed block")
+    block.add_argument("--sta", required=True, help="what block/sta.tcl printed")
+    block.add_argument("--cells", nargs="+", required=True)
+    block.add_argument("--corners", nargs="+", default=["slow", "fast"])
+    block.set_defaults(run=cmd_block)
     args = parser.parse_args(argv)
     return args.run(args)
 

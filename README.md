@@ -188,9 +188,45 @@ signoff's spec check runs every bench of benches/ at the three corners on the ex
 | pdly2_step, the smaller of the rise and fall steps from S = 0 to S = 1 | at least 5 ps | 110.5 ps | 173.0 ps | 72.7 ps |
 | pdly2_glitch, X off its rail while S changes | at most 5 % of VDD | 0.288 % | 0.342 % | 0.357 % |
 
+## Demonstration block
+
+`holdfix` (block/) is a small block that ORFS places and routes on the ihp-sg13g2 platform with our LEF, GDS and Liberty, and signoff's routed check judges it. It has eight lanes, each a launch register, DLYS2_1, a register, DLYS4_1, a register, PDLY2_1 and a register, so every cell has eight instances. PDLY2_1's S comes from a register, and the 25 flip-flops (sg13g2_dfrbpq_1) give clock tree synthesis a tree to build. The SDC has one clock of 4 ns with 0.8 ns of input and output delay.
+
+| file | contents |
+|---|---|
+| block/holdfix.v | the block, with our cells instantiated by name |
+| block/holdfix.sdc | clock and port constraints |
+| block/config.mk | ORFS configuration: our views, CORNERS = slow fast, fill without decap, the floorplan and the hook |
+| block/dont_touch.tcl | the PRE_FLOORPLAN_TCL hook, which joins the supply pins of our cells and sets dont_touch on them |
+| block/make_tracks.tcl | tracks of 0.48 um by 0.42 um on Metal1 to Metal5 |
+| block/synth.ys | stand-alone Yosys synthesis with our typical Liberty linked |
+| block/sta.tcl | stand-alone OpenSTA of the routed netlist and SPEF at the slow and fast corners |
+| block/report.tcl | areas and the orientation and supply nets of every instance of our cells, from the routed odb |
+
+Our cells have one input, one output and X = A, so the resizer takes them for buffers. remove_buffers and the unbuffer move of repair_timing would delete them, and the hook sets dont_touch on every instance before floorplan repair. The cells are also in DONT_USE_CELLS, so neither the resizer nor clock tree synthesis adds instances of them. global_connect skips dont_touch instances, so the hook joins VDD and VSS first. Die and core edges are multiples of 0.48 um in x and of the row height in y, so every pin point of our cells lands on a track. The platform's own Liberty of the kit cells is an earlier revision than the kit's under PDK_ROOT, and synth.ys and sta.tcl read the platform's, as ORFS does.
+
+`make block` runs synth.ys, then ORFS with every file under build/block/work on 2 cores, copies 6_final.odb, .gds, .v and .spef to build/block, and runs report.tcl and sta.tcl. Its last step (`boltcell block`) fails unless every cell has an instance in a north row (R0 or MY) and one in a south row (MX or R180), every instance has VDD and VSS on the nets of those names, and the setup and hold slack of both corners is at least 0. tests/test_block.py holds these limits. signoff's routed check then judges that the block uses every row cell as now drawn and passes DRC and LVS.
+
+The run of 2026-12-20 (`make block`, 2 cores of this machine) gave:
+
+| figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) |
+|---|---|---|
+| worst setup slack | 2.387 ns | 2.889 ns |
+| worst hold slack | 0.480 ns | 0.197 ns |
+
+| figure | value |
+|---|---|
+| die | 107.52 um by 105.84 um, 11379.92 um2 |
+| core | 69.12 um by 68.04 um, 18 rows, 4702.92 um2 |
+| cells, fill left out | 2229.90 um2 |
+| our cells in north and south rows | DLYS2_1 2 and 6, DLYS4_1 2 and 6, PDLY2_1 1 and 7 |
+| signoff routed | 1466 devices match in LVS, no DRC violation |
+
+The worst setup path at slow is the recovery check of rst_n, and the worst hold path at fast runs through a PDLY2_1.
+
 ## Sign-off configuration
 
-signoff/bolt.limits.toml holds the specification: the kit, the three corners (typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C) and the rows that every cell must meet. signoff/bolt.toml names the drawn cells, their views, the Liberty of each corner, the committed views that must equal the rebuilt ones, the benches of the specification rows, and the planted faults.
+signoff/bolt.limits.toml holds the specification: the kit, the three corners (typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C) and the rows that every cell must meet. signoff/bolt.toml names the drawn cells, their views, the Liberty of each corner, the committed views that must equal the rebuilt ones, the benches of the specification rows, the routed demonstration block and the planted faults.
 
 | fault | patch | must fail |
 |---|---|---|
@@ -245,4 +281,5 @@ The study of the second review's cases (`python3 benches/review/run_review.py`) 
 | benches/review/ | ngspice decks and runner of the study of the second review's cases |
 | signoff/ | bolt.toml, bolt.limits.toml and pending |
 | tests/ | pytest, the first PMOS method (lecture.py), the brute force (brute.py), the score command (score.py), the reach score (reach.py) and the benchmark of the worst sources (bench.py), with tests/cases for inputs we write (cell sources, rule tables, views, build, placement, grid, characterisation and benchmark cases, the corpus of small gates and the list of misses) and tests/faults for the deliberate test bugs |
+| block/ | the demonstration block: RTL, SDC, ORFS configuration and hook, Yosys and OpenSTA scripts |
 | doc/ | template.md, design_review.rst and review_cases.md |
