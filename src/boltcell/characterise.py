@@ -10,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import views
 from .expression import And, ExpressionError, Lit, literals, parse, signals, value
 
 MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
@@ -173,8 +174,6 @@ def arcs(cell) -> list:
         if len(senses) != 1:
             raise CharacteriseError(f"{cell.name}: {related} to {output} is not unate")
         found.append(Arc(output, related, senses.pop(), tuple(states)))
-    if not found:
-        raise CharacteriseError(f"{cell.name}: function {cell.function!r} depends on no input")
     return found
 
 
@@ -457,20 +456,22 @@ def worst(tables: dict) -> dict:
 
 # LIBRARY
 
-def liberty_function(tree) -> str:
+def function_text(tree) -> str:
+    """A function in the operators that Liberty and Verilog share, & and |."""
     if isinstance(tree, Lit):
         return tree.name
     joined = (" & " if isinstance(tree, And) else " | ").join(
-        liberty_function(item) if isinstance(item, Lit) else f"({liberty_function(item)})" for item in tree.items)
+        function_text(item) if isinstance(item, Lit) else f"({function_text(item)})" for item in tree.items)
     return joined
 
 
 def area(lef: str, cell: str) -> float:
     """Cell area in um2 from the SIZE of its LEF."""
-    sizes = re.findall(r"^\s*SIZE ([0-9.]+) BY ([0-9.]+) ;", lef, re.M)
-    if len(sizes) != 1:
-        raise CharacteriseError(f"the LEF of {cell} has {len(sizes)} SIZE statements, not one")
-    return round(float(sizes[0][0]) * float(sizes[0][1]), 6)
+    try:
+        width, height = views.lef_size(lef, cell)
+    except views.ViewError as error:
+        raise CharacteriseError(str(error)) from None
+    return width * height / 1e6
 
 
 @dataclass
@@ -578,7 +579,7 @@ def assemble(item: Plan, results: list, setting: Settings) -> dict:
         "leakage": sum(entry["value"] for entry in leakages) / len(leakages),
         "leakages": leakages,
         "inputs": pins,
-        "output": {"name": output, "function": liberty_function(tree),
+        "output": {"name": output, "function": function_text(tree),
                    "max_capacitance": setting.loads[-1] * units, "loads": [load * units for load in setting.loads],
                    "timings": timings, "powers": powers},
     }

@@ -3,19 +3,10 @@ from __future__ import annotations
 from bisect import bisect_left
 
 from . import characterise, liberty
-from .expression import And, Lit
 
 
 class VerilogError(ValueError):
     pass
-
-
-def _expression(tree) -> str:
-    if isinstance(tree, Lit):
-        return tree.name
-    joined = (" & " if isinstance(tree, And) else " | ").join(
-        _expression(item) if isinstance(item, Lit) else f"({_expression(item)})" for item in tree.items)
-    return joined
 
 
 def entry(found: liberty.Table, setting) -> tuple:
@@ -45,7 +36,7 @@ def write(cell, library: liberty.Group, setting, lib_name: str, source: str) -> 
         f"  output {output};",
         *(f"  input {pin};" for pin in cell.inputs),
         "",
-        f"  assign {output} = {_expression(tree)};",
+        f"  assign {output} = {characterise.function_text(tree)};",
         "",
         "  specify",
     ]

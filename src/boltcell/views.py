@@ -165,23 +165,32 @@ def check_devices(script: dict, schematic: dict, cell: str) -> None:
 _SIZE = re.compile(r"SIZE ([0-9.]+) BY ([0-9.]+) ;")
 
 
-def check_lef(text: str, cell: str, ports: list, width: int, height: int, site: str) -> None:
-    """Magic's LEF of one cell must place it on the site with its full size, symmetry and every port."""
+def _macro(text: str, cell: str) -> str:
     macro = re.search(rf"^MACRO {re.escape(cell)}\n(.*?)^END {re.escape(cell)}\n", text, re.M | re.S)
     if not macro:
         raise ViewError(f"the LEF of {cell} has no complete MACRO {cell}")
-    body = macro.group(1)
+    return macro.group(1)
+
+
+def lef_size(text: str, cell: str) -> tuple:
+    """Width and height in nm of the one SIZE of a cell's MACRO."""
+    sizes = _SIZE.findall(_macro(text, cell))
+    if len(sizes) != 1:
+        raise ViewError(f"the LEF of {cell} has {len(sizes)} SIZE statements, not one")
+    return tuple(_nanometres(value) for value in sizes[0])
+
+
+def check_lef(text: str, cell: str, ports: list, width: int, height: int, site: str) -> None:
+    """Magic's LEF of one cell must place it on the site with its full size, symmetry and every port."""
+    body = _macro(text, cell)
     statements = {line.strip() for line in body.splitlines()}
     for wanted in ("CLASS CORE ;", f"SITE {site} ;", "SYMMETRY X Y ;", "ORIGIN 0.000 0.000 ;"):
         if wanted not in statements:
             raise ViewError(f"the LEF of {cell} lacks '{wanted}'")
 
-    sizes = _SIZE.findall(body)
-    if len(sizes) != 1:
-        raise ViewError(f"the LEF of {cell} has {len(sizes)} SIZE statements, not one")
-    drawn = tuple(_nanometres(value) for value in sizes[0])
+    drawn = lef_size(text, cell)
     if drawn != (width, height):
-        raise ViewError(f"the LEF of {cell} has SIZE {sizes[0][0]} BY {sizes[0][1]}, "
+        raise ViewError(f"the LEF of {cell} has SIZE {drawn[0] / 1000:.3f} BY {drawn[1] / 1000:.3f}, "
                         f"not {width / 1000:.3f} BY {height / 1000:.3f}")
 
     pins = dict(re.findall(r"^  PIN (\S+)\n(.*?)^  END \1\n", body, re.M | re.S))
@@ -205,10 +214,7 @@ _PORT_LINE = re.compile(r"LAYER (\S+) ;|RECT (-?[0-9.]+) (-?[0-9.]+) (-?[0-9.]+)
 
 def pin_rects(text: str, cell: str, pin: str) -> list:
     """Metal1 rectangles of one pin of cell in its LEF, in nm; any other line of a PORT fails."""
-    macro = re.search(rf"^MACRO {re.escape(cell)}\n(.*?)^END {re.escape(cell)}\n", text, re.M | re.S)
-    if not macro:
-        raise ViewError(f"the LEF of {cell} has no complete MACRO {cell}")
-    found = re.search(rf"^  PIN {re.escape(pin)}\n(.*?)^  END {re.escape(pin)}\n", macro.group(1), re.M | re.S)
+    found = re.search(rf"^  PIN {re.escape(pin)}\n(.*?)^  END {re.escape(pin)}\n", _macro(text, cell), re.M | re.S)
     if not found:
         raise ViewError(f"the LEF of {cell} has no pin {pin}")
     rects = []
