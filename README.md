@@ -254,19 +254,20 @@ PDLY2_1 has two breaks, the least count that the trail search finds with every s
 
 | step | time | run |
 |---|---|---|
-| install (.venv from python3.11, then `pip install -e ".[test]"`) | 24 s | `taskset -c 0,1 bash .ci/run` in a fresh clone with an empty HOME, 2026-12-20, on 2 cores of this machine |
-| `make cells`, DLYS2_1, DLYS4_1 and PDLY2_1 | 21 s | the same run |
-| `make lib`, extraction, 342 ngspice runs for three cells at three corners, Liberty and Verilog | 279 s | the same run, 2 workers |
-| pytest, 1065 tests, one thread | 137 s | the same run, whose log lists the ten slowest tests |
-| `signoff run signoff/bolt.toml`, whole, with the lower_spacing, merge_break and swap_select faults | 170 s | the same run |
-| `bash .ci/run`, from the install step to the verdict | 632 s | the same run |
-| `bash .ci/run` under `env -i`, HOME an empty folder and PATH the system folders alone | 220 s | a fresh clone made before DLYS4_1 and PDLY2_1 joined the library, 2026-12-20, 8 cores (install 20 s, pytest 157 s for 939 tests, signoff 40 s) |
+| install (.venv from python3.11, then `pip install -e ".[test]"`) | 23 s | `taskset -c 0,1 bash .ci/run` in a fresh clone with an empty HOME, 2026-12-20, on 2 cores of this machine |
+| `make cells`, DLYS2_1, DLYS4_1 and PDLY2_1 | 19 s | the same run |
+| `make lib`, extraction, 342 ngspice runs for three cells at three corners, Liberty and Verilog | 338 s | the same run, 2 workers |
+| pytest, 1086 tests, one thread | 183 s | the same run, whose log lists the ten slowest tests |
+| `make block`, synthesis, ORFS, the reports and the block step | 113 s | the same run, ORFS on 2 cores |
+| `signoff run signoff/bolt.toml`, whole, with the routed block and the lower_spacing, merge_break and swap_select faults | 236 s | the same run |
+| `bash .ci/run`, from the install step to the verdict | 912 s | the same run |
+| `bash .ci/run` under `env -i`, HOME an empty folder and PATH the system folders alone | 929 s | a fresh clone of the commit that added the block, one code commit before the run above, `taskset -c 2,3` beside another CI run on cores 0 and 1, 2026-12-20 (make lib 351 s, pytest 179 s, make block 118 s, signoff 241 s) |
 | `make -j2 cells cases`, the three cells and every cell source of tests/cases/cells | 28 s | `taskset -c 0,1` on this machine, 2026-12-20 |
 | `make cells`, the three cells | 20 s | `taskset -c 0` on this machine, 2026-12-20 |
 | `make reach`, 200 cells and signoff on them | 360 s | 4 jobs on this machine, 2026-12-20 |
 | `make bench`, nine sources one after the other | 148 s | one core on this machine, 2026-12-20 |
 
-The study of the second review's cases (`python3 benches/review/run_review.py`) is not part of CI. It took 189 s on one thread on 2026-12-20.
+The study of the second review's cases (`python3 benches/review/run_review.py`) is not part of CI. It took 189 s on one thread on 2026-12-20. pytest took 135 s to 183 s on 2 cores in the CI runs of 2026-12-20, with the same tests, because the machine's speed varied from run to run. The two adder searches take about 22 s each of that.
 
 ## Layout of the repository
 
