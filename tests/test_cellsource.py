@@ -18,6 +18,7 @@ def test_dlys2_1():
     assert isinstance(cell, Cell)
     assert (cell.name, cell.function, cell.inputs, cell.outputs) == ("DLYS2_1", "X = A", ("A",), ("X",))
     assert cell.path == ROOT / "cells" / "DLYS2_1.toml"
+    assert cell.footprint == "DLYS2"
     assert cell.stages == (
         Stage("D1", "A*2", Lit("A", 2), 0.15, 0.45, 0.13, 0.13, 1),
         Stage("X", "D1", Lit("D1"), 0.96, 1.23, 0.13, 0.13, 1),
@@ -27,7 +28,7 @@ def test_dlys2_1():
 def test_dlys2_1_text():
     text = (ROOT / "cells" / "DLYS2_1.toml").read_text()
     assert text == (
-        'name = "DLYS2_1"\nfunction = "X = A"\ninputs = ["A"]\noutputs = ["X"]\n\n'
+        'name = "DLYS2_1"\nfunction = "X = A"\ninputs = ["A"]\noutputs = ["X"]\nfootprint = "DLYS2"\n\n'
         '[[stage]]\nout = "D1"\nf = "A*2"\nwn = 0.15\nwp = 0.45\n\n'
         '[[stage]]\nout = "X"\nf = "D1"\n'
     )
@@ -52,6 +53,29 @@ def test_defaults_fill_and_stay_unchanged():
     assert cell.stages[1].fingers == 3
     assert cell.stages[1].wn == 2.0 and isinstance(cell.stages[1].wn, float)
     assert defaults == dict(DEFAULTS, fingers=3, wn=2)
+
+
+def test_footprints_of_the_library():
+    # Hold repair takes only buffers whose footprint holds DEL, DLY or dlygate, as the resizer
+    # reads it, with case. PDLY cells have two inputs and are placed by hand.
+    marks = ("DEL", "DLY", "dlygate")
+    for path in sorted((ROOT / "cells").glob("*.toml")):
+        cell = load(path, DEFAULTS)
+        held = any(mark in cell.footprint for mark in marks)
+        assert held == cell.name.startswith(("DLYS", "HOLD")), cell.name
+    assert load(ROOT / "cells" / "PDLY2_1.toml", DEFAULTS).footprint == "tapsel2"
+
+
+def test_footprint_is_optional_and_must_be_a_name(tmp_path):
+    text = (ROOT / "cells" / "DLYS2_1.toml").read_text()
+    path = tmp_path / "DLYS2_1.toml"
+    path.write_text(text.replace('footprint = "DLYS2"\n', ""))
+    assert load(path, DEFAULTS).footprint == ""
+    for bad, problem in (('"DLY S2"', "is not a valid Liberty name"), ("2", "footprint must be a string"),
+                         ('""', "footprint is empty")):
+        path.write_text(text.replace('"DLYS2"', bad))
+        with pytest.raises(CellSourceError, match=problem):
+            load(path, DEFAULTS)
 
 
 # BAD SOURCES

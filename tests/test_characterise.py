@@ -44,18 +44,30 @@ def test_missing_limits_file_fails(tmp_path):
         characterise.corners(tmp_path / "none.toml")
 
 
-def test_settings_ramp_window_and_step():
+def test_probe_window_and_step():
     assert SETTINGS.ramp(0.0966) == pytest.approx(0.161)
-    # twice the ramp, 2 ns, and 40 ns a pF
-    assert SETTINGS.window(0.0966, 0.3) == pytest.approx(0.322 + 2 + 12)
-    # the output edge of 0.01 + 4 x 0.001 = 0.014 ns is faster than the ramp: 0.7 ps, held at 1 ps
-    assert SETTINGS.step(2.5074, 0.001) == 1.0
-    # a 0.0966 ns ramp (0.161 ns) against an edge of 0.01 + 4 x 0.0234 = 0.1036 ns: 5.18 ps
-    assert SETTINGS.step(0.0966, 0.0234) == pytest.approx(5.18)
-    # 0.0186 ns (0.031 ns ramp) at 0.3 pF: the ramp is faster, 1.55 ps
-    assert SETTINGS.step(0.0186, 0.3) == pytest.approx(1.55)
-    # a slow ramp into a large load is held at 50 ps
-    assert SETTINGS.step(2.5074, 0.3) == 50.0
+    # twice the ramp, 2 ns, and 40 ns a pF, in 200 steps
+    assert SETTINGS.probe_window(0.0966, 0.3) == pytest.approx(0.322 + 2 + 12)
+    assert SETTINGS.probe_step(0.0186, 0.001) == pytest.approx(1000 * (0.062 + 2.04) / 200)
+    # a short step is held at the least, a long one at the most (14.322 ns / 200 = 71.6 ps)
+    assert dataclasses.replace(SETTINGS, probe_points=100000).probe_step(0.0186, 0.001) == 0.2
+    assert SETTINGS.probe_step(0.0966, 0.3) == 50.0
+
+
+def test_scaled_window_by_hand():
+    # 0.0186 ns input (a 31 ps ramp), 300 ps delay, 80 ps edge: the output edge ends later than
+    # the ramp, at 15.5 + 300 + 5 x 80 = 715.5 ps, then 0.1 ns, over 0.9 for the quiet tail
+    assert SETTINGS.window(0.0186, 0.3, 0.08) == pytest.approx((0.7155 + 0.1) / 0.9)
+    # a 4.179 ns ramp outlasts a 1.3 ns delay with a 0.16 ns edge (2.09 + 1.3 + 0.8 = 4.19 ns),
+    # and a 1 ns delay (3.89 ns) ends before it
+    assert SETTINGS.window(2.5074, 1.3, 0.16) == pytest.approx((2.5074 / 1.2 + 1.3 + 0.8 + 0.1) / 0.9)
+    assert SETTINGS.window(2.5074, 1.0, 0.16) == pytest.approx((2.5074 / 0.6 + 0.1) / 0.9)
+
+
+@pytest.mark.parametrize("slews, step", [((0.08, 0.1), 4.0), ((0.1, 0.08), 4.0), ((0.002, 0.1), 0.2),
+                                         ((2.0, 3.0), 50.0)])
+def test_scaled_step_follows_the_faster_edge_in_either_order(slews, step):
+    assert SETTINGS.step(slews) == pytest.approx(step)
 
 
 def settings_text(**changes):
@@ -74,12 +86,18 @@ def settings_text(**changes):
     ({"transitions": "[0.0966, 0.0186]"}, "rising order"),
     ({"loads": "[0.001]"}, "at least two"),
     ({"loads": "[0, 0.3]"}, "at least two positive"),
-    ({"steps_per_ramp": 0}, "step limits"),
+    ({"steps_per_edge": 0}, "step limits"),
+    ({"probe_points": 0}, "step limits"),
     ({"least_step_ps": 60.0}, "step limits"),
-    ({"output_slew_ns": 0}, "output_slew_ns must be positive"),
     ({"reference_load": 0}, "must be positive"),
     ({"leakage_ns": None}, "lacks leakage_ns"),
-    ({"leakage_ns": '"long"'}, "could not convert"),
+    ({"leakage_ns": '"long"'}, "leakage_ns must be a number"),
+    ({"steps_per_edge": 20.9}, "steps_per_edge must be an integer"),
+    ({"settle_edges": "true"}, "settle_edges must be a number"),
+    ({"loads": "[0.001, 0.0234, true]"}, "loads must be a number"),
+    ({"loads": "0.001"}, "loads must be a list"),
+    ({"settle_ns": "nan"}, "settle_ns must be finite"),
+    ({"most_step_ps": "inf"}, "most_step_ps must be finite"),
 ])
 def test_bad_settings_fail(tmp_path, changes, problem):
     path = tmp_path / "characterise.toml"
@@ -90,9 +108,22 @@ def test_bad_settings_fail(tmp_path, changes, problem):
 
 def test_settings_limits_just_inside_pass(tmp_path):
     path = tmp_path / "characterise.toml"
-    path.write_text(settings_text(slew_low=0.49, least_step_ps=50.0, steps_per_ramp=1))
+    path.write_text(settings_text(slew_low=0.49, least_step_ps=50.0, steps_per_edge=1, settle_ns=0))
     found = characterise.settings(path)
-    assert (found.slew_low, found.least_step_ps, found.steps_per_ramp) == (0.49, 50.0, 1)
+    assert (found.slew_low, found.least_step_ps, found.steps_per_edge, found.settle_ns) == (0.49, 50.0, 1, 0.0)
+
+
+def test_settings_are_read_by_name_in_any_order(tmp_path):
+    lines = [line for line in settings_text().splitlines() if " = " in line and not line.startswith("#")]
+    path = tmp_path / "characterise.toml"
+    path.write_text("\n".join(reversed(lines)) + "\n")
+    assert characterise.settings(path) == SETTINGS
+    # two values swapped between their names reach the fields of those names
+    swapped = settings_text(settle_ns=5.0, settle_edges=0.1)
+    path.write_text(swapped)
+    found = characterise.settings(path)
+    assert (found.settle_ns, found.settle_edges) == (5.0, 0.1)
+    assert isinstance(found.steps_per_edge, int) and isinstance(found.probe_points, int)
 
 
 def test_unknown_setting_fails(tmp_path):
@@ -137,43 +168,82 @@ def test_function_of_two_inputs_gives_sensitising_states():
 
 
 # DECKS
-def test_timing_deck_scales_to_its_point():
-    arc, = characterise.arcs(cell("PDLY2_1"))
-    job = characterise.timing_job("PDLY2_1", ["X", "A", "S", "VDD", "VSS"], SLOW, SETTINGS, arc, (("S", 1),),
-                                  1.263, 0.18, Path("/tmp/PDLY2_1.spice"))
+PDLY_PINS = ("X", "A", "S", "VDD", "VSS")
+
+
+def row(name="PDLY2_1", corner=SLOW, transition=1.263, state=(("S", 1),)):
+    arc, = characterise.arcs(cell(name))
+    pins = PDLY_PINS if name == "PDLY2_1" else ("X", "A", "VDD", "VSS")
+    loads = tuple(SETTINGS.loads)
+    return characterise.Row(name, pins, corner, SETTINGS, arc, state, transition, loads, Path("/tmp/PDLY2_1.spice"))
+
+
+def test_probe_deck_runs_every_load_in_one_process():
+    job = row().probe()
     lines = job.deck.splitlines()
     ramp = 1.263 / 0.6  # 2.105 ns
-    window = 2 * ramp + 2 + 40 * 0.18  # 13.41 ns
-    assert job.windows == (pytest.approx(window), pytest.approx(window))
-    assert lines[0] == "* PDLY2_1 A to X when S, 1.263 ns, 0.18 pF, slow_1p08V_125C"
+    first = 2 * ramp + 2 + 40 * 0.001  # 6.25 ns at 1 fF
+    last = 2 * ramp + 2 + 40 * 0.3  # 18.21 ns at 0.3 pF
+    assert job.name == "PDLY2_1/slow_1p08V_125C/A_S1_t1.263/probe"
+    assert job.windows[0] == (pytest.approx(first), pytest.approx(first))
+    assert job.windows[-1] == (pytest.approx(last), pytest.approx(last))
+    assert lines[0].startswith("* PDLY2_1 A to X when S, 1.263 ns, 0.001, 0.0234,")
     assert lines[1].endswith("cornerMOSlv.lib mos_ss") and ".temp 125" in lines and "VDD vdd 0 1.08" in lines
-    assert f"VA a 0 PWL(0n 0 0.1n 0 {0.1 + ramp:.6g}n 1.08 {0.1 + window:.6g}n 1.08 {0.1 + window + ramp:.6g}n 0)" in lines
-    assert "VS s 0 1.08" in lines and "XDUT x a s vdd vss PDLY2_1" in lines and "CLOAD x 0 0.18p" in lines
-    # thresholds as shares of 1.08 V, and the step from the output edge of 0.73 ns: 36.5 ps
-    assert any(line.startswith(".meas tran delay1 trig v(a) val=0.54 rise=1") for line in lines)
-    assert any(line.startswith(".meas tran slew2 trig v(x) val=0.864 fall=1") and "val=0.216" in line for line in lines)
-    assert f".tran 36.5p {0.1 + 2 * window:.6g}n 0 36.5p" in lines
+    assert f"VA a 0 PWL(0n 0 0.1n 0 {0.1 + ramp:.6g}n 1.08 {0.1 + first:.6g}n 1.08 {0.1 + first + ramp:.6g}n 0)" in lines
+    assert "VS s 0 1.08" in lines and "XDUT x a s vdd vss PDLY2_1" in lines and "CLOAD0 x 0 0.001p" in lines
+    # the last run alters the load and the stimulus, and its step of 18.21 ns / 200 is held at 50 ps
+    assert "alter cload0 0.3p" in lines
+    assert f"alter @va[pwl] = [ 0n 0 0.1n 0 {0.1 + ramp:.6g}n 1.08 {0.1 + last:.6g}n 1.08 {0.1 + last + ramp:.6g}n 0 ]" in lines
+    assert f"tran 50p {0.1 + 2 * last:.6g}n 0 50p" in lines
+    assert f"tran {1000 * first / 200:.6g}p {0.1 + 2 * first:.6g}n 0 {1000 * first / 200:.6g}p" in lines
+    # thresholds as shares of 1.08 V, and every measure named by its run
+    assert any(line.startswith("meas tran delay1_0 trig v(a) val=0.54 rise=1") for line in lines)
+    assert any(line.startswith("meas tran slew2_6 trig v(x) val=0.864 fall=1") and "val=0.216" in line for line in lines)
+    assert len(job.measures) == 7 * 10 and lines[-3:] == ["quit", ".endc", ".end"]
 
 
-def test_windows_grow_with_load_and_transition_in_either_order():
-    arc, = characterise.arcs(cell("DLYS2_1"))
-    pins = ["X", "A", "VDD", "VSS"]
-    small = characterise.timing_job("DLYS2_1", pins, TYP, SETTINGS, arc, (), 0.0186, 0.3, Path("n"))
-    large = characterise.timing_job("DLYS2_1", pins, TYP, SETTINGS, arc, (), 2.5074, 0.001, Path("n"))
-    assert small.windows[0] == pytest.approx(2 * 0.031 + 2 + 12)
-    assert large.windows[0] == pytest.approx(2 * 4.179 + 2 + 0.04)
-    assert small.name != large.name
+def probed(delay, slew):
+    return {"delay1": delay * 1e-9, "slew1": slew * 1e-9, "delay2": delay * 1e-9, "slew2": slew * 1e-9}
 
 
-def test_leakage_and_pin_decks():
-    pins = ["X", "A", "S", "VDD", "VSS"]
-    leak = characterise.leakage_job("PDLY2_1", pins, TYP, SETTINGS, (("A", 1), ("S", 0)), Path("n"))
+def test_scaled_run_of_a_fast_edge_and_a_slow_one():
+    item = row("DLYS2_1", TYP, 0.0186, ())
+    # a 20 ps edge needs a 1 ps step, finer than the probe's 10.5 ps: a run of its own
+    fast = item.scaled_run(0.001, probed(0.075, 0.02))
+    assert fast.step == pytest.approx(1.0)
+    assert fast.windows == (pytest.approx((0.0155 + 0.075 + 0.1 + 0.1) / 0.9),) * 2
+    # a 1.2 ns edge at 0.3 pF takes a 60 ps step, and the probe's own is 50 ps, so the probe stands
+    assert item.scaled_run(0.3, probed(0.56, 1.2)) is None
+    # a window longer than the probe's makes a run of its own too
+    assert item.scaled_run(0.3, probed(15.0, 1.5)) is not None
+
+
+def test_pin_deck_switches_the_pin_at_each_transition():
+    pin = characterise.PinRow("PDLY2_1", PDLY_PINS, TYP, SETTINGS, "S", (("A", 0),), SETTINGS.transitions,
+                              0.005, Path("n"))
+    job = pin.job()
+    assert job.name == "PDLY2_1/typ_1p20V_25C/pin_S_A0"
+    assert "CLOAD0 x 0 0.005p" in job.deck and "VA a 0 0" in job.deck
+    assert "meas tran input1_0 integ i(vs)" in job.deck and "meas tran input2_6 integ i(vs)" in job.deck
+    # the step is a 20th of the ramp: 1.55 ps at 0.0186 ns
+    assert "tran 1.55p " in job.deck
+    assert len(job.windows) == 7
+
+
+def test_leakage_deck():
+    leak = characterise.leakage_job("PDLY2_1", list(PDLY_PINS), TYP, SETTINGS, (("A", 1), ("S", 0)), Path("n"))
     assert "VA a 0 1.2" in leak.deck and "VS s 0 0" in leak.deck and leak.measures == ("current_vdd", "current_va")
     # 50 pA from VDD and 5 pA into the gate of A at 1.2 V: 66 pW
     assert characterise.leakage({"current_vdd": -5e-11, "current_va": -5e-12}, TYP) == pytest.approx(66.0)
-    pin = characterise.pin_job("PDLY2_1", pins, TYP, SETTINGS, "S", (("A", 0),), 0.005, Path("n"))
-    assert "CLOAD0 x 0 0.005p" in pin.deck and "VA a 0 0" in pin.deck
-    assert ".meas tran input1 integ i(vs)" in pin.deck
+
+
+def test_split_gives_each_run_its_measures():
+    found = characterise.split({"delay1_0": 1.0, "slew1_0": 2.0, "delay1_1": 3.0, "quiet_1_1": 4.0}, 2)
+    assert found == [{"delay1": 1.0, "slew1": 2.0}, {"delay1": 3.0, "quiet_1": 4.0}]
+
+
+def test_workers_follow_the_affinity():
+    assert characterise.workers() == len(os.sched_getaffinity(0))
 
 
 def test_netlist_ports_must_be_one_subckt_of_the_cell():
@@ -246,15 +316,14 @@ def test_unknown_corner_is_refused(tmp_path, capsys):
 # FIGURES
 def test_energy_by_hand():
     # 2 pC drawn over a 10 ns window with 10 uA of leakage at the end: 1.2 x (2e-12 - 1e-13) J = 2.28 pJ
-    job = Job("case", "", (), (10.0, 10.0))
     measured = {"charge1": -2e-12, "quiet1": -1e-5, "charge2": -1e-13, "quiet2": -1e-5}
-    rise, fall = characterise.energies(measured, job, TYP)
+    rise, fall = characterise.energies(measured, (10.0, 10.0), TYP)
     assert rise == pytest.approx(2.28)
     assert fall == pytest.approx(0.0)
 
 
 def test_rising_output_loses_the_loads_cv2_only_on_its_rise():
-    job = Job("case", "", (), (10.0, 10.0))
+    job = (10.0, 10.0)
     measured = {"charge1": -2e-12, "quiet1": 0.0, "charge2": -1e-12, "quiet2": 0.0, "delay1": 1e-10,
                 "slew1": 2e-11, "delay2": 3e-10, "slew2": 4e-11}
     positive = characterise.edge_figures(measured, job, TYP, 0.1, "positive_unate")
@@ -294,3 +363,22 @@ def test_area_from_the_lef():
     assert characterise.area((ROOT / "lef" / "PDLY2_1.lef").read_text(), "PDLY2_1") == pytest.approx(6.24 * 3.78)
     with pytest.raises(CharacteriseError, match="0 SIZE statements"):
         characterise.area("MACRO X\nEND X\n", "X")
+
+
+# WORKER COUNT
+def test_liberty_does_not_change_with_the_worker_count(tmp_path):
+    # DLYS2_1 at typ on a 2 x 2 grid, with one worker and with three
+    settings = tmp_path / "characterise.toml"
+    settings.write_text(settings_text(transitions="[0.0186, 0.0966]", loads="[0.001, 0.0234]"))
+    written = []
+    for jobs in ("1", "3"):
+        out = tmp_path / f"lib{jobs}"
+        code = cli.main(["lib", "DLYS2_1", "--corners", "typ_1p20V_25C", "--out", str(out), "--jobs", jobs,
+                         "--runs", str(tmp_path / f"runs{jobs}"), "--extracted", str(CASES),
+                         "--lef", str(ROOT / "lef"), "--settings", str(settings),
+                         "--limits", str(ROOT / "signoff" / "bolt.limits.toml"),
+                         "--rules", str(ROOT / "rules" / "sg13g2.toml"), "--sources", str(ROOT / "cells")])
+        assert code == 0
+        written.append((out / "bolt_typ_1p20V_25C.lib").read_text())
+    assert written[0] == written[1]
+    assert "cell_footprint : \"DLYS2\"" in written[0]

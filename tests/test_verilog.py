@@ -5,14 +5,14 @@ from pathlib import Path
 import pytest
 
 from boltcell import build, cellsource, characterise, liberty, rules, verilog
-from boltcell.liberty import Table
 
 ROOT = Path(__file__).resolve().parents[1]
 SETTINGS = characterise.settings(ROOT / "rules" / "characterise.toml")
 DEFAULTS = build.defaults(rules.load(ROOT / "rules" / "sg13g2.toml"))
 TYP = ROOT / "lib" / "bolt_typ_1p20V_25C.lib"
-PATH = re.compile(r"^\s+(?:(ifnone) |if \((!?)(\w+)\) )?\((\w+) => (\w+)\) = \(([0-9.]+), ([0-9.]+)\);"
+PATH = re.compile(r"^\s+(?:(ifnone) |if \((\w+) == 1'b([01])\) )?\((\w+) => (\w+)\) = \(([0-9.]+), ([0-9.]+)\);"
                   r"  // cell_rise and cell_fall at ([0-9.]+) ns, ([0-9.]+) pF$")
+CELLS = ["DLYS2_1", "DLYS4_1", "PDLY2_1"]
 
 
 def paths(text):
@@ -26,54 +26,68 @@ def paths(text):
 
 
 # SPECIFY DELAYS AGAINST THE TABLES
-@pytest.mark.parametrize("cell", ["DLYS2_1", "DLYS4_1", "PDLY2_1"])
-def test_every_specify_delay_is_the_table_entry_it_names(cell):
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_specify_delay_is_the_tables_at_the_reference_point(cell):
     library = liberty.read(TYP)
     found = paths((ROOT / "verilog" / f"{cell}.v").read_text())
     assert found
-    for default, negated, side, related, output, rise, fall, transition, load in found:
-        condition = "" if default or not side else f"{'!' if negated else ''}{side}"
+    for default, side, level, related, output, rise, fall, transition, load in found:
+        assert (float(transition), float(load)) == (SETTINGS.reference_transition, SETTINGS.reference_load)
+        condition = "" if default or not side else f"{'' if level == '1' else '!'}{side}"
         tables = liberty.arc_tables(library, cell, output, related, condition)
-        i = tables["cell_rise"].index_1.index(float(transition))
-        j = tables["cell_rise"].index_2.index(float(load))
-        assert float(rise) == pytest.approx(tables["cell_rise"].values[i][j], abs=5e-5)
-        assert float(fall) == pytest.approx(tables["cell_fall"].values[i][j], abs=5e-5)
+        assert float(rise) == pytest.approx(tables["cell_rise"].at(0.0966, 0.005), abs=5e-6)
+        assert float(fall) == pytest.approx(tables["cell_fall"].at(0.0966, 0.005), abs=5e-6)
+
+
+def test_dlys2_1_specify_delays_by_hand():
+    # 0.0966 ns is a grid transition, so the delay at 5 fF lies on the straight line between
+    # the entries at 1 fF and 23.4 fF, 4 / 22.4 of the way
+    tables = liberty.arc_tables(liberty.read(TYP), "DLYS2_1", "X", "A")
+    (*_, rise, fall, _, _), = paths((ROOT / "verilog" / "DLYS2_1.v").read_text())
+    for kind, value in (("cell_rise", rise), ("cell_fall", fall)):
+        found = tables[kind]
+        i = found.index_1.index(0.0966)
+        assert found.index_2[:2] == (0.001, 0.0234)
+        low, high = found.values[i][0], found.values[i][1]
+        hand = low + (0.005 - 0.001) / (0.0234 - 0.001) * (high - low)
+        assert 1000 * abs(float(value) - hand) < 0.5
+        assert low < float(value) < high
 
 
 def test_pdly2_1_has_a_path_for_each_select_code_and_a_default():
     found = paths((ROOT / "verilog" / "PDLY2_1.v").read_text())
-    assert [(default, negated, side) for default, negated, side, *_ in found] == [
-        (None, "!", "S"), (None, "", "S"), ("ifnone", None, None)]
+    assert [(default, side, level) for default, side, level, *_ in found] == [
+        (None, "S", "0"), (None, "S", "1"), ("ifnone", None, None)]
     early, late, default = ([float(rise), float(fall)] for *_, rise, fall, _, _ in found)
     assert default == [max(a, b) for a, b in zip(early, late)]
     assert late[0] > early[0] and late[1] > early[1]
 
 
 def test_rise_and_fall_are_not_swapped():
-    # the two edges differ in every table entry that the models name, so a swap would show
+    # the two edges differ at the reference point, so a swap would show
     library = liberty.read(TYP)
     for cell in ("DLYS2_1", "DLYS4_1"):
         (*_, rise, fall, _, _), = paths((ROOT / "verilog" / f"{cell}.v").read_text())
         tables = liberty.arc_tables(library, cell, "X", "A")
-        i, j = verilog.entry(tables["cell_rise"], SETTINGS)
-        assert abs(tables["cell_rise"].values[i][j] - tables["cell_fall"].values[i][j]) > 1e-3
-        assert float(rise) == pytest.approx(tables["cell_rise"].values[i][j], abs=5e-5)
+        table_rise, table_fall = tables["cell_rise"].at(0.0966, 0.005), tables["cell_fall"].at(0.0966, 0.005)
+        assert abs(table_rise - table_fall) > 1e-4
+        assert float(rise) == pytest.approx(table_rise, abs=5e-6)
 
 
-# TABLE ENTRY
-TABLE = Table((0.0186, 0.0966, 0.3294), (0.001, 0.005, 0.0234), ((0,) * 3,) * 3)
+def test_conditions_take_the_kits_form():
+    # when stays a Liberty expression, sdf_cond and the models compare with 1'b0 and 1'b1
+    for path in sorted((ROOT / "lib").glob("bolt_*.lib")):
+        library = liberty.read(path)
+        pin = library.one("cell", "PDLY2_1").one("pin", "X")
+        conditions = {timing.attributes.get("when"): timing.attributes.get("sdf_cond") for timing in pin.find("timing")}
+        assert conditions == {"!S": "S == 1'b0", "S": "S == 1'b1", None: None}
+    for cell in CELLS:
+        assert "!S" not in (ROOT / "verilog" / f"{cell}.v").read_text()
 
 
-@pytest.mark.parametrize("load, column", [(0.005, 1), (0.0051, 2), (0.0049, 1), (0.0234, 2)])
-def test_entry_takes_the_least_load_at_or_above_the_reference(load, column):
-    assert verilog.entry(TABLE, dataclasses.replace(SETTINGS, reference_load=load)) == (1, column)
-
-
-def test_entry_past_the_loads_or_off_the_transitions_fails():
-    with pytest.raises(verilog.VerilogError, match="past the table's index_2"):
-        verilog.entry(TABLE, dataclasses.replace(SETTINGS, reference_load=0.0235))
-    with pytest.raises(verilog.VerilogError, match="not in the table's index_1"):
-        verilog.entry(TABLE, dataclasses.replace(SETTINGS, reference_transition=0.1))
+def test_reference_load_counts_drive_units():
+    assert verilog.reference(SETTINGS, 2) == (0.0966, 0.01)
+    assert verilog.reference(dataclasses.replace(SETTINGS, reference_load=0.0234), 1) == (0.0966, 0.0234)
 
 
 # MODEL TEXT

@@ -9,9 +9,9 @@ module PDLY2_1 (X, A, S);
   assign X = A;
 
   specify
-    if (!S) (A => X) = (0.1595, 0.1722);  // cell_rise and cell_fall at 0.0966 ns, 0.0234 pF
-    if (S) (A => X) = (0.2968, 0.2776);  // cell_rise and cell_fall at 0.0966 ns, 0.0234 pF
-    ifnone (A => X) = (0.2968, 0.2776);  // cell_rise and cell_fall at 0.0966 ns, 0.0234 pF
+    if (S == 1'b0) (A => X) = (0.10688, 0.12662);  // cell_rise and cell_fall at 0.0966 ns, 0.005 pF
+    if (S == 1'b1) (A => X) = (0.24201, 0.23616);  // cell_rise and cell_fall at 0.0966 ns, 0.005 pF
+    ifnone (A => X) = (0.24201, 0.23616);  // cell_rise and cell_fall at 0.0966 ns, 0.005 pF
   endspecify
 endmodule
 `endcelldefine

@@ -33,6 +33,7 @@ class Cell:
     outputs: tuple
     stages: tuple
     path: Path
+    footprint: str = ""  # Liberty cell_footprint, shared by the drives of one cell
 
 
 SIZES = ("wn", "wp", "ln", "lp", "fingers")
@@ -43,6 +44,7 @@ RAILS = ("VDD", "VSS")
 _FOLDED_RAILS = {rail.casefold() for rail in RAILS}
 
 _CELL_KEYS = ("name", "function", "inputs", "outputs", "stage")
+_OPTIONAL_CELL_KEYS = ("footprint",)
 _STAGE_KEYS = ("out", "f", "pmos") + SIZES
 _NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
 KIT_PREFIX = "sg13g2_"  # the kit's own cells, compared without case as SPICE does
@@ -85,7 +87,7 @@ def load(path, defaults):
     # CELL KEYS
     if isinstance(data.get("name"), str):
         where.cell = data["name"]
-    _keys(where, data, _CELL_KEYS, _CELL_KEYS, "cell")
+    _keys(where, data, _CELL_KEYS, _CELL_KEYS + _OPTIONAL_CELL_KEYS, "cell")
     name = _string(where, data, "name")
     if not _NAME.match(name):
         where.fail(f"name {name!r} is not a valid cell name")
@@ -96,6 +98,9 @@ def load(path, defaults):
     function = _string(where, data, "function")
     inputs = _names(where, data, "inputs")
     outputs = _names(where, data, "outputs")
+    footprint = _string(where, data, "footprint") if "footprint" in data else ""
+    if footprint and not _NAME.match(footprint):
+        where.fail(f"footprint {footprint!r} is not a valid Liberty name")
     sizes = _defaults(where, defaults)
 
     # STAGES
@@ -112,7 +117,7 @@ def load(path, defaults):
     where.stage = None
 
     _connect(where, inputs, outputs, stages)
-    return Cell(name, function, inputs, outputs, tuple(stages), path)
+    return Cell(name, function, inputs, outputs, tuple(stages), path, footprint)
 
 
 def _keys(where, table, required, allowed, what):

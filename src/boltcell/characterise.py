@@ -16,7 +16,8 @@ from .expression import And, ExpressionError, Lit, literals, parse, signals, val
 MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
 OSDI = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi"
 PROCESSES = ("tt", "ss", "ff")
-RUN_TIMEOUT = 600  # s, a guard against a hung ngspice; the longest point takes about a second
+RUN_TIMEOUT = 600  # s, a guard against a hung ngspice; the longest point takes a few seconds
+QUIET_SHARE = 0.1  # end of each edge's window over which the supply current is taken as leakage
 PAIR = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 TROUBLE = re.compile(r"error|failed|too small|aborted|interrupted|unable to open|unknown model", re.IGNORECASE)
 
@@ -62,60 +63,87 @@ class Settings:
     delay_threshold: float
     slew_low: float
     slew_high: float
-    reference_transition: float
-    reference_load: float
+    reference_transition: float  # ns
+    reference_load: float  # pF a drive unit
+    probe_settle_ns: float
+    probe_settle_ns_per_pf: float
+    probe_points: int
+    steps_per_edge: int
+    settle_edges: float
     settle_ns: float
-    settle_ns_per_pf: float
-    steps_per_ramp: int
     least_step_ps: float
     most_step_ps: float
-    output_slew_ns: float
-    output_slew_ns_per_pf: float
     leakage_ns: float
 
     def ramp(self, transition: float) -> float:
         """Full time of a straight input ramp whose thresholds lie transition apart, ns."""
         return transition / (self.slew_high - self.slew_low)
 
-    def window(self, transition: float, load: float) -> float:
-        """Time given to one edge and its settling, ns."""
-        return 2 * self.ramp(transition) + self.settle_ns + self.settle_ns_per_pf * load
+    def probe_window(self, transition: float, load: float) -> float:
+        """Time given to one edge of a probe run, long enough for any cell of the library, ns."""
+        return 2 * self.ramp(transition) + self.probe_settle_ns + self.probe_settle_ns_per_pf * load
 
-    def step(self, transition: float, load: float) -> float:
-        """Largest time step of a run, ps: a share of the faster of the input ramp and the
-        output edge that a drive unit gives into load."""
-        edge = min(self.ramp(transition), self.output_slew_ns + self.output_slew_ns_per_pf * load)
-        return min(max(1000 * edge / self.steps_per_ramp, self.least_step_ps), self.most_step_ps)
+    def probe_step(self, transition: float, load: float) -> float:
+        """Largest time step of a probe run, ps."""
+        return self.clamp(1000 * self.probe_window(transition, load) / self.probe_points)
+
+    def window(self, transition: float, delay: float, slew: float) -> float:
+        """Time given to one edge whose delay and output transition are known, ns: the input ramp
+        or the output edge, whichever ends later, then settling, and a tenth more for the quiet tail."""
+        ramp = self.ramp(transition)
+        active = max(ramp, ramp / 2 + delay + self.settle_edges * slew)
+        return (active + self.settle_ns) / (1 - QUIET_SHARE)
+
+    def step(self, slews) -> float:
+        """Largest time step of a run whose output edges are known, ps: a share of the faster one."""
+        return self.clamp(1000 * min(slews) / self.steps_per_edge)
+
+    def clamp(self, step: float) -> float:
+        return min(max(step, self.least_step_ps), self.most_step_ps)
 
 
 def settings(path: Path) -> Settings:
+    """Characterisation settings by name, each of its own type."""
     data = _toml(path)
-    names = [name for name in Settings.__dataclass_fields__]
-    missing = [name for name in names if name not in data]
+    fields = Settings.__dataclass_fields__
+    missing = [name for name in fields if name not in data]
     if missing:
         raise CharacteriseError(f"{path} lacks {missing[0]}")
-    extra = sorted(set(data) - set(names))
+    extra = sorted(set(data) - set(fields))
     if extra:
         raise CharacteriseError(f"{path} has an unknown key {extra[0]}")
-    try:
-        found = Settings(tuple(float(x) for x in data["transitions"]), tuple(float(x) for x in data["loads"]),
-                         *(float(data[name]) for name in names[2:9]), int(data["steps_per_ramp"]),
-                         *(float(data[name]) for name in names[10:]))
-        if found.output_slew_ns <= 0 or found.output_slew_ns_per_pf < 0:
-            raise ValueError("output_slew_ns must be positive and output_slew_ns_per_pf not negative")
-    except (TypeError, ValueError) as error:
-        raise CharacteriseError(f"{path}: {error}") from None
+    values = {}
+    for name, field in fields.items():
+        value = data[name]
+        if field.type == "tuple":
+            if not isinstance(value, list):
+                raise CharacteriseError(f"{path}: {name} must be a list of numbers, not {value!r}")
+            values[name] = tuple(_number(path, name, item, float) for item in value)
+        else:
+            values[name] = _number(path, name, value, int if field.type == "int" else float)
+    found = Settings(**values)
     for name in ("transitions", "loads"):
         index = getattr(found, name)
         if len(index) < 2 or index[0] <= 0 or any(b <= a for a, b in zip(index, index[1:])):
             raise CharacteriseError(f"{path}: {name} must be at least two positive values in rising order")
     if not 0 < found.slew_low < found.delay_threshold < found.slew_high < 1:
         raise CharacteriseError(f"{path}: thresholds must rise from slew_low through delay_threshold to slew_high within 0 to 1")
-    if found.steps_per_ramp < 1 or not 0 < found.least_step_ps <= found.most_step_ps:
+    if min(found.probe_points, found.steps_per_edge) < 1 or not 0 < found.least_step_ps <= found.most_step_ps:
         raise CharacteriseError(f"{path}: the step limits must be positive and the least no more than the most")
-    if min(found.reference_transition, found.reference_load, found.settle_ns, found.leakage_ns) <= 0 or found.settle_ns_per_pf < 0:
+    if min(found.reference_transition, found.reference_load, found.probe_settle_ns, found.settle_edges,
+           found.leakage_ns) <= 0 or min(found.probe_settle_ns_per_pf, found.settle_ns) < 0:
         raise CharacteriseError(f"{path}: reference point, settling and leakage times must be positive")
     return found
+
+
+def _number(path: Path, name: str, value, kind):
+    """A setting of one kind: an int is no float, and a bool is neither."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or (kind is int and not isinstance(value, int)):
+        what = "an integer" if kind is int else "a number"
+        raise CharacteriseError(f"{path}: {name} must be {what}, not {value!r}")
+    if not math.isfinite(value):
+        raise CharacteriseError(f"{path}: {name} must be finite, not {value!r}")
+    return kind(value)
 
 
 def _toml(path: Path) -> dict:
@@ -182,6 +210,11 @@ def when(state) -> str:
     return "&".join(pin if level else f"!{pin}" for pin, level in state)
 
 
+def sdf_condition(state) -> str:
+    """SDF and Verilog form of a side state, as the kit writes it: S == 1'b0 && B == 1'b1."""
+    return " && ".join(f"{pin} == 1'b{level}" for pin, level in state)
+
+
 def vectors(cell) -> list:
     """Every input state of the cell, each a tuple of (pin, level)."""
     return [tuple(zip(cell.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(cell.inputs))]
@@ -196,14 +229,28 @@ def drive_units(cell) -> int:
 
 
 # DECKS
+# The runs of one row of the grid share one ngspice process, which reads the kit's models once.
+# Each run alters the load and the stimulus, then makes its own transient analysis and measures,
+# whose names carry the run's index.
+
+@dataclass(frozen=True)
+class Run:
+    """One transient analysis: its load, stimulus, step and measures."""
+    load: float  # pF
+    points: tuple  # (ns, V) of the switched pin's PWL source
+    step: float  # ps
+    stop: float  # ns
+    measures: tuple  # (name, rest of the .meas line)
+    windows: tuple = ()  # ns, of the first and second edge
+
 
 @dataclass(frozen=True)
 class Job:
-    """One ngspice run: its folder, deck and the measures that it must print."""
+    """One ngspice process: its folder, deck and the measures that it must print."""
     name: str
     deck: str
     measures: tuple
-    windows: tuple = ()  # ns, of the first and second edge
+    windows: tuple = ()  # of each run
 
 
 def ports(netlist: str, cell: str) -> list:
@@ -233,75 +280,180 @@ def _level(level: int, corner: Corner) -> str:
     return f"{corner.vdd if level else 0:g}"
 
 
-def _two_edges(pin: str, corner: Corner, start: float, ramp: float, second: float) -> str:
-    """A pin that rises at start and falls at second, each over ramp, times in ns."""
-    vdd = f"{corner.vdd:g}"
-    points = [(0, "0"), (start, "0"), (start + ramp, vdd), (second, vdd), (second + ramp, "0")]
-    return f"V{pin} {pin.lower()} 0 PWL(" + " ".join(f"{time:.6g}n {level}" for time, level in points) + ")"
+def _two_edges(corner: Corner, start: float, ramp: float, second: float) -> tuple:
+    """PWL points of a pin that rises at start and falls at second, each over ramp, times in ns."""
+    return ((0.0, 0.0), (start, 0.0), (start + ramp, corner.vdd), (second, corner.vdd), (second + ramp, 0.0))
 
 
-def timing_job(cell: str, pins: list, corner: Corner, setting: Settings, arc: Arc, state: tuple,
-               transition: float, load: float, netlist: Path) -> Job:
-    """Both edges of one arc at one grid point and side state: delays, transitions and energies."""
+def _pwl(points) -> str:
+    return " ".join(f"{time:.6g}n {level:g}" for time, level in points)
+
+
+def shared_deck(name: str, title: str, corner: Corner, netlist: Path, cell: str, pins: list, switched: str,
+                state: tuple, loaded: list, runs: list) -> Job:
+    """One deck of several runs: switched takes each run's stimulus and every port in loaded its load."""
+    lines = _head(title, corner, netlist)
+    lines.append(f"V{switched} {switched.lower()} 0 PWL({_pwl(runs[0].points)})")
+    lines += [f"V{pin} {pin.lower()} 0 {_level(level, corner)}" for pin, level in state]
+    lines.append(_instance(cell, pins))
+    lines += [f"CLOAD{index} {port.lower()} 0 {runs[0].load:g}p" for index, port in enumerate(loaded)]
+    lines.append(".control")
+    measures = []
+    for index, item in enumerate(runs):
+        if index:
+            lines += [f"alter cload{number} {item.load:g}p" for number in range(len(loaded))]
+            lines.append(f"alter @v{switched.lower()}[pwl] = [ {_pwl(item.points)} ]")
+        lines.append(f"tran {item.step:.6g}p {item.stop:.6g}n 0 {item.step:.6g}p")
+        for measure, text in item.measures:
+            lines.append(f"meas tran {measure}_{index} {text}")
+            measures.append(f"{measure}_{index}")
+        lines.append("destroy all")
+    lines += ["quit", ".endc", ".end"]
+    return Job(name, "\n".join(lines) + "\n", tuple(measures), tuple(item.windows for item in runs))
+
+
+def split(measured: dict, count: int) -> list:
+    """The measures of a shared deck by run, without the run's index."""
+    found = [{} for _ in range(count)]
+    for name, number in measured.items():
+        measure, index = name.rsplit("_", 1)
+        found[int(index)][measure] = number
+    return found
+
+
+def timing_run(setting: Settings, corner: Corner, arc: Arc, transition: float, load: float,
+               windows: tuple, step: float) -> Run:
+    """Both edges of one arc at one grid point: delays, transitions and energies. The input
+    rises at 0.1 ns and falls one window later; windows in ns and step in ps."""
     ramp = setting.ramp(transition)
-    window = setting.window(transition, load)
-    first, second = 0.1, 0.1 + window
-    stop = second + window
-    step = setting.step(transition, load)
+    first, second = 0.1, 0.1 + windows[0]
+    stop = second + windows[1]
     vdd = corner.vdd
     output, related = arc.output.lower(), arc.related.lower()
     out_first = "rise" if arc.sense == "positive_unate" else "fall"
     out_second = "fall" if out_first == "rise" else "rise"
-    condition = when(state)
-    lines = _head(f"{cell} {arc.related} to {arc.output}{' when ' + condition if condition else ''}, "
-                  f"{transition:g} ns, {load:g} pF, {corner.name}", corner, netlist)
-    lines.append(_two_edges(arc.related, corner, first, ramp, second))
-    lines += [f"V{pin} {pin.lower()} 0 {_level(level, corner)}" for pin, level in state]
-    lines += [_instance(cell, pins), f"CLOAD {output} 0 {load:g}p", f".tran {step:g}p {stop:.6g}n 0 {step:g}p"]
-
     delay, low, high = (setting.delay_threshold * vdd, setting.slew_low * vdd, setting.slew_high * vdd)
-    tail = window / 10
+    measures = []
     for edge, start, end, in_edge, out_edge in (("1", first, second, "rise", out_first),
                                                 ("2", second, stop, "fall", out_second)):
-        lines.append(f".meas tran delay{edge} trig v({related}) val={delay:g} {in_edge}=1 td={start:.6g}n "
-                     f"targ v({output}) val={delay:g} {out_edge}=1 td={start:.6g}n")
+        tail = (end - start) * QUIET_SHARE
         a, b = (low, high) if out_edge == "rise" else (high, low)
-        lines.append(f".meas tran slew{edge} trig v({output}) val={a:g} {out_edge}=1 td={start:.6g}n "
-                     f"targ v({output}) val={b:g} {out_edge}=1 td={start:.6g}n")
-        lines.append(f".meas tran charge{edge} integ i(vdd) from={start:.6g}n to={end:.6g}n")
-        lines.append(f".meas tran quiet{edge} avg i(vdd) from={end - tail:.6g}n to={end:.6g}n")
-        lines.append(f".meas tran input{edge} integ i(v{related}) from={start:.6g}n to={end:.6g}n")
-    lines.append(".end")
-    measures = tuple(f"{kind}{edge}" for edge in "12" for kind in ("delay", "slew", "charge", "quiet", "input"))
-    name = f"{cell}/{corner.name}/{arc.related}{_state_name(state)}_t{transition:g}_c{load:g}"
-    return Job(name, "\n".join(lines) + "\n", measures, (window, window))
+        measures += [
+            (f"delay{edge}", f"trig v({related}) val={delay:g} {in_edge}=1 td={start:.6g}n "
+                             f"targ v({output}) val={delay:g} {out_edge}=1 td={start:.6g}n"),
+            (f"slew{edge}", f"trig v({output}) val={a:g} {out_edge}=1 td={start:.6g}n "
+                            f"targ v({output}) val={b:g} {out_edge}=1 td={start:.6g}n"),
+            (f"charge{edge}", f"integ i(vdd) from={start:.6g}n to={end:.6g}n"),
+            (f"quiet{edge}", f"avg i(vdd) from={end - tail:.6g}n to={end:.6g}n"),
+            (f"input{edge}", f"integ i(v{related}) from={start:.6g}n to={end:.6g}n"),
+        ]
+    return Run(load, _two_edges(corner, first, ramp, second), step, stop, tuple(measures), tuple(windows))
 
 
-def pin_job(cell: str, pins: list, corner: Corner, setting: Settings, pin: str, state: tuple,
-            load: float, netlist: Path) -> Job:
-    """One input pin switched up and down at the reference transition: its charge and the supply's."""
-    transition = setting.reference_transition
-    ramp = setting.ramp(transition)
-    window = setting.window(transition, load)
-    first, second = 0.1, 0.1 + window
-    stop = second + window
-    step = setting.step(transition, load)
-    lines = _head(f"{cell} pin {pin}{' when ' + when(state) if state else ''}, {corner.name}", corner, netlist)
-    lines.append(_two_edges(pin, corner, first, ramp, second))
-    lines += [f"V{side} {side.lower()} 0 {_level(level, corner)}" for side, level in state]
-    outputs = [port for port in pins if port not in ("VDD", "VSS") and port.lower() not in
-               {pin.lower(), *(side.lower() for side, _ in state)}]
-    lines.append(_instance(cell, pins))
-    lines += [f"CLOAD{index} {port.lower()} 0 {load:g}p" for index, port in enumerate(outputs)]
-    lines.append(f".tran {step:g}p {stop:.6g}n 0 {step:g}p")
-    tail = window / 10
-    for edge, start, end in (("1", first, second), ("2", second, stop)):
-        lines.append(f".meas tran charge{edge} integ i(vdd) from={start:.6g}n to={end:.6g}n")
-        lines.append(f".meas tran quiet{edge} avg i(vdd) from={end - tail:.6g}n to={end:.6g}n")
-        lines.append(f".meas tran input{edge} integ i(v{pin.lower()}) from={start:.6g}n to={end:.6g}n")
-    lines.append(".end")
-    measures = tuple(f"{kind}{edge}" for edge in "12" for kind in ("charge", "quiet", "input"))
-    return Job(f"{cell}/{corner.name}/pin_{pin}{_state_name(state)}", "\n".join(lines) + "\n", measures, (window, window))
+@dataclass(frozen=True)
+class Row:
+    """One arc in one side state at one input transition, over every load of the grid.
+
+    The row is run twice, each time in one ngspice process: a probe with long windows and a
+    coarse step finds the delays and output edges at every load, and the runs that count are
+    scaled to them. A load whose probe already meets its scaled step and windows keeps the probe."""
+    cell: str
+    pins: tuple
+    corner: Corner
+    setting: Settings
+    arc: Arc
+    state: tuple
+    transition: float  # ns
+    loads: tuple  # pF
+    netlist: Path
+
+    @property
+    def name(self) -> str:
+        return f"{self.cell}/{self.corner.name}/{self.arc.related}{_state_name(self.state)}_t{self.transition:g}"
+
+    def deck(self, runs: list, name: str) -> Job:
+        condition = when(self.state)
+        title = (f"{self.cell} {self.arc.related} to {self.arc.output}{' when ' + condition if condition else ''}, "
+                 f"{self.transition:g} ns, {', '.join(f'{run.load:g}' for run in runs)} pF, {self.corner.name}")
+        return shared_deck(name, title, self.corner, self.netlist, self.cell, list(self.pins), self.arc.related,
+                           self.state, [self.arc.output], runs)
+
+    def probe_run(self, load: float) -> Run:
+        window = self.setting.probe_window(self.transition, load)
+        return timing_run(self.setting, self.corner, self.arc, self.transition, load, (window, window),
+                          self.setting.probe_step(self.transition, load))
+
+    def probe(self) -> Job:
+        return self.deck([self.probe_run(load) for load in self.loads], f"{self.name}/probe")
+
+    def scaled_run(self, load: float, probed: dict) -> Run | None:
+        """The run scaled to what the probe found at one load, or None where the probe's own step
+        and windows already meet it."""
+        setting = self.setting
+        slews = [probed[f"slew{edge}"] * 1e9 for edge in "12"]
+        windows = tuple(setting.window(self.transition, probed[f"delay{edge}"] * 1e9, slew)
+                        for edge, slew in zip("12", slews))
+        step = setting.step(slews)
+        probe = self.probe_run(load)
+        if probe.step <= step and all(long >= short for long, short in zip(probe.windows, windows)):
+            return None
+        return timing_run(setting, self.corner, self.arc, self.transition, load, windows, step)
+
+    def execute(self, root: Path, init: str, ngspice: str = "ngspice") -> list:
+        """(measures, windows) at every load, from the run that counts."""
+        probes = [self.probe_run(load) for load in self.loads]
+        probed = split(run(self.probe(), root, init, ngspice), len(self.loads))
+        scaled = [self.scaled_run(load, found) for load, found in zip(self.loads, probed)]
+        results = [(found, item.windows) for found, item in zip(probed, probes)]
+        again = [index for index, item in enumerate(scaled) if item is not None]
+        if again:
+            finals = split(run(self.deck([scaled[index] for index in again], self.name), root, init, ngspice), len(again))
+            for index, found in zip(again, finals):
+                results[index] = (found, scaled[index].windows)
+        return results
+
+
+@dataclass(frozen=True)
+class PinRow:
+    """One input pin switched up and down at several transitions, the other inputs held in one
+    state and every output loaded: its charge and the supply's, in one ngspice process."""
+    cell: str
+    pins: tuple
+    corner: Corner
+    setting: Settings
+    pin: str
+    state: tuple
+    transitions: tuple  # ns
+    load: float  # pF on every output
+    netlist: Path
+
+    def job(self) -> Job:
+        setting = self.setting
+        runs = []
+        for transition in self.transitions:
+            ramp = setting.ramp(transition)
+            window = setting.probe_window(transition, self.load)
+            first, second = 0.1, 0.1 + window
+            stop = second + window
+            tail = window * QUIET_SHARE
+            measures = []
+            for edge, start, end in (("1", first, second), ("2", second, stop)):
+                measures += [(f"charge{edge}", f"integ i(vdd) from={start:.6g}n to={end:.6g}n"),
+                             (f"quiet{edge}", f"avg i(vdd) from={end - tail:.6g}n to={end:.6g}n"),
+                             (f"input{edge}", f"integ i(v{self.pin.lower()}) from={start:.6g}n to={end:.6g}n")]
+            runs.append(Run(self.load, _two_edges(self.corner, first, ramp, second),
+                            setting.clamp(1000 * ramp / setting.steps_per_edge), stop, tuple(measures), (window, window)))
+        held = {self.pin.lower(), *(side.lower() for side, _ in self.state)}
+        outputs = [port for port in self.pins if port not in ("VDD", "VSS") and port.lower() not in held]
+        name = f"{self.cell}/{self.corner.name}/pin_{self.pin}{_state_name(self.state)}"
+        title = (f"{self.cell} pin {self.pin}{' when ' + when(self.state) if self.state else ''}, "
+                 f"{', '.join(f'{transition:g}' for transition in self.transitions)} ns, {self.corner.name}")
+        return shared_deck(name, title, self.corner, self.netlist, self.cell, list(self.pins), self.pin,
+                           self.state, outputs, runs)
+
+    def execute(self, root: Path, init: str, ngspice: str = "ngspice") -> list:
+        job = self.job()
+        return list(zip(split(run(job, root, init, ngspice), len(self.transitions)), job.windows))
 
 
 def leakage_job(cell: str, pins: list, corner: Corner, setting: Settings, state: tuple, netlist: Path) -> Job:
@@ -380,45 +532,61 @@ def parse_output(stdout: str, stderr: str, code: int, job: Job, deck) -> dict:
     return found
 
 
-def run_all(jobs: list, root: Path, workers: int, ngspice: str = "ngspice") -> list:
-    """Results of every job in order, from a pool of workers; the first failure in job order stops it."""
+def execute(task, root: Path, init: str, ngspice: str = "ngspice"):
+    """What a task gives: a row's list of (measures, windows), a plain job's measures."""
+    if isinstance(task, Job):
+        return run(task, root, init, ngspice)
+    return task.execute(root, init, ngspice)
+
+
+def run_all(tasks: list, root: Path, workers: int, ngspice: str = "ngspice") -> list:
+    """Results of every task in order, from a pool of workers; the first failure in task order
+    stops it, and so does an interrupt, after the runs under way."""
     init = spiceinit()
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run, job, root, init, ngspice) for job in jobs]
+        futures = [pool.submit(execute, task, root, init, ngspice) for task in tasks]
         results = []
-        for future in futures:
-            try:
+        try:
+            for future in futures:
                 results.append(future.result())
-            except CharacteriseError:
-                for other in futures:
-                    other.cancel()
-                raise
+        except BaseException:
+            for other in futures:
+                other.cancel()
+            raise
     return results
+
+
+def workers() -> int:
+    """ngspice runs at once: the cores that this process may use, not the machine's."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
 
 
 # FIGURES
 
-def energies(measured: dict, job: Job, corner: Corner) -> tuple:
+def energies(measured: dict, windows: tuple, corner: Corner) -> tuple:
     """Internal energy of both edges of a run, pJ.
 
     The supply's energy over each edge's window, less the leakage of the state that the
     edge ends in, taken from the window's quiet tail.
     """
     found = []
-    for edge, window in zip("12", job.windows):
+    for edge, window in zip("12", windows):
         drawn = -measured[f"charge{edge}"]  # C from VDD
         leak = -measured[f"quiet{edge}"] * window * 1e-9
         found.append(corner.vdd * (drawn - leak) * 1e12)
     return tuple(found)
 
 
-def edge_figures(measured: dict, job: Job, corner: Corner, load: float, sense: str) -> dict:
+def edge_figures(measured: dict, windows: tuple, corner: Corner, load: float, sense: str) -> dict:
     """Delay and transition in ns and internal energy in pJ of both output edges, by output edge.
 
     On the output's rise the load's C V^2 comes from VDD too and is taken off.
     """
     figures = {}
-    for edge, energy in zip("12", energies(measured, job, corner)):
+    for edge, energy in zip("12", energies(measured, windows, corner)):
         rising = (sense == "positive_unate") == (edge == "1")
         name = "rise" if rising else "fall"
         figures[f"delay_{name}"] = measured[f"delay{edge}"] * 1e9
@@ -476,17 +644,17 @@ def area(lef: str, cell: str) -> float:
 
 @dataclass
 class Plan:
-    """The jobs of one cell at one corner, and where each result goes."""
+    """The runs of one cell at one corner, and where each result goes."""
     cell: object
     corner: Corner
     area: float
     pins: list
     arcs: list
-    timing: list  # (arc, state, i, j, job)
-    inputs: list  # (pin, state, job)
+    timing: list  # (arc, state, i, row), i the transition's index
+    inputs: list  # (pin, state, indices, row), indices those of the row's transitions
     leakage: list  # (state, job)
 
-    def jobs(self) -> list:
+    def tasks(self) -> list:
         return ([entry[-1] for entry in self.timing] + [entry[-1] for entry in self.inputs]
                 + [entry[-1] for entry in self.leakage])
 
@@ -501,31 +669,43 @@ def plan(cell, corner: Corner, setting: Settings, netlist: Path, lef: Path) -> P
     expected = [*cell.outputs, *cell.inputs, "VDD", "VSS"]
     if sorted(pins) != sorted(expected):
         raise CharacteriseError(f"the extracted netlist of {cell.name} has ports {' '.join(pins)}, not {' '.join(expected)}")
+    if setting.reference_transition not in setting.transitions:
+        raise CharacteriseError(f"the reference transition {setting.reference_transition:g} ns is not in the grid")
     units = drive_units(cell)
+    loads = loads_of(setting, units)
     found = arcs(cell)
+    related = {arc.related for arc in found}
     timing = []
     for arc in found:
         for state in arc.states:
             for i, transition in enumerate(setting.transitions):
-                for j, load in enumerate(setting.loads):
-                    job = timing_job(cell.name, pins, corner, setting, arc, state, transition, load * units, netlist)
-                    timing.append((arc, state, i, j, job))
+                timing.append((arc, state, i, Row(cell.name, tuple(pins), corner, setting, arc, state, transition,
+                                                  loads, netlist)))
+
+    # A side pin gets its energy at every transition. A pin that drives an arc, whose energy
+    # is the arc's, gets only its capacitance at the reference transition.
     inputs = []
+    reference = setting.transitions.index(setting.reference_transition)
     for pin in cell.inputs:
         sides = [side for side in cell.inputs if side != pin]
+        indices = (reference,) if pin in related else tuple(range(len(setting.transitions)))
         for levels in itertools.product((0, 1), repeat=len(sides)):
             state = tuple(zip(sides, levels))
-            job = pin_job(cell.name, pins, corner, setting, pin, state, setting.reference_load * units, netlist)
-            inputs.append((pin, state, job))
+            row = PinRow(cell.name, tuple(pins), corner, setting, pin, state,
+                         tuple(setting.transitions[i] for i in indices), setting.reference_load * units, netlist)
+            inputs.append((pin, state, indices, row))
     leakage = [(state, leakage_job(cell.name, pins, corner, setting, state, netlist)) for state in vectors(cell)]
     return Plan(cell, corner, area(lef_text, cell.name), pins, found, timing, inputs, leakage)
 
 
 def assemble(item: Plan, results: list, setting: Settings) -> dict:
-    """The figures of one cell at one corner, as the Liberty template takes them."""
+    """The figures of one cell at one corner, as the Liberty template takes them; results holds
+    what every task of the plan gave, in order."""
     cell, corner = item.cell, item.corner
     units = drive_units(cell)
-    by_job = dict(zip((job.name for job in item.jobs()), results))
+    timing_results = results[:len(item.timing)]
+    input_results = results[len(item.timing):len(item.timing) + len(item.inputs)]
+    leakage_results = results[len(item.timing) + len(item.inputs):]
     output, tree = function(cell)
     related = {arc.related for arc in item.arcs}
 
@@ -533,56 +713,67 @@ def assemble(item: Plan, results: list, setting: Settings) -> dict:
     timings, powers = [], []
     for arc in item.arcs:
         tables = {}
-        for entry_arc, state, i, j, job in item.timing:
+        for (entry_arc, state, i, _), row in zip(item.timing, timing_results):
             if entry_arc != arc:
                 continue
             grid = tables.setdefault(state, [[None] * len(setting.loads) for _ in setting.transitions])
-            grid[i][j] = edge_figures(by_job[job.name], job, corner, setting.loads[j] * units, arc.sense)
-        groups = [(when(state), tables[state]) for state in arc.states]
+            for j, (measured, windows) in enumerate(row):
+                grid[i][j] = edge_figures(measured, windows, corner, setting.loads[j] * units, arc.sense)
+        groups = [(state, tables[state]) for state in arc.states]
         if len(arc.states) > 1:
-            groups.append(("", worst(tables)))
-        for condition, grid in groups:
-            timings.append({"related": arc.related, "sense": arc.sense, "when": condition,
+            groups.append(((), worst(tables)))
+        for state, grid in groups:
+            timings.append({"related": arc.related, "sense": arc.sense, "when": when(state),
+                            "sdf_cond": sdf_condition(state),
                             **{name: _table(grid, key) for name, key in (
                                 ("cell_rise", "delay_rise"), ("rise_transition", "slew_rise"),
                                 ("cell_fall", "delay_fall"), ("fall_transition", "slew_fall"))}})
-            powers.append({"related": arc.related, "when": condition,
+            powers.append({"related": arc.related, "when": when(state),
                            "rise_power": _table(grid, "energy_rise"), "fall_power": _table(grid, "energy_fall")})
 
     # INPUT PINS
+    reference = setting.transitions.index(setting.reference_transition)
     pins = []
     for pin in cell.inputs:
-        rises, falls, energies_of_pin = [], [], []
-        for entry_pin, state, job in item.inputs:
+        rises, falls, tables_of_pin = [], [], []
+        for (entry_pin, state, indices, entry), row in zip(item.inputs, input_results):
             if entry_pin != pin:
                 continue
-            measured = by_job[job.name]
+            measured, windows = row[indices.index(reference)]
             rise, fall = capacitance(measured, corner)
             if rise <= 0 or fall <= 0:
-                raise CharacteriseError(f"{job.name}: pin {pin} takes no charge ({rise:.4g} pF, {fall:.4g} pF)")
+                raise CharacteriseError(f"{entry.job().name}: pin {pin} takes no charge ({rise:.4g} pF, {fall:.4g} pF)")
             rises.append(rise)
             falls.append(fall)
             if pin not in related:
-                energy_rise, energy_fall = energies(measured, job, corner)
-                energies_of_pin.append({"when": when(state), "rise": energy_rise, "fall": energy_fall})
+                edges = [energies(measured, windows, corner) for measured, windows in row]
+                tables_of_pin.append({"when": when(state), "rise_power": [edge[0] for edge in edges],
+                                      "fall_power": [edge[1] for edge in edges]})
+        if len(tables_of_pin) > 1:
+            tables_of_pin.append({"when": "", **{kind: [max(values) for values in zip(
+                *(entry[kind] for entry in tables_of_pin))] for kind in ("rise_power", "fall_power")}})
         rise, fall = max(rises), max(falls)
         pins.append({"name": pin, "capacitance": (rise + fall) / 2, "rise_capacitance": rise,
-                     "fall_capacitance": fall, "max_transition": setting.transitions[-1], "powers": energies_of_pin})
+                     "fall_capacitance": fall, "max_transition": setting.transitions[-1], "powers": tables_of_pin})
 
     # LEAKAGE
-    leakages = []
-    for state, job in item.leakage:
-        leakages.append({"when": when(state), "value": leakage(by_job[job.name], corner)})
+    leakages = [{"when": when(state), "value": leakage(measured, corner)}
+                for (state, _), measured in zip(item.leakage, leakage_results)]
     return {
         "name": cell.name,
+        "footprint": cell.footprint,
         "area": item.area,
         "leakage": sum(entry["value"] for entry in leakages) / len(leakages),
         "leakages": leakages,
         "inputs": pins,
         "output": {"name": output, "function": function_text(tree),
-                   "max_capacitance": setting.loads[-1] * units, "loads": [load * units for load in setting.loads],
+                   "max_capacitance": setting.loads[-1] * units, "loads": list(loads_of(setting, units)),
                    "timings": timings, "powers": powers},
     }
+
+
+def loads_of(setting: Settings, units: int) -> tuple:
+    return tuple(load * units for load in setting.loads)
 
 
 def _table(grid, key) -> list:
@@ -595,11 +786,11 @@ def characterise(cells: list, corner_list: list, setting: Settings, extracted: P
     extracted, runs = extracted.resolve(), runs.resolve()
     plans = [plan(cell, corner, setting, extracted / f"{cell.name}.spice", lefs / f"{cell.name}.lef")
              for corner in corner_list for cell in cells]
-    jobs = [job for item in plans for job in item.jobs()]
-    results = run_all(jobs, runs, workers, ngspice)
+    tasks = [task for item in plans for task in item.tasks()]
+    results = run_all(tasks, runs, workers, ngspice)
     found, position = {}, 0
     for item in plans:
-        count = len(item.jobs())
+        count = len(item.tasks())
         found.setdefault(item.corner.name, []).append(assemble(item, results[position:position + count], setting))
         position += count
     return found

@@ -235,7 +235,7 @@ def cmd_lib(args) -> int:
         setting = characterise.settings(Path(args.settings))
         defaults = build.defaults(rule_table.load(args.rules))
         cells = [cellsource.load(Path(args.sources) / f"{name}.toml", defaults) for name in args.cells]
-        workers = args.jobs or os.cpu_count() or 1
+        workers = args.jobs or characterise.workers()
         found = characterise.characterise(cells, corner_list, setting, Path(args.extracted), Path(args.lef),
                                           Path(args.runs), workers)
         command = f"boltcell lib {' '.join(args.cells)}"
@@ -270,7 +270,7 @@ def cmd_verilog(args) -> int:
         views.stage(target, text)
         views.commit(target)
     except (StepError, characterise.CharacteriseError, CellSourceError, ExpressionError, rule_table.RuleError,
-            liberty.LibertyError, verilog.VerilogError) as error:
+            liberty.LibertyError) as error:
         return _fail(f"{args.cell}: {error}")
     except OSError as error:
         return _fail(f"cannot write the Verilog of {args.cell} ({_reason(error)})")
@@ -292,6 +292,16 @@ def cmd_block(args) -> int:
     for corner, (setup, hold) in slack.items():
         print(f"{corner}: setup slack {setup:.3f} ns, hold slack {hold:.3f} ns")
     return 0
+
+
+def _count(text: str) -> int:
+    try:
+        value = int(text)
+    except ValueError:
+        value = 0
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a positive whole number")
+    return value
 
 
 def main(argv=None) -> int:
@@ -319,7 +329,8 @@ def main(argv=None) -> int:
     lib.add_argument("--lef", default="build/lef")
     lib.add_argument("--runs", default="build/characterise")
     lib.add_argument("--out", default="build/lib")
-    lib.add_argument("--jobs", type=int, default=0, help="ngspice runs at once, the number of cores by default")
+    lib.add_argument("--jobs", type=_count, default=0,
+                     help="ngspice runs at once, by default the cores that the process may use")
     lib.set_defaults(run=cmd_lib)
     model = commands.add_parser("verilog", help="Verilog model of one cell with specify delays from a Liberty")
     model.add_argument("cell")

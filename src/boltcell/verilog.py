@@ -1,28 +1,11 @@
 from __future__ import annotations
 
-from bisect import bisect_left
-
 from . import characterise, liberty
 
 
-class VerilogError(ValueError):
-    pass
-
-
-def entry(found: liberty.Table, setting) -> tuple:
-    """Indices of the table entry that specify delays take: the reference transition, and the
-    least load of the index that is at least the reference load."""
-    if setting.reference_transition not in found.index_1:
-        raise VerilogError(f"the reference transition {setting.reference_transition:g} ns is not in the table's index_1")
-    i = found.index_1.index(setting.reference_transition)
-    j = bisect_left(found.index_2, setting.reference_load)
-    if j == len(found.index_2):
-        raise VerilogError(f"the reference load {setting.reference_load:g} pF is past the table's index_2")
-    return i, j
-
-
-def _condition(state: str) -> str:
-    return " && ".join(f"!{term[1:]}" if term.startswith("!") else term for term in state.split("&"))
+def reference(setting, units: int) -> tuple:
+    """Input transition in ns and load in pF at which the specify delays are read."""
+    return setting.reference_transition, setting.reference_load * units
 
 
 def write(cell, library: liberty.Group, setting, lib_name: str, source: str) -> str:
@@ -40,19 +23,17 @@ def write(cell, library: liberty.Group, setting, lib_name: str, source: str) -> 
         "",
         "  specify",
     ]
+    transition, load = reference(setting, characterise.drive_units(cell))
+    where = f"cell_rise and cell_fall at {transition:g} ns, {load:g} pF"
     for arc in characterise.arcs(cell):
-        states = [characterise.when(state) for state in arc.states]
-        conditions = [state for state in states if state] + ([""] if len(states) > 1 or states == [""] else [])
-        for condition in conditions:
-            tables = liberty.arc_tables(library, cell.name, output, arc.related, condition)
-            i, j = entry(tables["cell_rise"], setting)
-            rise, fall = tables["cell_rise"].values[i][j], tables["cell_fall"].values[i][j]
-            where = (f"cell_rise and cell_fall at {tables['cell_rise'].index_1[i]:g} ns, "
-                     f"{tables['cell_rise'].index_2[j]:g} pF")
-            if not condition:
-                prefix = "ifnone " if len(states) > 1 else ""
+        states = [state for state in arc.states if state] + ([()] if len(arc.states) > 1 or arc.states == ((),) else [])
+        for state in states:
+            tables = liberty.arc_tables(library, cell.name, output, arc.related, characterise.when(state))
+            rise, fall = tables["cell_rise"].at(transition, load), tables["cell_fall"].at(transition, load)
+            if state:
+                prefix = f"if ({characterise.sdf_condition(state)}) "
             else:
-                prefix = f"if ({_condition(condition)}) "
-            lines.append(f"    {prefix}({arc.related} => {output}) = ({rise:.4f}, {fall:.4f});  // {where}")
+                prefix = "ifnone " if len(arc.states) > 1 else ""
+            lines.append(f"    {prefix}({arc.related} => {output}) = ({rise:.5f}, {fall:.5f});  // {where}")
     lines += ["  endspecify", "endmodule", "`endcelldefine"]
     return "\n".join(lines) + "\n"

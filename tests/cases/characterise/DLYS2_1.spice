@@ -1,4 +1,4 @@
-* Ports and devices of DLYS2_1, for runs of a stand-in ngspice that simulates nothing
+* Ports and devices of DLYS2_1 without parasitics, for the stand-in ngspice runs and the worker-count test
 .subckt DLYS2_1 X A VDD VSS
 XMN0 D1 A D1_n0 VSS sg13_lv_nmos w=150.00n l=130.00n ng=1 m=1
 XMN1 D1_n0 A VSS VSS sg13_lv_nmos w=150.00n l=130.00n ng=1 m=1
