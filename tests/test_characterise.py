@@ -208,10 +208,11 @@ def probed(delay, slew):
 
 def test_scaled_run_of_a_fast_edge_and_a_slow_one():
     item = row("DLYS2_1", TYP, 0.0186, ())
-    # a 20 ps edge needs a 1 ps step, finer than the probe's 10.5 ps: a run of its own
+    # a 20 ps edge needs a 1 ps step, finer than the probe's 10.5 ps: a run of its own, whose
+    # fall keeps the probe's spacing of 2.102 ns after the rise
     fast = item.scaled_run(0.001, probed(0.075, 0.02))
     assert fast.step == pytest.approx(1.0)
-    assert fast.windows == (pytest.approx((0.0155 + 0.075 + 0.1 + 0.1) / 0.9),) * 2
+    assert fast.windows == (pytest.approx(0.062 + 2 + 0.04), pytest.approx((0.0155 + 0.075 + 0.1 + 0.1) / 0.9))
     # a 1.2 ns edge at 0.3 pF takes a 60 ps step, and the probe's own is 50 ps, so the probe stands
     assert item.scaled_run(0.3, probed(0.56, 1.2)) is None
     # a window longer than the probe's makes a run of its own too
@@ -262,6 +263,13 @@ def test_output_with_every_measure_is_read():
     assert found == {"delay1": 1.7e-10, "slew1": 4e-11}
 
 
+def test_gmin_stepping_given_up_before_source_stepping_passes():
+    stderr = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin "
+              "stepping\nWarning: True gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\n")
+    found = characterise.parse_output("delay1 = 1e-10\nslew1 = 4e-11\n", stderr, 0, JOB, "deck.sp")
+    assert found == {"delay1": 1e-10, "slew1": 4e-11}
+
+
 @pytest.mark.parametrize("stdout, stderr, code, problem", [
     ("delay1 = 1e-10\n", "", 0, "measure slew1 was not printed"),
     ("delay1 = 1e-10\nslew1 = abc\n", "", 0, "slew1 is not a number"),
@@ -269,6 +277,8 @@ def test_output_with_every_measure_is_read():
     ("delay1 = 1e-10\nslew1 = 4e-11\n", "", 1, "exit 1"),
     ("delay1 = 1e-10\nslew1 = 4e-11\n", "Error: measure slew2 failed!\n", 0, "Error: measure"),
     ("delay1 = 1e-10\nslew1 = 4e-11\nTimestep too small\n", "", 0, "Timestep too small"),
+    ("delay1 = 1e-10\nslew1 = 4e-11\n", "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n",
+     0, "source stepping failed"),
 ])
 def test_garbled_or_failed_output_fails_naming_the_deck(stdout, stderr, code, problem):
     with pytest.raises(CharacteriseError, match=f"deck.sp: .*{problem}"):

@@ -20,6 +20,9 @@ RUN_TIMEOUT = 600  # s, a guard against a hung ngspice; the longest point takes 
 QUIET_SHARE = 0.1  # end of each edge's window over which the supply current is taken as leakage
 PAIR = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 TROUBLE = re.compile(r"error|failed|too small|aborted|interrupted|unable to open|unknown model", re.IGNORECASE)
+# The operating point of an edge that starts high has floating inner stack nodes, and ngspice
+# may then give up gmin stepping before source stepping finds it. Any other failure stands.
+HOMOTOPY = ("Warning: Dynamic gmin stepping failed", "Warning: True gmin stepping failed")
 
 
 class CharacteriseError(RuntimeError):
@@ -324,7 +327,7 @@ def split(measured: dict, count: int) -> list:
 def timing_run(setting: Settings, corner: Corner, arc: Arc, transition: float, load: float,
                windows: tuple, step: float) -> Run:
     """Both edges of one arc at one grid point: delays, transitions and energies. The input
-    rises at 0.1 ns and falls one window later; windows in ns and step in ps."""
+    rises at 0.1 ns from the operating point and falls one window later; windows in ns and step in ps."""
     ramp = setting.ramp(transition)
     first, second = 0.1, 0.1 + windows[0]
     stop = second + windows[1]
@@ -356,7 +359,9 @@ class Row:
 
     The row is run twice, each time in one ngspice process: a probe with long windows and a
     coarse step finds the delays and output edges at every load, and the runs that count are
-    scaled to them. A load whose probe already meets its scaled step and windows keeps the probe."""
+    scaled to them. The fall always follows the rise by the probe's window, because the floating
+    inner nodes of a stack remember the rise and the fall depends on how long ago it was. A load
+    whose probe already meets its scaled step and second window keeps the probe."""
     cell: str
     pins: tuple
     corner: Corner
@@ -388,16 +393,16 @@ class Row:
 
     def scaled_run(self, load: float, probed: dict) -> Run | None:
         """The run scaled to what the probe found at one load, or None where the probe's own step
-        and windows already meet it."""
+        and second window already meet it."""
         setting = self.setting
         slews = [probed[f"slew{edge}"] * 1e9 for edge in "12"]
-        windows = tuple(setting.window(self.transition, probed[f"delay{edge}"] * 1e9, slew)
-                        for edge, slew in zip("12", slews))
+        spacing = setting.probe_window(self.transition, load)
+        window = setting.window(self.transition, probed["delay2"] * 1e9, slews[1])
         step = setting.step(slews)
         probe = self.probe_run(load)
-        if probe.step <= step and all(long >= short for long, short in zip(probe.windows, windows)):
+        if probe.step <= step and probe.windows[1] >= window:
             return None
-        return timing_run(setting, self.corner, self.arc, self.transition, load, windows, step)
+        return timing_run(setting, self.corner, self.arc, self.transition, load, (spacing, window), step)
 
     def execute(self, root: Path, init: str, ngspice: str = "ngspice") -> list:
         """(measures, windows) at every load, from the run that counts."""
@@ -512,7 +517,8 @@ def run(job: Job, root: Path, init: str, ngspice: str = "ngspice") -> dict:
 def parse_output(stdout: str, stderr: str, code: int, job: Job, deck) -> dict:
     if code:
         raise CharacteriseError(f"{deck}: ngspice ended with exit {code}")
-    trouble = [line.strip() for line in (stdout + stderr).splitlines() if TROUBLE.search(line)]
+    trouble = [line.strip() for line in (stdout + stderr).splitlines()
+               if TROUBLE.search(line) and line.strip() not in HOMOTOPY]
     if trouble:
         raise CharacteriseError(f"{deck}: {trouble[0]}")
     found = {}
