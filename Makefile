@@ -80,19 +80,31 @@ views: cells lib
 # DEMONSTRATION BLOCK
 # ORFS runs with every file of its own under build/block/work, on 2 cores. Its Python scripts
 # need PyYAML, which .venv lacks, so PYTHON_EXE and PYTHONPATH are taken out of its environment.
+# ORFS stops after synthesis first, so a netlist with cells of ours that holdfix.v does not
+# instantiate fails before placement.
 BLOCK_RESULTS := build/block/work/results/ihp-sg13g2/holdfix/base
+BLOCK_LOGS := build/block/work/logs/ihp-sg13g2/holdfix/base
 BLOCK_INPUTS := $(wildcard block/*) $(foreach cell,$(CELLS),build/gds/$(cell).gds build/lef/$(cell).lef) $(LIBS:build/%=%)
+HOLD_CELLS := $(filter DLYS% HOLD%,$(CELLS))
+PDLY_CELLS := $(filter PDLY%,$(CELLS))
+ORFS_ARGUMENTS := --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk BOLT_ROOT=$(CURDIR) \
+  NUM_CORES=2
 
 block: build/block/6_final.odb
 	@grep -h "_ns \|_um2 " build/block/sta.log build/block/final.txt
+	@$(PYTHON) -m boltcell.cli hold build/block/4_1_cts.log --buffers $(HOLD_CELLS) --not-buffers $(PDLY_CELLS)
 
 build/block/6_final.odb build/block/6_final.gds build/block/6_final.v build/block/6_final.spef &: $(BLOCK_INPUTS) build/.packages
 	rm -rf build/block/work && mkdir -p build/block
 	envsubst '$$FLOW_HOME' < block/synth.ys | yosys -q -l build/block/synth.log -s /dev/stdin
-	env -u PYTHON_EXE -u PYTHONPATH $(MAKE) --no-print-directory -C $(FLOW_HOME) \
-	  DESIGN_CONFIG=$(CURDIR)/block/config.mk BOLT_ROOT=$(CURDIR) NUM_CORES=2 > build/block/flow.log 2>&1 \
+	env -u PYTHON_EXE -u PYTHONPATH $(MAKE) $(ORFS_ARGUMENTS) synth > build/block/flow.log 2>&1 \
 	  || { tail -n 30 build/block/flow.log; exit 1; }
-	cp $(foreach view,odb gds v spef,$(BLOCK_RESULTS)/6_final.$(view)) build/block/
+	cp $(BLOCK_RESULTS)/1_2_yosys.v $(BLOCK_LOGS)/1_2_yosys.log build/block/
+	$(PYTHON) -m boltcell.cli netlist build/block/holdfix_rtl.v build/block/1_2_yosys.v \
+	  --synth-log build/block/1_2_yosys.log --cells $(CELLS)
+	env -u PYTHON_EXE -u PYTHONPATH $(MAKE) $(ORFS_ARGUMENTS) >> build/block/flow.log 2>&1 \
+	  || { tail -n 30 build/block/flow.log; exit 1; }
+	cp $(foreach view,odb gds v spef,$(BLOCK_RESULTS)/6_final.$(view)) $(BLOCK_LOGS)/4_1_cts.log build/block/
 	openroad -exit -no_init -db build/block/6_final.odb block/report.tcl > build/block/final.txt
 	sta -no_splash -exit block/sta.tcl > build/block/sta.log
 	$(PYTHON) -m boltcell.cli block build/block/final.txt --sta build/block/sta.log --cells $(CELLS)

@@ -98,3 +98,190 @@ def test_block_step_fails_with_one_line(tmp_path, capsys):
     code = cli.main(["block", str(CASES / "report.txt"), "--sta", str(tmp_path / "none.log"), "--cells", *CELLS])
     assert code == 1
     assert capsys.readouterr().err.startswith("boltcell: block: cannot read")
+
+
+# SYNTHESISED NETLIST
+RTL = (CASES / "rtl.v").read_text()
+NETLIST = (CASES / "netlist.v").read_text()
+SYNTH_LOG = (CASES / "synth.log").read_text()
+EXTRA = "  DLYS2_1 \\extra_delay  (\n    .A(\\launch[0] ),\n    .X(\\short_d[0] )\n  );\nendmodule"
+LONG_DELAY = "  DLYS4_1 \\lanes[1].long_delay  (\n    .A(\\short_d[1] ),\n    .X(\\long_d[1] )\n  );\n"
+
+
+def compare(netlist=NETLIST, rtl=RTL):
+    return block.compare_netlists(block.read_netlist(rtl, CELLS), block.read_netlist(netlist, CELLS), CELLS)
+
+
+def test_netlist_with_the_instances_of_the_rtl_passes():
+    assert block.read_netlist(NETLIST, CELLS)["instances"]["lanes[1].tap_delay"] == "PDLY2_1"
+    assert compare() == {"DLYS2_1": 2, "DLYS4_1": 2, "PDLY2_1": 2}
+
+
+def test_one_extra_instance_fails():
+    assert NETLIST.count("endmodule") == 1
+    with pytest.raises(BlockError, match=r"has DLYS2_1 extra_delay, which the RTL does not instantiate"):
+        compare(NETLIST.replace("endmodule", EXTRA))
+
+
+def test_one_instance_fewer_fails():
+    assert LONG_DELAY in NETLIST
+    with pytest.raises(BlockError, match=r"lacks DLYS4_1 lanes\[1\].long_delay, which the RTL instantiates"):
+        compare(NETLIST.replace(LONG_DELAY, ""))
+
+
+def test_instance_of_another_cell_fails_both_ways():
+    netlist = NETLIST.replace("DLYS4_1 \\lanes[1].long_delay", "DLYS2_1 \\lanes[1].long_delay")
+    with pytest.raises(BlockError, match=r"has DLYS2_1 lanes\[1\].long_delay, .* and lacks DLYS4_1 lanes\[1\]"):
+        compare(netlist)
+
+
+@pytest.mark.parametrize("count, listed", [
+    (3, "extra_0, DLYS2_1 extra_1, DLYS2_1 extra_2, which"),
+    (4, "extra_0, DLYS2_1 extra_1, DLYS2_1 extra_2 and 1 more, which"),
+])
+def test_three_extra_instances_are_named_and_more_are_counted(count, listed):
+    extra = "".join(EXTRA.replace("extra_delay", f"extra_{index}").removesuffix("endmodule") for index in range(count))
+    with pytest.raises(BlockError, match=f"has DLYS2_1 {listed} the RTL"):
+        compare(NETLIST.replace("endmodule", extra + "endmodule"))
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    ("endmodule\n", "", "0 endmodule lines"),
+    ("endmodule\n", "endmodule\nmodule other(a);\nendmodule\n", "2 module and 2 endmodule lines"),
+    ("module pair(", "module (", "a module line is not read"),
+    ("DLYS2_1 \\lanes[1].short_delay  (", "DLYS2_1 (", "an instance line is not read"),
+    ("DLYS4_1 \\lanes[1].long_delay ", "DLYS4_1 \\lanes[0].long_delay ", r"lanes\[0\].long_delay is declared twice"),
+])
+def test_garbled_netlist_fails(old, new, problem):
+    assert old in NETLIST
+    with pytest.raises(BlockError, match=problem):
+        compare(NETLIST.replace(old, new))
+
+
+def test_empty_netlist_fails():
+    with pytest.raises(BlockError, match="0 module and 0 endmodule lines"):
+        compare("")
+
+
+def test_netlist_of_another_module_fails():
+    with pytest.raises(BlockError, match="the netlist is of module other, the RTL of pair"):
+        compare(NETLIST.replace("module pair(", "module other("))
+
+
+def test_rtl_without_our_cells_fails():
+    rtl = "\n".join(line for line in RTL.splitlines() if not line.lstrip().startswith(tuple(CELLS)))
+    with pytest.raises(BlockError, match="the RTL of pair instantiates none of DLYS2_1"):
+        compare(rtl, rtl)
+
+
+# ABC DONT USE
+def test_abc_ran_with_every_cell_dont_use():
+    patterns = block.read_abc_dont_use(SYNTH_LOG)
+    assert patterns[0] == "PDLY2_1" and patterns[-2:] == ["DLYS2_1", "DLYS4_1"]
+    block.check_kept_off(patterns, CELLS)
+
+
+def test_abc_without_a_hold_cell_fails():
+    patterns = block.read_abc_dont_use(SYNTH_LOG.replace(" -dont_use DLYS4_1", ""))
+    with pytest.raises(BlockError, match="abc ran without -dont_use for DLYS4_1,"):
+        block.check_kept_off(patterns, CELLS)
+
+
+def test_abc_dont_use_takes_globs():
+    log = SYNTH_LOG.replace("-dont_use DLYS2_1 -dont_use DLYS4_1", "-dont_use DLYS?_*")
+    block.check_kept_off(block.read_abc_dont_use(log), CELLS)
+    with pytest.raises(BlockError, match="without -dont_use for DLYS2_1, so"):
+        block.check_kept_off(block.read_abc_dont_use(log.replace("DLYS?_*", "DLYS4_*")), CELLS)
+
+
+@pytest.mark.parametrize("log, problem", [
+    ("", "0 abc commands"),
+    (SYNTH_LOG.replace("abc -script", "abc_new -script"), "0 abc commands"),
+    (SYNTH_LOG + SYNTH_LOG, "2 abc commands"),
+    (SYNTH_LOG.replace(" -constr objects/ihp-sg13g2/pair/base/abc.constr -D 4000", " -dont_use"), "ends in -dont_use"),
+])
+def test_missing_or_garbled_synthesis_log_fails(log, problem):
+    with pytest.raises(BlockError, match=problem):
+        block.read_abc_dont_use(log)
+
+
+def test_netlist_step(tmp_path, capsys):
+    log = tmp_path / "synth.log"
+    log.write_text(SYNTH_LOG)
+    arguments = ["netlist", str(CASES / "rtl.v"), str(CASES / "netlist.v"), "--synth-log", str(log), "--cells", *CELLS]
+    assert cli.main(arguments) == 0
+    assert "netlist: DLYS2_1 2, DLYS4_1 2, PDLY2_1 2, as the RTL instantiates" in capsys.readouterr().out
+    log.write_text(SYNTH_LOG.replace(" -dont_use DLYS2_1", ""))
+    assert cli.main(arguments) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("boltcell: netlist: abc ran without -dont_use for DLYS2_1") and error.count("\n") == 1
+
+
+def test_netlist_step_without_a_netlist_fails(tmp_path, capsys):
+    code = cli.main(["netlist", str(CASES / "rtl.v"), str(tmp_path / "1_2_yosys.v"), "--synth-log",
+                     str(CASES / "synth.log"), "--cells", *CELLS])
+    assert code == 1
+    error = capsys.readouterr().err
+    assert error.startswith("boltcell: netlist: cannot read") and error.count("\n") == 1
+
+
+# RESIZER BUFFERS
+BUFFERS = (CASES / "buffers.txt").read_text()
+DLYS4_ROW = "DLYS4_1                                    2394.7 8.7e-12 1.9e-10 3780 DLYS4   -\n"
+PDLY_ROW = "PDLY2_1                                    2400.0 8.7e-12 1.9e-10 3780 tapsel2 -\n"
+
+
+def test_buffers_and_hold_choice_are_read():
+    report = block.read_buffers(BUFFERS)
+    assert len(report["buffers"]) == len(report["filtered"]) == 10
+    assert report["filtered"]["DLYS2_1"] == "DLYS2"
+    assert report["hold"] == "sg13g2_dlygate4sd3_1"
+    assert block.check_buffers(report, ["DLYS2_1", "DLYS4_1"], ["PDLY2_1"]) == {"DLYS2_1": "DLYS2", "DLYS4_1": "DLYS4"}
+
+
+def test_hold_cell_missing_from_either_table_fails():
+    first, second = BUFFERS.index(DLYS4_ROW), BUFFERS.rindex(DLYS4_ROW)
+    assert first < second
+    for index, count, title in ((first, "that", "buffer report"), (second, "after", "filtered buffer report")):
+        text = BUFFERS[:index] + BUFFERS[index + len(DLYS4_ROW):]
+        text = text.replace(f"There are 10 buffers {count}", f"There are 9 buffers {count}")
+        with pytest.raises(BlockError, match=f"DLYS4_1 is not in the resizer's {title}"):
+            block.check_buffers(block.read_buffers(text), ["DLYS2_1", "DLYS4_1"], ["PDLY2_1"])
+
+
+def test_pdly_listed_as_a_buffer_fails():
+    text = BUFFERS.replace(DLYS4_ROW, DLYS4_ROW + PDLY_ROW).replace("There are 10 buffers", "There are 11 buffers")
+    with pytest.raises(BlockError, match="PDLY2_1 is listed as a buffer"):
+        block.check_buffers(block.read_buffers(text), ["DLYS2_1", "DLYS4_1"], ["PDLY2_1"])
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    (DLYS4_ROW, "", "the Buffer Report lists 9 buffers where it counts 10"),
+    ("2375.2 5.3e-12", "lots 5.3e-12", "a row of the Buffer Report is not read"),
+    ("DLYS2   -\n", "DLYS2\n", "a row of the Buffer Report is not read"),
+    ("There are 10 buffers after", "Some buffers after", "the Filtered Buffer Report gives no count"),
+    ("Filtered Buffer Report:", "Filtered Report:", "0 'Filtered Buffer Report' sections"),
+    ("sg13g2_dlygate4sd3_1 is the buffer chosen", "- is the buffer chosen", "chose no buffer for hold fixing"),
+    ("sg13g2_dlygate4sd3_1 is the buffer chosen", "sg13g2_dlygate4sd3_1 is chosen", "0 hold buffer choices"),
+])
+def test_garbled_buffer_report_fails(old, new, problem):
+    assert old in BUFFERS
+    with pytest.raises(BlockError, match=problem):
+        block.read_buffers(BUFFERS.replace(old, new, 1))
+
+
+def test_empty_or_doubled_buffer_report_fails():
+    with pytest.raises(BlockError, match="0 'Buffer Report' sections"):
+        block.read_buffers("")
+    with pytest.raises(BlockError, match="2 'Buffer Report' sections"):
+        block.read_buffers(BUFFERS + BUFFERS)
+
+
+def test_hold_step(tmp_path, capsys):
+    arguments = ["hold", str(CASES / "buffers.txt"), "--buffers", "DLYS2_1", "DLYS4_1", "--not-buffers", "PDLY2_1"]
+    assert cli.main(arguments) == 0
+    assert "hold: sg13g2_dlygate4sd3_1 is the buffer chosen for hold fixing" in capsys.readouterr().out
+    arguments[1] = str(tmp_path / "4_1_cts.log")
+    assert cli.main(arguments) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("boltcell: hold: cannot read") and error.count("\n") == 1

@@ -57,7 +57,7 @@ def test_defaults_fill_and_stay_unchanged():
 
 def test_footprints_of_the_library():
     # Hold repair takes only buffers whose footprint holds DEL, DLY or dlygate, as the resizer
-    # reads it, with case. PDLY cells have two inputs and are placed by hand.
+    # reads it, with case. PDLY cells have two inputs, so a block instantiates them by name.
     marks = ("DEL", "DLY", "dlygate")
     for path in sorted((ROOT / "cells").glob("*.toml")):
         cell = load(path, DEFAULTS)

@@ -294,6 +294,37 @@ def cmd_block(args) -> int:
     return 0
 
 
+def cmd_netlist(args) -> int:
+    from . import block
+
+    try:
+        rtl = block.read_netlist(_read(Path(args.rtl)), args.cells)
+        netlist = block.read_netlist(_read(Path(args.netlist)), args.cells)
+        counts = block.compare_netlists(rtl, netlist, args.cells)
+        block.check_kept_off(block.read_abc_dont_use(_read(Path(args.synth_log))), args.cells)
+    except (StepError, block.BlockError) as error:
+        return _fail(f"netlist: {error}")
+    print(f"netlist: {', '.join(f'{cell} {count}' for cell, count in counts.items())}, as the RTL instantiates")
+    print(f"netlist: abc ran with -dont_use for {', '.join(args.cells)}")
+    return 0
+
+
+def cmd_hold(args) -> int:
+    from . import block
+
+    try:
+        report = block.read_buffers(_read(Path(args.report)))
+        footprints = block.check_buffers(report, args.buffers, args.not_buffers)
+    except (StepError, block.BlockError) as error:
+        return _fail(f"hold: {error}")
+    listed = ", ".join(f"{cell} (footprint {footprint or 'none'})" for cell, footprint in footprints.items())
+    print(f"hold: {listed} among the resizer's buffers")
+    for cell in args.not_buffers:
+        print(f"hold: {cell} is not a buffer")
+    print(f"hold: {report['hold']} is the buffer chosen for hold fixing")
+    return 0
+
+
 def _count(text: str) -> int:
     try:
         value = int(text)
@@ -346,6 +377,17 @@ def main(argv=None) -> int:
     block.add_argument("--cells", nargs="+", required=True)
     block.add_argument("--corners", nargs="+", default=["slow", "fast"])
     block.set_defaults(run=cmd_block)
+    netlist = commands.add_parser("netlist", help="our cells in a synthesised block against its RTL, and abc's list")
+    netlist.add_argument("rtl", help="the block's RTL as Yosys elaborated it, before mapping")
+    netlist.add_argument("netlist", help="the netlist of ORFS's synthesis")
+    netlist.add_argument("--synth-log", required=True, help="the log of ORFS's synthesis")
+    netlist.add_argument("--cells", nargs="+", required=True)
+    netlist.set_defaults(run=cmd_netlist)
+    hold = commands.add_parser("hold", help="our cells among the resizer's buffers, and its hold choice")
+    hold.add_argument("report", help="what report_buffers -filtered printed")
+    hold.add_argument("--buffers", nargs="+", required=True, help="cells that must be buffers to the resizer")
+    hold.add_argument("--not-buffers", nargs="*", default=[], help="cells that must not be")
+    hold.set_defaults(run=cmd_hold)
     args = parser.parse_args(argv)
     return args.run(args)
 
