@@ -64,7 +64,7 @@ def test_scaled_window_by_hand():
     assert SETTINGS.window(2.5074, 1.0, 0.16) == pytest.approx((2.5074 / 0.6 + 0.1) / 0.9)
 
 
-@pytest.mark.parametrize("slews, step", [((0.08, 0.1), 4.0), ((0.1, 0.08), 4.0), ((0.002, 0.1), 0.2),
+@pytest.mark.parametrize("slews, step", [((0.09, 0.1), 3.0), ((0.1, 0.09), 3.0), ((0.002, 0.1), 0.2),
                                          ((2.0, 3.0), 50.0)])
 def test_scaled_step_follows_the_faster_edge_in_either_order(slews, step):
     assert SETTINGS.step(slews) == pytest.approx(step)
@@ -208,15 +208,15 @@ def probed(delay, slew):
 
 def test_scaled_run_of_a_fast_edge_and_a_slow_one():
     item = row("DLYS2_1", TYP, 0.0186, ())
-    # a 20 ps edge needs a 1 ps step, finer than the probe's 10.5 ps: a run of its own, whose
+    # a 30 ps edge needs a 1 ps step, finer than the probe's 10.5 ps: a run of its own, whose
     # fall keeps the probe's spacing of 2.102 ns after the rise
-    fast = item.scaled_run(0.001, probed(0.075, 0.02))
+    fast = item.scaled_run(0.001, probed(0.075, 0.03))
     assert fast.step == pytest.approx(1.0)
-    assert fast.windows == (pytest.approx(0.062 + 2 + 0.04), pytest.approx((0.0155 + 0.075 + 0.1 + 0.1) / 0.9))
-    # a 1.2 ns edge at 0.3 pF takes a 60 ps step, and the probe's own is 50 ps, so the probe stands
-    assert item.scaled_run(0.3, probed(0.56, 1.2)) is None
+    assert fast.windows == (pytest.approx(0.062 + 2 + 0.04), pytest.approx((0.0155 + 0.075 + 0.15 + 0.1) / 0.9))
+    # a 1.8 ns edge at 0.3 pF takes a 60 ps step, and the probe's own is 50 ps, so the probe stands
+    assert item.scaled_run(0.3, probed(0.56, 1.8)) is None
     # a window longer than the probe's makes a run of its own too
-    assert item.scaled_run(0.3, probed(15.0, 1.5)) is not None
+    assert item.scaled_run(0.3, probed(15.0, 1.8)) is not None
 
 
 def test_pin_deck_switches_the_pin_at_each_transition():
@@ -226,8 +226,8 @@ def test_pin_deck_switches_the_pin_at_each_transition():
     assert job.name == "PDLY2_1/typ_1p20V_25C/pin_S_A0"
     assert "CLOAD0 x 0 0.005p" in job.deck and "VA a 0 0" in job.deck
     assert "meas tran input1_0 integ i(vs)" in job.deck and "meas tran input2_6 integ i(vs)" in job.deck
-    # the step is a 20th of the ramp: 1.55 ps at 0.0186 ns
-    assert "tran 1.55p " in job.deck
+    # the step is a 30th of the ramp: 1.033 ps at 0.0186 ns
+    assert "tran 1.03333p " in job.deck
     assert len(job.windows) == 7
 
 

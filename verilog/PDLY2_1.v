@@ -10,8 +10,8 @@ module PDLY2_1 (X, A, S);
 
   specify
     if (S == 1'b0) (A => X) = (0.10688, 0.12662);  // cell_rise and cell_fall at 0.0966 ns, 0.005 pF
-    if (S == 1'b1) (A => X) = (0.24201, 0.23616);  // cell_rise and cell_fall at 0.0966 ns, 0.005 pF
-    ifnone (A => X) = (0.24201, 0.23616);  // cell_rise and cell_fall at 0.0966 ns, 0.005 pF
+    if (S == 1'b1) (A => X) = (0.24200, 0.23713);  // cell_rise and cell_fall at 0.0966 ns, 0.005 pF
+    ifnone (A => X) = (0.24200, 0.23713);  // cell_rise and cell_fall at 0.0966 ns, 0.005 pF
   endspecify
 endmodule
 `endcelldefine
