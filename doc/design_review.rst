@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by three reviewers who each looked for one kind of failure (ordinary operation, limits and errors, budgets) and reported only faults they could show with a case. A second round followed two measurements of the landed tool, and a third read the landed placement and router beside a probe of 151 bad inputs. The tables keep every finding with the test or run that covers it now, or the open item and the work that will cover it. A second reading of the plan raised three more cases, which follow the tables.
+The plan was reviewed before any design work by three reviewers who each looked for one kind of failure (ordinary operation, limits and errors, budgets) and reported only faults they could show with a case. A second round followed two measurements of the landed tool, a third read the landed placement and router beside a probe of 151 bad inputs, and a fourth read the changed sections on models, density and the block flow with the landed Liberty, Verilog and routed block. The tables keep every finding with the test or run that covers it now, or the open item and the work that will cover it. A second reading of the plan raised three more cases, which follow the tables.
 
 First review
 ------------
@@ -112,6 +112,36 @@ Third review
      - A cell named sg13g2_inv_1 built with exit 0 and wrote a macro of the kit's name, a schematic cut after a build passed the gds step, and an output folder that cannot be written gave a traceback.
      - Names with the kit's prefix are refused, the gds step checks the schematic's end and its devices against the script's, and every file error is one message.
      - tests/test_cellsource.py (kit names in any case, and the names just beside the prefix), tests/test_views.py (the schematic cut after every line, a missing device, a wrong gate, the script's device section), tests/test_steps.py (an --out that is a file or below one, an output folder under /proc, unreadable inputs, blocked folders) and tests/test_build.py (a cut schematic stops ``make cells``).
+
+Fourth review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - id
+     - finding
+     - change to the plan
+     - covered by
+   * - R18
+     - A fragment that put our cells in DONT_USE_CELLS kept them out of hold repair for good. ORFS applies the list again with set_dont_use at global placement, resizing, CTS and global route, and the resizer drops dont_use buffers before its hold repair looks at footprints.
+     - Only the PDLY cells are in DONT_USE_CELLS (block/bolt.mk). The hold cells join the list for ORFS's Yosys target (do-yosys) alone, which gives abc a -dont_use for each, so synthesis maps no logic onto them.
+     - tests/test_hold_choice.py ``test_hold_cells_are_buffers_with_their_footprints`` finds DLYS2_1 and DLYS4_1 among the buffers of report_buffers -filtered with the kit's fast Liberty and ours, and ``test_dont_use_takes_the_hold_cells_out_of_the_buffers`` finds that set_dont_use removes both. ``make block`` runs the netlist step, which fails unless ORFS's synthesised netlist holds exactly the instances of our cells that holdfix.v makes and the abc command of its synthesis log gives -dont_use for every cell of ours, and the hold step, which fails unless report_buffers in the CTS step, after hold repair, lists DLYS2_1 and DLYS4_1 as buffers and not PDLY2_1. tests/test_block.py holds both steps to an extra, a missing and a swapped instance, a missing -dont_use, and missing or garbled inputs. The run of 2026-12-20 (``taskset -c 2,3 make block``) passed both steps with 8 instances of each cell and printed sg13g2_dlygate4sd3_1 as the hold choice.
+   * - R19
+     - ``make lib`` at 7 x 7 for release 1 is about 1900 runs at the landed mean of 2.08 s (4.3 s on the 1 fF row and the 0.0186 ns column, up to 16.2 s), about 29 minutes on 2 cores, which with the other budgets summed to 69 minutes of CI.
+     - Each run's window and step are scaled to the cell's own delay and output edge at that point and held to runs at a 0.2 ps step. Budgets come from measured times, the three central cells at 7 x 7 first, in 6 minutes.
+     - The characteriser runs each row of loads in one ngspice process, first a probe and then runs scaled to each point's delay and output edge (rules/characterise.toml). ``taskset -c 0,1 boltcell lib DLYS2_1 DLYS4_1 PDLY2_1`` took 270 s for 7 x 7 tables at three corners (2026-12-20), and every CI log prints the time of ``make lib``. tests/accuracy.py held every table value on the edges of the grid at typ to runs of the same stimulus at a 0.2 ps step within 0.30 % (384 values, 2026-12-20). tests/test_characterise.py ``test_liberty_does_not_change_with_the_worker_count`` writes one Liberty with one worker and with three and requires the same text.
+   * - R22
+     - The resizer's hold repair takes only buffers whose footprint contains DEL, DLY or dlygate once any buffer has such a footprint. A cell with such a footprint that is not meant for hold repair would join the candidates, and a footprint that repeats a PDLY cell's name contains DLY.
+     - DLY footprints go only on the cells meant for hold repair (DLYS2 on DLYS2_1, DLYS4 on DLYS4_1). DLYL4_1 and the PDLY cells get footprints without DEL, DLY or dlygate (tapsel2 on PDLY2_1).
+     - tests/test_cellsource.py ``test_footprints_of_the_library`` holds every cell source in cells/ to the rule, a footprint with DEL, DLY or dlygate exactly on the DLYS and HOLD cells, and PDLY2_1 to tapsel2. tests/test_hold_choice.py reads DLYS2 and DLYS4 on DLYS2_1 and DLYS4_1 from report_buffers -filtered and finds PDLY2_1 in neither buffer table. DLYL4_1 is not drawn yet and has no cell source, so no test covers it until it joins cells/.
+   * - R23
+     - ``when : "S == 1'b0"`` does not parse in OpenSTA's Liberty reader ("when syntax error"). ``sdf_cond : "!S"`` goes into OpenSTA's SDF as ``(COND !S``, where Icarus stops reading the file, so every cell after PDLY2_1 kept its specify delays.
+     - ``when`` keeps the Liberty form ``!S``. ``sdf_cond`` and the conditions of the Verilog models take ``S == 1'b0``, as the kit writes them.
+     - tests/test_dcalc.py ``test_every_specify_delay_is_the_opensta_delay`` reads the typical Liberty in OpenSTA and holds report_dcalc on every arc to the specify delays within 0.1 ps. tests/test_sdf.py ``test_sdf_holds_the_kits_conditions`` on OpenSTA's SDF, ``test_liberty_form_of_the_condition_stops_icarus``, and ``test_every_edge_comes_at_its_sdf_delay`` with PDLY2_1 first and last in the SDF. signoff's liberty check passed on the committed Liberty and ended in an error on a copy with ``when : "S == 1'b0"`` (2026-12-20). Icarus 12 and 13 read a COND entry but do not apply it, so PDLY2_1 at S = 0 takes the unconditioned IOPATH of the slower code. ``test_early_code_of_pdly2_1_comes_at_its_sdf_delay`` lists those edges in tests/cases/misses.txt and fails an edge at any other delay. The overview "bolt-stack", section Liberty and Verilog, describes this.
+
+R20 (PDLY2_1's late tap against the kit chain of its own area) and R21 (the second edge judged at a grid point of the Liberty) are covered by the hold_area and second_edge benches, which are not built yet. signoff/pending lists both rows.
 
 Second reading of the plan
 --------------------------

@@ -202,21 +202,16 @@ def test_probe_deck_runs_every_load_in_one_process():
     assert len(job.measures) == 7 * 10 and lines[-3:] == ["quit", ".endc", ".end"]
 
 
-def probed(delay, slew):
-    return {"delay1": delay * 1e-9, "slew1": slew * 1e-9, "delay2": delay * 1e-9, "slew2": slew * 1e-9}
-
-
-def test_scaled_run_of_a_fast_edge_and_a_slow_one():
+@pytest.mark.parametrize("first, second", [(0.03, 0.06), (0.06, 0.03)])
+def test_scaled_run_of_a_fast_edge_in_either_order(first, second):
     item = row("DLYS2_1", TYP, 0.0186, ())
-    # a 30 ps edge needs a 1 ps step, finer than the probe's 10.5 ps: a run of its own, whose
-    # fall keeps the probe's spacing of 2.102 ns after the rise
-    fast = item.scaled_run(0.001, probed(0.075, 0.03))
+    # the faster edge of 30 ps sets a 1 ps step, and the fall keeps the probe's spacing of
+    # 2.102 ns after the rise, whatever the edges
+    found = {"delay1": 0.075e-9, "slew1": first * 1e-9, "delay2": 0.075e-9, "slew2": second * 1e-9}
+    fast = item.scaled_run(0.001, found)
     assert fast.step == pytest.approx(1.0)
-    assert fast.windows == (pytest.approx(0.062 + 2 + 0.04), pytest.approx((0.0155 + 0.075 + 0.15 + 0.1) / 0.9))
-    # a 1.8 ns edge at 0.3 pF takes a 60 ps step, and the probe's own is 50 ps, so the probe stands
-    assert item.scaled_run(0.3, probed(0.56, 1.8)) is None
-    # a window longer than the probe's makes a run of its own too
-    assert item.scaled_run(0.3, probed(15.0, 1.8)) is not None
+    assert fast.windows == (pytest.approx(0.062 + 2 + 0.04),
+                            pytest.approx((0.0155 + 0.075 + 5 * second + 0.1) / 0.9))
 
 
 def test_pin_deck_switches_the_pin_at_each_transition():
@@ -263,13 +258,6 @@ def test_output_with_every_measure_is_read():
     assert found == {"delay1": 1.7e-10, "slew1": 4e-11}
 
 
-def test_gmin_stepping_given_up_before_source_stepping_passes():
-    stderr = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin "
-              "stepping\nWarning: True gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\n")
-    found = characterise.parse_output("delay1 = 1e-10\nslew1 = 4e-11\n", stderr, 0, JOB, "deck.sp")
-    assert found == {"delay1": 1e-10, "slew1": 4e-11}
-
-
 @pytest.mark.parametrize("stdout, stderr, code, problem", [
     ("delay1 = 1e-10\n", "", 0, "measure slew1 was not printed"),
     ("delay1 = 1e-10\nslew1 = abc\n", "", 0, "slew1 is not a number"),
@@ -277,8 +265,7 @@ def test_gmin_stepping_given_up_before_source_stepping_passes():
     ("delay1 = 1e-10\nslew1 = 4e-11\n", "", 1, "exit 1"),
     ("delay1 = 1e-10\nslew1 = 4e-11\n", "Error: measure slew2 failed!\n", 0, "Error: measure"),
     ("delay1 = 1e-10\nslew1 = 4e-11\nTimestep too small\n", "", 0, "Timestep too small"),
-    ("delay1 = 1e-10\nslew1 = 4e-11\n", "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n",
-     0, "source stepping failed"),
+    ("delay1 = 1e-10\nslew1 = 4e-11\n", "Warning: Dynamic gmin stepping failed\n", 0, "gmin stepping failed"),
 ])
 def test_garbled_or_failed_output_fails_naming_the_deck(stdout, stderr, code, problem):
     with pytest.raises(CharacteriseError, match=f"deck.sp: .*{problem}"):

@@ -20,9 +20,6 @@ RUN_TIMEOUT = 600  # s, a guard against a hung ngspice; the longest point takes 
 QUIET_SHARE = 0.1  # end of each edge's window over which the supply current is taken as leakage
 PAIR = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 TROUBLE = re.compile(r"error|failed|too small|aborted|interrupted|unable to open|unknown model", re.IGNORECASE)
-# The operating point of an edge that starts high has floating inner stack nodes, and ngspice
-# may then give up gmin stepping before source stepping finds it. Any other failure stands.
-HOMOTOPY = ("Warning: Dynamic gmin stepping failed", "Warning: True gmin stepping failed")
 
 
 class CharacteriseError(RuntimeError):
@@ -360,8 +357,7 @@ class Row:
     The row is run twice, each time in one ngspice process: a probe with long windows and a
     coarse step finds the delays and output edges at every load, and the runs that count are
     scaled to them. The fall always follows the rise by the probe's window, because the floating
-    inner nodes of a stack remember the rise and the fall depends on how long ago it was. A load
-    whose probe already meets its scaled step and second window keeps the probe."""
+    inner nodes of a stack remember the rise and the fall depends on how long ago it was."""
     cell: str
     pins: tuple
     corner: Corner
@@ -391,31 +387,20 @@ class Row:
     def probe(self) -> Job:
         return self.deck([self.probe_run(load) for load in self.loads], f"{self.name}/probe")
 
-    def scaled_run(self, load: float, probed: dict) -> Run | None:
-        """The run scaled to what the probe found at one load, or None where the probe's own step
-        and second window already meet it."""
+    def scaled_run(self, load: float, probed: dict) -> Run:
+        """The run scaled to what the probe found at one load."""
         setting = self.setting
         slews = [probed[f"slew{edge}"] * 1e9 for edge in "12"]
         spacing = setting.probe_window(self.transition, load)
         window = setting.window(self.transition, probed["delay2"] * 1e9, slews[1])
-        step = setting.step(slews)
-        probe = self.probe_run(load)
-        if probe.step <= step and probe.windows[1] >= window:
-            return None
-        return timing_run(setting, self.corner, self.arc, self.transition, load, (spacing, window), step)
+        return timing_run(setting, self.corner, self.arc, self.transition, load, (spacing, window), setting.step(slews))
 
     def execute(self, root: Path, init: str, ngspice: str = "ngspice") -> list:
-        """(measures, windows) at every load, from the run that counts."""
-        probes = [self.probe_run(load) for load in self.loads]
+        """(measures, windows) at every load, from the scaled runs."""
         probed = split(run(self.probe(), root, init, ngspice), len(self.loads))
         scaled = [self.scaled_run(load, found) for load, found in zip(self.loads, probed)]
-        results = [(found, item.windows) for found, item in zip(probed, probes)]
-        again = [index for index, item in enumerate(scaled) if item is not None]
-        if again:
-            finals = split(run(self.deck([scaled[index] for index in again], self.name), root, init, ngspice), len(again))
-            for index, found in zip(again, finals):
-                results[index] = (found, scaled[index].windows)
-        return results
+        finals = split(run(self.deck(scaled, self.name), root, init, ngspice), len(scaled))
+        return [(found, item.windows) for found, item in zip(finals, scaled)]
 
 
 @dataclass(frozen=True)
@@ -517,8 +502,7 @@ def run(job: Job, root: Path, init: str, ngspice: str = "ngspice") -> dict:
 def parse_output(stdout: str, stderr: str, code: int, job: Job, deck) -> dict:
     if code:
         raise CharacteriseError(f"{deck}: ngspice ended with exit {code}")
-    trouble = [line.strip() for line in (stdout + stderr).splitlines()
-               if TROUBLE.search(line) and line.strip() not in HOMOTOPY]
+    trouble = [line.strip() for line in (stdout + stderr).splitlines() if TROUBLE.search(line)]
     if trouble:
         raise CharacteriseError(f"{deck}: {trouble[0]}")
     found = {}

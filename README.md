@@ -146,34 +146,52 @@ Every step of a build stops at a count, never at a time, and a source past a sta
 
 ## Liberty and Verilog
 
-`make lib` characterises every drawn cell at the three corners of the specification and writes build/lib/bolt_CORNER.lib and build/verilog/CELL.v. The netlist is build/extracted/CELL.spice, which `signoff extract` writes, so the tables describe the very netlist that signoff's arcs and logic checks simulate. Each run is one ngspice deck in a folder of its own under build/characterise, with the kit's MOS models of the corner (cornerMOSlv.lib, mos_tt, mos_ss or mos_ff), the kit's compiled PSP models, `.option seed=1` and one thread. The runs go to a pool of as many workers as the machine has cores (`--jobs` sets another count).
+`make lib` characterises every drawn cell at the three corners of the specification and writes build/lib/bolt_CORNER.lib and build/verilog/CELL.v. The netlist is build/extracted/CELL.spice, which `signoff extract` writes, so the tables describe the very netlist that signoff's arcs and logic checks simulate. Every ngspice process has a folder of its own under build/characterise, the kit's MOS models of the corner (cornerMOSlv.lib, mos_tt, mos_ss or mos_ff), the kit's compiled PSP models, `.option seed=1` and one thread. The processes go to a pool of as many workers as the process may use by its CPU affinity (`--jobs` sets another count), so `taskset -c 0,1` gives two.
 
 | item | value |
 |---|---|
-| input transition, ns | 0.0186, 0.0966, 0.3294, 1.263, 2.5074 |
-| load, pF a drive unit | 0.001, 0.0234, 0.0648, 0.18, 0.3 |
+| input transition, ns | 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 |
+| load, pF a drive unit | 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 |
 | thresholds | delay at 50 %, transition from 20 % to 80 %, of VDD |
 | input edge | a straight ramp, 0 to VDD in the transition over 0.6 |
-| window of each edge | twice the ramp, then 2 ns and 40 ns a pF of load |
-| step limit | a 20th of the faster of the ramp and an output edge of 10 ps and 4 ns a pF, held within 1 ps and 50 ps |
+| probe window of each edge | twice the ramp, then 2 ns and 40 ns a pF of load, in at most 200 steps |
+| scaled window of the fall | the ramp, or half the ramp, the delay and five output transitions if that ends later, then 0.1 ns, over 0.9 for the quiet tail |
+| scaled step limit | a 30th of the faster output transition, held within 0.2 ps and 50 ps |
 
-The index values are five of the seven of the kit's own tables, so our tables compare with the kit's point by point, and the largest load is the kit's max_capacitance of a _1 cell. rules/characterise.toml holds these values.
+The index is the kit's own 7 x 7 grid, so our tables compare with the kit's point by point, and the largest load is the kit's max_capacitance of a _1 cell. rules/characterise.toml holds these values, and each is read by its name and type.
 
-- Every arc gets one run for each grid point and each side state, in which the input rises from the operating point and falls one window later. Each run gives the delay and transition of both output edges and their internal energy: the supply's charge over the window times VDD, less the leakage of the state that the edge ends in and, on the output's rise, the load's C V^2.
-- PDLY2_1's arc from A to X has tables `when` S, `when` !S and an unconditioned one, which at each point and edge takes the delay, transition and energy of the slower select code.
-- Pin capacitance is the charge into the pin over the swing, on both edges at 0.0966 ns and 5 fF, the larger over the other inputs' states. S also gets its own rise and fall energy, with A held at either level.
+- Every arc gets one row of runs for each input transition and each side state, with every load of the grid in one ngspice process, which reads the kit's models once (0.2 s of a run of about 0.35 s). Each run alters the load and the input, then makes its own transient analysis, in which the input rises from the operating point and falls one window later.
+- A row is run twice. The probe finds the delay and output transition of both edges at every load, and the run that counts gives each load the second window and the step scaled to what its probe found. A step held to the input ramp instead, as before, ran 1 ps steps over windows of up to 28 ns.
+- Each run gives the delay and transition of both output edges and their internal energy: the supply's charge over the window times VDD, less the leakage of the state that the edge ends in and, on the output's rise, the load's C V^2.
+- PDLY2_1's arc from A to X has tables `when` S, `when` !S and an unconditioned one, which at each point and edge takes the delay, transition and energy of the slower select code. Each conditioned arc has an `sdf_cond` in the kit's form (`S == 1'b0`).
+- Pin capacitance is the charge into the pin over the swing, on both edges at 0.0966 ns and 5 fF, the larger over the other inputs' states. S also gets its internal energy against input transition, one table for each level of A and an unconditioned one that takes the larger at each point, as the kit writes its select pins.
 - Leakage is measured for every input state from the operating point, as the power that VDD and every input held at VDD deliver. cell_leakage_power is the mean over the states.
-- A run that fails, prints an error or lacks a measure stops `make lib` with the path of its deck, and no Liberty is written.
-- A step limit set by the input ramp alone read the transition of 30 ps output edges up to 24 % long at slow inputs, which signoff's arcs check found. The output edge now bounds the step as well.
+- Each cell carries the `cell_footprint` of its cell source. The hold cells carry a footprint that contains DLY (DLYS2 on DLYS2_1, DLYS4 on DLYS4_1), which OpenROAD's hold repair looks for, and PDLY2_1 carries tapsel2, because it has two inputs and a block instantiates it by name in its RTL.
+- A run that fails, prints an error or lacks a measure stops `make lib` with the path of its deck, and no Liberty is written. An interrupt cancels the runs not yet started.
 
-The fall of each run follows the rise by one window, not the operating point. The floating inner nodes of the stacks then make the fall up to about 1 % faster than from DC, as benches/results.md shows for PDLY2_1 at S = 1. This errs on the short side, which is the pessimistic one for hold.
+The fall of each run follows the rise by the probe's window (twice the ramp, 2 ns and 40 ns a pF), in the scaled run too, not the operating point. The floating inner nodes of the stacks remember the rise, so the fall depends on how long ago it was. Runs that started every fall from the operating point read DLYS4_1's fall up to 5.5 % slower (fast corner), and a run whose first edge had a coarse step read DLYS2_1's fall 2.3 % fast, so the spacing is fixed and the whole run takes the scaled step. The fall is then faster than from DC, which errs on the short side, the pessimistic one for hold.
 
-The Verilog model of a cell is its stated function as a continuous assignment and one specify path for each arc of the typical Liberty, each with the cell_rise and cell_fall entry at 0.0966 ns and the least load of the index that is at least 5 fF (0.0234 pF). A comment on each path names the entry. PDLY2_1 has a path `if (!S)`, one `if (S)` and an `ifnone` path with the slower code.
+`.venv/bin/python tests/accuracy.py DLYS2_1 DLYS4_1 PDLY2_1 --corner typ_1p20V_25C` compares the built Liberty with two sets of runs, and is not part of CI. The run of 2026-12-20 (4 workers, 13.5 minutes) gave:
+
+| comparison | table values | worst error of the table |
+|---|---|---|
+| every point on the edges of the grid (1 fF, 0.3 pF, 0.0186 ns, 2.5074 ns), both arcs of PDLY2_1, against the same stimulus with the probe's windows at a 0.2 ps step | 384 | +0.30 % (PDLY2_1 at S = 1, fall transition at 2.5074 ns and 1 fF, 19.75 ps against 19.69 ps), delays within 0.25 % |
+| direct runs off the grid at 0.25 ns and 10 fF, 0.5 ns and 50 fF, 2.0 ns and 0.25 pF | 48 | delay -3.57 % (PDLY2_1 at S = 0, fall at 0.25 ns and 10 fF), transition +5.70 % (its rise there) |
+
+Off the grid the error is the grid's, largest between the loads of 1 fF and 23.4 fF, where delay and transition bend most. At 0.5 ns and 50 fF it falls to 1.18 % for delays and 0.91 % for transitions, and at 2.0 ns and 0.25 pF to 1.01 % and 0.15 %. The first version of the scaled runs, with a 20th of the output edge as the step, read one transition 0.62 % long at the grid's edge, which set the 30th.
+
+The Verilog model of a cell is its stated function as a continuous assignment and one specify path for each arc of the typical Liberty. Each path carries the Liberty's cell_rise and cell_fall at an input transition of 0.0966 ns and a load of 5 fF a drive unit, interpolated bilinearly as a timer reads the tables and given in ns to five decimals, and a comment on the path names that point. PDLY2_1 has a path `if (S == 1'b0)`, one `if (S == 1'b1)` and an `ifnone` path with the slower code.
+
+The conditions of the models and the Liberty's sdf_cond take the kit's form `S == 1'b0`, because Icarus stops reading an SDF file at a COND of the form `!S` and every cell after it keeps its specify delays. The Liberty's `when` keeps the form `!S`, which OpenSTA's Liberty reader needs.
+
+Icarus (12 and 13 on this machine) reads a COND entry of an SDF file but does not apply it. It gives the unconditioned IOPATH, which carries the slower code, to all three paths of PDLY2_1. In an annotated Icarus simulation PDLY2_1 at S = 0 therefore switches with the delay of S = 1, about 0.1 ns too late at typ, which hides hold faults on the early tap. tests/test_sdf.py writes those two edges to tests/cases/misses.txt as misses, which do not fail the tests, and fails an edge of any other delay. A block team that simulates PDLY2_1 with SDF in Icarus must know this.
 
 | test | second path |
 |---|---|
-| tests/test_verilog.py | each specify delay against the table entry that its comment names, in every model |
-| tests/test_liberty.py | our interpolation at 0.2 ns and 10 fF, between grid points, against the bilinear sum worked from the four values, and the kit's sg13g2_buf_1 at 0.0966 ns and 5 fF against the hand value of 95.2 ps |
+| tests/test_verilog.py | each specify delay against our interpolation of the typical Liberty at the point that its comment names, in every model |
+| tests/test_dcalc.py | OpenSTA's report_dcalc on every arc of the three cells at 0.0966 ns and 5 fF with the typical Liberty, against the specify delays within 0.1 ps on both edges of every path |
+| tests/test_sdf.py | OpenSTA's write_sdf for a netlist of the three cells at 0.0966 ns and at loads of 5 fF and 23.4 fF, annotated in Icarus on the models: every output edge at the SDF's delay for its edge and select code within 0.5 ps, with PDLY2_1 first in the SDF and last, and the SDF's conditions `S == 1'b0` and `S == 1'b1` |
+| tests/test_liberty.py | our interpolation at 0.13 ns and 10 fF, between grid points, against the bilinear sum worked from the four values, and the kit's sg13g2_buf_1 at 0.0966 ns and 5 fF against the hand value of 95.2 ps |
 | tests/test_spec_benches.py | the figures of the out_transition and pdly2_step benches against our Liberty at 0.0966 ns and 5 fF, within 6 % at every corner |
 
 A characteriser run at 5 fF itself gave the benches' figures for PDLY2_1 within 0.2 % at typ (2026-12-20). The rest of the difference, up to 4.8 %, is the linear interpolation across the load step from 1 fF to 23.4 fF.
@@ -188,41 +206,78 @@ signoff's spec check runs every bench of benches/ at the three corners on the ex
 | pdly2_step, the smaller of the rise and fall steps from S = 0 to S = 1 | at least 5 ps | 110.5 ps | 173.0 ps | 72.7 ps |
 | pdly2_glitch, X off its rail while S changes | at most 5 % of VDD | 0.288 % | 0.342 % | 0.357 % |
 
+## Using the cells in a block
+
+A block that ORFS builds on the ihp-sg13g2 platform takes our cells with two lines of its own config.mk:
+
+```make
+export BOLT_ROOT = /path/to/bolt-stack
+include $(BOLT_ROOT)/block/bolt.mk
+```
+
+BOLT_ROOT is a checkout in which `make cells` has run, because the LEF and GDS come from its build/ folder. The Liberty is the committed lib/. The fragment adds to each list with `+=`, so it is included after the block's own settings of those lists.
+
+| variable | bolt.mk adds | read by |
+|---|---|---|
+| ADDITIONAL_LEFS | build/lef/CELL.lef of every cell | every OpenROAD step |
+| ADDITIONAL_GDS | build/gds/CELL.gds of every cell | the final GDS merge |
+| ADDITIONAL_TYP_LIBS | lib/bolt_typ_1p20V_25C.lib | Yosys, and OpenROAD when CORNERS is not set |
+| ADDITIONAL_SLOW_LIBS | lib/bolt_slow_1p08V_125C.lib | OpenROAD at the slow corner |
+| ADDITIONAL_FAST_LIBS | lib/bolt_fast_1p32V_m40C.lib | OpenROAD at the fast corner |
+| DONT_USE_CELLS | PDLY2_1 | Yosys (abc and dfflibmap) and OpenROAD (set_dont_use) |
+| DONT_USE_CELLS, for the target do-yosys alone | DLYS2_1 and DLYS4_1 | Yosys (abc and dfflibmap) |
+
+We took these rules from the ORFS scripts under FLOW_HOME. The platform never reads ADDITIONAL_LIBS. Yosys reads LIB_FILES, which the platform makes of the typical list, whether CORNERS is set or not. With CORNERS set, every OpenROAD step defines those corners and reads the list of each corner (SLOW_LIB_FILES, FAST_LIB_FILES), and not LIB_FILES.
+
+Only the PDLY cells are in DONT_USE_CELLS. ORFS applies the list again with set_dont_use at global placement, resizing, CTS and global route, and the resizer drops dont_use buffers from its list before hold repair looks at footprints, so a hold cell in the list is never inserted (design review, R18). A dont_use attribute in the Liberty has the same effect, because OpenROAD reads it too. report_buffers on a copy of our fast Liberty with dont_use on DLYS2_1 no longer listed DLYS2_1 (2026-12-20).
+
+Synthesis is kept off the hold cells another way. Yosys maps logic onto Liberty cells in abc alone, since dfflibmap maps flip-flops and the tie cells and insbuf name kit cells. abc leaves out a cell that its -dont_use names or that the Liberty marks dont_use. Without either, ABC puts DLYS2_1 and DLYS4_1 in its class of X = A cells beside sg13g2_buf_1 and the dlygate cells (`read_lib` and `print_lib` of both typical Liberty files in yosys-abc), where its buffer, upsize and dnsize steps may take them. ORFS builds abc's -dont_use from DONT_USE_CELLS, so bolt.mk adds the hold cells to that list for do-yosys, the target that runs ORFS's synthesis script, and for no other. Instances that the RTL names stay in the netlist. The target name belongs to ORFS and may change with it, so `make block` reads the abc command back from the synthesis log.
+
+PDLY2_1, unlike the DLYS cells, has two inputs and is not a buffer to the resizer, so hold repair never chooses it. A block instantiates it by name in its RTL, as holdfix.v does.
+
+Hold repair inserts copies of one cell, which `report_buffers -filtered` names in its line "... is the buffer chosen for hold fixing". In the OpenROAD source that we read (RepairHold::findHoldBuffer), the candidates are the buffers that are not dont_use, only those whose footprint contains DEL, DLY or dlygate when any does, and the choice is the one with the most delay per area, each taking the lesser edge delay into its own input load at its fastest corner, or a smaller one within 95 % of that. The choice is sg13g2_dlygate4sd3_1, and it stays so until a cell of ours has more delay per area at the fast corner. `make block` and tests/test_hold_choice.py print the choice and do not judge it. On 2026-12-20 `taskset -c 2,3 make block` printed `sg13g2_dlygate4sd3_1 is the buffer chosen for hold fixing` from the CTS step of holdfix, and `.venv/bin/python -m pytest -q tests/test_hold_choice.py` printed sg13g2_dlygate4sd3_1 for the kit's fast Liberty with ours.
+
+tests/test_hold_choice.py runs openroad on a netlist of two flip-flops (tests/cases/hold) with the kit's fast Liberty (sg13g2_stdcell_fast_1p32V_m40C.lib under PDK_ROOT) and ours, and with the kit's LEF and ours, because the resizer counts a Liberty cell as a buffer only when it has a LEF master. It requires DLYS2 on DLYS2_1 and DLYS4 on DLYS4_1 in both tables of report_buffers -filtered and PDLY2_1 in neither, and that set_dont_use takes both DLYS cells out of the tables. A missing openroad fails it. The two tests take about a second.
+
+OpenROAD warns `NOWIREEXTENSIONATPIN statement is obsolete in version 5.6 or later` (LEFPARS-2008) once for each of our LEF files, because Magic writes that statement. OpenROAD ignores the statement. The warning appears in ORFS's 1_synth.log and in the test's run.
+
 ## Demonstration block
 
-`holdfix` (block/) is a small block that ORFS places and routes on the ihp-sg13g2 platform with our LEF, GDS and Liberty, and signoff's routed check judges it. It has eight lanes, each a launch register, DLYS2_1, a register, DLYS4_1, a register, PDLY2_1 and a register, so every cell has eight instances. PDLY2_1's S comes from a register, and the 25 flip-flops (sg13g2_dfrbpq_1) give clock tree synthesis a tree to build. The SDC has one clock of 4 ns with 0.8 ns of input and output delay.
+`holdfix` (block/) is a small block that ORFS places and routes on the ihp-sg13g2 platform with our LEF, GDS and Liberty, and signoff's routed check judges it. It has eight lanes, each a launch register, DLYS2_1, a register, DLYS4_1, a register, PDLY2_1 and a register, so every cell has eight instances. PDLY2_1's S comes from a register, and the 33 flip-flops (sg13g2_dfrbpq_1) give clock tree synthesis a tree to build. The SDC has one clock of 4 ns with 0.8 ns of input and output delay.
 
 | file | contents |
 |---|---|
 | block/holdfix.v | the block, with our cells instantiated by name |
 | block/holdfix.sdc | clock and port constraints |
-| block/config.mk | ORFS configuration: our views, CORNERS = slow fast, fill without decap, the floorplan and the hook |
+| block/bolt.mk | the fragment for block teams: our views and the dont_use lists (Using the cells in a block) |
+| block/config.mk | ORFS configuration: bolt.mk, CORNERS = slow fast, fill without decap, the floorplan and the hooks |
 | block/dont_touch.tcl | the PRE_FLOORPLAN_TCL hook, which joins the supply pins of our cells and sets dont_touch on them |
+| block/hold_choice.tcl | the POST_CTS_TCL hook, which runs report_buffers -filtered after hold repair |
 | block/make_tracks.tcl | tracks of 0.48 um by 0.42 um on Metal1 to Metal5 |
-| block/synth.ys | stand-alone Yosys synthesis with our typical Liberty linked |
+| block/synth.ys | the elaborated RTL (build/block/holdfix_rtl.v) and a stand-alone Yosys synthesis with our typical Liberty linked |
 | block/sta.tcl | stand-alone OpenSTA of the routed netlist and SPEF at the slow and fast corners |
 | block/report.tcl | areas and the orientation and supply nets of every instance of our cells, from the routed odb |
 
-Our cells have one input, one output and X = A, so the resizer takes them for buffers. remove_buffers and the unbuffer move of repair_timing would delete them, and the hook sets dont_touch on every instance before floorplan repair. The cells are also in DONT_USE_CELLS, so neither the resizer nor clock tree synthesis adds instances of them. global_connect skips dont_touch instances, so the hook joins VDD and VSS first. Die and core edges are multiples of 0.48 um in x and of the row height in y, so every pin point of our cells lands on a track. The platform's own Liberty of the kit cells is an earlier revision than the kit's under PDK_ROOT, and synth.ys and sta.tcl read the platform's, as ORFS does.
+The DLYS cells have one input, one output and X = A, so the resizer takes them for buffers. remove_buffers and the unbuffer move of repair_timing would delete them, and the hook sets dont_touch on every instance of our cells before floorplan repair. config.mk includes bolt.mk, so only PDLY2_1 is in DONT_USE_CELLS, and the resizer and CTS may add DLYS cells of their own. In the run below they added none, as CTS built its tree of nine sg13g2_buf_2 and hold repair found no violation. global_connect skips dont_touch instances, so the hook joins VDD and VSS first. Die and core edges are multiples of 0.48 um in x and of the row height in y, so every pin point of our cells lands on a track. The platform's own Liberty of the kit cells is an earlier revision than the kit's under PDK_ROOT, and synth.ys and sta.tcl read the platform's, as ORFS does.
 
-`make block` runs synth.ys, then ORFS with every file under build/block/work on 2 cores, copies 6_final.odb, .gds, .v and .spef to build/block, and runs report.tcl and sta.tcl. Its last step (`boltcell block`) fails unless every cell has an instance in a north row (R0 or MY) and one in a south row (MX or R180), every instance has VDD and VSS on the nets of those names, and the setup and hold slack of both corners is at least 0. tests/test_block.py holds these limits. signoff's routed check then judges that the block uses every row cell as now drawn and passes DRC and LVS.
+`make block` runs synth.ys, then ORFS up to synthesis with every file under build/block/work on 2 cores. The netlist step (`boltcell netlist`) fails unless ORFS's netlist holds exactly the instances of our cells that the elaborated RTL holds, by name and cell, and the abc command in ORFS's synthesis log gives -dont_use for every cell of ours. ORFS then finishes the block, and `make block` copies 6_final.odb, .gds, .v and .spef and the CTS log to build/block and runs report.tcl and sta.tcl. The block step (`boltcell block`) fails unless every cell has an instance in a north row (R0 or MY) and one in a south row (MX or R180), every instance has VDD and VSS on the nets of those names, and the setup and hold slack of both corners is at least 0. The hold step (`boltcell hold`), run by every `make block`, reads report_buffers from the CTS log, fails unless DLYS2_1 and DLYS4_1 are among the resizer's buffers and PDLY2_1 is not, and prints the hold choice. tests/test_block.py holds these steps to their limits. signoff's routed check then judges that the block uses every row cell as now drawn and passes DRC and LVS.
 
-The run of 2026-12-20 (`make block`, 2 cores of this machine) gave:
+Two runs of 2026-12-20 (`taskset -c 2,3 make block`, 112 s and 138 s, each with the three cells rebuilt first) gave the same figures:
 
 | figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) |
 |---|---|---|
-| worst setup slack | 2.387 ns | 2.889 ns |
-| worst hold slack | 0.480 ns | 0.197 ns |
+| worst setup slack | 2.381 ns | 2.890 ns |
+| worst hold slack | 0.476 ns | 0.196 ns |
 
 | figure | value |
 |---|---|
 | die | 107.52 um by 105.84 um, 11379.92 um2 |
 | core | 69.12 um by 68.04 um, 18 rows, 4702.92 um2 |
 | cells, fill left out | 2229.90 um2 |
-| our cells in north and south rows | DLYS2_1 2 and 6, DLYS4_1 2 and 6, PDLY2_1 1 and 7 |
-| signoff routed | 1466 devices match in LVS, no DRC violation |
+| our cells in north and south rows | DLYS2_1 3 and 5, DLYS4_1 2 and 6, PDLY2_1 3 and 5 |
+| signoff routed (`signoff run signoff/bolt.toml --only routed`) | 1466 devices match in LVS, no DRC violation |
 
-The worst setup path at slow is the recovery check of rst_n, and the worst hold path at fast runs through a PDLY2_1.
+The worst setup path at slow is the recovery check of rst_n, and the worst hold path at fast runs through a PDLY2_1. With the DLYS cells open to the resizer, timing-driven global placement placed the cells otherwise than with all three in DONT_USE_CELLS. A run of that earlier configuration on the same day gave 2.387 ns and 0.197 ns and rows of 2 and 6, 2 and 6, 1 and 7, with the same cells in the netlist.
 
 ## Sign-off configuration
 
@@ -281,6 +336,6 @@ The study of the second review's cases (`python3 benches/review/run_review.py`) 
 | benches/ | ngspice decks of the specification rows (out_transition.sp, pdly2_step.sp, pdly2_glitch.sp), which signoff's spec check runs at every corner on the extracted netlists, and results.md, the record of their runs |
 | benches/review/ | ngspice decks and runner of the study of the second review's cases |
 | signoff/ | bolt.toml, bolt.limits.toml and pending |
-| tests/ | pytest, the first PMOS method (lecture.py), the brute force (brute.py), the score command (score.py), the reach score (reach.py) and the benchmark of the worst sources (bench.py), with tests/cases for inputs we write (cell sources, rule tables, views, build, placement, grid, characterisation and benchmark cases, the corpus of small gates and the list of misses) and tests/faults for the deliberate test bugs |
-| block/ | the demonstration block: RTL, SDC, ORFS configuration and hook, Yosys and OpenSTA scripts |
+| tests/ | pytest, the first PMOS method (lecture.py), the brute force (brute.py), the score command (score.py), the reach score (reach.py) and the benchmark of the worst sources (bench.py), with tests/cases for inputs we write (cell sources, rule tables, views, build, placement, grid, characterisation, benchmark, block and hold cases, the corpus of small gates and the list of misses) and tests/faults for the deliberate test bugs |
+| block/ | the fragment bolt.mk for block teams, and the demonstration block: RTL, SDC, ORFS configuration and hooks, Yosys and OpenSTA scripts |
 | doc/ | template.md, design_review.rst and review_cases.md |
