@@ -90,6 +90,8 @@ def settings_text(**changes):
     ({"probe_points": 0}, "step limits"),
     ({"least_step_ps": 60.0}, "step limits"),
     ({"reference_load": 0}, "must be positive"),
+    ({"settle_ns": -0.001}, "must be positive"),
+    ({"probe_settle_ns": 0}, "must be positive"),
     ({"leakage_ns": None}, "lacks leakage_ns"),
     ({"leakage_ns": '"long"'}, "leakage_ns must be a number"),
     ({"steps_per_edge": 20.9}, "steps_per_edge must be an integer"),
@@ -379,3 +381,11 @@ def test_liberty_does_not_change_with_the_worker_count(tmp_path):
         written.append((out / "bolt_typ_1p20V_25C.lib").read_text())
     assert written[0] == written[1]
     assert "cell_footprint : \"DLYS2\"" in written[0]
+
+
+@pytest.mark.parametrize("jobs", ["0", "-1", "two"])
+def test_job_count_must_be_a_positive_whole_number(jobs, capsys):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["lib", "DLYS2_1", "--jobs", jobs])
+    assert stop.value.code == 2
+    assert "is not a positive whole number" in capsys.readouterr().err

@@ -331,11 +331,11 @@ The study of the second review's cases (`python3 benches/review/run_review.py`) 
 | src/boltcell/ | the package: expression, cellsource, sizes, network, euler, rules, placement, layout, route, magic, schematic, psd, views, build, characterise, liberty (with its template in templates/), verilog, cli |
 | cells/ | one cell source a cell |
 | rules/sg13g2.toml | the rule table, read at run time |
-| rules/characterise.toml | the characterisation grid, thresholds and run sizes |
+| rules/characterise.toml | the characterisation grid, thresholds, and the windows and steps of the probe and scaled runs |
 | mag/, spice/, lef/, lib/, verilog/ | generated views, committed |
 | benches/ | ngspice decks of the specification rows (out_transition.sp, pdly2_step.sp, pdly2_glitch.sp), which signoff's spec check runs at every corner on the extracted netlists, and results.md, the record of their runs |
 | benches/review/ | ngspice decks and runner of the study of the second review's cases |
 | signoff/ | bolt.toml, bolt.limits.toml and pending |
-| tests/ | pytest, the first PMOS method (lecture.py), the brute force (brute.py), the score command (score.py), the reach score (reach.py) and the benchmark of the worst sources (bench.py), with tests/cases for inputs we write (cell sources, rule tables, views, build, placement, grid, characterisation, benchmark, block and hold cases, the corpus of small gates and the list of misses) and tests/faults for the deliberate test bugs |
+| tests/ | pytest, the first PMOS method (lecture.py), the brute force (brute.py), the score command (score.py), the reach score (reach.py), the benchmark of the worst sources (bench.py), the accuracy study of the Liberty (accuracy.py) and the OpenSTA and Icarus runners of the timing tests (timing.py), with tests/cases for inputs we write (cell sources, rule tables, views, build, placement, grid, characterisation, benchmark, block, hold and SDF cases, the corpus of small gates and the list of misses) and tests/faults for the deliberate test bugs |
 | block/ | the fragment bolt.mk for block teams, and the demonstration block: RTL, SDC, ORFS configuration and hooks, Yosys and OpenSTA scripts |
 | doc/ | template.md, design_review.rst and review_cases.md |
