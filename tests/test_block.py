@@ -103,7 +103,7 @@ def test_block_step_fails_with_one_line(tmp_path, capsys):
 # SYNTHESISED NETLIST
 RTL = (CASES / "rtl.v").read_text()
 NETLIST = (CASES / "netlist.v").read_text()
-SYNTH_LOG = (CASES / "synth.log").read_text()
+SYNTH_LOG = (CASES / "synth_log.txt").read_text()
 EXTRA = "  DLYS2_1 \\extra_delay  (\n    .A(\\launch[0] ),\n    .X(\\short_d[0] )\n  );\nendmodule"
 LONG_DELAY = "  DLYS4_1 \\lanes[1].long_delay  (\n    .A(\\short_d[1] ),\n    .X(\\long_d[1] )\n  );\n"
 
@@ -219,7 +219,7 @@ def test_netlist_step(tmp_path, capsys):
 
 def test_netlist_step_without_a_netlist_fails(tmp_path, capsys):
     code = cli.main(["netlist", str(CASES / "rtl.v"), str(tmp_path / "1_2_yosys.v"), "--synth-log",
-                     str(CASES / "synth.log"), "--cells", *CELLS])
+                     str(CASES / "synth_log.txt"), "--cells", *CELLS])
     assert code == 1
     error = capsys.readouterr().err
     assert error.startswith("boltcell: netlist: cannot read") and error.count("\n") == 1

@@ -53,6 +53,7 @@ Sizes and counts are checked against the rule table before anything is drawn. A 
 | row | the least row that the columns need (gates at their L, Gat.b between them, a contacted end at each side and Act.b for abutment) within 64 sites (30.72 um), and after the trail search the row of the least cover within 64 sites too |
 | gate columns | at most 24 in the cell, stacks and fingers included, because the work of a build grows with them (section Bounded work) |
 | `pmos` | `"dual"` (the default) or `"mirror"`, and a mirror stage's f has at most 12 signals, because it is checked on every input vector |
+| footprint | optional, a name of letters, digits and underscores, written as the cell's Liberty cell_footprint |
 
 ## Networks and trails
 
