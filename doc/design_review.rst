@@ -131,7 +131,7 @@ Fourth review
    * - R19
      - ``make lib`` at 7 x 7 for release 1 is about 1900 runs at the landed mean of 2.08 s (4.3 s on the 1 fF row and the 0.0186 ns column, up to 16.2 s), about 29 minutes on 2 cores, which with the other budgets summed to 69 minutes of CI.
      - Each run's window and step are scaled to the cell's own delay and output edge at that point and held to runs at a 0.2 ps step. Budgets come from measured times, the three central cells at 7 x 7 first, in 6 minutes.
-     - The characteriser runs each row of loads in one ngspice process, first a probe and then runs scaled to each point's delay and output edge (rules/characterise.toml). ``taskset -c 0,1 boltcell lib DLYS2_1 DLYS4_1 PDLY2_1`` took 270 s for 7 x 7 tables at three corners (2026-12-20), and every CI log prints the time of ``make lib``. tests/accuracy.py held every table value on the edges of the grid at typ to runs of the same stimulus at a 0.2 ps step within 0.30 % (384 values, 2026-12-20). tests/test_characterise.py ``test_liberty_does_not_change_with_the_worker_count`` writes one Liberty with one worker and with three and requires the same text.
+     - The characteriser runs each row of loads in one ngspice process, first a probe and then runs scaled to each point's delay and output edge (rules/characterise.toml). ``taskset -c 0,1 boltcell lib DLYS2_1 DLYS4_1 PDLY2_1`` took 270 s for 7 x 7 tables at three corners, and ``make lib`` took 257 s and 258 s in the two clean-clone CI runs that the overview "bolt-stack", section Run times, records (2026-12-20). Every CI log prints the time of ``make lib``. tests/accuracy.py held every table value on the edges of the grid to runs of the same stimulus at a 0.2 ps step within 0.30 % at typ, 0.23 % at slow and 0.22 % at fast (384 values a corner, 2026-12-20). tests/test_characterise.py ``test_liberty_does_not_change_with_the_worker_count`` writes one Liberty with one worker and with three and requires the same text.
    * - R22
      - The resizer's hold repair takes only buffers whose footprint contains DEL, DLY or dlygate once any buffer has such a footprint. A cell with such a footprint that is not meant for hold repair would join the candidates, and a footprint that repeats a PDLY cell's name contains DLY.
      - DLY footprints go only on the cells meant for hold repair (DLYS2 on DLYS2_1, DLYS4 on DLYS4_1). DLYL4_1 and the PDLY cells get footprints without DEL, DLY or dlygate (tapsel2 on PDLY2_1).

@@ -172,14 +172,14 @@ The index is the kit's own 7 x 7 grid, so our tables compare with the kit's poin
 
 The fall of each run follows the rise by the probe's window (twice the ramp, 2 ns and 40 ns a pF), in the scaled run too, not the operating point. The floating inner nodes of the stacks remember the rise, so the fall depends on how long ago it was. Runs that started every fall from the operating point read DLYS4_1's fall up to 5.5 % slower (fast corner), and a run whose first edge had a coarse step read DLYS2_1's fall 2.3 % fast, so the spacing is fixed and the whole run takes the scaled step. The fall is then faster than from DC, which errs on the short side, the pessimistic one for hold.
 
-`.venv/bin/python tests/accuracy.py DLYS2_1 DLYS4_1 PDLY2_1 --corner typ_1p20V_25C` compares the built Liberty with two sets of runs, and is not part of CI. The run of 2026-12-20 (4 workers, 13.5 minutes) gave:
+`.venv/bin/python tests/accuracy.py DLYS2_1 DLYS4_1 PDLY2_1 --corner CORNER` compares the built Liberty with two sets of runs, and is not part of CI. The runs of 2026-12-20 (4 workers, 13 to 16 minutes a corner) gave:
 
-| comparison | table values | worst error of the table |
+| comparison | table values a corner | worst error of the table, typ / slow / fast |
 |---|---|---|
-| every point on the edges of the grid (1 fF, 0.3 pF, 0.0186 ns, 2.5074 ns), both arcs of PDLY2_1, against the same stimulus with the probe's windows at a 0.2 ps step | 384 | +0.30 % (PDLY2_1 at S = 1, fall transition at 2.5074 ns and 1 fF, 19.75 ps against 19.69 ps), delays within 0.25 % |
-| direct runs off the grid at 0.25 ns and 10 fF, 0.5 ns and 50 fF, 2.0 ns and 0.25 pF | 48 | delay -3.57 % (PDLY2_1 at S = 0, fall at 0.25 ns and 10 fF), transition +5.70 % (its rise there) |
+| every point on the edges of the grid (1 fF, 0.3 pF, 0.0186 ns, 2.5074 ns), both arcs of PDLY2_1, against the same stimulus with the probe's windows at a 0.2 ps step | 384 | +0.30 % / -0.23 % / +0.22 %, delays within 0.25 % / 0.23 % / 0.18 % |
+| direct runs off the grid at 0.25 ns and 10 fF, 0.5 ns and 50 fF, 2.0 ns and 0.25 pF | 48 | delays -3.57 % / -2.99 % / -3.76 %, transitions +5.70 % / +5.72 % / +3.89 % |
 
-Off the grid the error is the grid's, largest between the loads of 1 fF and 23.4 fF, where delay and transition bend most. At 0.5 ns and 50 fF it falls to 1.18 % for delays and 0.91 % for transitions, and at 2.0 ns and 0.25 pF to 1.01 % and 0.15 %. The first version of the scaled runs, with a 20th of the output edge as the step, read one transition 0.62 % long at the grid's edge, which set the 30th.
+The largest error on the grid's edges was a transition of PDLY2_1 at S = 1, 2.5074 ns and 1 fF (19.75 ps against 19.69 ps at typ). Off the grid the error is the grid's, largest at 0.25 ns and 10 fF, between the loads of 1 fF and 23.4 fF, where delay and transition bend most (PDLY2_1 at S = 0 in both figures). At typ it falls to 1.18 % for delays and 0.91 % for transitions at 0.5 ns and 50 fF, and to 1.01 % and 0.15 % at 2.0 ns and 0.25 pF. The first version of the scaled runs, with a 20th of the output edge as the step, read one transition 0.62 % long at the grid's edge, which set the 30th.
 
 The Verilog model of a cell is its stated function as a continuous assignment and one specify path for each arc of the typical Liberty. Each path carries the Liberty's cell_rise and cell_fall at an input transition of 0.0966 ns and a load of 5 fF a drive unit, interpolated bilinearly as a timer reads the tables and given in ns to five decimals, and a comment on the path names that point. PDLY2_1 has a path `if (S == 1'b0)`, one `if (S == 1'b1)` and an `ifnone` path with the slower code.
 
@@ -310,20 +310,20 @@ PDLY2_1 has two breaks, the least count that the trail search finds with every s
 
 | step | time | run |
 |---|---|---|
-| install (.venv from python3.11, then `pip install -e ".[test]"`) | 23 s | `taskset -c 0,1 bash .ci/run` in a fresh clone with an empty HOME, 2026-12-20, on 2 cores of this machine |
-| `make cells`, DLYS2_1, DLYS4_1 and PDLY2_1 | 19 s | the same run |
-| `make lib`, extraction, 342 ngspice runs for three cells at three corners, Liberty and Verilog | 338 s | the same run, 2 workers |
-| pytest, 1086 tests, one thread | 183 s | the same run, whose log lists the ten slowest tests |
-| `make block`, synthesis, ORFS, the reports and the block step | 113 s | the same run, ORFS on 2 cores |
-| `signoff run signoff/bolt.toml`, whole, with the routed block and the lower_spacing, merge_break and swap_select faults | 236 s | the same run |
-| `bash .ci/run`, from the install step to the verdict | 912 s | the same run |
-| `bash .ci/run` under `env -i`, HOME an empty folder and PATH the system folders alone | 929 s | a fresh clone of the commit that added the block, one code commit before the run above, `taskset -c 2,3` beside another CI run on cores 0 and 1, 2026-12-20 (make lib 351 s, pytest 179 s, make block 118 s, signoff 241 s) |
+| install (.venv from python3.11, then `pip install -e ".[test]"`) | 21 s | `taskset -c 0,1 bash .ci/run` in a fresh clone of commit 46f72af with an empty HOME, 2026-12-20, on 2 cores of this machine, beside the run below on cores 2 and 3 and an accuracy study on cores 4 to 7 |
+| `make cells`, DLYS2_1, DLYS4_1 and PDLY2_1 | 22 s | the same run |
+| `make lib`, extraction, 7 x 7 tables of three cells at three corners in 168 ngspice processes of probe and scaled runs (84 rows of seven loads) and 42 more for pins and leakage, Liberty and Verilog | 257 s | the same run, 2 workers |
+| pytest, 1234 tests, one thread | 154 s | the same run, whose log lists the ten slowest tests |
+| `make block`, synthesis, the netlist step, ORFS, the reports and the block and hold steps | 104 s | the same run, ORFS on 2 cores |
+| `signoff run signoff/bolt.toml`, whole, with the routed block and the lower_spacing, merge_break and swap_select faults | 230 s | the same run |
+| `bash .ci/run`, from the install step to the verdict | 789 s | the same run |
+| `bash .ci/run` under `env -i`, HOME an empty folder and PATH the system folders alone | 766 s | a fresh clone of the same commit, `taskset -c 2,3` beside the run above, 2026-12-20 (make lib 258 s, pytest 143 s, make block 100 s, signoff 225 s) |
 | `make -j2 cells cases`, the three cells and every cell source of tests/cases/cells | 28 s | `taskset -c 0,1` on this machine, 2026-12-20 |
 | `make cells`, the three cells | 20 s | `taskset -c 0` on this machine, 2026-12-20 |
 | `make reach`, 200 cells and signoff on them | 360 s | 4 jobs on this machine, 2026-12-20 |
 | `make bench`, nine sources one after the other | 148 s | one core on this machine, 2026-12-20 |
 
-The study of the second review's cases (`python3 benches/review/run_review.py`) is not part of CI. It took 189 s on one thread on 2026-12-20. pytest took 135 s to 183 s on 2 cores in the CI runs of 2026-12-20, with the same tests, because the machine's speed varied from run to run. The two adder searches take about 22 s each of that.
+The study of the second review's cases (`python3 benches/review/run_review.py`) is not part of CI. It took 189 s on one thread on 2026-12-20. pytest took 135 s to 183 s on 2 cores in the CI runs of 2026-12-20 before the 7 x 7 Liberty, with the same tests, because the machine's speed varied from run to run, and 143 s and 154 s in the two runs above. An earlier run of the same steps with the other cores busier took 298 s and 304 s for `make lib`. The two adder searches take about 22 s each of that.
 
 ## Layout of the repository
 
