@@ -1,5 +1,6 @@
 import dataclasses
 import os
+import time
 from pathlib import Path
 
 import pytest
@@ -278,7 +279,7 @@ def test_garbled_or_failed_output_fails_naming_the_deck(stdout, stderr, code, pr
                                            ("ngspice_silent", "was not printed")])
 def test_pool_stops_at_a_failed_run(tmp_path, fake, problem):
     jobs = [Job(f"cell/run{index}", "* title\n.end\n", ("delay1",)) for index in range(3)]
-    with pytest.raises(CharacteriseError, match=f"run0/deck.sp: .*{problem}"):
+    with pytest.raises(CharacteriseError, match=f"run[0-2]/deck.sp: .*{problem}"):
         characterise.run_all(jobs, tmp_path, 2, str(CASES / fake))
     assert (tmp_path / "cell" / "run0" / ".spiceinit").read_text().startswith("set num_threads=1\nosdi ")
 
@@ -383,9 +384,153 @@ def test_liberty_does_not_change_with_the_worker_count(tmp_path):
     assert "cell_footprint : \"DLYS2\"" in written[0]
 
 
-@pytest.mark.parametrize("jobs", ["0", "-1", "two"])
-def test_job_count_must_be_a_positive_whole_number(jobs, capsys):
-    with pytest.raises(SystemExit) as stop:
-        cli.main(["lib", "DLYS2_1", "--jobs", jobs])
-    assert stop.value.code == 2
-    assert "is not a positive whole number" in capsys.readouterr().err
+@pytest.mark.parametrize("jobs", ["0", "-1", "two", "1.5"])
+def test_job_count_must_be_a_positive_whole_number(jobs, capsys, tmp_path):
+    code = cli.main(["lib", "DLYS2_1", "--jobs", jobs, "--out", str(tmp_path)])
+    assert code == 1
+    assert capsys.readouterr().err == f"boltcell: --jobs {jobs!r} is not a positive whole number\n"
+
+
+# BAD INPUTS
+def lib_step(tmp_path, *arguments, extracted=CASES, lef=ROOT / "lef", settings=ROOT / "rules" / "characterise.toml",
+             limits=ROOT / "signoff" / "bolt.limits.toml", sources=ROOT / "cells", cells=("DLYS2_1",)):
+    out = tmp_path / "lib"
+    return cli.main(["lib", *cells, "--corners", "typ_1p20V_25C", "--out", str(out), "--runs", str(tmp_path / "runs"),
+                     "--verilog", str(tmp_path / "verilog"), "--extracted", str(extracted), "--lef", str(lef),
+                     "--jobs", "2", "--limits", str(limits), "--settings", str(settings),
+                     "--rules", str(ROOT / "rules" / "sg13g2.toml"), "--sources", str(sources), *arguments])
+
+
+def one_message(capsys):
+    err = capsys.readouterr().err
+    lines = err.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("boltcell: "), err
+    return lines[0]
+
+
+def not_utf8(folder, name):
+    folder.mkdir(exist_ok=True)
+    (folder / name).write_bytes((CASES / "not_utf8.txt").read_bytes())
+    return folder
+
+
+@pytest.mark.parametrize("kind", ["extracted", "lef", "settings", "limits"])
+def test_input_that_is_not_utf8_ends_in_one_message(kind, tmp_path, capsys):
+    garbled = {
+        "extracted": {"extracted": not_utf8(tmp_path / "extracted", "DLYS2_1.spice")},
+        "lef": {"lef": not_utf8(tmp_path / "lef", "DLYS2_1.lef")},
+        "settings": {"settings": not_utf8(tmp_path / "rules", "characterise.toml") / "characterise.toml"},
+        "limits": {"limits": not_utf8(tmp_path / "signoff", "bolt.limits.toml") / "bolt.limits.toml"},
+    }[kind]
+    assert lib_step(tmp_path, **garbled) == 1
+    assert "is not UTF-8 text" in one_message(capsys)
+
+
+def test_liberty_that_is_not_utf8_ends_the_verilog_step_in_one_message(tmp_path, capsys):
+    library = not_utf8(tmp_path, "bolt_typ_1p20V_25C.lib") / "bolt_typ_1p20V_25C.lib"
+    code = cli.main(["verilog", "DLYS2_1", "--lib", str(library), "--out", str(tmp_path / "verilog")])
+    assert code == 1
+    assert "is not UTF-8 text" in one_message(capsys)
+
+
+@pytest.mark.parametrize("cells, problem", [
+    (("DLYS2_1", "DLYS2_1"), "DLYS2_1 is named twice"),
+    (("../cells/DLYS2_1",), "'../cells/DLYS2_1' is not a cell name"),
+    (("sg13g2_buf_1",), "the prefix of the kit's cells"),
+])
+def test_bad_cell_list_ends_in_one_message(cells, problem, tmp_path, capsys):
+    assert lib_step(tmp_path, cells=cells) == 1
+    assert problem in one_message(capsys)
+
+
+def test_source_named_other_than_its_file_is_refused(tmp_path, capsys):
+    sources = tmp_path / "cells"
+    sources.mkdir()
+    (sources / "OTHER.toml").write_text((ROOT / "cells" / "DLYS2_1.toml").read_text())
+    assert lib_step(tmp_path, sources=sources, cells=("OTHER",)) == 1
+    assert "cell DLYS2_1: the name differs from the file name OTHER.toml" in one_message(capsys)
+
+
+def test_failed_step_leaves_no_liberty_and_no_model_of_its_cells(tmp_path, capsys):
+    # a limits file that cannot be read fails before any run, and still takes the old views
+    for name in ("lib/bolt_typ_1p20V_25C.lib", "lib/bolt_slow_1p08V_125C.lib", "lib/.bolt_typ_1p20V_25C.lib.partial",
+                 "verilog/DLYS2_1.v", "verilog/OTHER.v"):
+        (tmp_path / name).parent.mkdir(exist_ok=True)
+        (tmp_path / name).write_text("from an earlier build\n")
+    assert lib_step(tmp_path, limits=tmp_path / "none.toml") == 1
+    assert "cannot read" in one_message(capsys)
+    left = sorted(str(path.relative_to(tmp_path)) for path in tmp_path.rglob("*") if path.is_file())
+    assert left == ["verilog/OTHER.v"]
+
+
+def test_interrupt_ends_the_step_in_one_message(tmp_path, capsys, monkeypatch):
+    def interrupted(*arguments):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(characterise, "characterise", interrupted)
+    assert lib_step(tmp_path) == 130
+    assert "interrupted" in one_message(capsys)
+
+
+class Interrupt:
+    def execute(self, root, init, ngspice):
+        time.sleep(0.5)
+        raise KeyboardInterrupt
+
+
+def test_interrupt_kills_the_runs_under_way_and_starts_no_other(tmp_path):
+    # one task is interrupted while the other worker runs an ngspice that would take a minute,
+    # and ten wait; the freed worker may take one of them before the pool is stopped
+    hanging = [Job(f"cell/run{index}", "* title\n.end\n", ("delay1",)) for index in range(11)]
+    start = time.monotonic()
+    with pytest.raises(KeyboardInterrupt):
+        characterise.run_all([Interrupt(), *hanging], tmp_path, 2, str(CASES / "ngspice_hangs"))
+    assert time.monotonic() - start < 10
+    assert len(list((tmp_path / "cell").iterdir())) <= 2
+
+
+# SETTINGS PAST THEIR BOUNDS
+def test_every_setting_has_a_bound():
+    assert set(characterise.BOUNDS) == set(characterise.Settings.__dataclass_fields__)
+
+
+@pytest.mark.parametrize("name, past", [("loads", "[0.001, 0.0234, 1.0001]"), ("loads", "[0.001, 300]"),
+                                        ("transitions", "[0.0186, 0.0966, 10.01]"), ("probe_points", 10001),
+                                        ("steps_per_edge", 1001), ("leakage_ns", 1000.5), ("settle_ns", 100.1)])
+def test_setting_past_its_bound_is_refused(name, past, tmp_path):
+    path = tmp_path / "characterise.toml"
+    path.write_text(settings_text(**{name: past}))
+    with pytest.raises(CharacteriseError, match=f"{name} must be at most"):
+        characterise.settings(path)
+
+
+def test_settings_at_their_bounds_pass(tmp_path):
+    path = tmp_path / "characterise.toml"
+    path.write_text(settings_text(loads="[0.001, 1.0]", transitions="[0.0966, 10.0]", probe_points=10000,
+                                  steps_per_edge=1000, leakage_ns=1000.0))
+    found = characterise.settings(path)
+    assert (found.loads[-1], found.transitions[-1], found.steps_per_edge) == (1.0, 10.0, 1000)
+
+
+def test_grid_of_more_than_sixteen_values_is_refused(tmp_path):
+    path = tmp_path / "characterise.toml"
+    sixteen = ", ".join(f"{0.01 * (index + 1):g}" for index in range(16))
+    path.write_text(settings_text(loads=f"[{sixteen}]"))
+    assert len(characterise.settings(path).loads) == 16
+    path.write_text(settings_text(loads=f"[{sixteen}, 0.5]"))
+    with pytest.raises(CharacteriseError, match="loads has 17 values, more than 16"):
+        characterise.settings(path)
+
+
+class Failure:
+    def execute(self, root, init, ngspice):
+        time.sleep(0.2)
+        raise CharacteriseError("late task failed")
+
+
+def test_failure_late_in_the_list_stops_the_runs_before_it(tmp_path):
+    hanging = [Job(f"cell/run{index}", "* title\n.end\n", ("delay1",)) for index in range(3)]
+    start = time.monotonic()
+    with pytest.raises(CharacteriseError, match="late task failed"):
+        characterise.run_all([hanging[0], Failure(), *hanging[1:]], tmp_path, 2, str(CASES / "ngspice_hangs"))
+    assert time.monotonic() - start < 10

@@ -236,6 +236,20 @@ def test_remove_takes_every_view_and_partial_file_of_one_cell_only(tmp_path):
     assert left == ["gds/OTHER.gds", "lef/OTHER.lef", "mag/OTHER.tcl", "spice/OTHER.spice"]
 
 
+def test_remove_takes_the_views_made_from_the_layout(tmp_path):
+    # the extracted netlist and model of the cell and every Liberty, which holds it; the other
+    # cell's netlist and model stay
+    made = ["extracted/CELL.spice", "extracted/OTHER.spice", "verilog/CELL.v", "verilog/OTHER.v",
+            "lib/bolt_typ_1p20V_25C.lib", "lib/bolt_fast_1p32V_m40C.lib"]
+    for name in made:
+        views.stage(tmp_path / name, "x")
+        views.commit(tmp_path / name)
+    views.stage(tmp_path / "verilog" / "CELL.v", "half")
+    views.remove(tmp_path, "CELL")
+    left = sorted(str(path.relative_to(tmp_path)) for path in tmp_path.rglob("*") if path.is_file())
+    assert left == ["extracted/OTHER.spice", "verilog/OTHER.v"]
+
+
 # PIN ACCESS
 TRACKS = (CASES / "TRACKS.lef").read_text()
 

@@ -5,8 +5,9 @@ import math
 import os
 import re
 import subprocess
+import threading
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -17,6 +18,7 @@ MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
 OSDI = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi"
 PROCESSES = ("tt", "ss", "ff")
 RUN_TIMEOUT = 600  # s, a guard against a hung ngspice; the longest point takes a few seconds
+POLL = 0.5  # s between looks at the pool for a failure
 QUIET_SHARE = 0.1  # end of each edge's window over which the supply current is taken as leakage
 PAIR = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 TROUBLE = re.compile(r"error|failed|too small|aborted|interrupted|unable to open|unknown model", re.IGNORECASE)
@@ -102,6 +104,17 @@ class Settings:
         return min(max(step, self.least_step_ps), self.most_step_ps)
 
 
+# Largest value of each setting. Each is far past any cell of the library, so a value past it is
+# a typing error (a load in fF written as pF) that would otherwise reach ngspice.
+BOUNDS = {
+    "transitions": 10.0, "loads": 1.0, "delay_threshold": 1.0, "slew_low": 1.0, "slew_high": 1.0,
+    "reference_transition": 10.0, "reference_load": 1.0, "probe_settle_ns": 100.0, "probe_settle_ns_per_pf": 1000.0,
+    "probe_points": 10000, "steps_per_edge": 1000, "settle_edges": 100.0, "settle_ns": 100.0,
+    "least_step_ps": 1000.0, "most_step_ps": 1000.0, "leakage_ns": 1000.0,
+}
+MAX_INDEX = 16  # values on each axis of the grid
+
+
 def settings(path: Path) -> Settings:
     """Characterisation settings by name, each of its own type."""
     data = _toml(path)
@@ -121,11 +134,16 @@ def settings(path: Path) -> Settings:
             values[name] = tuple(_number(path, name, item, float) for item in value)
         else:
             values[name] = _number(path, name, value, int if field.type == "int" else float)
+    for name, value in values.items():
+        if max(value if isinstance(value, tuple) else (value,), default=0) > BOUNDS[name]:
+            raise CharacteriseError(f"{path}: {name} must be at most {BOUNDS[name]:g}, not {value!r}")
     found = Settings(**values)
     for name in ("transitions", "loads"):
         index = getattr(found, name)
         if len(index) < 2 or index[0] <= 0 or any(b <= a for a, b in zip(index, index[1:])):
             raise CharacteriseError(f"{path}: {name} must be at least two positive values in rising order")
+        if len(index) > MAX_INDEX:
+            raise CharacteriseError(f"{path}: {name} has {len(index)} values, more than {MAX_INDEX}")
     if not 0 < found.slew_low < found.delay_threshold < found.slew_high < 1:
         raise CharacteriseError(f"{path}: thresholds must rise from slew_low through delay_threshold to slew_high within 0 to 1")
     if min(found.probe_points, found.steps_per_edge) < 1 or not 0 < found.least_step_ps <= found.most_step_ps:
@@ -154,6 +172,8 @@ def _toml(path: Path) -> dict:
         raise CharacteriseError(f"cannot read {path} ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
         raise CharacteriseError(f"{path} is not TOML: {error}") from None
+    except UnicodeDecodeError as error:
+        raise CharacteriseError(f"{path} is not UTF-8 text ({error.reason} at byte {error.start})") from None
 
 
 # ARCS
@@ -480,6 +500,11 @@ def spiceinit() -> str:
     return "\n".join(["set num_threads=1", *(f"osdi {path}" for path in models)]) + "\n"
 
 
+_RUNNING = set()  # ngspice processes under way, which a failure or an interrupt stops
+_RUNNING_LOCK = threading.Lock()
+_STOPPED = threading.Event()  # no new process starts once set
+
+
 def run(job: Job, root: Path, init: str, ngspice: str = "ngspice") -> dict:
     """Run one job in its own folder; every measure it names must be printed as a number."""
     folder = root / job.name
@@ -488,15 +513,34 @@ def run(job: Job, root: Path, init: str, ngspice: str = "ngspice") -> dict:
     deck = folder / "deck.sp"
     deck.write_text(job.deck)
     env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
+    with _RUNNING_LOCK:
+        if _STOPPED.is_set():
+            raise CharacteriseError(f"{deck}: not run, because the runs were stopped")
+        try:
+            process = subprocess.Popen([ngspice, "-b", deck.name], cwd=folder, env=env, stdout=subprocess.PIPE,
+                                       stderr=subprocess.PIPE, text=True)
+        except OSError as error:
+            raise CharacteriseError(f"{deck}: cannot run ngspice ({error.strerror})") from None
+        _RUNNING.add(process)
     try:
-        result = subprocess.run([ngspice, "-b", deck.name], cwd=folder, env=env, capture_output=True,
-                                text=True, timeout=RUN_TIMEOUT)
+        stdout, stderr = process.communicate(timeout=RUN_TIMEOUT)
     except subprocess.TimeoutExpired:
+        process.kill()
+        process.communicate()
         raise CharacteriseError(f"{deck}: ngspice did not end within {RUN_TIMEOUT} s") from None
-    except OSError as error:
-        raise CharacteriseError(f"{deck}: cannot run ngspice ({error.strerror})") from None
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    return parse_output(result.stdout, result.stderr, result.returncode, job, deck)
+    finally:
+        with _RUNNING_LOCK:
+            _RUNNING.discard(process)
+    (folder / "run.log").write_text(stdout + stderr)
+    return parse_output(stdout, stderr, process.returncode, job, deck)
+
+
+def stop_running() -> None:
+    """Kill every ngspice process under way and start no other."""
+    with _RUNNING_LOCK:
+        _STOPPED.set()
+        for process in _RUNNING:
+            process.kill()
 
 
 def parse_output(stdout: str, stderr: str, code: int, job: Job, deck) -> dict:
@@ -530,20 +574,26 @@ def execute(task, root: Path, init: str, ngspice: str = "ngspice"):
 
 
 def run_all(tasks: list, root: Path, workers: int, ngspice: str = "ngspice") -> list:
-    """Results of every task in order, from a pool of workers; the first failure in task order
-    stops it, and so does an interrupt, after the runs under way."""
+    """Results of every task in order, from a pool of workers. The first failure, or an
+    interrupt, cancels the tasks not started and kills the runs under way."""
     init = spiceinit()
+    _STOPPED.clear()
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(execute, task, root, init, ngspice) for task in tasks]
-        results = []
         try:
-            for future in futures:
-                results.append(future.result())
+            pending = futures
+            while pending:
+                # a timeout keeps the wait open to an interrupt
+                _, pending = wait(pending, timeout=POLL, return_when=FIRST_EXCEPTION)
+                failed = [future for future in futures if future.done() and future.exception() is not None]
+                if failed:
+                    raise failed[0].exception()
         except BaseException:
-            for other in futures:
-                other.cancel()
+            for future in futures:
+                future.cancel()
+            stop_running()
             raise
-    return results
+    return [future.result() for future in futures]
 
 
 def workers() -> int:
@@ -649,12 +699,17 @@ class Plan:
                 + [entry[-1] for entry in self.leakage])
 
 
-def plan(cell, corner: Corner, setting: Settings, netlist: Path, lef: Path) -> Plan:
+def read_text(path: Path) -> str:
     try:
-        text = netlist.read_text()
-        lef_text = lef.read_text()
+        return path.read_text()
     except OSError as error:
-        raise CharacteriseError(f"cannot read {error.filename} ({error.strerror})") from None
+        raise CharacteriseError(f"cannot read {path} ({error.strerror})") from None
+    except UnicodeDecodeError as error:
+        raise CharacteriseError(f"{path} is not UTF-8 text ({error.reason} at byte {error.start})") from None
+
+
+def plan(cell, corner: Corner, setting: Settings, netlist: Path, lef: Path) -> Plan:
+    text, lef_text = read_text(netlist), read_text(lef)
     pins = ports(text, cell.name)
     expected = [*cell.outputs, *cell.inputs, "VDD", "VSS"]
     if sorted(pins) != sorted(expected):

@@ -218,27 +218,32 @@ def _run(command: list, work: Path, tool: str, cell: str) -> subprocess.Complete
 def cmd_lib(args) -> int:
     from . import characterise, liberty
 
-    out = Path(args.out)
-    corners_wanted = args.corners
+    out, models = Path(args.out), Path(args.verilog)
     try:
         _check_out(out)
+        _check_out(models)
+        names = _cell_list(args.cells)
+        workers = _jobs(args.jobs) or characterise.workers()
+        _remove_liberty(out, args.library, models, names)
         corner_list = characterise.corners(Path(args.limits))
-        names = [corner.name for corner in corner_list]
-        unknown = [name for name in corners_wanted or [] if name not in names]
+        unknown = [name for name in args.corners or [] if name not in [corner.name for corner in corner_list]]
         if unknown:
             raise StepError(f"corner {unknown[0]} is not in {args.limits}")
-        if corners_wanted:
-            corner_list = [corner for corner in corner_list if corner.name in corners_wanted]
+        if args.corners:
+            corner_list = [corner for corner in corner_list if corner.name in args.corners]
         targets = {corner.name: out / f"{args.library}_{corner.name}.lib" for corner in corner_list}
-        for target in targets.values():
-            target.unlink(missing_ok=True)
         setting = characterise.settings(Path(args.settings))
         defaults = build.defaults(rule_table.load(args.rules))
-        cells = [cellsource.load(Path(args.sources) / f"{name}.toml", defaults) for name in args.cells]
-        workers = args.jobs or characterise.workers()
+        cells = []
+        for name in names:
+            source = Path(args.sources) / f"{name}.toml"
+            cell = cellsource.load(source, defaults)
+            if cell.name != name:
+                raise StepError(f"{source}: cell {cell.name}: the name differs from the file name {source.name}")
+            cells.append(cell)
         found = characterise.characterise(cells, corner_list, setting, Path(args.extracted), Path(args.lef),
                                           Path(args.runs), workers)
-        command = f"boltcell lib {' '.join(args.cells)}"
+        command = f"boltcell lib {' '.join(names)}"
         for corner in corner_list:
             name = f"{args.library}_{corner.name}"
             views.stage(targets[corner.name], liberty.write(name, corner, setting, found[corner.name], command))
@@ -246,12 +251,61 @@ def cmd_lib(args) -> int:
             views.commit(target)
     except (StepError, characterise.CharacteriseError, CellSourceError, ExpressionError,
             rule_table.RuleError, liberty.LibertyError) as error:
-        return _fail(str(error))
+        return _fail_lib(out, args.library, str(error))
     except OSError as error:
-        return _fail(f"cannot write the Liberty ({_reason(error)})")
+        return _fail_lib(out, args.library, f"cannot write the Liberty ({_reason(error)})")
+    except KeyboardInterrupt:
+        _fail_lib(out, args.library, "interrupted, the runs under way were stopped and no Liberty was written")
+        return 130
     for target in targets.values():
         print(f"wrote {target}")
     return 0
+
+
+def _cell_list(names: list) -> list:
+    """Cell names of the lib step: names, not paths, each once and none of the kit's."""
+    seen = set()
+    for name in names:
+        if not CELL_NAME.match(name):
+            raise StepError(f"{name!r} is not a cell name")
+        if _kit_name(name):
+            raise StepError(f"{name} begins with {KIT_PREFIX}, the prefix of the kit's cells")
+        if name in seen:
+            raise StepError(f"{name} is named twice")
+        seen.add(name)
+    return list(names)
+
+
+def _jobs(text) -> int:
+    """ngspice runs at once, or 0 for the default."""
+    if text is None:
+        return 0
+    try:
+        value = int(text)
+    except ValueError:
+        value = 0
+    if value < 1:
+        raise StepError(f"--jobs {text!r} is not a positive whole number")
+    return value
+
+
+def _liberty_files(out: Path, library: str) -> list:
+    return [*out.glob(f"{library}_*.lib"), *out.glob(f".{library}_*.lib.partial")]
+
+
+def _remove_liberty(out: Path, library: str, models: Path, cells: list) -> None:
+    """Every Liberty of the library and the Verilog models of the cells, which derive from it."""
+    for path in [*_liberty_files(out, library), *(models / f"{cell}.v" for cell in cells)]:
+        path.unlink(missing_ok=True)
+
+
+def _fail_lib(out: Path, library: str, message: str) -> int:
+    try:
+        for path in _liberty_files(out, library):
+            path.unlink(missing_ok=True)
+    except OSError:
+        pass  # the step's own message stands
+    return _fail(message)
 
 
 def cmd_verilog(args) -> int:
@@ -325,16 +379,6 @@ def cmd_hold(args) -> int:
     return 0
 
 
-def _count(text: str) -> int:
-    try:
-        value = int(text)
-    except ValueError:
-        value = 0
-    if value < 1:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a positive whole number")
-    return value
-
-
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="boltcell")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -360,8 +404,8 @@ def main(argv=None) -> int:
     lib.add_argument("--lef", default="build/lef")
     lib.add_argument("--runs", default="build/characterise")
     lib.add_argument("--out", default="build/lib")
-    lib.add_argument("--jobs", type=_count, default=0,
-                     help="ngspice runs at once, by default the cores that the process may use")
+    lib.add_argument("--verilog", default="build/verilog", help="folder of the Verilog models, which the step removes")
+    lib.add_argument("--jobs", help="ngspice runs at once, by default the cores that the process may use")
     lib.set_defaults(run=cmd_lib)
     model = commands.add_parser("verilog", help="Verilog model of one cell with specify delays from a Liberty")
     model.add_argument("cell")

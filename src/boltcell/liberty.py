@@ -202,3 +202,5 @@ def read(path: Path) -> Group:
         return parse(Path(path).read_text())
     except OSError as error:
         raise LibertyError(f"cannot read {path} ({error.strerror})") from None
+    except UnicodeDecodeError as error:
+        raise LibertyError(f"{path} is not UTF-8 text ({error.reason} at byte {error.start})") from None

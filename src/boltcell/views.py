@@ -22,10 +22,18 @@ def paths(out: Path, cell: str) -> dict:
     }
 
 
+def derived(out: Path, cell: str) -> list:
+    """Views made from the layout of cell: its extracted netlist and Verilog model, and every
+    Liberty of the build, which holds the cell beside the others."""
+    out = Path(out)
+    return [out / "extracted" / f"{cell}.spice", out / "verilog" / f"{cell}.v", *sorted((out / "lib").glob("*.lib"))]
+
+
 def remove(out: Path, cell: str) -> None:
-    """Remove every view of cell and its partial files, then raise the first error met, if any."""
+    """Remove every view of cell, the views made from them and their partial files, then raise
+    the first error met, if any."""
     failed = None
-    for path in paths(out, cell).values():
+    for path in [*paths(out, cell).values(), *derived(out, cell)]:
         for each in (path, _temporary(path)):
             try:
                 each.unlink(missing_ok=True)
