@@ -9,16 +9,19 @@ RULES := rules/sg13g2.toml
 SOURCES := $(shell find src/boltcell -name '*.py')
 
 .PHONY: all cells lib block cases views test signoff check reach bench clean
-.SECONDARY:
 .DELETE_ON_ERROR:
+
+# Sources that pattern rules need are named here, so that a missing one stops make. Otherwise
+# the pattern rule no longer applies, and make takes the view built earlier for a source file,
+# finds it up to date and exits 0.
+.NOTINTERMEDIATE: $(CELLS:%=cells/%.toml) $(RULES) src/boltcell/verilog.py
 
 all: cells lib
 
 # PYTHON ENVIRONMENT
 # boltcell is installed in editable mode into the checkout's own .venv, so two clones never
 # take each other's boltcell. make PYTHON=... uses that interpreter as it is and makes no .venv.
-# .NOTINTERMEDIATE is needed because .SECONDARY makes every target intermediate, and make
-# would then never make a removed .venv again.
+# pyvenv.cfg is never intermediate, so a removed .venv is made again.
 .NOTINTERMEDIATE: $(VENV)/pyvenv.cfg
 
 $(VENV)/pyvenv.cfg:
@@ -29,7 +32,9 @@ build/.packages: pyproject.toml $(if $(filter file,$(origin PYTHON)),$(VENV)/pyv
 	mkdir -p build && touch $@
 
 # CELLS
-cells: $(foreach cell,$(CELLS),build/gds/$(cell).gds)
+# Every view is named here. make deletes a file that only pattern rules name once the files
+# made from it are built, and does not make it again while those are newer than its sources.
+cells: $(foreach cell,$(CELLS),build/mag/$(cell).tcl build/spice/$(cell).spice build/gds/$(cell).gds build/lef/$(cell).lef)
 
 build/mag/%.tcl build/spice/%.spice: cells/%.toml $(RULES) $(SOURCES) build/.packages
 	$(PYTHON) -m boltcell.cli tcl $< --rules $(RULES) --out build

@@ -21,16 +21,19 @@ def copy_project(target):
         shutil.copy2(ROOT / name, target / name)
     for folder in ("cells", "rules", "src"):
         shutil.copytree(ROOT / folder, target / folder, ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
+    (target / "signoff").mkdir()
+    shutil.copy2(ROOT / "signoff" / "bolt.limits.toml", target / "signoff")
     (target / "build").mkdir()
     (target / "build" / ".packages").touch()
 
 
-def make(project, *targets, **environment):
+def make(project, *targets, python=sys.executable, **environment):
     # a make of its own, not a sub-make of the make that may be running pytest, with this
     # interpreter, because the copied project has no .venv of its own. Only DLYS2_1 is made,
     # because it builds in seconds and PDLY2_1 takes about 20 s.
     inherited = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
-    return subprocess.run(["make", "--no-print-directory", f"PYTHON={sys.executable}", "CELLS=DLYS2_1", *targets],
+    interpreter = [f"PYTHON={python}"] if python else []
+    return subprocess.run(["make", "--no-print-directory", *interpreter, "CELLS=DLYS2_1", *targets],
                           cwd=project, capture_output=True, text=True, env=dict(inherited, **environment))
 
 
@@ -83,6 +86,90 @@ def test_killed_psd_step_leaves_no_view_and_make_rebuilds(project):
     assert messages(done.stderr) == ["boltcell: pSD step failed for DLYS2_1: ended by signal 9"]
     assert left(project / "build", "DLYS2_1") == []
     assert make(project, "-q", "cells").returncode != 0
+
+
+# MISSING VIEWS AND SOURCES
+LIBRARY = ("build/extracted/DLYS2_1.spice", "build/lib/bolt_typ_1p20V_25C.lib", "build/lib/bolt_slow_1p08V_125C.lib",
+           "build/lib/bolt_fast_1p32V_m40C.lib", "build/verilog/DLYS2_1.v")
+STEPS = ("-m boltcell.cli tcl ", "-m boltcell.cli gds ", "signoff extract ", "-m boltcell.cli lib ",
+         "-m boltcell.cli verilog ")
+
+
+@pytest.fixture
+def characterised(project):
+    """The copy with an empty extracted netlist, Liberty and Verilog model, each stamped after its
+    inputs, so that make takes the library as built. Only make -q and make -n run on it."""
+    newest = max(path.stat().st_mtime_ns for path in project.rglob("*") if path.is_file())
+    for step, name in enumerate(LIBRARY, start=1):
+        path = project / name
+        path.parent.mkdir(exist_ok=True)
+        path.touch()
+        os.utime(path, ns=(newest + step * 1_000_000,) * 2)
+    return project
+
+
+def steps(stdout):
+    return [step.split()[-1] for step in STEPS if step in stdout]
+
+
+@pytest.mark.parametrize("kind, expected", [
+    ("tcl", ["tcl", "gds"]), ("spice", ["tcl", "gds"]), ("gds", ["gds"]), ("lef", ["gds"]),
+])
+def test_missing_view_is_made_again(project, kind, expected):
+    view = views.paths(project / "build", "DLYS2_1")[kind]
+    view.unlink()
+    done = make(project, "cells")
+    assert done.returncode == 0, done.stderr
+    assert steps(done.stdout) == expected
+    assert view.exists()
+    assert make(project, "-q", "cells").returncode == 0
+
+
+@pytest.mark.parametrize("source", ["cells/DLYS2_1.toml", "rules/sg13g2.toml"])
+def test_missing_source_stops_make(project, source):
+    (project / source).unlink()
+    for arguments in (["cells"], ["-q", "cells"]):
+        done = make(project, *arguments)
+        assert done.returncode == 2
+        assert f"No rule to make target '{source}'" in done.stderr
+    assert left(project / "build", "DLYS2_1") == sorted(KINDS)
+
+
+def test_complete_library_is_up_to_date(characterised):
+    done = make(characterised, "-q", "lib")
+    assert done.returncode == 0, done.stderr
+
+
+# make -n writes nothing, so it may leave out the Verilog step that follows a Liberty one
+@pytest.mark.parametrize("view, expected", [
+    ("build/extracted/DLYS2_1.spice", ["extract", "lib"]),
+    ("build/lib/bolt_slow_1p08V_125C.lib", ["lib"]),
+    ("build/verilog/DLYS2_1.v", ["verilog"]),
+])
+def test_missing_library_view_is_made_again(characterised, view, expected):
+    (characterised / view).unlink()
+    assert make(characterised, "-q", "lib").returncode == 1
+    done = make(characterised, "-n", "lib")
+    assert done.returncode == 0, done.stderr
+    assert steps(done.stdout)[:len(expected)] == expected
+
+
+@pytest.mark.parametrize("source", ["signoff/bolt.limits.toml", "rules/characterise.toml", "cells/DLYS2_1.toml",
+                                    "src/boltcell/verilog.py"])
+def test_missing_characteriser_input_stops_make(characterised, source):
+    (characterised / source).unlink()
+    for arguments in (["-n", "lib"], ["-q", "lib"]):
+        done = make(characterised, *arguments)
+        assert done.returncode == 2
+        assert f"No rule to make target '{source}'" in done.stderr
+
+
+def test_missing_venv_is_made_again(project):
+    done = make(project, "-n", "build/.packages", python=None)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines()[:2] == [
+        f"python3.11 -m venv --clear {project / '.venv'}",
+        f'{project / ".venv" / "bin" / "python"} -m pip install -q --disable-pip-version-check -e ".[test]"']
 
 
 # A MAGIC SCRIPT CUT SHORT OR WRONG
