@@ -72,6 +72,32 @@ def test_empty_report_fails():
         block.read_report("")
 
 
+@pytest.mark.parametrize("number", [".", "11379.92.5", "11379.", ".92", "-11379.92", "+11379.92", "1e4", "nan",
+                                    "inf", "11_379.92", "١١٣٧٩"])
+def test_area_that_is_no_decimal_number_fails(number):
+    text = REPORT.replace("die_area_um2 11379.92", f"die_area_um2 {number}")
+    with pytest.raises(BlockError, match="an area line is not read"):
+        block.read_report(text)
+
+
+@pytest.mark.parametrize("order", ["repeat last", "repeat first"])
+def test_area_given_twice_fails(order):
+    lines = (CASES / "report_area_twice.txt").read_text().splitlines()
+    if order == "repeat first":
+        lines.reverse()
+    assert lines[0].startswith("die_area_um2") and lines[-1].startswith("die_area_um2") and lines[0] != lines[-1]
+    with pytest.raises(BlockError, match="the block report gives the die area twice"):
+        block.read_report("\n".join(lines))
+
+
+def test_instance_listed_twice_fails():
+    # the copy in a south row would give the cell a row orientation that the block may lack
+    line = "instance lanes\\[1\\].short_delay DLYS2_1 R0 VDD VSS\n"
+    assert line in REPORT
+    with pytest.raises(BlockError, match=r"lists instance lanes\\\[1\\\]\.short_delay twice"):
+        block.read_report(REPORT + line.replace(" R0 ", " MX "))
+
+
 # SLACK
 def test_slack_of_both_corners():
     assert block.read_slack(STA, ["slow", "fast"]) == {"slow": (2.387, 0.480), "fast": (2.889, 0.197)}
@@ -92,6 +118,52 @@ def test_unmet_or_missing_slack_fails(old, new, problem):
 def test_slack_of_zero_is_met():
     text = STA.replace("hold_ns 0.197", "hold_ns 0.000").replace("slow setup_ns 2.387", "slow setup_ns 0.000")
     assert block.read_slack(text, ["slow", "fast"]) == {"slow": (0.0, 0.480), "fast": (2.889, 0.0)}
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    ("hold_ns 0.197", "hold_ns -0.000", "hold slack at the fast corner is -0.000 ns"),
+    ("slow setup_ns 2.387", "slow setup_ns -0.000", "setup slack at the slow corner is -0.000 ns"),
+])
+def test_slack_printed_as_minus_zero_fails(old, new, problem):
+    with pytest.raises(BlockError, match=problem):
+        block.read_slack(STA.replace(old, new), ["slow", "fast"])
+
+
+@pytest.mark.parametrize("number", [".", "2.387.1", "2.", ".387", "+2.387", "--2.387", "-", "2e0", "nan", "-inf",
+                                    "2_387", "٢"])
+def test_slack_that_is_no_decimal_number_fails(number):
+    text = STA.replace("slow setup_ns 2.387", f"slow setup_ns {number}")
+    with pytest.raises(BlockError, match="a slack line is not read"):
+        block.read_slack(text, ["slow", "fast"])
+
+
+@pytest.mark.parametrize("order", ["unmet first", "unmet last"])
+def test_corner_given_twice_fails(order):
+    lines = (CASES / "sta_corner_twice.txt").read_text().splitlines()
+    if order == "unmet last":
+        lines.reverse()
+    assert lines[0].startswith("fast") and lines[-1].startswith("fast") and lines[0] != lines[-1]
+    with pytest.raises(BlockError, match="OpenSTA gave slack for the fast corner twice"):
+        block.read_slack("\n".join(lines), ["slow", "fast"])
+
+
+@pytest.mark.parametrize("report, sta, message", [
+    ("report.txt", "sta_no_number.txt", "a slack line is not read: 'slow setup_ns . hold_ns 0'"),
+    ("report_two_points.txt", "sta.txt", "an area line is not read: 'die_area_um2 11379.92.5'"),
+    ("report.txt", "sta_corner_twice.txt", "OpenSTA gave slack for the fast corner twice"),
+    ("report_area_twice.txt", "sta.txt", "the block report gives the die area twice"),
+])
+def test_bad_case_ends_the_block_step_with_one_line(report, sta, message, capsys):
+    code = cli.main(["block", str(CASES / report), "--sta", str(CASES / sta), "--cells", *CELLS])
+    assert code == 1
+    captured = capsys.readouterr()
+    assert captured.err == f"boltcell: block: {message}\n"
+    assert captured.out == ""
+
+
+def test_block_step_passes_on_the_report_and_log(capsys):
+    assert cli.main(["block", str(CASES / "report.txt"), "--sta", str(CASES / "sta.txt"), "--cells", *CELLS]) == 0
+    assert "fast: setup slack 2.889 ns, hold slack 0.197 ns" in capsys.readouterr().out
 
 
 def test_block_step_fails_with_one_line(tmp_path, capsys):
@@ -268,6 +340,34 @@ def test_garbled_buffer_report_fails(old, new, problem):
     assert old in BUFFERS
     with pytest.raises(BlockError, match=problem):
         block.read_buffers(BUFFERS.replace(old, new, 1))
+
+
+@pytest.mark.parametrize("number", ["2375.2.1", "nan", "inf", "-2375.2", "2_375.2", "2375.", ".2", "٢٣٧٥"])
+def test_buffer_row_with_no_decimal_number_fails(number):
+    with pytest.raises(BlockError, match="a row of the Buffer Report is not read"):
+        block.read_buffers(BUFFERS.replace("2375.2 5.3e-12", f"{number} 5.3e-12", 1))
+
+
+@pytest.mark.parametrize("old, new", [("5.3e-12", "nan"), ("5.3e-12", "5.3e"), ("1.6e-10", "1.6e-1.0"),
+                                      ("3780 DLYS2", "3780.0 DLYS2"), ("3780 DLYS2", "-3780 DLYS2"),
+                                      ("3780 DLYS2", "3_780 DLYS2")])
+def test_buffer_row_with_a_garbled_field_fails(old, new):
+    row = BUFFERS.index("DLYS2_1 ")
+    text = BUFFERS[:row] + BUFFERS[row:].replace(old, new, 1)
+    with pytest.raises(BlockError, match="a row of the Buffer Report is not read"):
+        block.read_buffers(text)
+
+
+def test_leakage_of_zero_as_printed_is_read():
+    text = BUFFERS.replace("5.3e-12 1.6e-10", "5.3e-12 0.0e+00", 1)
+    assert block.read_buffers(text)["buffers"]["DLYS2_1"] == "DLYS2"
+
+
+def test_buffer_listed_twice_fails():
+    row = "DLYS2_1                                    2375.2 5.3e-12 1.6e-10 3780 DLYS2   -\n"
+    text = BUFFERS.replace(row, row + row, 1).replace("There are 10 buffers that", "There are 11 buffers that")
+    with pytest.raises(BlockError, match="the Buffer Report lists DLYS2_1 twice"):
+        block.read_buffers(text)
 
 
 def test_empty_or_doubled_buffer_report_fails():

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from boltcell import rules
+from boltcell import cli, rules, views
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLE = ROOT / "rules" / "sg13g2.toml"
@@ -115,10 +115,117 @@ def test_non_number_fails(tmp_path, table_text, value):
         rules.load(write(tmp_path, replace_rule(table_text, "Gat.b", value)))
 
 
-def test_zero_passes_and_negative_fails(tmp_path, table_text):
-    rules.load(write(tmp_path, replace_rule(table_text, "pSD.d1", "0.0")))
-    with pytest.raises(rules.RuleError, match="negative"):
-        rules.load(write(tmp_path, replace_rule(table_text, "pSD.d1", "-0.005")))
+# LIMITS OF SIGN
+@pytest.mark.parametrize("name", rules.RULE_NAMES)
+def test_rule_at_zero_and_below_fails(tmp_path, table_text, name):
+    for value in ("0.0", "-0.005"):
+        path = write(tmp_path, replace_rule(table_text, name, value))
+        with pytest.raises(rules.RuleError) as caught:
+            rules.load(path)
+        assert str(caught.value) == f"{path}: rule {name} must be positive, not {float(value)}"
+
+
+@pytest.mark.parametrize("name", rules.RULE_NAMES)
+def test_rule_at_its_least_positive_value_loads(tmp_path, table_text, name):
+    least, nanometres = ("0.000001", 1) if name in rules.AREA_RULES else ("0.005", 5)  # 1 nm2, or one grid step
+    assert rules.load(write(tmp_path, replace_rule(table_text, name, least)))[name] == nanometres
+
+
+def test_rule_that_rounds_to_zero_nanometres_fails(tmp_path, table_text):
+    with pytest.raises(rules.RuleError, match="rule Gat.b must be positive, not 1e-07"):
+        rules.load(write(tmp_path, replace_rule(table_text, "Gat.b", "1e-07")))
+
+
+@pytest.mark.parametrize("case, name", [("gat_b_zero", "Gat.b"), ("act_b_zero", "Act.b"), ("cnt_b_zero", "Cnt.b"),
+                                        ("cnt_a_zero", "Cnt.a")])
+def test_zero_space_or_width_stops_the_tcl_step_with_one_line(case, name, tmp_path, capsys):
+    path = CASES / f"{case}.toml"
+    code = cli.main(["tcl", str(ROOT / "cells" / "DLYS2_1.toml"), "--rules", str(path), "--out", str(tmp_path)])
+    assert code == 1
+    assert capsys.readouterr().err == f"boltcell: {path}: rule {name} must be positive, not 0.0\n"
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("name", ["Gat.b", "Act.b", "Cnt.b", "Cnt.a"])
+def test_cell_builds_with_one_grid_step_of_space_or_width(name, tmp_path, table_text, capsys):
+    table = write(tmp_path, replace_rule(table_text, name, "0.005"))
+    source = ROOT / "cells" / "DLYS2_1.toml"
+    code = cli.main(["tcl", str(source), "--rules", str(table), "--out", str(tmp_path / "out")])
+    assert code == 0, capsys.readouterr().err
+    targets = views.paths(tmp_path / "out", "DLYS2_1")
+    assert targets["tcl"].is_file() and targets["spice"].is_file()
+
+
+@pytest.mark.parametrize("key", sorted(rules.POSITIVE))
+def test_template_size_at_zero_and_below_fails(tmp_path, table_text, key):
+    for value in ("0.0", "-0.005"):
+        path = write(tmp_path, replace_template(table_text, key, value))
+        with pytest.raises(rules.RuleError) as caught:
+            rules.load(path)
+        assert str(caught.value) == f"{path}: template {key} must be positive, not {float(value)}"
+
+
+@pytest.mark.parametrize("key", sorted(rules.POSITIVE - {"height"}))
+def test_template_size_of_one_grid_step_loads(tmp_path, table_text, key):
+    assert rules.load(write(tmp_path, replace_template(table_text, key, "0.005"))).t(key) == 5
+
+
+def test_cell_height_of_one_grid_step_fails_on_the_template_rules(tmp_path, table_text):
+    # the table's own PMOS pSD band then lies above the cell
+    with pytest.raises(rules.RuleError, match="template: the PMOS pSD band is nearer the well tie than pSD.d1"):
+        rules.load(write(tmp_path, replace_template(table_text, "height", "0.005")))
+
+
+NON_NEGATIVE = sorted(set(rules.TEMPLATE_SCALARS) - rules.POSITIVE)
+
+
+def test_template_keys_that_may_be_zero():
+    assert NON_NEGATIVE == ["nwell_bottom", "nwell_overhang", "nwell_top", "pin_margin", "psd_overhang", "row_gap"]
+
+
+@pytest.mark.parametrize("key", ["nwell_overhang", "pin_margin", "psd_overhang", "row_gap"])
+def test_template_key_at_zero_loads(tmp_path, table_text, key):
+    assert rules.load(write(tmp_path, replace_template(table_text, key, "0.0"))).t(key) == 0
+
+
+@pytest.mark.parametrize("key, rule", [("nwell_bottom", "NW.f"), ("nwell_top", "NW.e")])
+def test_nwell_edge_at_zero_fails_on_the_template_rules(tmp_path, table_text, key, rule):
+    with pytest.raises(rules.RuleError, match=f"template: .* {rule}"):
+        rules.load(write(tmp_path, replace_template(table_text, key, "0.0")))
+
+
+@pytest.mark.parametrize("key", NON_NEGATIVE)
+def test_template_key_below_zero_fails(tmp_path, table_text, key):
+    path = write(tmp_path, replace_template(table_text, key, "-0.005"))
+    with pytest.raises(rules.RuleError) as caught:
+        rules.load(path)
+    assert str(caught.value) == f"{path}: template {key}: -0.005 is negative"
+
+
+def test_signed_band_below_zero_loads_and_the_other_band_fails(tmp_path, table_text):
+    table = rules.load(write(tmp_path, replace_template(table_text, "psd_tie_band", "[-0.185, 0.18]")))
+    assert table.t("psd_tie_band") == (-185, 180)
+    with pytest.raises(rules.RuleError, match="template psd_pmos_band: -0.005 is negative"):
+        rules.load(write(tmp_path, replace_template(table_text, "psd_pmos_band", "[-0.005, 3.60]")))
+
+
+def test_track_pitch_of_zero_stops_the_tcl_step_with_one_line(tmp_path, capsys):
+    path = CASES / "track_x_zero.toml"
+    code = cli.main(["tcl", str(ROOT / "cells" / "DLYS2_1.toml"), "--rules", str(path), "--out", str(tmp_path)])
+    assert code == 1
+    assert capsys.readouterr().err == f"boltcell: {path}: template track_x must be positive, not 0.0\n"
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("value, problem", [("0.0", "grid must be positive, not 0.0"),
+                                            ("-0.005", "grid must be positive, not -0.005")])
+def test_grid_at_zero_and_below_fails(tmp_path, table_text, value, problem):
+    with pytest.raises(rules.RuleError, match=problem):
+        rules.load(write(tmp_path, table_text.replace("grid = 0.005", f"grid = {value}")))
+
+
+def test_grid_of_one_nanometre_loads(tmp_path, table_text):
+    assert rules.load(write(tmp_path, table_text.replace("grid = 0.005", "grid = 0.001"))).grid == 1
 
 
 def test_grid_passes_and_off_grid_fails(tmp_path, table_text):

@@ -1,14 +1,16 @@
 from __future__ import annotations
 
 import fnmatch
+import math
 import re
 
 NORTH = ("R0", "MY")  # orientations in a row of north orientation
 SOUTH = ("MX", "R180")  # and in a flipped row
 SUPPLIES = ("VDD", "VSS")
-_AREA = re.compile(r"(die|core|cell)_area_um2 ([0-9.]+)\Z")
+_DECIMAL = r"[0-9]+(?:\.[0-9]+)?"  # ASCII digits only, because float() also takes nan, inf, 1_0 and other scripts
+_AREA = re.compile(rf"(die|core|cell)_area_um2 ({_DECIMAL})\Z")
 _INSTANCE = re.compile(r"instance (\S+) (\S+) (R0|R90|R180|R270|MX|MY|MXR90|MYR90) (\S+) (\S+)\Z")
-_CORNER = re.compile(r"(\w+) setup_ns (-?[0-9.]+) hold_ns (-?[0-9.]+)\Z")
+_CORNER = re.compile(rf"(\w+) setup_ns (-?{_DECIMAL}) hold_ns (-?{_DECIMAL})\Z")
 
 
 class BlockError(ValueError):
@@ -17,18 +19,23 @@ class BlockError(ValueError):
 
 def read_report(text: str) -> dict:
     """Areas and bolt instances from the lines of block/report.tcl; other lines are the tool's own."""
-    areas, instances = {}, []
+    areas, instances, names = {}, [], set()
     for line in text.splitlines():
         line = line.strip()
         if line.startswith(("die_area_um2", "core_area_um2", "cell_area_um2")):
             match = _AREA.match(line)
             if not match:
                 raise BlockError(f"an area line is not read: {line!r}")
+            if match.group(1) in areas:
+                raise BlockError(f"the block report gives the {match.group(1)} area twice")
             areas[match.group(1)] = float(match.group(2))
         elif line.startswith("instance"):
             match = _INSTANCE.match(line)
             if not match:
                 raise BlockError(f"an instance line is not read: {line!r}")
+            if match.group(1) in names:
+                raise BlockError(f"the block report lists instance {match.group(1)} twice")
+            names.add(match.group(1))
             instances.append(match.groups())
     missing = [kind for kind in ("die", "core", "cell") if kind not in areas]
     if missing:
@@ -67,12 +74,15 @@ def read_slack(text: str, corners: list) -> dict:
             match = _CORNER.match(line)
             if not match:
                 raise BlockError(f"a slack line is not read: {line!r}")
+            if match.group(1) in found:
+                raise BlockError(f"OpenSTA gave slack for the {match.group(1)} corner twice")
             found[match.group(1)] = (float(match.group(2)), float(match.group(3)))
     for corner in corners:
         if corner not in found:
             raise BlockError(f"OpenSTA gave no slack for the {corner} corner")
         for kind, slack in zip(("setup", "hold"), found[corner]):
-            if slack < 0:
+            # A slack printed as -0.000 lies less than 0.5 ps below zero, and it is still unmet.
+            if math.copysign(1.0, slack) < 0:
                 raise BlockError(f"{kind} slack at the {corner} corner is {slack:.3f} ns")
     return found
 
@@ -157,7 +167,9 @@ def check_kept_off(patterns: list, cells: list) -> None:
 
 
 # BUFFERS OF THE RESIZER
-_BUFFER_COUNT = re.compile(r"There are (\d+) buffers ")
+_BUFFER_COUNT = re.compile(r"There are ([0-9]+) buffers ")
+_WHOLE = re.compile(r"[0-9]+\Z")
+_REAL = re.compile(rf"{_DECIMAL}(?:e[-+]?[0-9]+)?\Z")
 _HOLD_CHOICE = re.compile(r"(\S+) is the buffer chosen for hold fixing\Z")
 _TABLES = (("Buffer Report:", "buffers"), ("Filtered Buffer Report:", "filtered"))
 
@@ -193,14 +205,11 @@ def _buffer_table(lines: list, start: int, title: str) -> dict:
         if not line:
             break
         fields = line.split()
-        try:
-            if len(fields) != 7:
-                raise ValueError
-            for field in fields[1:4]:
-                float(field)
-            int(fields[4])
-        except ValueError:
-            raise BlockError(f"a row of the {title} is not read: {line!r}") from None
+        if (len(fields) != 7 or not all(_REAL.match(field) for field in fields[1:4])
+                or not _WHOLE.match(fields[4])):
+            raise BlockError(f"a row of the {title} is not read: {line!r}")
+        if fields[0] in table:
+            raise BlockError(f"the {title} lists {fields[0]} twice")
         table[fields[0]] = None if fields[5] == "N/A" else fields[5]
     if len(table) != int(count.group(1)):
         raise BlockError(f"the {title} lists {len(table)} buffers where it counts {count.group(1)}")

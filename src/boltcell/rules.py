@@ -23,6 +23,8 @@ TEMPLATE_SCALARS = (
 )
 TEMPLATE_BANDS = ("psd_tie_band", "psd_pmos_band")
 SIGNED = {"psd_tie_band"}
+# Sizes and pitches. The other scalars (positions, overhangs, the row gap and the pin margin) may be zero.
+POSITIVE = {"height", "site", "rail_width", "tie_height", "tie_contact_pitch", "track_x", "track_y"}
 
 
 class RuleError(ValueError):
@@ -69,11 +71,14 @@ class Rules:
         return self["Cnt.a"] + 2 * self["Cnt.c"]
 
 
-def _number(where: str, value, grid_nm: int | None, area: bool = False, signed: bool = False) -> int:
+def _number(where: str, value, grid_nm: int | None, area: bool = False, signed: bool = False,
+            positive: bool = False) -> int:
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise RuleError(f"{where}: {value!r} is not a number")
     if isinstance(value, float) and not math.isfinite(value):
         raise RuleError(f"{where}: {value} is not a finite number")
+    if positive and value <= 0:
+        raise RuleError(f"{where} must be positive, not {value}")
     if value < 0 and not signed:
         raise RuleError(f"{where}: {value} is negative")
     scale = 1e6 if area else 1e3
@@ -86,6 +91,8 @@ def _number(where: str, value, grid_nm: int | None, area: bool = False, signed: 
     nm = round(scaled)
     if abs(nm - scaled) > 1e-6 * scale:
         raise RuleError(f"{where}: {value} is finer than 1 nm")
+    if positive and nm <= 0:
+        raise RuleError(f"{where} must be positive, not {value}")
     if grid_nm and not area and nm % grid_nm:
         raise RuleError(f"{where}: {value} is off the {grid_nm / 1000:g} um grid")
     return nm
@@ -113,9 +120,7 @@ def load(path: str | Path) -> Rules:
     for key in ("grid", "rules", "template"):
         if key not in data:
             raise RuleError(f"{path}: missing key {key}")
-    grid = _number(f"{path}: grid", data["grid"], None)
-    if grid <= 0:
-        raise RuleError(f"{path}: grid must be positive")
+    grid = _number(f"{path}: grid", data["grid"], None, positive=True)
 
     # RULES
     rules = data["rules"]
@@ -136,7 +141,7 @@ def load(path: str | Path) -> Rules:
             raise RuleError(f"{path}: rule {name} has unknown key {sorted(extra)[0]}")
         if not isinstance(entry.get("cite", ""), str) or not entry.get("cite"):
             raise RuleError(f"{path}: rule {name} cites no section")
-        values[name] = _number(f"{path}: rule {name}", entry["value"], grid, area=name in AREA_RULES)
+        values[name] = _number(f"{path}: rule {name}", entry["value"], grid, area=name in AREA_RULES, positive=True)
 
     # TEMPLATE
     template_in = data["template"]
@@ -150,7 +155,7 @@ def load(path: str | Path) -> Rules:
     for key in TEMPLATE_SCALARS:
         if key not in template_in:
             raise RuleError(f"{path}: missing template key {key}")
-        template[key] = _number(f"{path}: template {key}", template_in[key], grid)
+        template[key] = _number(f"{path}: template {key}", template_in[key], grid, positive=key in POSITIVE)
     for key in TEMPLATE_BANDS:
         if key not in template_in:
             raise RuleError(f"{path}: missing template key {key}")
