@@ -17,6 +17,8 @@ After `make`, the tool is `.venv/bin/boltcell` and `.venv/bin/python -m pytest` 
 
 `signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, the list of what is not met or not built yet, which CI prints.
 
+make remakes any view in build/ that is missing, with the views made from it. A missing cell source, rules/sg13g2.toml, rules/characterise.toml or signoff/bolt.limits.toml stops make with its own message ("No rule to make target"), so a stale view is never taken for an up-to-date one. The Makefile relies on `.NOTINTERMEDIATE`, which GNU make has had since 4.4.
+
 `make views` copies the built schematic, Magic Tcl, LEF, Liberty and Verilog over the committed ones in spice/, mag/, lef/, lib/ and verilog/. signoff's rebuilt check compares the two, the Liberty within 1 % or 0.5 ps.
 
 ### One cell by hand
@@ -40,7 +42,7 @@ The gds step refuses a Magic script that does not end in its own end line, which
 
 ### Limits of a cell source
 
-Sizes and counts are checked against the rule table before anything is drawn. A size that cannot be drawn exactly is refused, never rounded.
+Sizes and counts are checked against the rule table before anything is drawn. A size that cannot be drawn exactly is refused, never rounded. Every rule value of the rule table must be positive, and so must the grid, the cell height, the site, the rail width, the tie height, the tie contact pitch and both track pitches. The NWell edges, the NWell and pSD overhangs, the row gap and the pin margin may be zero, and only the lower edge of the tie's pSD band may be negative.
 
 | item | limit |
 |---|---|
@@ -54,6 +56,23 @@ Sizes and counts are checked against the rule table before anything is drawn. A 
 | gate columns | at most 24 in the cell, stacks and fingers included, because the work of a build grows with them (section Bounded work) |
 | `pmos` | `"dual"` (the default) or `"mirror"`, and a mirror stage's f has at most 12 signals, because it is checked on every input vector |
 | footprint | optional, a name of letters, digits and underscores, written as the cell's Liberty cell_footprint |
+
+### Limits of the characterisation settings
+
+rules/characterise.toml is read by name, each value with its own type (an integer is refused where a number is due and the reverse, a boolean everywhere), and every value must be finite. A value past its bound is refused with one message before any run, because it is a typing error that would otherwise reach ngspice (a load of 300 written for 0.3 pF).
+
+| item | limit |
+|---|---|
+| transitions, ns | at least two, at most 16, positive and rising, each at most 10 |
+| loads, pF a drive unit | at least two, at most 16, positive and rising, each at most 1 |
+| delay_threshold, slew_low, slew_high | rising in that order between 0 and 1, ends excluded |
+| reference_transition | positive, at most 10 ns, and one of the transitions |
+| reference_load | positive, at most 1 pF |
+| probe_settle_ns, probe_settle_ns_per_pf | positive and at most 100 ns; at least 0 and at most 1000 ns a pF |
+| probe_points, steps_per_edge | integers from 1 to 10000 and from 1 to 1000 |
+| settle_edges, settle_ns | positive and at most 100; at least 0 and at most 100 ns |
+| least_step_ps, most_step_ps | positive, the least no more than the most, at most 1000 ps |
+| leakage_ns | positive, at most 1000 ns |
 
 ## Networks and trails
 
@@ -168,7 +187,7 @@ The index is the kit's own 7 x 7 grid, so our tables compare with the kit's poin
 - Pin capacitance is the charge into the pin over the swing, on both edges at 0.0966 ns and 5 fF, the larger over the other inputs' states. S also gets its internal energy against input transition, one table for each level of A and an unconditioned one that takes the larger at each point, as the kit writes its select pins.
 - Leakage is measured for every input state from the operating point, as the power that VDD and every input held at VDD deliver. cell_leakage_power is the mean over the states.
 - Each cell carries the `cell_footprint` of its cell source. The hold cells carry a footprint that contains DLY (DLYS2 on DLYS2_1, DLYS4 on DLYS4_1), which OpenROAD's hold repair looks for, and PDLY2_1 carries tapsel2, because it has two inputs and a block instantiates it by name in its RTL.
-- A run that fails, prints an error or lacks a measure stops `make lib` with the path of its deck, and no Liberty is written. An interrupt cancels the runs not yet started.
+- A run that fails, prints an error or lacks a measure stops `make lib` with the path of its deck. The first such failure, or an interrupt, cancels the runs not yet started and kills the ngspice processes under way, so an interrupted step exits within a second with one `boltcell:` line. The step removes every Liberty of the library and the Verilog models of its cells before it reads anything, and a step that fails writes neither, so no view of an older input survives it. A tcl or gds step that refuses a cell removes its extracted netlist and model and every Liberty of the build as well.
 
 The fall of each run follows the rise by the probe's window (twice the ramp, 2 ns and 40 ns a pF), in the scaled run too, not the operating point. The floating inner nodes of the stacks remember the rise, so the fall depends on how long ago it was. Runs that started every fall from the operating point read DLYS4_1's fall up to 5.5 % slower (fast corner), and a run whose first edge had a coarse step read DLYS2_1's fall 2.3 % fast, so the spacing is fixed and the whole run takes the scaled step. The fall is then faster than from DC, which errs on the short side, the pessimistic one for hold.
 
@@ -261,7 +280,7 @@ OpenROAD warns `NOWIREEXTENSIONATPIN statement is obsolete in version 5.6 or lat
 
 The DLYS cells have one input, one output and X = A, so the resizer takes them for buffers. remove_buffers and the unbuffer move of repair_timing would delete them, and the hook sets dont_touch on every instance of our cells before floorplan repair. config.mk includes bolt.mk, so only PDLY2_1 is in DONT_USE_CELLS, and the resizer and CTS may add DLYS cells of their own. In the run below they added none, as CTS built its tree of nine sg13g2_buf_2 and hold repair found no violation. global_connect skips dont_touch instances, so the hook joins VDD and VSS first. Die and core edges are multiples of 0.48 um in x and of the row height in y, so every pin point of our cells lands on a track. The platform's own Liberty of the kit cells is an earlier revision than the kit's under PDK_ROOT, and synth.ys and sta.tcl read the platform's, as ORFS does.
 
-`make block` runs synth.ys, then ORFS up to synthesis with every file under build/block/work on 2 cores. The netlist step (`boltcell netlist`) fails unless ORFS's netlist holds exactly the instances of our cells that the elaborated RTL holds, by name and cell, and the abc command in ORFS's synthesis log gives -dont_use for every cell of ours. ORFS then finishes the block, and `make block` copies 6_final.odb, .gds, .v and .spef and the CTS log to build/block and runs report.tcl and sta.tcl. The block step (`boltcell block`) fails unless every cell has an instance in a north row (R0 or MY) and one in a south row (MX or R180), every instance has VDD and VSS on the nets of those names, and the setup and hold slack of both corners is at least 0. The hold step (`boltcell hold`), run by every `make block`, reads report_buffers from the CTS log, fails unless DLYS2_1 and DLYS4_1 are among the resizer's buffers and PDLY2_1 is not, and prints the hold choice. tests/test_block.py holds these steps to their limits. signoff's routed check then judges that the block uses every row cell as now drawn and passes DRC and LVS.
+`make block` runs synth.ys, then ORFS up to synthesis with every file under build/block/work on 2 cores. The netlist step (`boltcell netlist`) fails unless ORFS's netlist holds exactly the instances of our cells that the elaborated RTL holds, by name and cell, and the abc command in ORFS's synthesis log gives -dont_use for every cell of ours. ORFS then finishes the block, and `make block` copies 6_final.odb, .gds, .v and .spef and the CTS log to build/block and runs report.tcl and sta.tcl. The block step (`boltcell block`) fails unless every cell has an instance in a north row (R0 or MY) and one in a south row (MX or R180), every instance has VDD and VSS on the nets of those names, and the setup and hold slack of both corners is at least 0. A slack printed as -0.000 counts as unmet. Every area and slack must be a plain decimal number, and a corner, area or instance reported twice fails the step. The hold step (`boltcell hold`), run by every `make block`, reads report_buffers from the CTS log, fails unless DLYS2_1 and DLYS4_1 are among the resizer's buffers and PDLY2_1 is not, and prints the hold choice. tests/test_block.py holds these steps to their limits. signoff's routed check then judges that the block uses every row cell as now drawn and passes DRC and LVS.
 
 Two runs of 2026-12-20 (`taskset -c 2,3 make block`, 112 s and 138 s, each with the three cells rebuilt first) gave the same figures:
 
