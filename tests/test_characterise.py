@@ -298,7 +298,7 @@ def test_failed_run_writes_no_liberty(tmp_path, monkeypatch):
     out.mkdir()
     (out / "bolt_typ_1p20V_25C.lib").write_text("stale\n")
     code = cli.main(["lib", "DLYS2_1", "--corners", "typ_1p20V_25C", "--out", str(out), "--runs", str(tmp_path / "runs"),
-                     "--extracted", str(CASES), "--lef", str(ROOT / "lef"), "--jobs", "2",
+                     "--verilog", str(tmp_path / "verilog"), "--extracted", str(CASES), "--lef", str(ROOT / "lef"), "--jobs", "2",
                      "--limits", str(ROOT / "signoff" / "bolt.limits.toml"),
                      "--settings", str(ROOT / "rules" / "characterise.toml"), "--rules", str(ROOT / "rules" / "sg13g2.toml"),
                      "--sources", str(ROOT / "cells")])
@@ -308,7 +308,7 @@ def test_failed_run_writes_no_liberty(tmp_path, monkeypatch):
 
 def test_unknown_corner_is_refused(tmp_path, capsys):
     code = cli.main(["lib", "DLYS2_1", "--corners", "nokit_corner", "--out", str(tmp_path),
-                     "--limits", str(ROOT / "signoff" / "bolt.limits.toml")])
+                     "--verilog", str(tmp_path / "verilog"), "--limits", str(ROOT / "signoff" / "bolt.limits.toml")])
     assert code == 1
     assert "corner nokit_corner is not in" in capsys.readouterr().err
 
@@ -374,7 +374,8 @@ def test_liberty_does_not_change_with_the_worker_count(tmp_path):
     for jobs in ("1", "3"):
         out = tmp_path / f"lib{jobs}"
         code = cli.main(["lib", "DLYS2_1", "--corners", "typ_1p20V_25C", "--out", str(out), "--jobs", jobs,
-                         "--runs", str(tmp_path / f"runs{jobs}"), "--extracted", str(CASES),
+                         "--runs", str(tmp_path / f"runs{jobs}"), "--verilog", str(tmp_path / "verilog"),
+                         "--extracted", str(CASES),
                          "--lef", str(ROOT / "lef"), "--settings", str(settings),
                          "--limits", str(ROOT / "signoff" / "bolt.limits.toml"),
                          "--rules", str(ROOT / "rules" / "sg13g2.toml"), "--sources", str(ROOT / "cells")])
@@ -386,7 +387,7 @@ def test_liberty_does_not_change_with_the_worker_count(tmp_path):
 
 @pytest.mark.parametrize("jobs", ["0", "-1", "two", "1.5"])
 def test_job_count_must_be_a_positive_whole_number(jobs, capsys, tmp_path):
-    code = cli.main(["lib", "DLYS2_1", "--jobs", jobs, "--out", str(tmp_path)])
+    code = cli.main(["lib", "DLYS2_1", "--jobs", jobs, "--out", str(tmp_path), "--verilog", str(tmp_path / "verilog")])
     assert code == 1
     assert capsys.readouterr().err == f"boltcell: --jobs {jobs!r} is not a positive whole number\n"
 
