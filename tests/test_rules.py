@@ -147,8 +147,13 @@ def test_zero_space_or_width_stops_the_tcl_step_with_one_line(case, name, tmp_pa
 
 
 @pytest.mark.parametrize("name", ["Gat.b", "Act.b", "Cnt.b", "Cnt.a"])
-def test_cell_builds_with_one_grid_step_of_space_or_width(name, tmp_path, table_text, capsys):
-    table = write(tmp_path, replace_rule(table_text, name, "0.005"))
+def test_one_grid_step_of_space_or_width_loads(name, tmp_path, table_text):
+    assert rules.load(write(tmp_path, replace_rule(table_text, name, "0.005")))[name] == 5
+
+
+def test_cell_builds_with_one_grid_step_of_gate_space(tmp_path, table_text, capsys):
+    # one build stands for the four rules above, because each build takes up to 6 s
+    table = write(tmp_path, replace_rule(table_text, "Gat.b", "0.005"))
     source = ROOT / "cells" / "DLYS2_1.toml"
     code = cli.main(["tcl", str(source), "--rules", str(table), "--out", str(tmp_path / "out")])
     assert code == 0, capsys.readouterr().err

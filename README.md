@@ -329,20 +329,20 @@ PDLY2_1 has two breaks, the least count that the trail search finds with every s
 
 | step | time | run |
 |---|---|---|
-| install (.venv from python3.11, then `pip install -e ".[test]"`) | 21 s | `taskset -c 0,1 bash .ci/run` in a fresh clone of commit 46f72af with an empty HOME, 2026-12-20, on 2 cores of this machine, beside the run below on cores 2 and 3 and an accuracy study on cores 4 to 7 |
-| `make cells`, DLYS2_1, DLYS4_1 and PDLY2_1 | 22 s | the same run |
-| `make lib`, extraction, 7 x 7 tables of three cells at three corners in 168 ngspice processes of probe and scaled runs (84 rows of seven loads) and 42 more for pins and leakage, Liberty and Verilog | 257 s | the same run, 2 workers |
-| pytest, 1234 tests, one thread | 154 s | the same run, whose log lists the ten slowest tests |
-| `make block`, synthesis, the netlist step, ORFS, the reports and the block and hold steps | 104 s | the same run, ORFS on 2 cores |
-| `signoff run signoff/bolt.toml`, whole, with the routed block and the lower_spacing, merge_break and swap_select faults | 230 s | the same run |
-| `bash .ci/run`, from the install step to the verdict | 789 s | the same run |
-| `bash .ci/run` under `env -i`, HOME an empty folder and PATH the system folders alone | 766 s | a fresh clone of the same commit, `taskset -c 2,3` beside the run above, 2026-12-20 (make lib 258 s, pytest 143 s, make block 100 s, signoff 225 s) |
+| install (.venv from python3.11, then `pip install -e ".[test]"`) | 22 s | `taskset -c 0,1 bash .ci/run` in a fresh clone of commit 4a5f2a4 with an empty HOME, 2026-12-20, on 2 cores of this machine, beside the run below on cores 2 and 3 |
+| `make cells`, DLYS2_1, DLYS4_1 and PDLY2_1 | 23 s | the same run |
+| `make lib`, extraction, 7 x 7 tables of three cells at three corners in 168 ngspice processes of probe and scaled runs (84 rows of seven loads) and 42 more for pins and leakage, Liberty and Verilog | 279 s | the same run, 2 workers |
+| pytest, 1415 tests, one thread | 194 s | the same run, whose log lists the ten slowest tests |
+| `make block`, synthesis, the netlist step, ORFS, the reports and the block and hold steps | 105 s | the same run, ORFS on 2 cores |
+| `signoff run signoff/bolt.toml`, whole, with the routed block and the lower_spacing, merge_break and swap_select faults | 218 s | the same run |
+| `bash .ci/run`, from the install step to the verdict | 842 s | the same run |
+| `bash .ci/run` under `env -i`, HOME an empty folder and PATH the system folders alone | 835 s | a fresh clone of the same commit, `taskset -c 2,3` beside the run above, 2026-12-20 (make lib 292 s, pytest 184 s, make block 108 s, signoff 208 s) |
 | `make -j2 cells cases`, the three cells and every cell source of tests/cases/cells | 28 s | `taskset -c 0,1` on this machine, 2026-12-20 |
 | `make cells`, the three cells | 20 s | `taskset -c 0` on this machine, 2026-12-20 |
 | `make reach`, 200 cells and signoff on them | 360 s | 4 jobs on this machine, 2026-12-20 |
 | `make bench`, nine sources one after the other | 148 s | one core on this machine, 2026-12-20 |
 
-The study of the second review's cases (`python3 benches/review/run_review.py`) is not part of CI. It took 189 s on one thread on 2026-12-20. pytest took 135 s to 183 s on 2 cores in the CI runs of 2026-12-20 before the 7 x 7 Liberty, with the same tests, because the machine's speed varied from run to run, and 143 s and 154 s in the two runs above. An earlier run of the same steps with the other cores busier took 298 s and 304 s for `make lib`. The two adder searches take about 22 s each of that.
+The study of the second review's cases (`python3 benches/review/run_review.py`) is not part of CI. It took 189 s on one thread on 2026-12-20. The machine's speed varied from run to run. In the clean-clone CI runs of 2026-12-20 with the 7 x 7 Liberty, `make lib` took 257 s to 325 s and pytest 141 s to 194 s for 1234 to 1415 tests, against budgets of 6 and 3 minutes. Four builds of DLYS2_1 at a rule of 5 nm, which took up to 6 s each, were cut to one after the run above. The two adder searches take about 22 s each of that.
 
 ## Layout of the repository
 
