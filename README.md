@@ -342,7 +342,7 @@ PDLY2_1 has two breaks, the least count that the trail search finds with every s
 | `make reach`, 200 cells and signoff on them | 360 s | 4 jobs on this machine, 2026-12-20 |
 | `make bench`, nine sources one after the other | 148 s | one core on this machine, 2026-12-20 |
 
-The study of the second review's cases (`python3 benches/review/run_review.py`) is not part of CI. It took 189 s on one thread on 2026-12-20. The machine's speed varied from run to run. In the clean-clone CI runs of 2026-12-20 with the 7 x 7 Liberty, `make lib` took 257 s to 325 s and pytest 141 s to 194 s for 1234 to 1415 tests, against budgets of 6 and 3 minutes. Four builds of DLYS2_1 at a rule of 5 nm, which took up to 6 s each, were cut to one after the run above. The two adder searches take about 22 s each of that.
+The study of the second review's cases (`python3 benches/review/run_review.py`) is not part of CI. It took 189 s on one thread on 2026-12-20. The machine's speed varied from run to run. In the clean-clone CI runs of 2026-12-20 with the 7 x 7 Liberty, `make lib` took 257 s to 325 s and pytest 141 s to 194 s for 1234 to 1415 tests, against budgets of 6 and 3 minutes. Four builds of DLYS2_1 at a rule of 5 nm, which took up to 6 s each, were cut to one after the run above. The two adder searches take about 20 s each of pytest's time.
 
 ## Layout of the repository
 
