@@ -231,3 +231,16 @@ def test_mirror_at_the_most_signals():
     cell = load(SOURCES / "mirror_12_signals.toml", DEFAULTS)
     assert cell.stages[0].pmos == "mirror" and cell.stages[1].pmos == "dual"
     assert len(signals(cell.stages[0].tree)) == 12
+
+
+@pytest.mark.parametrize("length, problem", [(64, None), (65, "footprint has 65 characters, more than 64"),
+                                             (100000, "footprint has 100000 characters, more than 64")])
+def test_footprint_has_a_bound(length, problem, tmp_path):
+    text = (ROOT / "cells" / "DLYS2_1.toml").read_text().replace('footprint = "DLYS2"', f'footprint = "{"D" * length}"')
+    path = tmp_path / "DLYS2_1.toml"
+    path.write_text(text)
+    if problem is None:
+        assert load(path, DEFAULTS).footprint == "D" * length
+    else:
+        with pytest.raises(CellSourceError, match=problem):
+            load(path, DEFAULTS)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from boltcell import build, cellsource, characterise, cli, rules
+from boltcell import build, cellsource, characterise, cli, liberty, rules
 from boltcell.characterise import CharacteriseError, Corner, Job
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -47,10 +47,10 @@ def test_missing_limits_file_fails(tmp_path):
 
 def test_probe_window_and_step():
     assert SETTINGS.ramp(0.0966) == pytest.approx(0.161)
-    # twice the ramp, 2 ns, and 40 ns a pF, in 200 steps
+    # twice the ramp, 2 ns, and 40 ns a pF, in 100 steps
     assert SETTINGS.probe_window(0.0966, 0.3) == pytest.approx(0.322 + 2 + 12)
-    assert SETTINGS.probe_step(0.0186, 0.001) == pytest.approx(1000 * (0.062 + 2.04) / 200)
-    # a short step is held at the least, a long one at the most (14.322 ns / 200 = 71.6 ps)
+    assert SETTINGS.probe_step(0.0186, 0.001) == pytest.approx(1000 * (0.062 + 2.04) / 100)
+    # a short step is held at the least, a long one at the most (14.322 ns / 100 = 143 ps)
     assert dataclasses.replace(SETTINGS, probe_points=100000).probe_step(0.0186, 0.001) == 0.2
     assert SETTINGS.probe_step(0.0966, 0.3) == 50.0
 
@@ -192,15 +192,16 @@ def test_probe_deck_runs_every_load_in_one_process():
     assert job.windows[-1] == (pytest.approx(last), pytest.approx(last))
     assert lines[0].startswith("* PDLY2_1 A to X when S, 1.263 ns, 0.001, 0.0234,")
     assert lines[1].endswith("cornerMOSlv.lib mos_ss") and ".temp 125" in lines and "VDD vdd 0 1.08" in lines
+    # the probe rises from the operating point at 0.1 ns and falls one window later
     assert f"VA a 0 PWL(0n 0 0.1n 0 {0.1 + ramp:.6g}n 1.08 {0.1 + first:.6g}n 1.08 {0.1 + first + ramp:.6g}n 0)" in lines
     assert "VS s 0 1.08" in lines and "XDUT x a s vdd vss PDLY2_1" in lines and "CLOAD0 x 0 0.001p" in lines
-    # the last run alters the load and the stimulus, and its step of 18.21 ns / 200 is held at 50 ps
+    # the last run alters the load and the stimulus, and its step of 18.21 ns / 100 is held at 50 ps
     assert "alter cload0 0.3p" in lines
     assert f"alter @va[pwl] = [ 0n 0 0.1n 0 {0.1 + ramp:.6g}n 1.08 {0.1 + last:.6g}n 1.08 {0.1 + last + ramp:.6g}n 0 ]" in lines
     assert f"tran 50p {0.1 + 2 * last:.6g}n 0 50p" in lines
-    assert f"tran {1000 * first / 200:.6g}p {0.1 + 2 * first:.6g}n 0 {1000 * first / 200:.6g}p" in lines
+    assert f"tran 50p {0.1 + 2 * first:.6g}n 0 50p" in lines
     # thresholds as shares of 1.08 V, and every measure named by its run
-    assert any(line.startswith("meas tran delay1_0 trig v(a) val=0.54 rise=1") for line in lines)
+    assert any(line.startswith("meas tran delay1_0 trig v(a) val=0.54 rise=1 td=0.1n") for line in lines)
     assert any(line.startswith("meas tran slew2_6 trig v(x) val=0.864 fall=1") and "val=0.216" in line for line in lines)
     assert len(job.measures) == 7 * 10 and lines[-3:] == ["quit", ".endc", ".end"]
 
@@ -208,13 +209,59 @@ def test_probe_deck_runs_every_load_in_one_process():
 @pytest.mark.parametrize("first, second", [(0.03, 0.06), (0.06, 0.03)])
 def test_scaled_run_of_a_fast_edge_in_either_order(first, second):
     item = row("DLYS2_1", TYP, 0.0186, ())
-    # the faster edge of 30 ps sets a 1 ps step, and the fall keeps the probe's spacing of
-    # 2.102 ns after the rise, whatever the edges
+    # the faster edge of 30 ps sets a 1 ps step, and the edges keep the probe's spacing of
+    # 2.102 ns, whatever the edges
     found = {"delay1": 0.075e-9, "slew1": first * 1e-9, "delay2": 0.075e-9, "slew2": second * 1e-9}
     fast = item.scaled_run(0.001, found)
     assert fast.step == pytest.approx(1.0)
     assert fast.windows == (pytest.approx(0.062 + 2 + 0.04),
                             pytest.approx((0.0155 + 0.075 + 5 * second + 0.1) / 0.9))
+
+
+def test_scaled_run_holds_its_step_only_over_the_measured_edges():
+    item = row("DLYS2_1", TYP, 0.0186, ())
+    found = {"delay1": 0.075e-9, "slew1": 0.03e-9, "delay2": 0.075e-9, "slew2": 0.06e-9}
+    fast = item.scaled_run(0.001, found)
+    spacing = 0.031 + 0.031 + 2 + 0.04  # ns
+    first, second = 0.1 + spacing, 0.1 + 2 * spacing
+    # the probe's step, 2.102 ns / 100, outside the measured edges, each of which is fine from
+    # its start for half the ramp, the delay and five transitions of the faster edge
+    assert fast.tmax == pytest.approx(1000 * spacing / 100)
+    assert fast.spans == (pytest.approx((first, first + 0.0155 + 0.075 + 5 * 0.03)),
+                          pytest.approx((second, second + 0.0155 + 0.075 + 5 * 0.06)))
+    deck = item.deck([fast], "x").deck
+    assert f"VGRID0 grid0 0 PULSE(0 0 {first:.6g}n 0.0025n 0.0025n 0.0025n 0.01n 25)" in deck
+    assert f"VGRID1 grid1 0 PULSE(0 0 {second:.6g}n 0.0025n 0.0025n 0.0025n 0.01n 40)" in deck
+    assert f"tran 1p {fast.stop:.6g}n 0 21.02p" in deck
+
+
+def test_grid_corners_cover_the_span_at_two_and_a_half_steps():
+    # 2 ps steps: corners 5 ps apart, a period of four gaps, 5 periods to reach 0.1 ns
+    assert characterise._grid((1.0, 1.1), 2.0) == "0 0 1n 0.005n 0.005n 0.005n 0.02n 5"
+    assert characterise._grid((1.0, 1.1001), 2.0).endswith(" 6")
+    assert characterise._grid((1.0, 1.0), 2.0).endswith(" 1")
+
+
+def test_scaled_run_measures_each_edge_after_the_opposite_one():
+    item = row("DLYS2_1", TYP, 0.0186, ())
+    found = {"delay1": 0.075e-9, "slew1": 0.03e-9, "delay2": 0.075e-9, "slew2": 0.06e-9}
+    fast = item.scaled_run(0.001, found)
+    ramp, spacing = 0.031, 0.031 + 0.031 + 2 + 0.04
+    first, second = 0.1 + spacing, 0.1 + 2 * spacing
+    # high from the operating point, the edge before at 0.1 ns, then the measured rise and fall
+    expected = ((0, 1.2), (0.1, 1.2), (0.1 + ramp, 0), (first, 0), (first + ramp, 1.2), (second, 1.2), (second + ramp, 0))
+    assert [value for point in fast.points for value in point] == pytest.approx([value for point in expected for value in point])
+    measures = dict(fast.measures)
+    assert measures["delay1"].startswith(f"trig v(a) val=0.6 rise=1 td={first:.6g}n")
+    assert measures["delay2"].startswith(f"trig v(a) val=0.6 fall=1 td={second:.6g}n")
+    assert measures["charge1"] == f"integ i(vdd) from={first:.6g}n to={second:.6g}n"
+
+
+def test_probe_and_reference_runs_take_one_step_throughout():
+    item = row("DLYS2_1", TYP, 0.0186, ())
+    probe = item.probe_run(0.001)
+    assert probe.spans == () and probe.tmax == probe.step
+    assert "VGRID" not in item.probe().deck
 
 
 def test_pin_deck_switches_the_pin_at_each_transition():
@@ -256,6 +303,12 @@ def test_netlist_ports_must_be_one_subckt_of_the_cell():
 JOB = Job("case", "", ("delay1", "slew1"))
 
 
+def test_operating_point_found_by_source_stepping_passes():
+    stdout = "Note: Starting source stepping\nNote: Source stepping completed\ndelay1 = 1e-10\nslew1 = 4e-11\n"
+    stderr = "Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
+    assert characterise.parse_output(stdout, stderr, 0, JOB, "deck.sp") == {"delay1": 1e-10, "slew1": 4e-11}
+
+
 def test_output_with_every_measure_is_read():
     found = characterise.parse_output("delay1              =  1.7e-10 targ= 5e-10\nslew1 = 4e-11\n", "", 0, JOB, "deck.sp")
     assert found == {"delay1": 1.7e-10, "slew1": 4e-11}
@@ -269,6 +322,10 @@ def test_output_with_every_measure_is_read():
     ("delay1 = 1e-10\nslew1 = 4e-11\n", "Error: measure slew2 failed!\n", 0, "Error: measure"),
     ("delay1 = 1e-10\nslew1 = 4e-11\nTimestep too small\n", "", 0, "Timestep too small"),
     ("delay1 = 1e-10\nslew1 = 4e-11\n", "Warning: Dynamic gmin stepping failed\n", 0, "gmin stepping failed"),
+    ("delay1 = 1e-10\nslew1 = 4e-11\nNote: Source stepping completed\n", "Warning: Source stepping failed\n", 0,
+     "Source stepping failed"),
+    ("delay1 = 1e-10\nslew1 = 4e-11\nNote: Source stepping completed\n",
+     "Warning: Dynamic gmin stepping failed\nError: measure slew2 failed!\n", 0, "Error: measure"),
 ])
 def test_garbled_or_failed_output_fails_naming_the_deck(stdout, stderr, code, problem):
     with pytest.raises(CharacteriseError, match=f"deck.sp: .*{problem}"):
@@ -389,7 +446,7 @@ def test_liberty_does_not_change_with_the_worker_count(tmp_path):
 def test_job_count_must_be_a_positive_whole_number(jobs, capsys, tmp_path):
     code = cli.main(["lib", "DLYS2_1", "--jobs", jobs, "--out", str(tmp_path), "--verilog", str(tmp_path / "verilog")])
     assert code == 1
-    assert capsys.readouterr().err == f"boltcell: --jobs {jobs!r} is not a positive whole number\n"
+    assert capsys.readouterr().err == f"boltcell: --jobs {jobs!r} is not a whole number from 1 to 1024\n"
 
 
 # BAD INPUTS
@@ -453,15 +510,27 @@ def test_source_named_other_than_its_file_is_refused(tmp_path, capsys):
 
 
 def test_failed_step_leaves_no_liberty_and_no_model_of_its_cells(tmp_path, capsys):
-    # a limits file that cannot be read fails before any run, and still takes the old views
+    # settings that cannot be read fail before any run, and still take the old views of the
+    # corner run and the cells named
     for name in ("lib/bolt_typ_1p20V_25C.lib", "lib/bolt_slow_1p08V_125C.lib", "lib/.bolt_typ_1p20V_25C.lib.partial",
                  "verilog/DLYS2_1.v", "verilog/OTHER.v"):
+        (tmp_path / name).parent.mkdir(exist_ok=True)
+        (tmp_path / name).write_text("from an earlier build\n")
+    assert lib_step(tmp_path, settings=tmp_path / "none.toml") == 1
+    assert "cannot read" in one_message(capsys)
+    left = sorted(str(path.relative_to(tmp_path)) for path in tmp_path.rglob("*") if path.is_file())
+    assert left == ["lib/bolt_slow_1p08V_125C.lib", "verilog/OTHER.v"]
+
+
+def test_limits_that_cannot_be_read_leave_every_liberty(tmp_path, capsys):
+    # no corner is known, so no Liberty is known to be the step's own
+    for name in ("lib/bolt_typ_1p20V_25C.lib", "verilog/DLYS2_1.v"):
         (tmp_path / name).parent.mkdir(exist_ok=True)
         (tmp_path / name).write_text("from an earlier build\n")
     assert lib_step(tmp_path, limits=tmp_path / "none.toml") == 1
     assert "cannot read" in one_message(capsys)
     left = sorted(str(path.relative_to(tmp_path)) for path in tmp_path.rglob("*") if path.is_file())
-    assert left == ["verilog/OTHER.v"]
+    assert left == ["lib/bolt_typ_1p20V_25C.lib"]
 
 
 def test_interrupt_ends_the_step_in_one_message(tmp_path, capsys, monkeypatch):
@@ -535,3 +604,184 @@ def test_failure_late_in_the_list_stops_the_runs_before_it(tmp_path):
     with pytest.raises(CharacteriseError, match="late task failed"):
         characterise.run_all([hanging[0], Failure(), *hanging[1:]], tmp_path, 2, str(CASES / "ngspice_hangs"))
     assert time.monotonic() - start < 10
+
+
+# SETTINGS AS THE LIBERTY WRITES THEM
+@pytest.mark.parametrize("name, values, shown", [
+    ("transitions", "[0.0186, 0.0966, 0.09660001, 0.174]", "0.0966 and 0.09660001 are both written 0.0966"),
+    ("loads", "[0.001, 0.0234, 0.02340000001]", "0.0234 and 0.02340000001 are both written 0.0234"),
+])
+def test_values_that_the_liberty_writes_alike_are_refused(name, values, shown, tmp_path):
+    path = tmp_path / "characterise.toml"
+    path.write_text(settings_text(**{name: values}))
+    with pytest.raises(CharacteriseError, match=f"{name} {shown} in the Liberty"):
+        characterise.settings(path)
+
+
+def test_values_one_digit_apart_as_written_pass(tmp_path):
+    # six significant digits: 0.0966001 is written as it is
+    path = tmp_path / "characterise.toml"
+    path.write_text(settings_text(transitions="[0.0186, 0.0966, 0.0966001, 0.174]"))
+    assert characterise.settings(path).transitions[2] == 0.0966001
+
+
+def test_run_folders_differ_for_values_that_print_alike():
+    near = dataclasses.replace(row(transition=0.0966), transition=0.09660001)
+    assert row(transition=0.0966).name != near.name
+
+
+def test_integer_where_a_number_is_due_is_taken(tmp_path):
+    path = tmp_path / "characterise.toml"
+    path.write_text(settings_text(probe_settle_ns=2))
+    found = characterise.settings(path)
+    assert found.probe_settle_ns == 2.0 and isinstance(found.probe_settle_ns, float)
+
+
+@pytest.mark.parametrize("name", ["probe_settle_ns", "probe_points"])
+def test_number_past_the_float_range_is_refused(name, tmp_path):
+    path = tmp_path / "characterise.toml"
+    path.write_text(settings_text(**{name: "1" + "0" * 400}))
+    with pytest.raises(CharacteriseError, match=f"{name} is outside the range of a floating-point number"):
+        characterise.settings(path)
+
+
+# LIBRARY NAME AND WHAT THE STEP REMOVES
+def kept_files(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    kept = {"sg13g2_stdcell_typ_1p20V_25C.lib": "library (sg13g2_stdcell) {}\n",
+            "other_typ_1p20V_25C.lib": "library (other_typ_1p20V_25C) {}\n",
+            "bolt_slow_1p08V_125C.lib": "library (bolt_slow_1p08V_125C) {}\n"}
+    for name, text in kept.items():
+        (folder / name).write_text(text)
+    return kept
+
+
+@pytest.mark.parametrize("library, problem", [
+    ("sg13g2", "gives files that begin with sg13g2_"),
+    ("SG13G2_stdcell", "gives files that begin with sg13g2_"),
+    ("*", "is not letters, digits and underscores"),
+    ("../kit/sg13g2", "is not letters, digits and underscores"),
+    ("", "is not letters, digits and underscores"),
+])
+def test_library_name_is_refused_and_removes_nothing(library, problem, tmp_path, capsys):
+    kept = kept_files(tmp_path / "lib")
+    assert lib_step(tmp_path, "--library", library) == 1
+    assert problem in one_message(capsys)
+    assert {path.name: path.read_text() for path in (tmp_path / "lib").iterdir()} == kept
+
+
+def test_good_run_removes_and_writes_only_its_own_liberty(tmp_path):
+    kept = kept_files(tmp_path / "lib")
+    (tmp_path / "lib" / "bolt_typ_1p20V_25C.lib").write_text("from an earlier build\n")
+    settings = tmp_path / "characterise.toml"
+    settings.write_text(settings_text(transitions="[0.0186, 0.0966]", loads="[0.001, 0.0234]"))
+    assert lib_step(tmp_path, settings=settings) == 0
+    found = {path.name: path.read_text() for path in (tmp_path / "lib").iterdir()}
+    assert found.pop("bolt_typ_1p20V_25C.lib").startswith("/*") and found == kept
+
+
+def test_model_that_cannot_be_removed_is_named_as_a_model(tmp_path, capsys):
+    (tmp_path / "verilog" / "DLYS2_1.v").mkdir(parents=True)
+    assert lib_step(tmp_path) == 1
+    assert "cannot remove the Verilog model" in one_message(capsys)
+
+
+@pytest.mark.parametrize("jobs, problem", [("1024", None), ("1025", "from 1 to 1024"),
+                                            ("99999999999999999999", "from 1 to 1024")])
+def test_job_count_has_a_bound(jobs, problem):
+    if problem is None:
+        assert cli._jobs(jobs) == 1024
+    else:
+        with pytest.raises(cli.StepError, match=problem):
+            cli._jobs(jobs)
+
+
+# LIBERTY CHECKED BEFORE IT IS WRITTEN
+GOOD_LIBERTY = (ROOT / "lib" / "bolt_typ_1p20V_25C.lib").read_text()
+FIRST_ROW = 'values ( \\\n            "'
+
+
+def spoiled(old, new, count=1):
+    assert old in GOOD_LIBERTY
+    return GOOD_LIBERTY.replace(old, new, count)
+
+
+def first_value():
+    start = GOOD_LIBERTY.index(FIRST_ROW) + len(FIRST_ROW)
+    return start, GOOD_LIBERTY.index(",", start)
+
+
+def with_first_value(text):
+    start, end = first_value()
+    return GOOD_LIBERTY[:start] + text + GOOD_LIBERTY[end:]
+
+
+def test_committed_liberty_passes_the_check():
+    liberty.check(GOOD_LIBERTY, "bolt_typ_1p20V_25C")
+
+
+@pytest.mark.parametrize("text, problem", [
+    (lambda: with_first_value("nan"), "nan is not a finite number"),
+    (lambda: with_first_value("inf"), "inf is not a finite number"),
+    (lambda: with_first_value("-0.001"), "below zero"),
+    (lambda: spoiled('index_1 ("0.0186, 0.0966,', 'index_1 ("0.0186, 0.0186,'), "does not rise"),
+    (lambda: spoiled("cell_leakage_power : ", "cell_leakage_power : nan; x : "), "cell_leakage_power is nan"),
+    (lambda: GOOD_LIBERTY[:-40], "would not read back"),
+])
+def test_liberty_check_refuses(text, problem):
+    with pytest.raises(liberty.LibertyError, match=problem):
+        liberty.check(text(), "bolt_typ_1p20V_25C")
+
+
+def test_zero_delay_passes_the_check():
+    liberty.check(with_first_value("0"), "bolt_typ_1p20V_25C")
+
+
+def test_invalid_liberty_is_never_written(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(characterise, "characterise", lambda *arguments: {"typ_1p20V_25C": []})
+    monkeypatch.setattr(liberty, "write", lambda *arguments: with_first_value("-0.001"))
+    (tmp_path / "lib").mkdir()
+    (tmp_path / "lib" / "bolt_typ_1p20V_25C.lib").write_text("from an earlier build\n")
+    assert lib_step(tmp_path) == 1
+    assert "below zero" in one_message(capsys)
+    assert list((tmp_path / "lib").iterdir()) == []
+
+
+# VERILOG FROM A BAD LIBERTY
+def reference_row_value(text):
+    # DLYS2_1's cell_rise at 0.0966 ns and 1 fF, one of the four values read at 0.0966 ns and 5 fF
+    start = GOOD_LIBERTY.index(FIRST_ROW) + len(FIRST_ROW)
+    second = GOOD_LIBERTY.index('"', GOOD_LIBERTY.index("\n", start)) + 1
+    end = GOOD_LIBERTY.index(",", second)
+    return GOOD_LIBERTY[:second] + text + GOOD_LIBERTY[end:]
+
+
+@pytest.mark.parametrize("value, problem", [("nan", "not finite"), ("inf", "not finite"),
+                                            ("-5", "cell_rise of A to X reads -4.0"),
+                                            ("-0.3", "below zero")])
+def test_verilog_step_refuses_a_bad_delay(value, problem, tmp_path, capsys):
+    library = tmp_path / "bolt_typ_1p20V_25C.lib"
+    library.write_text(reference_row_value(value))
+    out = tmp_path / "verilog"
+    code = cli.main(["verilog", "DLYS2_1", "--lib", str(library), "--out", str(out),
+                     "--settings", str(ROOT / "rules" / "characterise.toml"), "--rules", str(ROOT / "rules" / "sg13g2.toml"),
+                     "--sources", str(ROOT / "cells")])
+    assert code == 1
+    assert problem in one_message(capsys)
+    assert not (out / "DLYS2_1.v").exists()
+
+
+def test_verilog_model_that_cannot_be_written_is_named(tmp_path, capsys):
+    out = tmp_path / "verilog"
+    (out / ".DLYS2_1.v.partial").mkdir(parents=True)
+    code = cli.main(["verilog", "DLYS2_1", "--lib", str(ROOT / "lib" / "bolt_typ_1p20V_25C.lib"), "--out", str(out),
+                     "--settings", str(ROOT / "rules" / "characterise.toml"), "--rules", str(ROOT / "rules" / "sg13g2.toml"),
+                     "--sources", str(ROOT / "cells")])
+    assert code == 1
+    assert "cannot write the Verilog model" in one_message(capsys)
+
+
+@pytest.mark.parametrize("delay, begin", [(0.5, 2.0895 - 0.5), (2.5, 0.0)])
+def test_fine_stretch_starts_one_delay_before_the_input_midpoint(delay, begin):
+    # 2.5074 ns between 20 % and 80 % is a ramp of 4.179 ns, whose midpoint is 2.0895 ns in
+    assert SETTINGS.fine(2.5074, delay, 0.02) == (pytest.approx(begin), pytest.approx(2.0895 + delay + 5 * 0.02))

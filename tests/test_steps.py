@@ -268,3 +268,18 @@ def test_gds_step_that_cannot_make_its_magic_folder_is_refused(tmp_path, capsys)
     assert message == (f"boltcell: cannot build the GDS of DLYS2_1 "
                        f"({tmp_path.resolve() / 'magic' / 'DLYS2_1'}: Not a directory)")
     assert left(tmp_path) == []
+
+
+# LIBERTY THAT A REFUSED CELL TAKES
+def test_refused_cell_takes_only_the_liberty_that_holds_it(tmp_path, capsys):
+    # a kit Liberty beside ours in --out/lib never holds our cell, so it stays
+    library = tmp_path / "lib"
+    library.mkdir()
+    (library / "sg13g2_stdcell_typ_1p20V_25C.lib").write_text("library (sg13g2_stdcell) {\n  cell (sg13g2_buf_1) {\n  }\n}\n")
+    (library / "other_typ_1p20V_25C.lib").write_text("library (other) {\n  cell (DLYS2_10) {\n  }\n}\n")
+    (library / "bolt_typ_1p20V_25C.lib").write_text("library (bolt) {\n  cell (DLYS2_1) {\n  }\n}\n")
+    (library / "bolt_fast_1p32V_m40C.lib").write_text('library (bolt) {\n  cell ("DLYS2_1") {\n  }\n}\n')
+    script = scripted(tmp_path) / "mag" / "DLYS2_1.tcl"
+    script.write_text("garbled\n")
+    refused(capsys, "gds", "DLYS2_1", "--rules", RULES, "--out", tmp_path)
+    assert sorted(path.name for path in library.iterdir()) == ["other_typ_1p20V_25C.lib", "sg13g2_stdcell_typ_1p20V_25C.lib"]

@@ -237,17 +237,19 @@ def test_remove_takes_every_view_and_partial_file_of_one_cell_only(tmp_path):
 
 
 def test_remove_takes_the_views_made_from_the_layout(tmp_path):
-    # the extracted netlist and model of the cell and every Liberty, which holds it; the other
-    # cell's netlist and model stay
-    made = ["extracted/CELL.spice", "extracted/OTHER.spice", "verilog/CELL.v", "verilog/OTHER.v",
-            "lib/bolt_typ_1p20V_25C.lib", "lib/bolt_fast_1p32V_m40C.lib"]
-    for name in made:
-        views.stage(tmp_path / name, "x")
+    # the extracted netlist and model of the cell and every Liberty that holds it; the other
+    # cell's netlist and model and a Liberty without the cell stay
+    made = {"extracted/CELL.spice": "x", "extracted/OTHER.spice": "x", "verilog/CELL.v": "x", "verilog/OTHER.v": "x",
+            "lib/bolt_typ_1p20V_25C.lib": "library (bolt) {\n  cell (OTHER) {\n  }\n  cell (CELL) {\n  }\n}\n",
+            "lib/bolt_fast_1p32V_m40C.lib": 'library (bolt) {\n  cell ("CELL") {\n  }\n}\n',
+            "lib/kit_typ_1p20V_25C.lib": "library (kit) {\n  cell (CELL_1) {\n  }\n}\n"}
+    for name, text in made.items():
+        views.stage(tmp_path / name, text)
         views.commit(tmp_path / name)
     views.stage(tmp_path / "verilog" / "CELL.v", "half")
     views.remove(tmp_path, "CELL")
     left = sorted(str(path.relative_to(tmp_path)) for path in tmp_path.rglob("*") if path.is_file())
-    assert left == ["extracted/OTHER.spice", "verilog/OTHER.v"]
+    assert left == ["extracted/OTHER.spice", "lib/kit_typ_1p20V_25C.lib", "verilog/OTHER.v"]
 
 
 # PIN ACCESS

@@ -8,7 +8,7 @@ module DLYS2_1 (X, A);
   assign X = A;
 
   specify
-    (A => X) = (0.15477, 0.15455);  // cell_rise and cell_fall at 0.0966 ns, 0.005 pF
+    (A => X) = (0.15431, 0.15454);  // cell_rise and cell_fall at 0.0966 ns, 0.005 pF
   endspecify
 endmodule
 `endcelldefine

@@ -38,6 +38,7 @@ class Cell:
 
 SIZES = ("wn", "wp", "ln", "lp", "fingers")
 MAX_FINGERS = 16
+MAX_FOOTPRINT = 64  # characters
 PMOS = ("dual", "mirror")
 MAX_MIRROR_SIGNALS = 12  # a mirror stage is checked on all 2^n input vectors
 RAILS = ("VDD", "VSS")
@@ -99,6 +100,8 @@ def load(path, defaults):
     inputs = _names(where, data, "inputs")
     outputs = _names(where, data, "outputs")
     footprint = _string(where, data, "footprint") if "footprint" in data else ""
+    if len(footprint) > MAX_FOOTPRINT:
+        where.fail(f"footprint has {len(footprint)} characters, more than {MAX_FOOTPRINT}")
     if footprint and not _NAME.match(footprint):
         where.fail(f"footprint {footprint!r} is not a valid Liberty name")
     sizes = _defaults(where, defaults)

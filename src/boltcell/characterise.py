@@ -12,6 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import views
+from .liberty import written
 from .expression import And, ExpressionError, Lit, literals, parse, signals, value
 
 MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
@@ -22,6 +23,11 @@ POLL = 0.5  # s between looks at the pool for a failure
 QUIET_SHARE = 0.1  # end of each edge's window over which the supply current is taken as leakage
 PAIR = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 TROUBLE = re.compile(r"error|failed|too small|aborted|interrupted|unable to open|unknown model", re.IGNORECASE)
+# A run that starts with the input high has floating inner stack nodes, and ngspice may give up
+# gmin stepping before source stepping finds the operating point. Those two warnings pass only
+# in a run where source stepping completed.
+HOMOTOPY = ("Warning: Dynamic gmin stepping failed", "Warning: True gmin stepping failed")
+SOURCE_STEPPING = "Note: Source stepping completed"
 
 
 class CharacteriseError(RuntimeError):
@@ -96,6 +102,13 @@ class Settings:
         active = max(ramp, ramp / 2 + delay + self.settle_edges * slew)
         return (active + self.settle_ns) / (1 - QUIET_SHARE)
 
+    def fine(self, transition: float, delay: float, slew: float) -> tuple:
+        """Start and end of the stretch that takes the fine step, from the start of an input edge
+        whose delay and output transition are known, ns: from one delay before the input's
+        midpoint, or its start, until the output has settled."""
+        middle = self.ramp(transition) / 2
+        return max(0.0, middle - delay), middle + delay + self.settle_edges * slew
+
     def step(self, slews) -> float:
         """Largest time step of a run whose output edges are known, ps: a share of the faster one."""
         return self.clamp(1000 * min(slews) / self.steps_per_edge)
@@ -144,6 +157,11 @@ def settings(path: Path) -> Settings:
             raise CharacteriseError(f"{path}: {name} must be at least two positive values in rising order")
         if len(index) > MAX_INDEX:
             raise CharacteriseError(f"{path}: {name} has {len(index)} values, more than {MAX_INDEX}")
+        # The Liberty gives six significant digits, so two values that round alike would make
+        # an index that does not rise.
+        for a, b in zip(index, index[1:]):
+            if written(a) == written(b):
+                raise CharacteriseError(f"{path}: {name} {a!r} and {b!r} are both written {written(a)} in the Liberty")
     if not 0 < found.slew_low < found.delay_threshold < found.slew_high < 1:
         raise CharacteriseError(f"{path}: thresholds must rise from slew_low through delay_threshold to slew_high within 0 to 1")
     if min(found.probe_points, found.steps_per_edge) < 1 or not 0 < found.least_step_ps <= found.most_step_ps:
@@ -155,11 +173,16 @@ def settings(path: Path) -> Settings:
 
 
 def _number(path: Path, name: str, value, kind):
-    """A setting of one kind: an int is no float, and a bool is neither."""
+    """A setting of its own kind: an integer or a float where a number is due, an integer where an
+    integer is due, and never a boolean."""
     if isinstance(value, bool) or not isinstance(value, (int, float)) or (kind is int and not isinstance(value, int)):
         what = "an integer" if kind is int else "a number"
         raise CharacteriseError(f"{path}: {name} must be {what}, not {value!r}")
-    if not math.isfinite(value):
+    try:
+        finite = math.isfinite(value)
+    except OverflowError:
+        raise CharacteriseError(f"{path}: {name} is outside the range of a floating-point number") from None
+    if not finite:
         raise CharacteriseError(f"{path}: {name} must be finite, not {value!r}")
     return kind(value)
 
@@ -262,6 +285,12 @@ class Run:
     stop: float  # ns
     measures: tuple  # (name, rest of the .meas line)
     windows: tuple = ()  # ns, of the first and second edge
+    most_step: float = 0.0  # ps, the largest step outside spans; 0 for step
+    spans: tuple = ()  # (start, end) in ns of each stretch held to step
+
+    @property
+    def tmax(self) -> float:
+        return max(self.step, self.most_step)
 
 
 @dataclass(frozen=True)
@@ -309,6 +338,18 @@ def _pwl(points) -> str:
     return " ".join(f"{time:.6g}n {level:g}" for time, level in points)
 
 
+def _grid(span: tuple, step: float) -> str:
+    """PULSE parameters of zero amplitude whose corners lie POINTS_APART steps apart over span.
+    ngspice lands a step on every corner of a source, so the corners hold the step fine there
+    while the run's tmax stays coarse elsewhere."""
+    start, end = span
+    gap = POINTS_APART * step / 1000  # ns
+    # A period of four gaps keeps the corners apart. With three, the fall's end and the next
+    # rise can lie a rounding apart, and ngspice then takes steps of a few attoseconds.
+    count = max(1, math.ceil(round((end - start) / (4 * gap), 6)))
+    return f"0 0 {start:.6g}n {gap:.6g}n {gap:.6g}n {gap:.6g}n {4 * gap:.6g}n {count}"
+
+
 def shared_deck(name: str, title: str, corner: Corner, netlist: Path, cell: str, pins: list, switched: str,
                 state: tuple, loaded: list, runs: list) -> Job:
     """One deck of several runs: switched takes each run's stimulus and every port in loaded its load."""
@@ -317,13 +358,16 @@ def shared_deck(name: str, title: str, corner: Corner, netlist: Path, cell: str,
     lines += [f"V{pin} {pin.lower()} 0 {_level(level, corner)}" for pin, level in state]
     lines.append(_instance(cell, pins))
     lines += [f"CLOAD{index} {port.lower()} 0 {runs[0].load:g}p" for index, port in enumerate(loaded)]
+    for number, span in enumerate(runs[0].spans):
+        lines += [f"VGRID{number} grid{number} 0 PULSE({_grid(span, runs[0].step)})", f"RGRID{number} grid{number} 0 1k"]
     lines.append(".control")
     measures = []
     for index, item in enumerate(runs):
         if index:
             lines += [f"alter cload{number} {item.load:g}p" for number in range(len(loaded))]
             lines.append(f"alter @v{switched.lower()}[pwl] = [ {_pwl(item.points)} ]")
-        lines.append(f"tran {item.step:.6g}p {item.stop:.6g}n 0 {item.step:.6g}p")
+            lines += [f"alter @vgrid{number}[pulse] = [ {_grid(span, item.step)} ]" for number, span in enumerate(item.spans)]
+        lines.append(f"tran {item.step:.6g}p {item.stop:.6g}n 0 {item.tmax:.6g}p")
         for measure, text in item.measures:
             lines.append(f"meas tran {measure}_{index} {text}")
             measures.append(f"{measure}_{index}")
@@ -341,12 +385,39 @@ def split(measured: dict, count: int) -> list:
     return found
 
 
+def _edges(corner: Corner, ramp: float, times: tuple, high: bool) -> tuple:
+    """PWL points of a pin that starts high or low and toggles at each of times, every edge
+    over ramp, in ns."""
+    level = corner.vdd if high else 0.0
+    points = [(0.0, level)]
+    for time in times:
+        points.append((time, level))
+        level = corner.vdd - level
+        points.append((time + ramp, level))
+    return tuple(points)
+
+
+LEAD = 0.1  # ns from the operating point to the edge before
+
+# After each corner of a source ngspice starts at a tenth of the gap to the next one, and a step
+# grows at most twofold, so corners 2.5 steps apart keep the largest step near one step.
+POINTS_APART = 2.5  # steps
+
+
 def timing_run(setting: Settings, corner: Corner, arc: Arc, transition: float, load: float,
-               windows: tuple, step: float) -> Run:
-    """Both edges of one arc at one grid point: delays, transitions and energies. The input
-    rises at 0.1 ns from the operating point and falls one window later; windows in ns and step in ps."""
+               windows: tuple, step: float, coarse: float = 0.0, spans: tuple = (), before: bool = True) -> Run:
+    """Both edges of one arc at one grid point: delays, transitions and energies.
+
+    The input starts high and falls at LEAD, the edge before, which is not measured. It rises
+    windows[0] later and falls windows[0] after that, so each measured edge follows the opposite
+    one by the same spacing. The fall's window is windows[1]. Without before, the input starts
+    low and the rise at LEAD is measured from the operating point, as a probe may. Without coarse the whole run takes
+    step. With it, step holds only over spans, the (begin, end) of each measured edge's fine stretch
+    from that edge's start, and coarse is the largest step elsewhere. Windows and spans in ns, steps in ps."""
     ramp = setting.ramp(transition)
-    first, second = 0.1, 0.1 + windows[0]
+    spacing = windows[0]
+    first = LEAD + spacing if before else LEAD
+    second = first + spacing
     stop = second + windows[1]
     vdd = corner.vdd
     output, related = arc.output.lower(), arc.related.lower()
@@ -367,7 +438,12 @@ def timing_run(setting: Settings, corner: Corner, arc: Arc, transition: float, l
             (f"quiet{edge}", f"avg i(vdd) from={end - tail:.6g}n to={end:.6g}n"),
             (f"input{edge}", f"integ i(v{related}) from={start:.6g}n to={end:.6g}n"),
         ]
-    return Run(load, _two_edges(corner, first, ramp, second), step, stop, tuple(measures), tuple(windows))
+    points = _edges(corner, ramp, (LEAD, first, second) if before else (first, second), before)
+    fine = ()
+    if coarse:
+        fine = tuple((start + begin, start + min(end, length))
+                     for start, (begin, end), length in zip((first, second), spans, (spacing, windows[1])))
+    return Run(load, points, step, stop, tuple(measures), (spacing, windows[1]), coarse, fine)
 
 
 @dataclass(frozen=True)
@@ -376,8 +452,10 @@ class Row:
 
     The row is run twice, each time in one ngspice process: a probe with long windows and a
     coarse step finds the delays and output edges at every load, and the runs that count are
-    scaled to them. The fall always follows the rise by the probe's window, because the floating
-    inner nodes of a stack remember the rise and the fall depends on how long ago it was."""
+    scaled to them. In those, each measured edge follows the opposite one by the probe's window,
+    because the floating inner nodes of a stack remember the edge before and an edge depends on
+    how long ago that was. The probe itself starts from the operating point, which is close
+    enough to size windows and steps."""
     cell: str
     pins: tuple
     corner: Corner
@@ -390,7 +468,7 @@ class Row:
 
     @property
     def name(self) -> str:
-        return f"{self.cell}/{self.corner.name}/{self.arc.related}{_state_name(self.state)}_t{self.transition:g}"
+        return f"{self.cell}/{self.corner.name}/{self.arc.related}{_state_name(self.state)}_t{self.transition!r}"
 
     def deck(self, runs: list, name: str) -> Job:
         condition = when(self.state)
@@ -402,7 +480,7 @@ class Row:
     def probe_run(self, load: float) -> Run:
         window = self.setting.probe_window(self.transition, load)
         return timing_run(self.setting, self.corner, self.arc, self.transition, load, (window, window),
-                          self.setting.probe_step(self.transition, load))
+                          self.setting.probe_step(self.transition, load), before=False)
 
     def probe(self) -> Job:
         return self.deck([self.probe_run(load) for load in self.loads], f"{self.name}/probe")
@@ -413,7 +491,10 @@ class Row:
         slews = [probed[f"slew{edge}"] * 1e9 for edge in "12"]
         spacing = setting.probe_window(self.transition, load)
         window = setting.window(self.transition, probed["delay2"] * 1e9, slews[1])
-        return timing_run(setting, self.corner, self.arc, self.transition, load, (spacing, window), setting.step(slews))
+        spans = tuple(setting.fine(self.transition, probed[f"delay{edge}"] * 1e9, slew)
+                      for edge, slew in zip("12", slews))
+        return timing_run(setting, self.corner, self.arc, self.transition, load, (spacing, window),
+                          setting.step(slews), setting.probe_step(self.transition, load), spans)
 
     def execute(self, root: Path, init: str, ngspice: str = "ngspice") -> list:
         """(measures, windows) at every load, from the scaled runs."""
@@ -546,7 +627,9 @@ def stop_running() -> None:
 def parse_output(stdout: str, stderr: str, code: int, job: Job, deck) -> dict:
     if code:
         raise CharacteriseError(f"{deck}: ngspice ended with exit {code}")
-    trouble = [line.strip() for line in (stdout + stderr).splitlines() if TROUBLE.search(line)]
+    lines = [line.strip() for line in (stdout + stderr).splitlines()]
+    stepped = SOURCE_STEPPING in lines
+    trouble = [line for line in lines if TROUBLE.search(line) and not (stepped and line in HOMOTOPY)]
     if trouble:
         raise CharacteriseError(f"{deck}: {trouble[0]}")
     found = {}

@@ -219,19 +219,22 @@ def cmd_lib(args) -> int:
     from . import characterise, liberty
 
     out, models = Path(args.out), Path(args.verilog)
+    targets = {}
     try:
         _check_out(out)
         _check_out(models)
+        library = _library_name(args.library)
         names = _cell_list(args.cells)
         workers = _jobs(args.jobs) or characterise.workers()
-        _remove_liberty(out, args.library, models, names)
+        _remove_models(models, names)
         corner_list = characterise.corners(Path(args.limits))
         unknown = [name for name in args.corners or [] if name not in [corner.name for corner in corner_list]]
         if unknown:
             raise StepError(f"corner {unknown[0]} is not in {args.limits}")
         if args.corners:
             corner_list = [corner for corner in corner_list if corner.name in args.corners]
-        targets = {corner.name: out / f"{args.library}_{corner.name}.lib" for corner in corner_list}
+        targets = {corner.name: out / f"{library}_{corner.name}.lib" for corner in corner_list}
+        _remove_liberty(targets.values())
         setting = characterise.settings(Path(args.settings))
         defaults = build.defaults(rule_table.load(args.rules))
         cells = []
@@ -244,18 +247,22 @@ def cmd_lib(args) -> int:
         found = characterise.characterise(cells, corner_list, setting, Path(args.extracted), Path(args.lef),
                                           Path(args.runs), workers)
         command = f"boltcell lib {' '.join(names)}"
+        texts = {}
         for corner in corner_list:
-            name = f"{args.library}_{corner.name}"
-            views.stage(targets[corner.name], liberty.write(name, corner, setting, found[corner.name], command))
+            name = f"{library}_{corner.name}"
+            texts[corner.name] = liberty.write(name, corner, setting, found[corner.name], command)
+            liberty.check(texts[corner.name], name)
+        for corner in corner_list:
+            views.stage(targets[corner.name], texts[corner.name])
         for target in targets.values():
             views.commit(target)
     except (StepError, characterise.CharacteriseError, CellSourceError, ExpressionError,
             rule_table.RuleError, liberty.LibertyError) as error:
-        return _fail_lib(out, args.library, str(error))
+        return _fail_lib(targets.values(), str(error))
     except OSError as error:
-        return _fail_lib(out, args.library, f"cannot write the Liberty ({_reason(error)})")
+        return _fail_lib(targets.values(), f"cannot write the Liberty ({_reason(error)})")
     except KeyboardInterrupt:
-        _fail_lib(out, args.library, "interrupted, the runs under way were stopped and no Liberty was written")
+        _fail_lib(targets.values(), "interrupted, the runs under way were stopped and no Liberty was written")
         return 130
     for target in targets.values():
         print(f"wrote {target}")
@@ -276,34 +283,54 @@ def _cell_list(names: list) -> list:
     return list(names)
 
 
+MAX_JOBS = 1024  # ngspice runs at once
+
+
 def _jobs(text) -> int:
     """ngspice runs at once, or 0 for the default."""
     if text is None:
         return 0
-    try:
-        value = int(text)
-    except ValueError:
-        value = 0
-    if value < 1:
-        raise StepError(f"--jobs {text!r} is not a positive whole number")
+    value = int(text) if re.fullmatch(r"[0-9]{1,5}", text) else 0
+    if not 1 <= value <= MAX_JOBS:
+        raise StepError(f"--jobs {text!r} is not a whole number from 1 to {MAX_JOBS}")
     return value
 
 
-def _liberty_files(out: Path, library: str) -> list:
-    return [*out.glob(f"{library}_*.lib"), *out.glob(f".{library}_*.lib.partial")]
+LIBRARY_NAME = re.compile(r"[A-Za-z0-9_]+\Z")
 
 
-def _remove_liberty(out: Path, library: str, models: Path, cells: list) -> None:
-    """Every Liberty of the library and the Verilog models of the cells, which derive from it."""
-    for path in [*_liberty_files(out, library), *(models / f"{cell}.v" for cell in cells)]:
-        path.unlink(missing_ok=True)
+def _library_name(name: str) -> str:
+    """A library name of letters, digits and underscores, whose files never take the kit's prefix."""
+    if not LIBRARY_NAME.match(name):
+        raise StepError(f"library name {name!r} is not letters, digits and underscores")
+    if _kit_name(f"{name}_"):
+        raise StepError(f"library name {name} gives files that begin with {KIT_PREFIX}, the prefix of the kit's Liberty")
+    return name
 
 
-def _fail_lib(out: Path, library: str, message: str) -> int:
-    try:
-        for path in _liberty_files(out, library):
+def _remove_models(models: Path, cells: list) -> None:
+    """The Verilog models of the cells, which derive from the Liberty."""
+    for path in (models / f"{cell}.v" for cell in cells):
+        try:
             path.unlink(missing_ok=True)
-    except OSError:
+        except OSError as error:
+            raise StepError(f"cannot remove the Verilog model {path} ({_reason(error)})") from None
+
+
+def _remove_liberty(targets) -> None:
+    """Exactly the Liberty files that the step writes, with their staged copies."""
+    for target in targets:
+        for path in (target, views.temporary(target)):
+            try:
+                path.unlink(missing_ok=True)
+            except OSError as error:
+                raise StepError(f"cannot remove the Liberty {path} ({_reason(error)})") from None
+
+
+def _fail_lib(targets, message: str) -> int:
+    try:
+        _remove_liberty(targets)
+    except StepError:
         pass  # the step's own message stands
     return _fail(message)
 
@@ -321,13 +348,16 @@ def cmd_verilog(args) -> int:
         cell = cellsource.load(source, build.defaults(rule_table.load(args.rules)))
         library = liberty.read(Path(args.lib))
         text = verilog.write(cell, library, setting, library.args[0], str(source))
-        views.stage(target, text)
-        views.commit(target)
     except (StepError, characterise.CharacteriseError, CellSourceError, ExpressionError, rule_table.RuleError,
             liberty.LibertyError) as error:
         return _fail(f"{args.cell}: {error}")
     except OSError as error:
-        return _fail(f"cannot write the Verilog of {args.cell} ({_reason(error)})")
+        return _fail(f"cannot write the Verilog model of {args.cell} ({_reason(error)})")
+    try:
+        views.stage(target, text)
+        views.commit(target)
+    except OSError as error:
+        return _fail(f"cannot write the Verilog model {target} ({_reason(error)})")
     print(f"wrote {target}")
     return 0
 

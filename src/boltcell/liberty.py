@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import math
 import re
 from bisect import bisect_right
 from dataclasses import dataclass, field
@@ -16,7 +17,8 @@ class LibertyError(ValueError):
 
 # WRITING
 
-def _number(value: float) -> str:
+def written(value: float) -> str:
+    """A number as the Liberty writes it."""
     text = f"{value:.6g}"
     return "0" if text == "-0" else text
 
@@ -24,7 +26,7 @@ def _number(value: float) -> str:
 def write(name: str, corner, setting, cells: list, command: str) -> str:
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), trim_blocks=True,
                                      lstrip_blocks=True, undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    environment.globals.update(num=_number, row=lambda values: ", ".join(_number(value) for value in values))
+    environment.globals.update(num=written, row=lambda values: ", ".join(written(value) for value in values))
     template = environment.get_template("library.lib.j2")
     return template.render(
         name=name, corner=corner, cells=cells, command=command,
@@ -137,6 +139,57 @@ def _take(tokens: list, position: int):
     return _peek(tokens, position), position + 1
 
 
+# CHECK BEFORE WRITING
+
+TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def check(text: str, name: str) -> None:
+    """A Liberty that the lib step may write: every index rising as written, every number finite,
+    and no delay or transition below zero."""
+    try:
+        library = parse(text)
+    except LibertyError as error:
+        raise LibertyError(f"the Liberty {name} would not read back: {error}") from None
+    _check_group(library, name)
+
+
+def _check_group(group: Group, where: str) -> None:
+    where = f"{where}/{group.kind}({','.join(group.args)})"
+    for attribute, value in group.attributes.items():
+        try:
+            number = float(value)
+        except ValueError:
+            continue
+        if not math.isfinite(number):
+            raise LibertyError(f"{where}: {attribute} is {value}")
+    for index in ("index_1", "index_2", "index_3"):
+        for arguments in group.complex.get(index, []):
+            values = _numbers(arguments, f"{where}: {index}")
+            if any(b <= a for a, b in zip(values, values[1:])):
+                raise LibertyError(f"{where}: {index} ({', '.join(arguments)}) does not rise")
+    for arguments in group.complex.get("values", []):
+        values = _numbers(arguments, f"{where}: values")
+        if group.kind in TIMING_TABLES and any(value < 0 for value in values):
+            raise LibertyError(f"{where}: a value is below zero ({min(values):g} ns)")
+    for child in group.groups:
+        _check_group(child, where)
+
+
+def _numbers(arguments: list, where: str) -> list:
+    values = []
+    for argument in arguments:
+        for item in argument.split(","):
+            try:
+                number = float(item)
+            except ValueError:
+                raise LibertyError(f"{where}: {item.strip()!r} is not a number") from None
+            if not math.isfinite(number):
+                raise LibertyError(f"{where}: {item.strip()} is not a finite number")
+            values.append(number)
+    return values
+
+
 # TABLES
 
 @dataclass(frozen=True)
@@ -152,9 +205,12 @@ class Table:
 def table(group: Group) -> Table:
     def numbers(text: str) -> tuple:
         try:
-            return tuple(float(item) for item in text.split(","))
+            found = tuple(float(item) for item in text.split(","))
         except ValueError:
             raise LibertyError(f"{group.kind}: {text!r} is not a list of numbers") from None
+        if not all(math.isfinite(number) for number in found):
+            raise LibertyError(f"{group.kind}: {text!r} holds a number that is not finite")
+        return found
 
     try:
         index_1 = numbers(group.complex["index_1"][0][0])

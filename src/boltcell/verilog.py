@@ -30,6 +30,10 @@ def write(cell, library: liberty.Group, setting, lib_name: str, source: str) -> 
         for state in states:
             tables = liberty.arc_tables(library, cell.name, output, arc.related, characterise.when(state))
             rise, fall = tables["cell_rise"].at(transition, load), tables["cell_fall"].at(transition, load)
+            for edge, delay in (("cell_rise", rise), ("cell_fall", fall)):
+                if delay < 0:
+                    raise liberty.LibertyError(f"{edge} of {arc.related} to {output}{' when ' + characterise.when(state) if state else ''} "
+                                               f"reads {delay:.5f} ns at {transition:g} ns and {load:g} pF, below zero")
             if state:
                 prefix = f"if ({characterise.sdf_condition(state)}) "
             else:

@@ -24,9 +24,24 @@ def paths(out: Path, cell: str) -> dict:
 
 def derived(out: Path, cell: str) -> list:
     """Views made from the layout of cell: its extracted netlist and Verilog model, and every
-    Liberty of the build, which holds the cell beside the others."""
+    Liberty of the build that holds the cell beside the others."""
     out = Path(out)
-    return [out / "extracted" / f"{cell}.spice", out / "verilog" / f"{cell}.v", *sorted((out / "lib").glob("*.lib"))]
+    return [out / "extracted" / f"{cell}.spice", out / "verilog" / f"{cell}.v", *holding(out / "lib", cell)]
+
+
+def holding(folder: Path, cell: str) -> list:
+    """Liberty files in folder that hold a cell group of this name. A file that cannot be read
+    holds none, so another library's Liberty in the folder is never taken."""
+    group = re.compile(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)', re.MULTILINE)
+    found = []
+    for path in sorted(Path(folder).glob("*.lib")):
+        try:
+            text = path.read_text(errors="replace")
+        except OSError:
+            continue
+        if group.search(text):
+            found.append(path)
+    return found
 
 
 def remove(out: Path, cell: str) -> None:
@@ -34,7 +49,7 @@ def remove(out: Path, cell: str) -> None:
     the first error met, if any."""
     failed = None
     for path in [*paths(out, cell).values(), *derived(out, cell)]:
-        for each in (path, _temporary(path)):
+        for each in (path, temporary(path)):
             try:
                 each.unlink(missing_ok=True)
             except OSError as error:
@@ -43,23 +58,23 @@ def remove(out: Path, cell: str) -> None:
         raise failed
 
 
-def _temporary(path: Path) -> Path:
+def temporary(path: Path) -> Path:
     return path.with_name(f".{path.name}.partial")
 
 
 def stage(path: Path, content: str | bytes) -> Path:
     """Write content beside path under a temporary name; commit() renames it into place."""
     path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = _temporary(path)
+    staged = temporary(path)
     if isinstance(content, bytes):
-        temporary.write_bytes(content)
+        staged.write_bytes(content)
     else:
-        temporary.write_text(content)
-    return temporary
+        staged.write_text(content)
+    return staged
 
 
 def commit(path: Path) -> None:
-    os.replace(_temporary(path), path)
+    os.replace(temporary(path), path)
 
 
 # MAGIC SCRIPT
