@@ -95,11 +95,18 @@ PDLY_CELLS := $(filter PDLY%,$(CELLS))
 ORFS_ARGUMENTS := --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk BOLT_ROOT=$(CURDIR) \
   NUM_CORES=2
 
-block: build/block/6_final.odb
+# ORFS and its platform are looked for first, because Yosys would otherwise stop on a Liberty
+# under /platforms. The recipe stops make as it is expanded, so make -n stops too.
+.PHONY: flow-home
+flow-home:
+	$(if $(strip $(FLOW_HOME)),,$(error FLOW_HOME is empty or not set, so ORFS cannot build holdfix. Set it to the flow folder of ORFS))
+	$(if $(wildcard $(FLOW_HOME)/platforms/ihp-sg13g2),,$(error FLOW_HOME $(FLOW_HOME) has no platforms/ihp-sg13g2, so ORFS cannot build holdfix there))
+
+block: flow-home build/block/6_final.odb
 	@grep -h "_ns \|_um2 " build/block/sta.log build/block/final.txt
 	@$(PYTHON) -m boltcell.cli hold build/block/4_1_cts.log --buffers $(HOLD_CELLS) --not-buffers $(PDLY_CELLS)
 
-build/block/6_final.odb build/block/6_final.gds build/block/6_final.v build/block/6_final.spef &: $(BLOCK_INPUTS) build/.packages
+build/block/6_final.odb build/block/6_final.gds build/block/6_final.v build/block/6_final.spef &: $(BLOCK_INPUTS) build/.packages | flow-home
 	rm -rf build/block/work && mkdir -p build/block
 	envsubst '$$FLOW_HOME' < block/synth.ys | yosys -q -l build/block/synth.log -s /dev/stdin
 	env -u PYTHON_EXE -u PYTHONPATH $(MAKE) $(ORFS_ARGUMENTS) synth > build/block/flow.log 2>&1 \

@@ -14,10 +14,7 @@ export SDC_FILE = $(BOLT_ROOT)/block/holdfix.sdc
 export CORNERS = slow fast
 
 # HOOKS
-# holdfix instantiates every bolt cell by name. remove_buffers and the unbuffer move of
-# repair_timing would delete the X = A cells, so they are marked dont_touch before floorplan repair.
-export BOLT_CELLS
-export PRE_FLOORPLAN_TCL = $(BOLT_ROOT)/block/dont_touch.tcl
+# bolt.mk sets PRE_FLOORPLAN_TCL, which marks the bolt cells dont_touch.
 export POST_CTS_TCL = $(BOLT_ROOT)/block/hold_choice.tcl
 
 # FLOORPLAN

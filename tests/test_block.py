@@ -80,6 +80,12 @@ def test_area_that_is_no_decimal_number_fails(number):
         block.read_report(text)
 
 
+def test_area_of_400_digits_fails():
+    line = "die_area_um2 " + "9" * 400
+    with pytest.raises(BlockError, match=f"a number is out of range: '{line}'"):
+        block.read_report(REPORT.replace("die_area_um2 11379.92", line))
+
+
 @pytest.mark.parametrize("order", ["repeat last", "repeat first"])
 def test_area_given_twice_fails(order):
     lines = (CASES / "report_area_twice.txt").read_text().splitlines()
@@ -135,6 +141,25 @@ def test_slack_that_is_no_decimal_number_fails(number):
     text = STA.replace("slow setup_ns 2.387", f"slow setup_ns {number}")
     with pytest.raises(BlockError, match="a slack line is not read"):
         block.read_slack(text, ["slow", "fast"])
+
+
+@pytest.mark.parametrize("old, new", [("slow setup_ns 2.387", "slow setup_ns " + "9" * 400),
+                                      ("hold_ns 0.197", "hold_ns " + "1" * 400 + ".5"),
+                                      ("slow setup_ns 2.387", "slow setup_ns -" + "9" * 400)])
+def test_slack_of_400_digits_fails(old, new):
+    text = STA.replace(old, new)
+    line = next(line for line in text.splitlines() if new in line)
+    with pytest.raises(BlockError, match=f"a number is out of range: '{line}'"):
+        block.read_slack(text, ["slow", "fast"])
+
+
+def test_block_step_with_a_slack_of_400_digits_ends_with_one_line(tmp_path, capsys):
+    sta = tmp_path / "sta.log"
+    sta.write_text(STA.replace("slow setup_ns 2.387", "slow setup_ns " + "9" * 400))
+    assert cli.main(["block", str(CASES / "report.txt"), "--sta", str(sta), "--cells", *CELLS]) == 1
+    captured = capsys.readouterr()
+    assert captured.err.startswith("boltcell: block: a number is out of range: 'slow setup_ns 999")
+    assert captured.err.count("\n") == 1 and captured.out == ""
 
 
 @pytest.mark.parametrize("order", ["unmet first", "unmet last"])
@@ -356,6 +381,17 @@ def test_buffer_row_with_a_garbled_field_fails(old, new):
     text = BUFFERS[:row] + BUFFERS[row:].replace(old, new, 1)
     with pytest.raises(BlockError, match="a row of the Buffer Report is not read"):
         block.read_buffers(text)
+
+
+def test_buffer_row_with_a_field_of_400_digits_fails():
+    row = "DLYS2_1                                    2375.2 5.3e-12 1.6e-10 3780 DLYS2   -"
+    with pytest.raises(BlockError, match=f"a number is out of range: '{row.replace('2375.2', '9' * 400)}'"):
+        block.read_buffers(BUFFERS.replace("2375.2 5.3e-12", "9" * 400 + " 5.3e-12", 1))
+
+
+def test_buffer_count_of_5000_digits_fails():
+    with pytest.raises(BlockError, match="the Buffer Report lists 10 buffers where it counts 1000"):
+        block.read_buffers(BUFFERS.replace("There are 10 buffers that", "There are 1" + "0" * 5000 + " buffers that"))
 
 
 def test_leakage_of_zero_as_printed_is_read():

@@ -17,6 +17,14 @@ class BlockError(ValueError):
     pass
 
 
+def _finite(text: str, line: str) -> float:
+    # float() reads a decimal above 1.8e308 as inf
+    value = float(text)
+    if not math.isfinite(value):
+        raise BlockError(f"a number is out of range: {line!r}")
+    return value
+
+
 def read_report(text: str) -> dict:
     """Areas and bolt instances from the lines of block/report.tcl; other lines are the tool's own."""
     areas, instances, names = {}, [], set()
@@ -28,7 +36,7 @@ def read_report(text: str) -> dict:
                 raise BlockError(f"an area line is not read: {line!r}")
             if match.group(1) in areas:
                 raise BlockError(f"the block report gives the {match.group(1)} area twice")
-            areas[match.group(1)] = float(match.group(2))
+            areas[match.group(1)] = _finite(match.group(2), line)
         elif line.startswith("instance"):
             match = _INSTANCE.match(line)
             if not match:
@@ -76,7 +84,7 @@ def read_slack(text: str, corners: list) -> dict:
                 raise BlockError(f"a slack line is not read: {line!r}")
             if match.group(1) in found:
                 raise BlockError(f"OpenSTA gave slack for the {match.group(1)} corner twice")
-            found[match.group(1)] = (float(match.group(2)), float(match.group(3)))
+            found[match.group(1)] = (_finite(match.group(2), line), _finite(match.group(3), line))
     for corner in corners:
         if corner not in found:
             raise BlockError(f"OpenSTA gave no slack for the {corner} corner")
@@ -208,10 +216,13 @@ def _buffer_table(lines: list, start: int, title: str) -> dict:
         if (len(fields) != 7 or not all(_REAL.match(field) for field in fields[1:4])
                 or not _WHOLE.match(fields[4])):
             raise BlockError(f"a row of the {title} is not read: {line!r}")
+        for field in fields[1:4]:
+            _finite(field, line)
         if fields[0] in table:
             raise BlockError(f"the {title} lists {fields[0]} twice")
         table[fields[0]] = None if fields[5] == "N/A" else fields[5]
-    if len(table) != int(count.group(1)):
+    # compared as text, because int() refuses more than 4300 digits
+    if str(len(table)) != count.group(1):
         raise BlockError(f"the {title} lists {len(table)} buffers where it counts {count.group(1)}")
     return table
 
