@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by three reviewers who each looked for one kind of failure (ordinary operation, limits and errors, budgets) and reported only faults they could show with a case. A second round followed two measurements of the landed tool, a third read the landed placement and router beside a probe of 151 bad inputs, and a fourth read the changed sections on models, density and the block flow with the landed Liberty, Verilog and routed block. The tables keep every finding with the test or run that covers it now, or the open item and the work that will cover it. A second reading of the plan raised three more cases, which follow the tables.
+The plan was reviewed before any design work by three reviewers who each looked for one kind of failure (ordinary operation, limits and errors, budgets) and reported only faults they could show with a case. A second round followed two measurements of the landed tool, a third read the landed placement and router beside a probe of 151 bad inputs, a fourth read the changed sections on models, density and the block flow with the landed Liberty, Verilog and routed block, and a fifth read the sections changed after the 7 x 7 Liberty and the block fragment were measured on ORFS's gcd design. A probe of the lib, verilog and block steps ran beside the fifth. The tables keep every finding with the test or run that covers it now, or the open item and the work that will cover it. A second reading of the plan raised three more cases, which follow the tables.
 
 First review
 ------------
@@ -29,7 +29,7 @@ First review
    * - R4
      - remove_buffers in global placement deletes our X = A cells, so the block does not use every cell.
      - A hook before floorplan repair sets set_dont_touch on every instance of our cells.
-     - block/dont_touch.tcl is ORFS's PRE_FLOORPLAN_TCL hook, and our cells are in DONT_USE_CELLS. In the run of 2026-12-20 all 24 instances of holdfix.v (8 of each cell) reached the routed block, signoff's routed check found every row cell as now drawn, and the block step of ``make block`` found each cell in rows of both orientations with both supplies joined. That run found that global_connect skips dont_touch instances, so the hook joins the supply pins first.
+     - block/bolt_dont_touch.tcl is the PRE_FLOORPLAN_TCL hook that block/bolt.mk sets for every block that includes it (R28), and holdfix takes it from there. Our cells were then in DONT_USE_CELLS. In the run of 2026-12-20 all 24 instances of holdfix.v (8 of each cell) reached the routed block, signoff's routed check found every row cell as now drawn, and the block step of ``make block`` found each cell in rows of both orientations with both supplies joined. That run found that global_connect skips dont_touch instances, so the hook joins the supply pins first.
    * - R5
      - Four-deep stacked output stages gave 149 ps (typ) and 230 ps (slow) of output transition into 5 fF, and long L in both stages up to 639 ps.
      - Every delay cell ends in a plain minimum-L inverter at the full row widths. The out_transition row is 0.15 ns at every corner.
@@ -142,6 +142,81 @@ Fourth review
      - tests/test_dcalc.py ``test_every_specify_delay_is_the_opensta_delay`` reads the typical Liberty in OpenSTA and holds report_dcalc on every arc to the specify delays within 0.1 ps. tests/test_sdf.py ``test_sdf_holds_the_kits_conditions`` on OpenSTA's SDF, ``test_liberty_form_of_the_condition_stops_icarus``, and ``test_every_edge_comes_at_its_sdf_delay`` with PDLY2_1 first and last in the SDF. signoff's liberty check passed on the committed Liberty and ended in an error on a copy with ``when : "S == 1'b0"`` (2026-12-20). Icarus 12 and 13 read a COND entry but do not apply it, so PDLY2_1 at S = 0 takes the unconditioned IOPATH of the slower code. ``test_early_code_of_pdly2_1_comes_at_its_sdf_delay`` lists those edges in tests/cases/misses.txt and fails an edge at any other delay. The overview "bolt-stack", section Liberty and Verilog, describes this.
 
 R20 (PDLY2_1's late tap against the kit chain of its own area) and R21 (the second edge judged at a grid point of the Liberty) are covered by the hold_area and second_edge benches, which are not built yet. signoff/pending lists both rows.
+
+Fifth review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - id
+     - finding
+     - change to the plan
+     - covered by
+   * - R24
+     - The Liberty's rise started from the operating point, the slowest rise there is. DLYS4_1's rise at typ is 234.5 ps from DC and 228.0 ps 2 ns after a fall, and the rise is its shorter edge, so a path repaired with DLYS4_1 at a hold margin of 0 could see toggling data arrive early.
+     - Both edges are characterised as second edges at the run's spacing, the rise after a fall as the fall after a rise.
+     - Every scaled run starts high, falls at 0.1 ns, and measures the rise one spacing later and the fall one spacing after that (``timing_run`` in src/boltcell/characterise.py). tests/test_characterise.py ``test_scaled_run_measures_each_edge_after_the_opposite_one`` holds the stimulus and the measures to that sequence. tests/test_history.py runs DLYS4_1's sequence directly at typ, 0.0966 ns and 23.4 fF with a 1 ps step and holds both edges of the committed Liberty to it within 0.5 %. The edge before and the quiet time take the probe's step, and two PULSE sources of zero amplitude hold the scaled step over the measured edges, so ``taskset -c 2,3 boltcell lib DLYS2_1 DLYS4_1 PDLY2_1`` took 278 s for the three cells at three corners (2026-12-20). At typ alone, the same step over the whole run took 178 s, and the runs of the first edge from DC, before this change, 108 s. The second_edge row for intervals shorter than the spacing is pending until its bench exists.
+   * - R25
+     - A study of hold cells bounded by 300 ps at fast would pick cells that fail out_transition and never reach twice sd3's delay per area at fast (34.5 ps/um2 needs a 4-site cell of at least 251 ps at fast).
+     - The long-channel study is bounded by out_transition at every corner and reports whether HOLD1_1 reaches 95 % of DLYS4_1's figure at fast.
+     - Open: the study comes with HOLD1_1 and DLYL4_1, which signoff/pending lists as plan:cell:HOLD1_1 and plan:cell:DLYL4_1.
+   * - R26
+     - Views built from inside ORFS's make race when two flows start on one unbuilt checkout, and inherit ORFS's PYTHON_EXE for the pSD step.
+     - The fragment never builds. On an unbuilt checkout it stops at include time with the command to run there.
+     - tests/test_fragment.py ``test_unbuilt_checkout_is_refused_at_include`` clones this checkout without build/ (and once with only PDLY2_1's GDS missing), includes the fragment from a scratch config.mk, and requires one message naming ``make cells`` and the clone, no recipe run and no file created in the clone. ``test_checkout_without_its_liberty_is_refused_at_include`` does the same for a missing Liberty.
+   * - R27
+     - A relative BOLT_ROOT made absolute by the fragment resolves against ORFS's flow folder, so a stop message names a wrong path.
+     - A relative BOLT_ROOT is refused with the absolute path that it would have meant.
+     - tests/test_fragment.py ``test_relative_checkout_is_refused_with_the_path_meant`` includes the fragment with ``bolt-stack`` and ``../bolt-stack`` from a scratch flow folder and requires one message with the absolute path from the including makefile's folder.
+   * - R28
+     - A block that includes only bolt.mk and instantiates DLYS4_1 by name loses it to remove_buffers in global placement, because the dont_touch hook sat in holdfix's config.mk.
+     - The fragment sets dont_touch on every instance of our cells before floorplan repair, chained after a hook of the block's own.
+     - block/bolt.mk sets PRE_FLOORPLAN_TCL to block/bolt_dont_touch.tcl and keeps the block's own hook in BOLT_BLOCK_PRE_FLOORPLAN_TCL. tests/test_fragment.py ``test_block_hook_is_kept_and_sourced_first`` runs the hook in openroad with a block hook set in config.mk and on make's command line and requires the block's marker first and every instance of ours dont_touch, and ``test_block_with_few_or_none_of_our_cells_passes_the_hook`` covers blocks with one cell of ours and with none. holdfix takes the hook from the fragment, and ``make block`` (``taskset -c 6,7``, 133 s, 2026-12-20) printed 8 dont_touch instances of each cell and kept every instance to the routed block.
+
+Probe of the lib, verilog and block steps
+-----------------------------------------
+
+A probe of the lib, verilog and block steps tried each input as a new user would, beside runs of ORFS's gcd design with block/bolt.mk included. Every row now ends in one ``boltcell:`` line or one make message with a nonzero exit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - input
+     - what happened
+     - covered by
+   * - ``boltcell lib DLYS2_1 --library sg13g2 --out DIR``, ``--library '*'``, ``--library ../kit/sg13g2``
+     - The kit's sg13g2_stdcell Liberty in DIR was deleted, every ``*_*.lib`` with ``*``, and a file outside ``--out`` with the path.
+     - tests/test_characterise.py ``test_library_name_is_refused_and_removes_nothing`` (five names, a kit Liberty and another library's Liberty unchanged) and ``test_good_run_removes_and_writes_only_its_own_liberty``. tests/test_steps.py ``test_refused_cell_takes_only_the_liberty_that_holds_it`` holds the tcl and gds steps to the same rule.
+   * - transitions ``[0.0186, 0.0966, 0.09660001, 0.174]``
+     - Accepted, two rows shared one run folder, and Liberty files with an index that does not rise stayed in build/lib.
+     - ``test_values_that_the_liberty_writes_alike_are_refused`` (transitions and loads), ``test_values_one_digit_apart_as_written_pass``, ``test_run_folders_differ_for_values_that_print_alike``, ``test_liberty_check_refuses`` and ``test_invalid_liberty_is_never_written``.
+   * - a Liberty value of ``nan``, ``inf`` or ``-5`` at the reference point, then ``boltcell verilog --lib``
+     - Exit 0, with ``(nan, ...)`` or a negative delay in the model.
+     - ``test_verilog_step_refuses_a_bad_delay``, which also requires that no model is written.
+   * - BOLT_ROOT of an unbuilt checkout, or a relative BOLT_ROOT
+     - The include passed and ORFS stopped after synthesis, and a relative path resolved against ORFS's flow folder.
+     - R26 and R27 above.
+   * - a block that includes only bolt.mk and instantiates DLYS4_1 by name
+     - remove_buffers deleted it.
+     - R28 above.
+   * - ``make block`` with FLOW_HOME unset or without the platform
+     - Yosys stopped on a Liberty under ``/platforms``, with no line naming FLOW_HOME.
+     - tests/test_fragment.py ``test_block_without_orfs_stops_before_anything_is_built`` (unset, empty, and a folder without the platform), each with one message and no Yosys run.
+   * - a slack of 400 digits in a block report
+     - Read as ``inf``, exit 0.
+     - tests/test_block.py ``test_slack_of_400_digits_fails``, ``test_block_step_with_a_slack_of_400_digits_ends_with_one_line``, ``test_area_of_400_digits_fails`` and the buffer report's rows and count of 400 and 5000 digits.
+   * - ``probe_settle_ns = 2``
+     - Accepted, while the overview said that an integer is refused where a number is due.
+     - The overview now says that an integer is taken where a number is due. ``test_integer_where_a_number_is_due_is_taken`` and ``test_number_past_the_float_range_is_refused``.
+   * - ``--jobs 99999999999999999999``, a footprint of 100000 characters
+     - Accepted.
+     - ``test_job_count_has_a_bound`` (1024 taken, 1025 refused) and tests/test_cellsource.py ``test_footprint_has_a_bound`` (64 taken, 65 and 100000 refused).
+   * - build/verilog not writable
+     - "cannot write the Liberty" for a model file.
+     - ``test_model_that_cannot_be_removed_is_named_as_a_model`` and ``test_verilog_model_that_cannot_be_written_is_named``.
 
 Second reading of the plan
 --------------------------

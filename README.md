@@ -1,6 +1,6 @@
 # bolt-stack
 
-bolt-stack draws static CMOS cells for IHP SG13G2 from their Boolean expressions, and holds a library of dense delay and hold-fix cells built with it. Block teams use the cells to fix hold after clock-tree synthesis in less area than the kit's buffers and dlygate cells.
+bolt-stack draws static CMOS cells for IHP SG13G2 from their Boolean expressions, and holds a library of dense delay and hold-fix cells built with it. The library is meant to let block teams fix hold after clock-tree synthesis in less area than the kit's buffers and dlygate cells. Today it does not. OpenROAD's hold repair inserts one cell type, the buffer of most delay per area at the fast corner among those whose footprint contains DEL, DLY or dlygate, and sg13g2_dlygate4sd3_1 still leads every cell of ours in that figure. In runs of ORFS's gcd design for ihp-sg13g2 with block/bolt.mk included (2026-12-20), repair on one placement inserted 37 sd3 (604.2 um2) with our cells offered, and 56 DLYS4_1 (609.6 um2) with the kit's dlygate cells set dont_use. Our cells save area only once one of them leads sd3 in that figure (section Using the cells in a block).
 
 A cell source (cells/CELL.toml) lists the stages of the cell, each one complex gate `OUT = !(f)`. The tool `boltcell` builds the NMOS network of every stage, takes the PMOS network as its dual graph, searches common Euler trails through both, orders and places the trails, routes poly and Metal1 inside the cell and writes a Magic Tcl script. Magic 8.3 draws the GDS and the LEF from it, and a KLayout step sets the pSD bands of the kit's template. The schematic is written from the columns of the placement that was routed, with the series orders of its cover, never from the drawn layout.
 
@@ -55,11 +55,11 @@ Sizes and counts are checked against the rule table before anything is drawn. A 
 | row | the least row that the columns need (gates at their L, Gat.b between them, a contacted end at each side and Act.b for abutment) within 64 sites (30.72 um), and after the trail search the row of the least cover within 64 sites too |
 | gate columns | at most 24 in the cell, stacks and fingers included, because the work of a build grows with them (section Bounded work) |
 | `pmos` | `"dual"` (the default) or `"mirror"`, and a mirror stage's f has at most 12 signals, because it is checked on every input vector |
-| footprint | optional, a name of letters, digits and underscores, written as the cell's Liberty cell_footprint |
+| footprint | optional, a name of letters, digits and underscores of at most 64 characters, written as the cell's Liberty cell_footprint |
 
 ### Limits of the characterisation settings
 
-rules/characterise.toml is read by name, each value with its own type (an integer is refused where a number is due and the reverse, a boolean everywhere), and every value must be finite. A value past its bound is refused with one message before any run, because it is a typing error that would otherwise reach ngspice (a load of 300 written for 0.3 pF).
+rules/characterise.toml is read by name, each value with its own type. Where a number is due, an integer or a float is taken (`probe_settle_ns = 2` reads as 2.0). Where an integer is due (probe_points, steps_per_edge), a float is refused. A boolean is refused everywhere, and so is a value that is not finite or lies outside the range of a floating-point number. A value past its bound is refused with one message before any run, because it is a typing error that would otherwise reach ngspice (a load of 300 written for 0.3 pF). Two transitions or two loads that the Liberty would write alike, with six significant digits (0.0966 and 0.09660001), are refused with one message that names both.
 
 | item | limit |
 |---|---|
@@ -174,22 +174,29 @@ Every step of a build stops at a count, never at a time, and a source past a sta
 | load, pF a drive unit | 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 |
 | thresholds | delay at 50 %, transition from 20 % to 80 %, of VDD |
 | input edge | a straight ramp, 0 to VDD in the transition over 0.6 |
-| probe window of each edge | twice the ramp, then 2 ns and 40 ns a pF of load, in at most 200 steps |
+| spacing of the edges | twice the ramp, then 2 ns and 40 ns a pF of load, the probe's window |
+| probe step limit | the window in 100 steps, held within 0.2 ps and 50 ps |
 | scaled window of the fall | the ramp, or half the ramp, the delay and five output transitions if that ends later, then 0.1 ns, over 0.9 for the quiet tail |
-| scaled step limit | a 30th of the faster output transition, held within 0.2 ps and 50 ps |
+| scaled step limit over each measured edge | a 30th of the faster output transition, held within 0.2 ps and 50 ps, from one delay before the input's midpoint (or the edge's start) until five output transitions after the output's midpoint |
+| scaled step limit elsewhere | the probe's |
 
 The index is the kit's own 7 x 7 grid, so our tables compare with the kit's point by point, and the largest load is the kit's max_capacitance of a _1 cell. rules/characterise.toml holds these values, and each is read by its name and type.
 
-- Every arc gets one row of runs for each input transition and each side state, with every load of the grid in one ngspice process, which reads the kit's models once (0.2 s of a run of about 0.35 s). Each run alters the load and the input, then makes its own transient analysis, in which the input rises from the operating point and falls one window later.
-- A row is run twice. The probe finds the delay and output transition of both edges at every load, and the run that counts gives each load the second window and the step scaled to what its probe found. A step held to the input ramp instead, as before, ran 1 ps steps over windows of up to 28 ns.
+- Every arc gets one row of runs for each input transition and each side state, with every load of the grid in one ngspice process, which reads the kit's models once (0.2 s of a run of about 0.35 s). Each run alters the load and the input, then makes its own transient analysis.
+- Both measured edges are second edges. The input starts high at the operating point and falls at 0.1 ns, the edge before, which is not measured. It rises one spacing later and falls one spacing after that, so the rise follows a fall and the fall follows a rise by the same spacing.
+- A row is run twice. The probe starts from the operating point with the input low, rises at 0.1 ns and falls one spacing later, and finds the delay and output transition of both edges at every load. The run that counts gives each load the fall's window and the step scaled to what its probe found.
+- The scaled step holds only over each measured edge. Elsewhere, the edge before and the quiet time between the edges included, the run takes the probe's step limit. ngspice has one step limit a transient analysis, so two PULSE sources of zero amplitude (VGRID0 and VGRID1) put a corner every 2.5 scaled steps over the two measured edges. ngspice lands a step on every corner of a source and starts the next gap at a tenth of it, so the largest step there stays near the scaled step. A step held to the scaled step over the whole run took 65 % longer for the three cells at typ, and a step held to the input ramp, as at first, ran 1 ps steps over windows of up to 28 ns.
 - Each run gives the delay and transition of both output edges and their internal energy: the supply's charge over the window times VDD, less the leakage of the state that the edge ends in and, on the output's rise, the load's C V^2.
 - PDLY2_1's arc from A to X has tables `when` S, `when` !S and an unconditioned one, which at each point and edge takes the delay, transition and energy of the slower select code. Each conditioned arc has an `sdf_cond` in the kit's form (`S == 1'b0`).
 - Pin capacitance is the charge into the pin over the swing, on both edges at 0.0966 ns and 5 fF, the larger over the other inputs' states. S also gets its internal energy against input transition, one table for each level of A and an unconditioned one that takes the larger at each point, as the kit writes its select pins.
 - Leakage is measured for every input state from the operating point, as the power that VDD and every input held at VDD deliver. cell_leakage_power is the mean over the states.
 - Each cell carries the `cell_footprint` of its cell source. The hold cells carry a footprint that contains DLY (DLYS2 on DLYS2_1, DLYS4 on DLYS4_1), which OpenROAD's hold repair looks for, and PDLY2_1 carries tapsel2, because it has two inputs and a block instantiates it by name in its RTL.
-- A run that fails, prints an error or lacks a measure stops `make lib` with the path of its deck. The first such failure, or an interrupt, cancels the runs not yet started and kills the ngspice processes under way, so an interrupted step exits within a second with one `boltcell:` line. The step removes every Liberty of the library and the Verilog models of its cells before it reads anything, and a step that fails writes neither, so no view of an older input survives it. A tcl or gds step that refuses a cell removes its extracted netlist and model and every Liberty of the build as well.
+- A run that fails, prints an error or lacks a measure stops `make lib` with the path of its deck. A run that starts with the input high has floating inner stack nodes, and ngspice may give up gmin stepping before source stepping finds the operating point. Those two warnings pass only in a run whose log says that source stepping completed. The first failure, or an interrupt, cancels the runs not yet started and kills the ngspice processes under way, so an interrupted step exits within a second with one `boltcell:` line.
+- The library name (`--library`, bolt by default) is letters, digits and underscores, and a name whose files would begin with the kit's prefix sg13g2_ in any case is refused. Once the corners are read, the step removes exactly the Liberty files that it will write (NAME_CORNER.lib of each corner run, with their staged copies), and the Verilog models of its cells, before any run. A step that fails writes neither, so no view of an older input survives it. Limits that cannot be read name no corner, so the Liberty files then stay. `--jobs` takes a whole number from 1 to 1024.
+- The step reads back every Liberty before it writes one and writes none unless every index rises as written, every number is finite and no delay or transition is below zero. The verilog step refuses a table value that is not finite and a specify delay below zero, and writes no model.
+- A tcl or gds step that refuses a cell removes its extracted netlist and model, and every Liberty in the build's lib folder that holds a cell group of that name.
 
-The fall of each run follows the rise by the probe's window (twice the ramp, 2 ns and 40 ns a pF), in the scaled run too, not the operating point. The floating inner nodes of the stacks remember the rise, so the fall depends on how long ago it was. Runs that started every fall from the operating point read DLYS4_1's fall up to 5.5 % slower (fast corner), and a run whose first edge had a coarse step read DLYS2_1's fall 2.3 % fast, so the spacing is fixed and the whole run takes the scaled step. The fall is then faster than from DC, which errs on the short side, the pessimistic one for hold.
+Both measured edges follow the opposite edge by the spacing, not the operating point. The floating inner nodes of the stacks keep the charge of the edge before, so an edge comes sooner the shorter the time since the edge before it. Runs that started every fall from the operating point read DLYS4_1's fall up to 5.5 % slower (fast corner), and the rise from the operating point is the slowest rise too. Against a start from DC the tables therefore read short, which is the side of hold, the cells' purpose, and optimistic for setup by as much. tests/test_history.py runs DLYS4_1's sequence directly at typ, 0.0966 ns and 23.4 fF with a 1 ps step throughout, and holds both edges of the committed Liberty at that grid point to it within 0.5 %.
 
 `.venv/bin/python tests/accuracy.py DLYS2_1 DLYS4_1 PDLY2_1 --corner CORNER` compares the built Liberty with two sets of runs, and is not part of CI. The runs of 2026-12-20 (4 workers, 13 to 16 minutes a corner) gave:
 
@@ -235,7 +242,13 @@ export BOLT_ROOT = /path/to/bolt-stack
 include $(BOLT_ROOT)/block/bolt.mk
 ```
 
-BOLT_ROOT is a checkout in which `make cells` has run, because the LEF and GDS come from its build/ folder. The Liberty is the committed lib/. The fragment adds to each list with `+=`, so it is included after the block's own settings of those lists.
+BOLT_ROOT is the absolute path of a checkout in which `make cells` has run, because the LEF and GDS come from its build/ folder. The Liberty is the committed lib/. The fragment adds to each list with `+=`, so it is included after the block's own settings of those lists and of PRE_FLOORPLAN_TCL.
+
+The fragment checks the checkout when it is included and stops make at once with one message:
+
+- A relative BOLT_ROOT is refused. ORFS runs make in its own flow folder, so the path would be read from there, and the message names the absolute path that it means from the folder of the makefile that included bolt.mk.
+- A checkout without build/lef/CELL.lef or build/gds/CELL.gds of any cell is refused with the command to run there (`make cells`), and one without its committed Liberty is refused too.
+- The fragment never builds the views itself, because two flows could then write one build folder at once, with ORFS's PYTHON_EXE in place of the checkout's .venv.
 
 | variable | bolt.mk adds | read by |
 |---|---|---|
@@ -246,6 +259,12 @@ BOLT_ROOT is a checkout in which `make cells` has run, because the LEF and GDS c
 | ADDITIONAL_FAST_LIBS | lib/bolt_fast_1p32V_m40C.lib | OpenROAD at the fast corner |
 | DONT_USE_CELLS | PDLY2_1 | Yosys (abc and dfflibmap) and OpenROAD (set_dont_use) |
 | DONT_USE_CELLS, for the target do-yosys alone | DLYS2_1 and DLYS4_1 | Yosys (abc and dfflibmap) |
+| PRE_FLOORPLAN_TCL | block/bolt_dont_touch.tcl, which first sources the block's own hook, kept in BOLT_BLOCK_PRE_FLOORPLAN_TCL | the floorplan step |
+| BOLT_CELLS | every cell of the library | block/bolt_dont_touch.tcl |
+
+Our DLYS cells have one input, one output and X = A, so the resizer takes them for buffers, and remove_buffers in global placement and the unbuffer move of repair_timing would delete an instance that a block places by name. The fragment's floorplan hook therefore runs the block's own PRE_FLOORPLAN_TCL, if the block set one before the include or on make's command line, then joins VDD and VSS of every instance with the platform's rules and sets dont_touch on every instance of our cells. global_connect skips dont_touch instances, so the supplies are joined first. A block that places none of our cells passes the hook.
+
+tests/test_fragment.py includes the fragment from scratch config.mk files run by make from another folder: this checkout, a relative BOLT_ROOT, an unbuilt clone and a clone without one Liberty. It runs the hook in openroad on small netlists (tests/cases/block/hook.v), with a block hook set in config.mk and on the command line, and requires the block's marker before our dont_touch lines, every instance of ours dont_touch on VDD and VSS, and none of the kit's. It also runs `make -n block` with FLOW_HOME unset, empty and without the platform.
 
 We took these rules from the ORFS scripts under FLOW_HOME. The platform never reads ADDITIONAL_LIBS. Yosys reads LIB_FILES, which the platform makes of the typical list, whether CORNERS is set or not. With CORNERS set, every OpenROAD step defines those corners and reads the list of each corner (SLOW_LIB_FILES, FAST_LIB_FILES), and not LIB_FILES.
 
@@ -255,7 +274,7 @@ Synthesis is kept off the hold cells another way. Yosys maps logic onto Liberty 
 
 PDLY2_1, unlike the DLYS cells, has two inputs and is not a buffer to the resizer, so hold repair never chooses it. A block instantiates it by name in its RTL, as holdfix.v does.
 
-Hold repair inserts copies of one cell, which `report_buffers -filtered` names in its line "... is the buffer chosen for hold fixing". In the OpenROAD source that we read (RepairHold::findHoldBuffer), the candidates are the buffers that are not dont_use, only those whose footprint contains DEL, DLY or dlygate when any does, and the choice is the one with the most delay per area, each taking the lesser edge delay into its own input load at its fastest corner, or a smaller one within 95 % of that. The choice is sg13g2_dlygate4sd3_1, and it stays so until a cell of ours has more delay per area at the fast corner. `make block` and tests/test_hold_choice.py print the choice and do not judge it. On 2026-12-20 `taskset -c 2,3 make block` printed `sg13g2_dlygate4sd3_1 is the buffer chosen for hold fixing` from the CTS step of holdfix, and `.venv/bin/python -m pytest -q tests/test_hold_choice.py` printed sg13g2_dlygate4sd3_1 for the kit's fast Liberty with ours.
+Hold repair inserts copies of one cell, which `report_buffers -filtered` names in its line "... is the buffer chosen for hold fixing". In the OpenROAD source that we read (RepairHold::findHoldBuffer), the candidates are the buffers that are not dont_use, only those whose footprint contains DEL, DLY or dlygate when any does, and the choice is the one with the most delay per area, each taking the lesser edge delay into its own input load at its fastest corner, or a smaller one within 95 % of that. The choice is sg13g2_dlygate4sd3_1, and it stays so until a cell of ours has more delay per area at the fast corner. On one placement of ORFS's gcd design for ihp-sg13g2 with this fragment included (2026-12-20), repair with a hold margin that forced it inserted 37 sd3 (604.2 um2). With the kit's dlygate cells set dont_use it inserted 56 DLYS4_1 (609.6 um2), 1.5 times as many as sd3, their area ratio, so the area came out the same. A saving needs a clear lead in delay per area at the fast corner, which no cell of ours has yet. `make block` and tests/test_hold_choice.py print the choice and do not judge it. On 2026-12-20 `taskset -c 2,3 make block` printed `sg13g2_dlygate4sd3_1 is the buffer chosen for hold fixing` from the CTS step of holdfix, and `.venv/bin/python -m pytest -q tests/test_hold_choice.py` printed sg13g2_dlygate4sd3_1 for the kit's fast Liberty with ours.
 
 tests/test_hold_choice.py runs openroad on a netlist of two flip-flops (tests/cases/hold) with the kit's fast Liberty (sg13g2_stdcell_fast_1p32V_m40C.lib under PDK_ROOT) and ours, and with the kit's LEF and ours, because the resizer counts a Liberty cell as a buffer only when it has a LEF master. It requires DLYS2 on DLYS2_1 and DLYS4 on DLYS4_1 in both tables of report_buffers -filtered and PDLY2_1 in neither, and that set_dont_use takes both DLYS cells out of the tables. A missing openroad fails it. The two tests take about a second.
 
@@ -270,17 +289,17 @@ OpenROAD warns `NOWIREEXTENSIONATPIN statement is obsolete in version 5.6 or lat
 | block/holdfix.v | the block, with our cells instantiated by name |
 | block/holdfix.sdc | clock and port constraints |
 | block/bolt.mk | the fragment for block teams: our views and the dont_use lists (Using the cells in a block) |
-| block/config.mk | ORFS configuration: bolt.mk, CORNERS = slow fast, fill without decap, the floorplan and the hooks |
-| block/dont_touch.tcl | the PRE_FLOORPLAN_TCL hook, which joins the supply pins of our cells and sets dont_touch on them |
+| block/config.mk | ORFS configuration: bolt.mk, CORNERS = slow fast, fill without decap, the floorplan and the POST_CTS_TCL hook |
+| block/bolt_dont_touch.tcl | the fragment's PRE_FLOORPLAN_TCL hook, which sources the block's own hook, joins the supply pins and sets dont_touch on every instance of our cells |
 | block/hold_choice.tcl | the POST_CTS_TCL hook, which runs report_buffers -filtered after hold repair |
 | block/make_tracks.tcl | tracks of 0.48 um by 0.42 um on Metal1 to Metal5 |
 | block/synth.ys | the elaborated RTL (build/block/holdfix_rtl.v) and a stand-alone Yosys synthesis with our typical Liberty linked |
 | block/sta.tcl | stand-alone OpenSTA of the routed netlist and SPEF at the slow and fast corners |
 | block/report.tcl | areas and the orientation and supply nets of every instance of our cells, from the routed odb |
 
-The DLYS cells have one input, one output and X = A, so the resizer takes them for buffers. remove_buffers and the unbuffer move of repair_timing would delete them, and the hook sets dont_touch on every instance of our cells before floorplan repair. config.mk includes bolt.mk, so only PDLY2_1 is in DONT_USE_CELLS, and the resizer and CTS may add DLYS cells of their own. In the run below they added none, as CTS built its tree of nine sg13g2_buf_2 and hold repair found no violation. global_connect skips dont_touch instances, so the hook joins VDD and VSS first. Die and core edges are multiples of 0.48 um in x and of the row height in y, so every pin point of our cells lands on a track. The platform's own Liberty of the kit cells is an earlier revision than the kit's under PDK_ROOT, and synth.ys and sta.tcl read the platform's, as ORFS does.
+config.mk includes bolt.mk, which sets dont_touch on every instance of our cells before floorplan repair, and only PDLY2_1 is in DONT_USE_CELLS, so the resizer and CTS may add DLYS cells of their own. In the run below they added none, as CTS built its tree of nine sg13g2_buf_2 and hold repair found no violation. Die and core edges are multiples of 0.48 um in x and of the row height in y, so every pin point of our cells lands on a track. The platform's own Liberty of the kit cells is an earlier revision than the kit's under PDK_ROOT, and synth.ys and sta.tcl read the platform's, as ORFS does.
 
-`make block` runs synth.ys, then ORFS up to synthesis with every file under build/block/work on 2 cores. The netlist step (`boltcell netlist`) fails unless ORFS's netlist holds exactly the instances of our cells that the elaborated RTL holds, by name and cell, and the abc command in ORFS's synthesis log gives -dont_use for every cell of ours. ORFS then finishes the block, and `make block` copies 6_final.odb, .gds, .v and .spef and the CTS log to build/block and runs report.tcl and sta.tcl. The block step (`boltcell block`) fails unless every cell has an instance in a north row (R0 or MY) and one in a south row (MX or R180), every instance has VDD and VSS on the nets of those names, and the setup and hold slack of both corners is at least 0. A slack printed as -0.000 counts as unmet. Every area and slack must be a plain decimal number, and a corner, area or instance reported twice fails the step. The hold step (`boltcell hold`), run by every `make block`, reads report_buffers from the CTS log, fails unless DLYS2_1 and DLYS4_1 are among the resizer's buffers and PDLY2_1 is not, and prints the hold choice. tests/test_block.py holds these steps to their limits. signoff's routed check then judges that the block uses every row cell as now drawn and passes DRC and LVS.
+`make block` first stops with one message when FLOW_HOME is unset or empty or has no platforms/ihp-sg13g2, before anything is built. It then runs synth.ys, then ORFS up to synthesis with every file under build/block/work on 2 cores. The netlist step (`boltcell netlist`) fails unless ORFS's netlist holds exactly the instances of our cells that the elaborated RTL holds, by name and cell, and the abc command in ORFS's synthesis log gives -dont_use for every cell of ours. ORFS then finishes the block, and `make block` copies 6_final.odb, .gds, .v and .spef and the CTS log to build/block and runs report.tcl and sta.tcl. The block step (`boltcell block`) fails unless every cell has an instance in a north row (R0 or MY) and one in a south row (MX or R180), every instance has VDD and VSS on the nets of those names, and the setup and hold slack of both corners is at least 0. A slack printed as -0.000 counts as unmet. Every area and slack must be a plain decimal number that is finite as a floating-point number, and a corner, area or instance reported twice fails the step. The hold step (`boltcell hold`), run by every `make block`, reads report_buffers from the CTS log, fails unless DLYS2_1 and DLYS4_1 are among the resizer's buffers and PDLY2_1 is not, and prints the hold choice. tests/test_block.py holds these steps to their limits. signoff's routed check then judges that the block uses every row cell as now drawn and passes DRC and LVS.
 
 Two runs of 2026-12-20 (`taskset -c 2,3 make block`, 112 s and 138 s, each with the three cells rebuilt first) gave the same figures:
 
