@@ -18,57 +18,57 @@ box -0.240um 1.750um 3.120um 4.170um
 paint nwell
 
 # NDIFF
-box 0.285um 0.480um 0.585um 0.780um
+box 0.145um 0.480um 0.445um 0.780um
 paint ndiff
-box 0.285um 0.480um 0.655um 0.630um
+box 0.145um 0.480um 0.515um 0.630um
 paint ndiff
-box 0.655um 0.480um 0.785um 0.630um
+box 0.515um 0.480um 0.715um 0.630um
 paint ndiff
-box 0.785um 0.480um 0.965um 0.630um
+box 0.715um 0.480um 0.895um 0.630um
 paint ndiff
-box 0.965um 0.480um 1.095um 0.630um
+box 0.895um 0.480um 1.095um 0.630um
 paint ndiff
 box 1.095um 0.480um 1.275um 0.630um
 paint ndiff
-box 1.275um 0.480um 1.405um 0.630um
+box 1.275um 0.480um 1.475um 0.630um
 paint ndiff
-box 1.405um 0.480um 1.585um 0.630um
+box 1.475um 0.480um 1.655um 0.630um
 paint ndiff
-box 1.585um 0.480um 1.715um 0.630um
+box 1.655um 0.480um 1.855um 0.630um
 paint ndiff
-box 1.715um 0.480um 2.125um 0.630um
+box 1.855um 0.480um 2.265um 0.630um
 paint ndiff
-box 1.785um 0.480um 2.125um 1.440um
+box 1.925um 0.480um 2.265um 1.440um
 paint ndiff
-box 2.125um 0.480um 2.255um 1.440um
+box 2.265um 0.480um 2.395um 1.440um
 paint ndiff
-box 2.255um 0.480um 2.595um 1.440um
+box 2.395um 0.480um 2.735um 1.440um
 paint ndiff
 
 # PDIFF
-box 0.285um 2.850um 0.655um 3.300um
+box 0.145um 2.850um 0.515um 3.300um
 paint pdiff
-box 0.655um 2.850um 0.785um 3.300um
+box 0.515um 2.850um 0.715um 3.300um
 paint pdiff
-box 0.785um 2.850um 0.965um 3.300um
+box 0.715um 2.850um 0.895um 3.300um
 paint pdiff
-box 0.965um 2.850um 1.095um 3.300um
+box 0.895um 2.850um 1.095um 3.300um
 paint pdiff
 box 1.095um 2.850um 1.275um 3.300um
 paint pdiff
-box 1.275um 2.850um 1.405um 3.300um
+box 1.275um 2.850um 1.475um 3.300um
 paint pdiff
-box 1.405um 2.850um 1.585um 3.300um
+box 1.475um 2.850um 1.655um 3.300um
 paint pdiff
-box 1.585um 2.850um 1.715um 3.300um
+box 1.655um 2.850um 1.855um 3.300um
 paint pdiff
-box 1.715um 2.850um 2.125um 3.300um
+box 1.855um 2.850um 2.265um 3.300um
 paint pdiff
-box 1.785um 2.070um 2.125um 3.300um
+box 1.925um 2.070um 2.265um 3.300um
 paint pdiff
-box 2.125um 2.070um 2.255um 3.300um
+box 2.265um 2.070um 2.395um 3.300um
 paint pdiff
-box 2.255um 2.070um 2.595um 3.300um
+box 2.395um 2.070um 2.735um 3.300um
 paint pdiff
 
 # PSD
@@ -80,51 +80,49 @@ box 0.000um 3.630um 2.880um 3.930um
 paint nsd
 
 # POLY
-box 0.655um 0.300um 0.785um 3.480um
+box 0.515um 0.300um 0.715um 3.480um
 paint poly
-box 0.655um 0.730um 1.715um 0.860um
+box 0.550um 0.730um 1.820um 0.860um
 paint poly
-box 0.965um 0.300um 1.095um 3.480um
+box 0.895um 0.300um 1.095um 3.480um
 paint poly
-box 1.275um 0.300um 1.405um 3.480um
+box 1.275um 0.300um 1.475um 3.480um
 paint poly
-box 1.290um 0.700um 1.590um 1.000um
+box 1.375um 0.700um 1.675um 1.000um
 paint poly
-box 1.585um 0.300um 1.715um 3.480um
+box 1.655um 0.300um 1.855um 3.480um
 paint poly
-box 2.040um 1.510um 2.340um 1.810um
+box 2.180um 1.510um 2.480um 1.810um
 paint poly
-box 2.125um 0.300um 2.255um 3.480um
+box 2.265um 0.300um 2.395um 3.480um
 paint poly
 
 # NDC
-box 0.355um 0.550um 0.515um 0.710um
+box 0.215um 0.550um 0.375um 0.710um
 paint ndc
-box 1.855um 0.550um 2.015um 0.710um
+box 1.995um 0.630um 2.155um 0.790um
 paint ndc
-box 1.855um 0.890um 2.015um 1.050um
+box 2.505um 0.785um 2.665um 0.945um
 paint ndc
-box 2.365um 0.785um 2.525um 0.945um
-paint ndc
-box 2.365um 1.125um 2.525um 1.285um
+box 2.505um 1.125um 2.665um 1.285um
 paint ndc
 
 # PDC
-box 0.355um 2.920um 0.515um 3.080um
+box 0.215um 2.920um 0.375um 3.080um
 paint pdc
-box 1.840um 3.070um 2.000um 3.230um
+box 1.980um 3.070um 2.140um 3.230um
 paint pdc
-box 2.365um 2.140um 2.525um 2.300um
+box 2.505um 2.140um 2.665um 2.300um
 paint pdc
-box 2.365um 2.480um 2.525um 2.640um
+box 2.505um 2.480um 2.665um 2.640um
 paint pdc
-box 2.365um 2.820um 2.525um 2.980um
+box 2.505um 2.820um 2.665um 2.980um
 paint pdc
 
 # PC
-box 1.360um 0.770um 1.520um 0.930um
+box 1.445um 0.770um 1.605um 0.930um
 paint pc
-box 2.110um 1.580um 2.270um 1.740um
+box 2.250um 1.580um 2.410um 1.740um
 paint pc
 
 # PSC
@@ -160,33 +158,43 @@ box 0.000um -0.220um 2.880um 0.220um
 paint metal1
 box 0.000um 3.560um 2.880um 4.000um
 paint metal1
-box 0.355um 0.500um 0.515um 3.130um
+box 0.215um 0.500um 0.375um 3.130um
 paint metal1
-box 0.355um 1.580um 2.270um 1.740um
+box 0.215um 1.580um 2.410um 1.740um
 paint metal1
-box 1.360um 0.720um 1.520um 1.340um
+box 1.360um 0.760um 1.605um 0.930um
 paint metal1
-box 1.840um 3.020um 2.000um 3.560um
+box 1.360um 0.770um 1.520um 1.340um
 paint metal1
-box 1.855um 0.220um 2.015um 1.100um
+box 1.445um 0.720um 1.605um 0.980um
 paint metal1
-box 2.110um 1.530um 2.270um 1.790um
+box 1.980um 0.220um 2.140um 0.790um
 paint metal1
-box 2.320um 1.180um 2.655um 1.340um
+box 1.980um 0.630um 2.155um 0.790um
 paint metal1
-box 2.320um 2.020um 2.525um 2.180um
+box 1.980um 3.020um 2.140um 3.560um
 paint metal1
-box 2.365um 0.735um 2.525um 1.340um
+box 1.995um 0.580um 2.155um 0.840um
 paint metal1
-box 2.365um 2.020um 2.655um 2.300um
+box 2.250um 1.530um 2.410um 1.790um
 paint metal1
-box 2.365um 2.035um 2.525um 3.030um
+box 2.320um 1.180um 2.790um 1.340um
 paint metal1
-box 2.495um 1.180um 2.655um 2.195um
+box 2.320um 2.020um 2.560um 2.180um
+paint metal1
+box 2.400um 2.020um 2.630um 2.300um
+paint metal1
+box 2.400um 2.140um 2.790um 2.300um
+paint metal1
+box 2.505um 0.735um 2.665um 1.340um
+paint metal1
+box 2.505um 2.090um 2.665um 3.030um
+paint metal1
+box 2.630um 1.180um 2.790um 2.300um
 paint metal1
 
 # PORTS
-box 2.395um 0.835um 2.405um 0.845um
+box 2.395um 1.255um 2.405um 1.265um
 label X c metal1
 port make 1
 port class output

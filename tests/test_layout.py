@@ -44,10 +44,11 @@ def test_wide_first_stage_gives_the_architecture_arithmetic():
 
 
 def test_dlys4_1_row_length_matches_hand_value():
-    # 0.11 + 0.37 end + 5 x 0.13 + 3 x 0.18 stack gaps + 0.41 stepped gap + 0.34 end + 0.11
+    # 0.11 + 0.37 end + 4 x 0.20 stack gates + 3 x 0.18 stack gaps + 0.41 stepped gap + 0.13
+    # + 0.34 end + 0.11
     _, nets, cover = networks(ROOT / "cells" / "DLYS4_1.toml")
     length = layout.row_length(TABLE, nets, cover.trails)
-    assert (cover.breaks, length + 2 * TABLE.row_margin()) == (0, 2530)
+    assert (cover.breaks, length + 2 * TABLE.row_margin()) == (0, 2810)
     assert layout.cell_sites(TABLE, length) == 6
 
 

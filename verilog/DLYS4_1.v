@@ -8,7 +8,7 @@ module DLYS4_1 (X, A);
   assign X = A;
 
   specify
-    (A => X) = (0.23518, 0.25701);  // cell_rise and cell_fall at 0.0966 ns, 0.005 pF
+    (A => X) = (0.32297, 0.38761);  // cell_rise and cell_fall at 0.0966 ns, 0.005 pF
   endspecify
 endmodule
 `endcelldefine
