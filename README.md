@@ -1,6 +1,6 @@
 # bolt-stack
 
-bolt-stack draws static CMOS cells for IHP SG13G2 from their Boolean expressions, and holds a library of dense delay and hold-fix cells built with it. The library is meant to let block teams fix hold after clock-tree synthesis in less area than the kit's buffers and dlygate cells. Today it does not. OpenROAD's hold repair inserts one cell type, the buffer of most delay per area at the fast corner among those whose footprint contains DEL, DLY or dlygate, and sg13g2_dlygate4sd3_1 still leads every cell of ours in that figure. In runs of ORFS's gcd design for ihp-sg13g2 with block/bolt.mk included (2026-12-20), repair on one placement inserted 37 sd3 (604.2 um2) with our cells offered, and 56 DLYS4_1 (609.6 um2) with the kit's dlygate cells set dont_use. Our cells save area only once one of them leads sd3 in that figure (section Using the cells in a block).
+bolt-stack draws static CMOS cells for IHP SG13G2 from their Boolean expressions, and holds a library of dense delay and hold-fix cells built with it. The library is meant to let block teams fix hold after clock-tree synthesis in less area than the kit's buffers and dlygate cells. OpenROAD's hold repair inserts one cell type, the buffer of most delay per area at the fast corner among those whose footprint contains DEL, DLY or dlygate. Since DLYS4_1's stack was drawn at L 0.20 um, that buffer is DLYS4_1 (20.4 ps/um2 at fast from our Liberty, against 17.3 ps/um2 for sg13g2_dlygate4sd3_1 from the kit's), as tests/test_hold_choice.py prints. Whether the lead saves area in a real block is the hold-fix study, which is not run yet. The runs of ORFS's gcd design for ihp-sg13g2 with block/bolt.mk included (2026-12-20), made while DLYS4_1 was drawn at minimum L, repaired hold on one placement with 37 sd3 (604.2 um2) with our cells offered, and with 56 DLYS4_1 (609.6 um2) with the kit's dlygate cells set dont_use, so the cells saved no area then (section Using the cells in a block).
 
 A cell source (cells/CELL.toml) lists the stages of the cell, each one complex gate `OUT = !(f)`. The tool `boltcell` builds the NMOS network of every stage, takes the PMOS network as its dual graph, searches common Euler trails through both, orders and places the trails, routes poly and Metal1 inside the cell and writes a Magic Tcl script. Magic 8.3 draws the GDS and the LEF from it, and a KLayout step sets the pSD bands of the kit's template. The schematic is written from the columns of the placement that was routed, with the series orders of its cover, never from the drawn layout.
 
@@ -32,12 +32,12 @@ Both take `--rules` (default rules/sg13g2.toml) and `--out` (default build). Eac
 
 Both steps refuse a cell name that begins with `sg13g2_` in any case, because the cell would shadow a kit cell in a block, and they neither remove nor write a file of such a name. A file error, such as an `--out` that is not a folder or an input that cannot be read, also ends the step with one `boltcell:` line.
 
-The gds step refuses a Magic script that does not end in its own end line, which Magic must also echo when it gets there. Before Magic runs, it requires the schematic to end in its `.ends` and to hold every device of the script's DEVICES section (the gate and the NMOS and PMOS device of each column) on the same gate, and no other device. It then requires Magic's LEF to place the cell on CoreSite with symmetry X Y, at the width of the script's FIXED_BBOX and the template's height, with every port of the schematic as a Metal1 pin, and the GDS boundary (189/4) to be one box of that size. Every signal pin in that LEF must hold at least two points of the block's track grid (x = 0.48 i um, y = 0.42 j um) inside its Metal1 rectangles, edges included, at least 0.24 um from the cell's sides, which is where a block router reaches it. views.track_points finds these points (um) in the committed LEF files of 2026-12-20:
+The gds step refuses a Magic script that does not end in its own end line, which Magic must also echo when it gets there. Before Magic runs, it requires the schematic to end in its `.ends` and to hold every device of the script's DEVICES section (the gate and the NMOS and PMOS device of each column) on the same gate, and no other device. It then requires Magic's LEF to place the cell on CoreSite with symmetry X Y, at the width of the script's FIXED_BBOX and the template's height, with every port of the schematic as a Metal1 pin, and the GDS boundary (189/4) to be one box of that size. Every signal pin in that LEF must hold at least two points of the block's track grid (x = 0.48 i um, y = 0.42 j um) inside its Metal1 rectangles, edges included, at least 0.24 um from the cell's sides, which is where a block router reaches it. views.track_points finds these points (um) in the committed LEF files of 2026-12-20, DLYS4_1's from its build at L 0.20 um:
 
 | cell | X | A | S |
 |---|---|---|---|
 | DLYS2_1 | (1.44, 1.26), (1.44, 2.10) | (0.96, 2.10), (0.96, 2.52) | |
-| DLYS4_1 | x 2.40 at y 0.84, 1.26, 2.10, 2.52 and 2.94 | (1.44, 0.84), (1.44, 1.26) | |
+| DLYS4_1 | (2.40, 1.26), (2.40, 2.10) | (1.44, 0.84), (1.44, 1.26) | |
 | PDLY2_1 | (0.48, 1.26), (0.48, 2.52) | (3.36, 2.52), (3.84, 2.52) | (1.92, 2.10), (2.40, 2.10) |
 
 ### Limits of a cell source
@@ -274,7 +274,7 @@ Synthesis is kept off the hold cells another way. Yosys maps logic onto Liberty 
 
 PDLY2_1, unlike the DLYS cells, has two inputs and is not a buffer to the resizer, so hold repair never chooses it. A block instantiates it by name in its RTL, as holdfix.v does.
 
-Hold repair inserts copies of one cell, which `report_buffers -filtered` names in its line "... is the buffer chosen for hold fixing". In the OpenROAD source that we read (RepairHold::findHoldBuffer), the candidates are the buffers that are not dont_use, only those whose footprint contains DEL, DLY or dlygate when any does, and the choice is the one with the most delay per area, each taking the lesser edge delay into its own input load at its fastest corner, or a smaller one within 95 % of that. The choice is sg13g2_dlygate4sd3_1, and it stays so until a cell of ours has more delay per area at the fast corner. On one placement of ORFS's gcd design for ihp-sg13g2 with this fragment included (2026-12-20), repair with a hold margin that forced it inserted 37 sd3 (604.2 um2). With the kit's dlygate cells set dont_use it inserted 56 DLYS4_1 (609.6 um2), 1.5 times as many as sd3, their area ratio, so the area came out the same. A saving needs a clear lead in delay per area at the fast corner, which no cell of ours has yet. `make block` and tests/test_hold_choice.py print the choice and do not judge it. On 2026-12-20 `taskset -c 2,3 make block` printed `sg13g2_dlygate4sd3_1 is the buffer chosen for hold fixing` from the CTS step of holdfix, and `.venv/bin/python -m pytest -q tests/test_hold_choice.py` printed sg13g2_dlygate4sd3_1 for the kit's fast Liberty with ours.
+Hold repair inserts copies of one cell, which `report_buffers -filtered` names in its line "... is the buffer chosen for hold fixing". In the OpenROAD source that we read (RepairHold::findHoldBuffer), the candidates are the buffers that are not dont_use, only those whose footprint contains DEL, DLY or dlygate when any does, and the choice is the one with the most delay per area, each taking the lesser edge delay into its own input load at its fastest corner, or a smaller one within 95 % of that. On one placement of ORFS's gcd design for ihp-sg13g2 with this fragment included (2026-12-20), with DLYS4_1 still at minimum L, repair with a hold margin that forced it inserted 37 sd3 (604.2 um2). With the kit's dlygate cells set dont_use it inserted 56 DLYS4_1 (609.6 um2), 1.5 times as many as sd3, their area ratio, so the area came out the same. A saving needs a clear lead in delay per area at the fast corner. DLYS4_1 at L 0.20 um now reads 20.4 ps/um2 there against sd3's 17.3 ps/um2 (each Liberty at 0.0966 ns and 5 fF, shorter edge), and the resizer chooses it. `make block` and tests/test_hold_choice.py print the choice and do not judge it. With DLYS4_1 at L 0.20 um, `.venv/bin/python -m pytest -q -s tests/test_hold_choice.py` printed DLYS4_1 for the kit's fast Liberty with ours (2026-12-20). It printed sg13g2_dlygate4sd3_1 before that change.
 
 tests/test_hold_choice.py runs openroad on a netlist of two flip-flops (tests/cases/hold) with the kit's fast Liberty (sg13g2_stdcell_fast_1p32V_m40C.lib under PDK_ROOT) and ours, and with the kit's LEF and ours, because the resizer counts a Liberty cell as a buffer only when it has a LEF master. It requires DLYS2 on DLYS2_1 and DLYS4 on DLYS4_1 in both tables of report_buffers -filtered and PDLY2_1 in neither, and that set_dont_use takes both DLYS cells out of the tables. A missing openroad fails it. The two tests take about a second.
 
@@ -335,12 +335,12 @@ bolt.toml lists only cells that are drawn. A listed cell without a layout ends e
 | cell | function | structure | trails | breaks | row | width | area |
 |---|---|---|---|---|---|---|---|
 | DLYS2_1 | X = A | inverter stacked two deep (Wn 0.15 um, Wp 0.45 um), output inverter | 1 | 0 | 1.69 um | 4 sites, 1.92 um | 7.26 um2 |
-| DLYS4_1 | X = A | inverter stacked four deep (Wn 0.15 um, Wp 0.45 um), output inverter | 1 | 0 | 2.31 um | 6 sites, 2.88 um | 10.89 um2 |
+| DLYS4_1 | X = A | inverter stacked four deep at L 0.20 um (Wn 0.15 um, Wp 0.45 um), output inverter | 1 | 0 | 2.59 um | 6 sites, 2.88 um | 10.89 um2 |
 | PDLY2_1 | X = A, S = 1 takes the late tap | select inverter, inverter stacked two deep (Wn 0.15 um, Wp 0.45 um) and inverter to the late tap T1, AOI22 tap select (Wn 0.74 um, Wp 1.12 um), output inverter | 3 | 2 | 5.77 um | 13 sites, 6.24 um | 23.59 um2 |
 
 Stages without sizes take the full rows (Wn 0.96 um, Wp 1.23 um). The row is the Activ from the first trail's start to the last one's end, and the cell adds 0.11 um at each side, which keeps pSD.c (0.18 um) inside the template's pSD band that ends 0.07 um beyond the cell. The figures come from `make cells` in the CI run named under Run times, which printed the trail count, break count, row length and sites of each cell, and tests/test_layout.py holds every row to a hand sum. The other cells of the architecture stand in signoff/pending until they are drawn.
 
-Every cell keeps the architecture's width in sites. DLYS2_1's row is 1.69 um, not 1.63 um, and DLYS4_1's is 2.31 um, not 2.25 um, because the first-stage NMOS at W 0.15 um is narrower than a contact needs (0.30 um). The contacted end and the gap shared with the output inverter then each step their Activ 0.07 um (Gat.d) away from the narrow gate, which adds 0.03 um to each. With the sides, DLYS2_1 needs 1.91 um of its 1.92 um and DLYS4_1 2.53 um of its 2.88 um. The first-stage PMOS of the stacked stages is 0.45 um wide, not 0.15 um, because that evens the two edges and lengthens the shorter one, which is the one that fixes hold (note "Select glitch, hold edge and second edge", section Shorter edge for hold).
+Every cell keeps the architecture's width in sites. DLYS2_1's row is 1.69 um, not 1.63 um, because the first-stage NMOS at W 0.15 um is narrower than a contact needs (0.30 um). The contacted end and the gap shared with the output inverter then each step their Activ 0.07 um (Gat.d) away from the narrow gate, which adds 0.03 um to each. DLYS4_1's stack is drawn at L 0.20 um, which fills the six sites that the row at minimum L needs anyway (0.11 + 0.37 + 4 x 0.20 + 3 x 0.18 + 0.41 + 0.13 + 0.34 + 0.11 = 2.81 um with the sides, the architecture's figure), and gives it more delay per area than sg13g2_dlygate4sd3_1 at every corner (section Using the cells in a block). With the sides, DLYS2_1 needs 1.91 um of its 1.92 um and DLYS4_1 2.81 um of its 2.88 um. The first-stage PMOS of the stacked stages is 0.45 um wide, not 0.15 um, because that evens the two edges and lengthens the shorter one, which is the one that fixes hold (note "Select glitch, hold edge and second edge", section Shorter edge for hold).
 
 PDLY2_1 has two breaks, the least count that the trail search finds with every series order free, because every trail of the AOI22 ends in one row on a net inside it (design review, R12). Its trails are [Z S] (output inverter and select inverter), [S SN A T1] (the AOI22) and [D1 A A] (tap inverter and stacked stage). The row of 5.77 um is the hand sum of those trails and two breaks of 0.21 um (Act.b). The architecture's table of cells gives 5.78 um for the same row, 0.01 um more than this sum and the review's figure, and both give 13 sites.
 
