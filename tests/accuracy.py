@@ -59,14 +59,14 @@ def worst(rows: list):
 
 
 # RUNS
-def reference_row(row: characterise.Row, loads: list) -> characterise.Job:
-    """The row's loads in one deck with the probe's long windows at the reference step."""
-    runs = []
-    for load in loads:
-        window = row.setting.probe_window(row.transition, load)
-        runs.append(characterise.timing_run(row.setting, row.corner, row.arc, row.transition, load,
-                                            (window, window), REFERENCE_STEP_PS))
-    return row.deck(runs, f"{row.name}/reference")
+def reference_run(row: characterise.Row, load: float) -> characterise.Job:
+    """One load of the row in a deck of its own, with the probe's long windows at the reference
+    step throughout, the edge before included. A deck of seven loads at this step can run past
+    the characteriser's time-out."""
+    window = row.setting.probe_window(row.transition, load)
+    run = characterise.timing_run(row.setting, row.corner, row.arc, row.transition, load, (window, window),
+                                  REFERENCE_STEP_PS)
+    return row.deck([run], f"{row.name}/reference_{load!r}")
 
 
 def study(cells, corner, setting, library, extracted: Path, runs: Path, jobs: int):
@@ -83,8 +83,9 @@ def study(cells, corner, setting, library, extracted: Path, runs: Path, jobs: in
                 for i, indices in edge_points(setting).items():
                     transition = setting.transitions[i]
                     row = characterise.Row(cell.name, pins, corner, setting, arc, state, transition, (), netlist)
-                    loads = [setting.loads[j] * units for j in indices]
-                    tasks.append(("grid edge", label, arc, tables, transition, loads, reference_row(row, loads)))
+                    for j in indices:
+                        load = setting.loads[j] * units
+                        tasks.append(("grid edge", label, arc, tables, transition, [load], reference_run(row, load)))
                 for transition, load in OFF_GRID:
                     row = characterise.Row(cell.name, pins, corner, setting, arc, state, transition,
                                            (load * units,), netlist)

@@ -28,7 +28,8 @@ def test_dlys2_1():
 def test_dlys2_1_text():
     text = (ROOT / "cells" / "DLYS2_1.toml").read_text()
     assert text == (
-        'name = "DLYS2_1"\nfunction = "X = A"\ninputs = ["A"]\noutputs = ["X"]\nfootprint = "DLYS2"\n\n'
+        'name = "DLYS2_1"\nfunction = "X = A"\ninputs = ["A"]\noutputs = ["X"]\nfootprint = "DLYS2"\n'
+        'shortest_interval_ns = 0.55  # doc/second_edge_interval.md\n\n'
         '[[stage]]\nout = "D1"\nf = "A*2"\nwn = 0.15\nwp = 0.45\n\n'
         '[[stage]]\nout = "X"\nf = "D1"\n'
     )

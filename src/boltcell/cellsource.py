@@ -34,18 +34,20 @@ class Cell:
     stages: tuple
     path: Path
     footprint: str = ""  # Liberty cell_footprint, shared by the drives of one cell
+    interval: float | None = None  # ns, the shortest data interval, None where the source states none
 
 
 SIZES = ("wn", "wp", "ln", "lp", "fingers")
 MAX_FINGERS = 16
 MAX_FOOTPRINT = 64  # characters
+MAX_INTERVAL = 10.0  # ns; a larger value is a typing error, such as ps written for ns
 PMOS = ("dual", "mirror")
 MAX_MIRROR_SIGNALS = 12  # a mirror stage is checked on all 2^n input vectors
 RAILS = ("VDD", "VSS")
 _FOLDED_RAILS = {rail.casefold() for rail in RAILS}
 
 _CELL_KEYS = ("name", "function", "inputs", "outputs", "stage")
-_OPTIONAL_CELL_KEYS = ("footprint",)
+_OPTIONAL_CELL_KEYS = ("footprint", "shortest_interval_ns")
 _STAGE_KEYS = ("out", "f", "pmos") + SIZES
 _NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
 KIT_PREFIX = "sg13g2_"  # the kit's own cells, compared without case as SPICE does
@@ -104,6 +106,7 @@ def load(path, defaults):
         where.fail(f"footprint has {len(footprint)} characters, more than {MAX_FOOTPRINT}")
     if footprint and not _NAME.match(footprint):
         where.fail(f"footprint {footprint!r} is not a valid Liberty name")
+    interval = _interval(where, data["shortest_interval_ns"]) if "shortest_interval_ns" in data else None
     sizes = _defaults(where, defaults)
 
     # STAGES
@@ -120,7 +123,7 @@ def load(path, defaults):
     where.stage = None
 
     _connect(where, inputs, outputs, stages)
-    return Cell(name, function, inputs, outputs, tuple(stages), path, footprint)
+    return Cell(name, function, inputs, outputs, tuple(stages), path, footprint, interval)
 
 
 def _keys(where, table, required, allowed, what):
@@ -165,6 +168,15 @@ def _distinct(where, names, what):
         if folded in seen:
             where.fail(f"{what}: {name!r} repeats {seen[folded]!r} (SPICE names ignore case)")
         seen[folded] = name
+
+
+def _interval(where, value):
+    # A NaN fails the comparison, and an integer too large for a float is compared without converting it.
+    number = isinstance(value, (int, float)) and not isinstance(value, bool)
+    if not number or not 0 < value <= MAX_INTERVAL:
+        where.fail(f"shortest_interval_ns must be a positive number of ns, at most {MAX_INTERVAL:g}, "
+                   f"not {_type(value)}")
+    return float(value)
 
 
 def _defaults(where, defaults):

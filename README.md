@@ -56,6 +56,7 @@ Sizes and counts are checked against the rule table before anything is drawn. A 
 | gate columns | at most 24 in the cell, stacks and fingers included, because the work of a build grows with them (section Bounded work) |
 | `pmos` | `"dual"` (the default) or `"mirror"`, and a mirror stage's f has at most 12 signals, because it is checked on every input vector |
 | footprint | optional, a name of letters, digits and underscores of at most 64 characters, written as the cell's Liberty cell_footprint |
+| shortest_interval_ns | optional, the cell's shortest data interval, a positive number of ns of at most 10, which the second_edge bench reads and refuses a library cell without |
 
 ### Limits of the characterisation settings
 
@@ -225,13 +226,14 @@ A characteriser run at 5 fF itself gave the benches' figures for PDLY2_1 within 
 
 ## Specification benches
 
-signoff's spec check runs every bench of benches/ at the three corners on the extracted netlists. Each drives its inputs with a 0.0966 ns ramp and loads X with 5 fF. benches/results.md holds every figure of the out_transition and pdly2_step runs of 2026-12-20 (`signoff sim`), and the note "Select glitch, hold edge and second edge" those of pdly2_glitch.
+signoff's spec check runs every bench of benches/ at the three corners on the extracted netlists. Each drives its inputs with a 0.0966 ns ramp and loads X with 5 fF, apart from second_edge, which loads X with 23.4 fF, a point of the Liberty's grid. The note doc/second_edge_interval.md holds the second_edge runs and the sweep that set each cell's interval. benches/results.md holds every figure of the out_transition and pdly2_step runs of 2026-12-20 (`signoff sim`), and the note "Select glitch, hold edge and second edge" those of pdly2_glitch.
 
 | row | limit | typ | slow | fast |
 |---|---|---|---|---|
 | out_transition, the slowest output edge of the three cells | at most 0.15 ns | 0.062 ns | 0.102 ns | 0.042 ns |
 | pdly2_step, the smaller of the rise and fall steps from S = 0 to S = 1 | at least 5 ps | 110.5 ps | 173.0 ps | 72.7 ps |
 | pdly2_glitch, X off its rail while S changes | at most 5 % of VDD | 0.288 % | 0.342 % | 0.357 % |
+| second_edge, the worst second edge at the cell's shortest interval against the Liberty, over 5 % or 2 ps | at most 1 | 0.114 | 0.387 | 0.070 |
 
 ## Using the cells in a block
 
@@ -372,9 +374,9 @@ The study of the second review's cases (`python3 benches/review/run_review.py`) 
 | rules/sg13g2.toml | the rule table, read at run time |
 | rules/characterise.toml | the characterisation grid, thresholds, and the windows and steps of the probe and scaled runs |
 | mag/, spice/, lef/, lib/, verilog/ | generated views, committed |
-| benches/ | ngspice decks of the specification rows (out_transition.sp, pdly2_step.sp, pdly2_glitch.sp), which signoff's spec check runs at every corner on the extracted netlists, and results.md, the record of their runs |
+| benches/ | ngspice decks of the specification rows (out_transition.sp, pdly2_step.sp, pdly2_glitch.sp, second_edge.sp), which signoff's spec check runs at every corner on the extracted netlists, results.md, the record of their runs, and second_edge.py, which writes second_edge.sp, judges its runs against the Liberty and sweeps the interval |
 | benches/review/ | ngspice decks and runner of the study of the second review's cases |
 | signoff/ | bolt.toml, bolt.limits.toml and pending |
 | tests/ | pytest, the first PMOS method (lecture.py), the brute force (brute.py), the score command (score.py), the reach score (reach.py), the benchmark of the worst sources (bench.py), the accuracy study of the Liberty (accuracy.py) and the OpenSTA and Icarus runners of the timing tests (timing.py), with tests/cases for inputs we write (cell sources, rule tables, views, build, placement, grid, characterisation, benchmark, block, hold and SDF cases, the corpus of small gates and the list of misses) and tests/faults for the deliberate test bugs |
 | block/ | the fragment bolt.mk for block teams, and the demonstration block: RTL, SDC, ORFS configuration and hooks, Yosys and OpenSTA scripts |
-| doc/ | template.md, design_review.rst and review_cases.md |
+| doc/ | template.md, design_review.rst, review_cases.md and second_edge_interval.md |
