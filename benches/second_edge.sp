@@ -24,36 +24,36 @@ Vdlys4_1_fall a_dlys4_1_fall 0 PWL(0 0 0.1n 0 0.261n {vdd} 1.35n {vdd} 1.511n 0)
 Xdlys4_1_fall x_dlys4_1_fall a_dlys4_1_fall vdd 0 DLYS4_1
 Cdlys4_1_fall x_dlys4_1_fall 0 23.4f
 
-* PDLY2_1 when !S, A falls, then rises 0.45 ns later
-Vpdly2_1_s0_rise a_pdly2_1_s0_rise 0 PWL(0 {vdd} 0.1n {vdd} 0.261n 0 0.55n 0 0.711n {vdd})
+* PDLY2_1 when !S, A falls, then rises 1.65 ns later
+Vpdly2_1_s0_rise a_pdly2_1_s0_rise 0 PWL(0 {vdd} 0.1n {vdd} 0.261n 0 1.75n 0 1.911n {vdd})
 Xpdly2_1_s0_rise x_pdly2_1_s0_rise a_pdly2_1_s0_rise 0 vdd 0 PDLY2_1
 Cpdly2_1_s0_rise x_pdly2_1_s0_rise 0 23.4f
 
-* PDLY2_1 when !S, A rises, then falls 0.45 ns later
-Vpdly2_1_s0_fall a_pdly2_1_s0_fall 0 PWL(0 0 0.1n 0 0.261n {vdd} 0.55n {vdd} 0.711n 0)
+* PDLY2_1 when !S, A rises, then falls 1.65 ns later
+Vpdly2_1_s0_fall a_pdly2_1_s0_fall 0 PWL(0 0 0.1n 0 0.261n {vdd} 1.75n {vdd} 1.911n 0)
 Xpdly2_1_s0_fall x_pdly2_1_s0_fall a_pdly2_1_s0_fall 0 vdd 0 PDLY2_1
 Cpdly2_1_s0_fall x_pdly2_1_s0_fall 0 23.4f
 
-* PDLY2_1 when S, A falls, then rises 0.45 ns later
-Vpdly2_1_s1_rise a_pdly2_1_s1_rise 0 PWL(0 {vdd} 0.1n {vdd} 0.261n 0 0.55n 0 0.711n {vdd})
+* PDLY2_1 when S, A falls, then rises 1.65 ns later
+Vpdly2_1_s1_rise a_pdly2_1_s1_rise 0 PWL(0 {vdd} 0.1n {vdd} 0.261n 0 1.75n 0 1.911n {vdd})
 Xpdly2_1_s1_rise x_pdly2_1_s1_rise a_pdly2_1_s1_rise vdd vdd 0 PDLY2_1
 Cpdly2_1_s1_rise x_pdly2_1_s1_rise 0 23.4f
 
-* PDLY2_1 when S, A rises, then falls 0.45 ns later
-Vpdly2_1_s1_fall a_pdly2_1_s1_fall 0 PWL(0 0 0.1n 0 0.261n {vdd} 0.55n {vdd} 0.711n 0)
+* PDLY2_1 when S, A rises, then falls 1.65 ns later
+Vpdly2_1_s1_fall a_pdly2_1_s1_fall 0 PWL(0 0 0.1n 0 0.261n {vdd} 1.75n {vdd} 1.911n 0)
 Xpdly2_1_s1_fall x_pdly2_1_s1_fall a_pdly2_1_s1_fall vdd vdd 0 PDLY2_1
 Cpdly2_1_s1_fall x_pdly2_1_s1_fall 0 23.4f
 
-.tran 1p 4.608n 0 1p
+.tran 1p 5.008n 0 1p
 
 * DELAY OF EACH SECOND EDGE
 .meas tran dlys2_1_rise_delay trig v(a_dlys2_1_rise) val={0.5*vdd} rise=1 td=0.65n targ v(x_dlys2_1_rise) val={0.5*vdd} rise=1 td=0.65n
 .meas tran dlys2_1_fall_delay trig v(a_dlys2_1_fall) val={0.5*vdd} fall=1 td=0.65n targ v(x_dlys2_1_fall) val={0.5*vdd} fall=1 td=0.65n
 .meas tran dlys4_1_rise_delay trig v(a_dlys4_1_rise) val={0.5*vdd} rise=1 td=1.35n targ v(x_dlys4_1_rise) val={0.5*vdd} rise=1 td=1.35n
 .meas tran dlys4_1_fall_delay trig v(a_dlys4_1_fall) val={0.5*vdd} fall=1 td=1.35n targ v(x_dlys4_1_fall) val={0.5*vdd} fall=1 td=1.35n
-.meas tran pdly2_1_s0_rise_delay trig v(a_pdly2_1_s0_rise) val={0.5*vdd} rise=1 td=0.55n targ v(x_pdly2_1_s0_rise) val={0.5*vdd} rise=1 td=0.55n
-.meas tran pdly2_1_s0_fall_delay trig v(a_pdly2_1_s0_fall) val={0.5*vdd} fall=1 td=0.55n targ v(x_pdly2_1_s0_fall) val={0.5*vdd} fall=1 td=0.55n
-.meas tran pdly2_1_s1_rise_delay trig v(a_pdly2_1_s1_rise) val={0.5*vdd} rise=1 td=0.55n targ v(x_pdly2_1_s1_rise) val={0.5*vdd} rise=1 td=0.55n
-.meas tran pdly2_1_s1_fall_delay trig v(a_pdly2_1_s1_fall) val={0.5*vdd} fall=1 td=0.55n targ v(x_pdly2_1_s1_fall) val={0.5*vdd} fall=1 td=0.55n
+.meas tran pdly2_1_s0_rise_delay trig v(a_pdly2_1_s0_rise) val={0.5*vdd} rise=1 td=1.75n targ v(x_pdly2_1_s0_rise) val={0.5*vdd} rise=1 td=1.75n
+.meas tran pdly2_1_s0_fall_delay trig v(a_pdly2_1_s0_fall) val={0.5*vdd} fall=1 td=1.75n targ v(x_pdly2_1_s0_fall) val={0.5*vdd} fall=1 td=1.75n
+.meas tran pdly2_1_s1_rise_delay trig v(a_pdly2_1_s1_rise) val={0.5*vdd} rise=1 td=1.75n targ v(x_pdly2_1_s1_rise) val={0.5*vdd} rise=1 td=1.75n
+.meas tran pdly2_1_s1_fall_delay trig v(a_pdly2_1_s1_fall) val={0.5*vdd} fall=1 td=1.75n targ v(x_pdly2_1_s1_fall) val={0.5*vdd} fall=1 td=1.75n
 
 .end

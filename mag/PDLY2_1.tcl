@@ -7,238 +7,244 @@ select top cell
 erase *
 
 # DEVICES
-# gate Z nmos MN8 pmos MP8
-# gate S nmos MN0 pmos MP0
-# gate S nmos MN6 pmos MP6
-# gate SN nmos MN5 pmos MP5
-# gate A nmos MN4 pmos MP4
-# gate T1 nmos MN7 pmos MP7
-# gate D1 nmos MN3 pmos MP3
-# gate A nmos MN2 pmos MP2
 # gate A nmos MN1 pmos MP1
+# gate A nmos MN2 pmos MP2
+# gate D1 nmos MN3 pmos MP3
+# gate T1 nmos MN7 pmos MP7
+# gate A nmos MN4 pmos MP4
+# gate SN nmos MN5 pmos MP5
+# gate S nmos MN6 pmos MP6
+# gate S nmos MN0 pmos MP0
+# gate Z nmos MN8 pmos MP8
 
 # NWELL
-box -0.240um 1.750um 6.480um 4.170um
+box -0.240um 1.750um 6.960um 4.170um
 paint nwell
 
 # NDIFF
-box 0.110um 0.480um 0.450um 1.440um
+box 0.110um 0.480um 0.410um 0.780um
 paint ndiff
-box 0.450um 0.480um 0.580um 1.440um
+box 0.110um 0.480um 0.480um 0.630um
 paint ndiff
-box 0.580um 0.480um 0.960um 1.440um
+box 0.480um 0.480um 0.780um 0.630um
 paint ndiff
-box 0.960um 0.480um 1.090um 1.440um
+box 0.780um 0.480um 0.960um 0.630um
 paint ndiff
-box 1.090um 0.480um 1.430um 1.440um
+box 0.960um 0.480um 1.260um 0.630um
 paint ndiff
-box 1.765um 0.480um 2.105um 1.220um
+box 1.260um 0.480um 1.670um 0.630um
 paint ndiff
-box 2.105um 0.480um 2.235um 1.220um
+box 1.330um 0.480um 1.670um 1.440um
 paint ndiff
-box 2.235um 0.480um 2.615um 1.220um
+box 1.670um 0.480um 2.170um 1.440um
 paint ndiff
-box 2.615um 0.480um 2.745um 1.220um
+box 2.170um 0.480um 2.510um 1.440um
 paint ndiff
-box 2.745um 0.480um 3.125um 1.220um
+box 2.730um 0.480um 3.070um 1.220um
 paint ndiff
-box 3.125um 0.480um 3.255um 1.220um
+box 3.070um 0.480um 3.200um 1.220um
 paint ndiff
-box 3.255um 0.480um 3.635um 1.220um
+box 3.200um 0.480um 3.580um 1.220um
 paint ndiff
-box 3.635um 0.480um 3.765um 1.220um
+box 3.580um 0.480um 3.710um 1.220um
 paint ndiff
-box 3.765um 0.480um 4.105um 1.220um
+box 3.710um 0.480um 4.090um 1.220um
 paint ndiff
-box 4.440um 0.480um 4.780um 1.440um
+box 4.090um 0.480um 4.220um 1.220um
 paint ndiff
-box 4.780um 0.480um 4.910um 1.440um
+box 4.220um 0.480um 4.600um 1.220um
 paint ndiff
-box 4.910um 0.480um 5.250um 1.440um
+box 4.600um 0.480um 4.730um 1.220um
 paint ndiff
-box 4.910um 0.480um 5.320um 0.630um
+box 4.730um 0.480um 5.070um 1.220um
 paint ndiff
-box 5.320um 0.480um 5.450um 0.630um
+box 5.290um 0.480um 5.630um 1.440um
 paint ndiff
-box 5.450um 0.480um 5.630um 0.630um
+box 5.630um 0.480um 5.760um 1.440um
 paint ndiff
-box 5.630um 0.480um 5.760um 0.630um
+box 5.760um 0.480um 6.140um 1.440um
 paint ndiff
-box 5.760um 0.480um 6.130um 0.630um
+box 6.140um 0.480um 6.270um 1.440um
 paint ndiff
-box 5.830um 0.480um 6.130um 0.780um
+box 6.270um 0.480um 6.610um 1.440um
 paint ndiff
 
 # PDIFF
-box 0.110um 2.070um 0.450um 3.300um
+box 0.110um 2.850um 0.480um 3.300um
 paint pdiff
-box 0.450um 2.070um 0.580um 3.300um
+box 0.480um 2.850um 0.780um 3.300um
 paint pdiff
-box 0.580um 2.070um 0.960um 3.300um
+box 0.780um 2.850um 0.960um 3.300um
 paint pdiff
-box 0.960um 2.070um 1.090um 3.300um
+box 0.960um 2.850um 1.260um 3.300um
 paint pdiff
-box 1.090um 2.070um 1.430um 3.300um
+box 1.260um 2.850um 1.670um 3.300um
 paint pdiff
-box 1.765um 2.180um 2.105um 3.300um
+box 1.330um 2.070um 1.670um 3.300um
 paint pdiff
-box 2.105um 2.180um 2.235um 3.300um
+box 1.670um 2.070um 2.170um 3.300um
 paint pdiff
-box 2.235um 2.180um 2.615um 3.300um
+box 2.170um 2.070um 2.510um 3.300um
 paint pdiff
-box 2.615um 2.180um 2.745um 3.300um
+box 2.730um 2.180um 3.070um 3.300um
 paint pdiff
-box 2.745um 2.180um 3.125um 3.300um
+box 3.070um 2.180um 3.200um 3.300um
 paint pdiff
-box 3.125um 2.180um 3.255um 3.300um
+box 3.200um 2.180um 3.580um 3.300um
 paint pdiff
-box 3.255um 2.180um 3.635um 3.300um
+box 3.580um 2.180um 3.710um 3.300um
 paint pdiff
-box 3.635um 2.180um 3.765um 3.300um
+box 3.710um 2.180um 4.090um 3.300um
 paint pdiff
-box 3.765um 2.180um 4.105um 3.300um
+box 4.090um 2.180um 4.220um 3.300um
 paint pdiff
-box 4.440um 2.070um 4.780um 3.300um
+box 4.220um 2.180um 4.600um 3.300um
 paint pdiff
-box 4.780um 2.070um 4.910um 3.300um
+box 4.600um 2.180um 4.730um 3.300um
 paint pdiff
-box 4.910um 2.070um 5.250um 3.300um
+box 4.730um 2.180um 5.070um 3.300um
 paint pdiff
-box 4.910um 2.850um 5.320um 3.300um
+box 5.290um 2.070um 5.630um 3.300um
 paint pdiff
-box 5.320um 2.850um 5.450um 3.300um
+box 5.630um 2.070um 5.760um 3.300um
 paint pdiff
-box 5.450um 2.850um 5.630um 3.300um
+box 5.760um 2.070um 6.140um 3.300um
 paint pdiff
-box 5.630um 2.850um 5.760um 3.300um
+box 6.140um 2.070um 6.270um 3.300um
 paint pdiff
-box 5.760um 2.850um 6.130um 3.300um
+box 6.270um 2.070um 6.610um 3.300um
 paint pdiff
 
 # PSD
-box 0.000um -0.150um 6.240um 0.150um
+box 0.000um -0.150um 6.720um 0.150um
 paint psd
 
 # NSD
-box 0.000um 3.630um 6.240um 3.930um
+box 0.000um 3.630um 6.720um 3.930um
 paint nsd
 
 # POLY
-box 0.365um 1.700um 0.665um 2.000um
+box 0.480um 0.300um 0.780um 3.480um
 paint poly
-box 0.450um 0.300um 0.580um 3.480um
+box 0.565um 0.730um 1.175um 0.860um
 paint poly
-box 0.960um 0.300um 1.090um 3.480um
+box 0.960um 0.300um 1.260um 3.480um
 paint poly
-box 0.960um 1.510um 2.235um 1.640um
+box 0.960um 2.480um 1.260um 2.780um
 paint poly
-box 2.020um 1.510um 2.235um 1.810um
+box 1.670um 0.300um 2.170um 3.480um
 paint poly
-box 2.020um 1.810um 2.320um 2.110um
+box 1.770um 1.700um 2.070um 2.000um
 paint poly
-box 2.105um 0.300um 2.235um 3.480um
+box 2.985um 1.305um 3.285um 1.605um
 paint poly
-box 2.445um 1.305um 2.745um 1.605um
+box 3.070um 0.300um 3.200um 3.480um
 paint poly
-box 2.615um 0.300um 2.745um 3.480um
+box 3.410um 1.785um 3.710um 2.085um
 paint poly
-box 3.125um 0.300um 3.255um 3.480um
+box 3.580um 0.300um 3.710um 3.480um
 paint poly
-box 3.125um 1.785um 3.425um 2.085um
+box 4.090um 0.300um 4.220um 3.480um
 paint poly
-box 3.635um 0.300um 3.765um 3.480um
+box 4.090um 1.290um 4.390um 1.590um
 paint poly
-box 3.635um 1.305um 3.935um 1.605um
+box 4.515um 1.810um 4.815um 2.110um
 paint poly
-box 4.695um 1.605um 4.995um 1.905um
+box 4.600um 0.300um 4.730um 3.480um
 paint poly
-box 4.780um 0.300um 4.910um 3.480um
+box 4.600um 1.510um 4.815um 1.810um
 paint poly
-box 5.320um 0.300um 5.450um 3.480um
-paint poly
-box 5.320um 2.565um 5.760um 2.695um
-paint poly
-box 5.335um 2.480um 5.635um 2.780um
+box 4.685um 1.510um 5.760um 1.640um
 paint poly
 box 5.630um 0.300um 5.760um 3.480um
 paint poly
+box 5.970um 1.700um 6.270um 2.000um
+paint poly
+box 6.140um 0.300um 6.270um 3.480um
+paint poly
 
 # NDC
-box 0.180um 0.870um 0.340um 1.030um
+box 0.180um 0.550um 0.340um 0.710um
 paint ndc
-box 0.180um 1.210um 0.340um 1.370um
+box 1.400um 0.550um 1.560um 0.710um
 paint ndc
-box 0.690um 0.550um 0.850um 0.710um
+box 1.400um 0.890um 1.560um 1.050um
 paint ndc
-box 1.200um 0.785um 1.360um 0.945um
+box 2.280um 0.785um 2.440um 0.945um
 paint ndc
-box 1.200um 1.125um 1.360um 1.285um
+box 2.280um 1.125um 2.440um 1.285um
 paint ndc
-box 1.835um 0.575um 1.995um 0.735um
+box 2.800um 0.550um 2.960um 0.710um
 paint ndc
-box 1.835um 0.915um 1.995um 1.075um
+box 2.800um 0.890um 2.960um 1.050um
 paint ndc
-box 2.345um 0.550um 2.505um 0.710um
+box 3.310um 0.915um 3.470um 1.075um
 paint ndc
-box 3.365um 0.990um 3.525um 1.150um
+box 4.330um 0.550um 4.490um 0.710um
 paint ndc
-box 3.875um 0.550um 4.035um 0.710um
+box 4.840um 0.575um 5.000um 0.735um
 paint ndc
-box 3.875um 0.890um 4.035um 1.050um
+box 4.840um 0.915um 5.000um 1.075um
 paint ndc
-box 4.510um 0.870um 4.670um 1.030um
+box 5.360um 0.870um 5.520um 1.030um
 paint ndc
-box 4.510um 1.210um 4.670um 1.370um
+box 5.360um 1.210um 5.520um 1.370um
 paint ndc
-box 5.020um 0.550um 5.180um 0.710um
+box 5.870um 0.550um 6.030um 0.710um
 paint ndc
-box 5.020um 0.890um 5.180um 1.050um
+box 6.380um 0.785um 6.540um 0.945um
 paint ndc
-box 5.900um 0.550um 6.060um 0.710um
+box 6.380um 1.125um 6.540um 1.285um
 paint ndc
 
 # PDC
-box 0.180um 2.220um 0.340um 2.380um
+box 0.180um 2.920um 0.340um 3.080um
 paint pdc
-box 0.180um 2.560um 0.340um 2.720um
+box 1.385um 3.070um 1.545um 3.230um
 paint pdc
-box 0.180um 2.900um 0.340um 3.060um
+box 2.280um 2.140um 2.440um 2.300um
 paint pdc
-box 0.690um 3.070um 0.850um 3.230um
+box 2.800um 3.070um 2.960um 3.230um
 paint pdc
-box 1.200um 2.140um 1.360um 2.300um
+box 3.310um 2.305um 3.470um 2.465um
 paint pdc
-box 1.835um 3.070um 1.995um 3.230um
+box 3.310um 2.645um 3.470um 2.805um
 paint pdc
-box 2.345um 2.985um 2.505um 3.145um
+box 3.310um 2.985um 3.470um 3.145um
 paint pdc
-box 2.855um 2.575um 3.015um 2.735um
+box 3.820um 2.250um 3.980um 2.410um
 paint pdc
-box 3.365um 2.985um 3.525um 3.145um
+box 3.820um 2.590um 3.980um 2.750um
 paint pdc
-box 3.875um 3.070um 4.035um 3.230um
+box 4.330um 2.985um 4.490um 3.145um
 paint pdc
-box 4.510um 2.140um 4.670um 2.300um
+box 4.840um 3.070um 5.000um 3.230um
 paint pdc
-box 5.035um 3.070um 5.195um 3.230um
+box 5.360um 2.140um 5.520um 2.300um
 paint pdc
-box 5.900um 2.920um 6.060um 3.080um
+box 5.870um 3.070um 6.030um 3.230um
+paint pdc
+box 6.380um 2.220um 6.540um 2.380um
+paint pdc
+box 6.380um 2.560um 6.540um 2.720um
+paint pdc
+box 6.380um 2.900um 6.540um 3.060um
 paint pdc
 
 # PC
-box 0.435um 1.770um 0.595um 1.930um
+box 1.030um 2.550um 1.190um 2.710um
 paint pc
-box 2.090um 1.880um 2.250um 2.040um
+box 1.840um 1.770um 2.000um 1.930um
 paint pc
-box 2.515um 1.375um 2.675um 1.535um
+box 3.055um 1.375um 3.215um 1.535um
 paint pc
-box 3.195um 1.855um 3.355um 2.015um
+box 3.480um 1.855um 3.640um 2.015um
 paint pc
-box 3.705um 1.375um 3.865um 1.535um
+box 4.160um 1.360um 4.320um 1.520um
 paint pc
-box 4.765um 1.675um 4.925um 1.835um
+box 4.585um 1.880um 4.745um 2.040um
 paint pc
-box 5.405um 2.550um 5.565um 2.710um
+box 6.040um 1.770um 6.200um 1.930um
 paint pc
 
 # PSC
@@ -268,6 +274,8 @@ box 5.440um -0.080um 5.600um 0.080um
 paint psc
 box 5.920um -0.080um 6.080um 0.080um
 paint psc
+box 6.400um -0.080um 6.560um 0.080um
+paint psc
 
 # NSC
 box 0.160um 3.700um 0.320um 3.860um
@@ -296,181 +304,185 @@ box 5.440um 3.700um 5.600um 3.860um
 paint nsc
 box 5.920um 3.700um 6.080um 3.860um
 paint nsc
+box 6.400um 3.700um 6.560um 3.860um
+paint nsc
 
 # METAL1
-box 0.000um -0.220um 6.240um 0.220um
+box 0.000um -0.220um 6.720um 0.220um
 paint metal1
-box 0.000um 3.560um 6.240um 4.000um
+box 0.000um 3.560um 6.720um 4.000um
 paint metal1
-box 0.090um 1.375um 0.250um 2.380um
+box 0.180um 0.500um 0.340um 3.130um
 paint metal1
-box 0.090um 1.375um 0.340um 1.535um
+box 0.180um 1.770um 2.000um 1.930um
 paint metal1
-box 0.090um 2.220um 0.340um 2.380um
+box 1.030um 2.500um 1.190um 2.760um
 paint metal1
-box 0.180um 0.820um 0.340um 1.535um
+box 1.030um 2.550um 2.825um 2.710um
 paint metal1
-box 0.180um 1.210um 0.455um 1.370um
+box 1.190um 2.500um 1.360um 2.710um
 paint metal1
-box 0.180um 2.170um 0.340um 3.110um
+box 1.360um 2.440um 1.520um 2.710um
 paint metal1
-box 0.180um 2.395um 0.455um 2.555um
+box 1.385um 3.020um 1.545um 3.560um
 paint metal1
-box 0.295um 1.180um 0.455um 1.370um
+box 1.400um 0.220um 1.560um 1.100um
 paint metal1
-box 0.295um 1.180um 0.560um 1.340um
+box 1.840um 1.720um 2.000um 1.980um
 paint metal1
-box 0.295um 2.395um 0.455um 2.600um
+box 1.840um 2.440um 2.000um 2.710um
 paint metal1
-box 0.295um 2.440um 0.560um 2.600um
+box 2.280um 0.735um 2.440um 1.355um
 paint metal1
-box 0.435um 1.720um 0.595um 1.980um
+box 2.280um 1.195um 2.480um 1.355um
 paint metal1
-box 0.435um 1.770um 1.020um 1.930um
+box 2.280um 2.035um 2.440um 2.350um
 paint metal1
-box 0.690um 0.220um 0.850um 0.760um
+box 2.280um 2.035um 2.480um 2.195um
 paint metal1
-box 0.690um 3.020um 0.850um 3.560um
+box 2.320um 1.195um 2.480um 2.195um
 paint metal1
-box 0.860um 1.770um 1.020um 2.710um
+box 2.320um 1.375um 3.215um 1.535um
 paint metal1
-box 0.860um 2.550um 1.995um 2.710um
+box 2.665um 1.855um 2.825um 2.710um
 paint metal1
-box 1.155um 1.195um 1.360um 1.535um
+box 2.665um 1.855um 3.640um 2.015um
 paint metal1
-box 1.200um 0.735um 1.360um 1.355um
+box 2.800um 0.500um 2.960um 1.100um
 paint metal1
-box 1.200um 1.360um 1.360um 2.350um
+box 2.800um 0.550um 3.130um 0.710um
 paint metal1
-box 1.200um 1.360um 1.520um 1.520um
+box 2.800um 3.020um 2.960um 3.560um
 paint metal1
-box 1.315um 1.315um 1.520um 1.520um
+box 2.960um 0.500um 2.970um 0.710um
 paint metal1
-box 1.360um 1.315um 2.335um 1.475um
+box 2.970um 0.445um 3.130um 0.710um
 paint metal1
-box 1.835um 0.525um 1.995um 1.125um
+box 2.970um 0.445um 3.980um 0.605um
 paint metal1
-box 1.835um 0.915um 2.000um 1.075um
+box 3.055um 1.325um 3.215um 1.585um
 paint metal1
-box 1.835um 2.550um 1.995um 2.735um
+box 3.310um 0.865um 3.470um 1.125um
 paint metal1
-box 1.835um 2.575um 3.015um 2.735um
+box 3.310um 0.960um 3.640um 1.120um
 paint metal1
-box 1.835um 3.020um 1.995um 3.560um
+box 3.310um 2.255um 3.470um 3.195um
 paint metal1
-box 1.840um 0.915um 2.000um 1.115um
+box 3.310um 2.985um 4.490um 3.145um
 paint metal1
-box 1.840um 0.955um 2.845um 1.115um
+box 3.470um 0.960um 3.480um 1.125um
 paint metal1
-box 1.840um 2.020um 2.480um 2.180um
+box 3.480um 0.960um 3.640um 1.535um
 paint metal1
-box 2.090um 1.830um 2.250um 2.180um
+box 3.480um 1.375um 3.980um 1.535um
 paint metal1
-box 2.175um 1.315um 2.335um 1.535um
+box 3.480um 1.805um 3.640um 2.065um
 paint metal1
-box 2.175um 1.375um 2.675um 1.535um
+box 3.820um 0.445um 3.980um 1.115um
 paint metal1
-box 2.345um 0.220um 2.505um 0.760um
+box 3.820um 0.955um 4.880um 1.115um
 paint metal1
-box 2.345um 2.935um 2.505um 3.195um
+box 3.820um 1.375um 3.980um 2.800um
 paint metal1
-box 2.345um 2.985um 3.525um 3.145um
+box 3.820um 2.395um 4.895um 2.555um
 paint metal1
-box 2.515um 1.325um 2.675um 1.585um
+box 4.160um 1.310um 4.320um 1.570um
 paint metal1
-box 2.685um 0.620um 2.845um 1.115um
+box 4.160um 1.360um 5.360um 1.520um
 paint metal1
-box 2.685um 0.620um 3.015um 0.780um
+box 4.240um 0.220um 4.400um 0.710um
 paint metal1
-box 2.855um 0.445um 3.015um 0.780um
+box 4.240um 0.550um 4.490um 0.710um
 paint metal1
-box 2.855um 0.445um 4.035um 0.605um
+box 4.240um 2.020um 4.880um 2.180um
 paint metal1
-box 2.855um 1.315um 3.015um 2.785um
+box 4.330um 0.500um 4.490um 0.760um
 paint metal1
-box 2.855um 1.315um 3.185um 1.475um
+box 4.330um 2.935um 4.490um 3.195um
 paint metal1
-box 3.025um 0.990um 3.185um 1.475um
+box 4.585um 1.830um 4.745um 2.180um
 paint metal1
-box 3.025um 0.990um 3.525um 1.150um
+box 4.720um 0.915um 4.880um 1.115um
 paint metal1
-box 3.195um 1.805um 3.355um 2.555um
+box 4.720um 0.915um 5.000um 1.075um
 paint metal1
-box 3.195um 2.395um 3.920um 2.555um
+box 4.735um 2.395um 4.895um 2.710um
 paint metal1
-box 3.280um 2.395um 3.440um 2.600um
+box 4.735um 2.550um 5.860um 2.710um
 paint metal1
-box 3.365um 0.940um 3.525um 1.200um
+box 4.840um 0.525um 5.000um 1.125um
 paint metal1
-box 3.365um 2.935um 3.525um 3.195um
+box 4.840um 3.020um 5.000um 3.560um
 paint metal1
-box 3.705um 1.325um 3.865um 1.585um
+box 5.200um 1.255um 5.360um 2.300um
 paint metal1
-box 3.705um 1.375um 4.535um 1.535um
+box 5.200um 1.255um 5.520um 1.415um
 paint metal1
-box 3.760um 2.395um 3.930um 2.600um
+box 5.200um 2.140um 5.520um 2.300um
 paint metal1
-box 3.770um 2.395um 3.930um 2.710um
+box 5.360um 0.820um 5.520um 1.420um
 paint metal1
-box 3.770um 2.550um 5.565um 2.710um
+box 5.360um 2.090um 5.520um 2.350um
 paint metal1
-box 3.875um 0.445um 4.035um 1.100um
+box 5.700um 1.770um 5.860um 2.710um
 paint metal1
-box 3.875um 3.020um 4.035um 3.560um
+box 5.700um 1.770um 6.200um 1.930um
 paint metal1
-box 4.375um 1.255um 4.535um 2.300um
+box 5.870um 0.220um 6.030um 0.760um
 paint metal1
-box 4.375um 1.255um 4.670um 1.415um
+box 5.870um 3.020um 6.030um 3.560um
 paint metal1
-box 4.375um 2.140um 4.670um 2.300um
+box 6.040um 1.720um 6.200um 1.980um
 paint metal1
-box 4.510um 0.820um 4.670um 1.420um
+box 6.160um 1.180um 6.540um 1.340um
 paint metal1
-box 4.510um 2.090um 4.670um 2.350um
+box 6.160um 2.440um 6.420um 2.600um
 paint metal1
-box 4.765um 1.625um 4.925um 1.885um
+box 6.260um 2.395um 6.420um 2.600um
 paint metal1
-box 4.765um 1.675um 6.060um 1.835um
+box 6.260um 2.395um 6.540um 2.555um
 paint metal1
-box 5.020um 0.220um 5.180um 1.100um
+box 6.380um 0.735um 6.540um 1.355um
 paint metal1
-box 5.035um 3.020um 5.195um 3.560um
+box 6.380um 1.195um 6.630um 1.355um
 paint metal1
-box 5.405um 2.500um 5.565um 2.760um
+box 6.380um 2.170um 6.540um 3.110um
 paint metal1
-box 5.900um 0.500um 6.060um 3.130um
+box 6.380um 2.220um 6.630um 2.380um
+paint metal1
+box 6.470um 1.195um 6.630um 2.380um
 paint metal1
 
 # PORTS
-box 0.475um 1.255um 0.485um 1.265um
+box 6.235um 1.255um 6.245um 1.265um
 label X c metal1
 port make 1
 port class output
 port use signal
-box 3.355um 2.515um 3.365um 2.525um
+box 1.435um 2.515um 1.445um 2.525um
 label A c metal1
 port make 2
 port class input
 port use signal
-box 1.915um 2.095um 1.925um 2.105um
+box 4.315um 2.095um 4.325um 2.105um
 label S c metal1
 port make 3
 port class input
 port use signal
-box 0.000um 3.560um 6.240um 4.000um
+box 0.000um 3.560um 6.720um 4.000um
 label VDD c metal1
 port make 4
 port class inout
 port use power
 port shape abutment
-box 0.000um -0.220um 6.240um 0.220um
+box 0.000um -0.220um 6.720um 0.220um
 label VSS c metal1
 port make 5
 port class inout
 port use ground
 port shape abutment
 
-property FIXED_BBOX "0 0 6.240 3.780"
+property FIXED_BBOX "0 0 6.720 3.780"
 property LEFclass CORE
 property LEFsite CoreSite
 property LEFsymmetry "X Y"

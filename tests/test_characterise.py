@@ -417,7 +417,7 @@ def test_worst_of_no_state_fails():
 
 
 def test_area_from_the_lef():
-    assert characterise.area((ROOT / "lef" / "PDLY2_1.lef").read_text(), "PDLY2_1") == pytest.approx(6.24 * 3.78)
+    assert characterise.area((ROOT / "lef" / "PDLY2_1.lef").read_text(), "PDLY2_1") == pytest.approx(6.72 * 3.78)
     with pytest.raises(CharacteriseError, match="0 SIZE statements"):
         characterise.area("MACRO X\nEND X\n", "X")
 

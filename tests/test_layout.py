@@ -62,12 +62,13 @@ def test_dlys4_1_with_a_wide_first_stage_gives_the_architecture_arithmetic():
 
 def test_pdly2_1_row_length_matches_hand_value():
     # trails [Z S] 1.32, AOI22 [S SN A T1] 0.34 + 4 x 0.13 + 3 x 0.38 + 0.34 = 2.34 and
-    # [D1 A A] 0.34 + 3 x 0.13 + 0.41 + 0.18 + 0.37 = 1.69, with two breaks of 0.21:
-    # 5.77 um, and 5.99 um with the sides, 13 sites, 23.59 um2
+    # [D1 A A] with T1 at L 0.50 and the stack at L 0.30: 0.34 + 0.50 + 0.41 + 2 x 0.30 + 0.18
+    # + 0.37 = 2.40, with two breaks of 0.21: 6.48 um, and 6.70 um with the sides, 14 sites,
+    # 25.40 um2
     _, nets, cover = networks(ROOT / "cells" / "PDLY2_1.toml")
     length = layout.row_length(TABLE, nets, cover.trails)
-    assert (cover.breaks, length) == (2, 5770)
-    assert layout.cell_sites(TABLE, length) * TABLE.t("site") * TABLE.t("height") == 23587200
+    assert (cover.breaks, length) == (2, 6480)
+    assert layout.cell_sites(TABLE, length) * TABLE.t("site") * TABLE.t("height") == 25401600
 
 
 def test_cell_grows_a_site_just_past_four():

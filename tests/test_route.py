@@ -41,8 +41,13 @@ def ports(cell):
 
 
 def redraw(built):
-    """A fresh drawing of the built plan, so that a routing experiment leaves the built stacks alone."""
-    return layout.place(TABLE, built.plan.cover.nets, built.plan.trails, built.cell.name, built.placement.sites)
+    """A fresh drawing of the built plan in the orientation that was routed, so that a routing
+    experiment leaves the built stacks alone."""
+    for trails in (built.plan.trails, placement.mirror(built.plan.trails)):
+        drawn = layout.place(TABLE, built.plan.cover.nets, trails, built.cell.name, built.placement.sites)
+        if drawn.columns == built.placement.columns:
+            return drawn
+    raise AssertionError(f"no orientation of {built.cell.name}'s plan draws its routed placement")
 
 
 @pytest.fixture(scope="module")
@@ -399,11 +404,11 @@ def test_pdly2_1_poly_keeps_gat_b_between_nets(pdly2_1):
 
 
 # CELLS OF THE TEST CASES
-def test_pdly2_1_builds_at_two_breaks_and_thirteen_sites(pdly2_1):
-    # 5.77 um of row and 0.11 um at each side (pSD.c 0.18 less the band's 0.07) is 5.99 um, 13 sites
+def test_pdly2_1_builds_at_two_breaks_and_fourteen_sites(pdly2_1):
+    # 6.48 um of row and 0.11 um at each side (pSD.c 0.18 less the band's 0.07) is 6.70 um, 14 sites
     assert pdly2_1.cover.breaks == 2
-    assert pdly2_1.placement.row_length == 5770
-    assert pdly2_1.placement.sites == 13
+    assert pdly2_1.placement.row_length == 6480
+    assert pdly2_1.placement.sites == 14
 
     # the tap select is narrower than the rows, so its gap holds two levels of poly contacts
     tap = [line.split() for line in pdly2_1.spice.splitlines() if line.startswith("XM") and " Z_" in line]

@@ -9,9 +9,9 @@ module PDLY2_1 (X, A, S);
   assign X = A;
 
   specify
-    if (S == 1'b0) (A => X) = (0.10691, 0.12661);  // cell_rise and cell_fall at 0.0966 ns, 0.005 pF
-    if (S == 1'b1) (A => X) = (0.24152, 0.23712);  // cell_rise and cell_fall at 0.0966 ns, 0.005 pF
-    ifnone (A => X) = (0.24152, 0.23712);  // cell_rise and cell_fall at 0.0966 ns, 0.005 pF
+    if (S == 1'b0) (A => X) = (0.10561, 0.12427);  // cell_rise and cell_fall at 0.0966 ns, 0.005 pF
+    if (S == 1'b1) (A => X) = (0.66043, 0.62676);  // cell_rise and cell_fall at 0.0966 ns, 0.005 pF
+    ifnone (A => X) = (0.66043, 0.62676);  // cell_rise and cell_fall at 0.0966 ns, 0.005 pF
   endspecify
 endmodule
 `endcelldefine

@@ -233,7 +233,7 @@ signoff's spec check runs every bench of benches/ at the three corners on the ex
 | out_transition, the slowest output edge of the three cells | at most 0.15 ns | 0.062 ns | 0.102 ns | 0.042 ns |
 | pdly2_step, the smaller of the rise and fall steps from S = 0 to S = 1 | at least 5 ps | 110.5 ps | 173.0 ps | 72.7 ps |
 | pdly2_glitch, X off its rail while S changes | at most 5 % of VDD | 0.288 % | 0.342 % | 0.357 % |
-| second_edge, the worst second edge at the cell's shortest interval against the Liberty, over 5 % or 2 ps | at most 1 | 0.114 | 0.387 | 0.070 |
+| second_edge, the worst second edge at the cell's shortest interval against the Liberty, over 5 % or 2 ps | at most 1 | 0.087 | 0.449 | 0.053 |
 
 ## Using the cells in a block
 

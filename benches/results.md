@@ -9,28 +9,28 @@ This file is a generated record. The figures in the Output transition and PDLY2_
 
 ## Runs
 
-Every run is `signoff sim signoff/bolt.toml BENCH --corner CORNER`, with `--schematic` added for the last column, on 2026-12-20. The corners of one bench ran one after another, and the two benches ran side by side, so no more than two ngspice processes ran at once, each on one thread. The layout netlists are signoff's own Magic extraction of build/gds, which is identical to build/extracted/*.spice. The schematic runs use build/spice.
+Every run is `signoff sim signoff/bolt.toml BENCH --corner CORNER`, with `--schematic` added for the last column, on 2026-12-20, on the cells as now drawn (DLYS4_1's stack at L 0.20 um, PDLY2_1's late tap at long L in 14 sites). The runs went one after another, each ngspice process on one thread, on cores 0 to 3 of the machine. The layout netlists are signoff's own Magic extraction of build/gds, which is identical to build/extracted/*.spice. The schematic runs use build/spice.
 
 | bench | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C | typ_1p20V_25C, schematic |
 |---|---|---|---|---|
-| out_transition, wall time | 21 s | 23 s | 25 s | 16 s |
-| pdly2_step, wall time | 13 s | 14 s | 16 s | 14 s |
+| out_transition, wall time | 26 s | 23 s | 26 s | 21 s |
+| pdly2_step, wall time | 19 s | 17 s | 15 s | 12 s |
 
 ## Output transition
 
-The limit is 0.15 ns at most. It is met at every corner.
+The limit is 0.15 ns at most. It is met at every corner, with 13 ps to spare at slow, where DLYS4_1's fall is the slowest edge.
 
 | figure (ns) | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C | typ_1p20V_25C, schematic |
 |---|---|---|---|---|
-| dlys2_1_rise_ns | 0.04394 | 0.07111 | 0.03007 | 0.04548 |
-| dlys2_1_fall_ns | 0.03972 | 0.06345 | 0.02608 | 0.04160 |
-| dlys4_1_rise_ns | 0.06108 | 0.10152 | 0.04157 | 0.06622 |
-| dlys4_1_fall_ns | 0.06227 | 0.09972 | 0.04015 | 0.06932 |
-| pdly2_1_s0_rise_ns | 0.03269 | 0.05101 | 0.02313 | 0.03331 |
-| pdly2_1_s0_fall_ns | 0.03170 | 0.05078 | 0.02144 | 0.03317 |
-| pdly2_1_s1_rise_ns | 0.03576 | 0.05628 | 0.02428 | 0.03848 |
-| pdly2_1_s1_fall_ns | 0.02645 | 0.04246 | 0.01770 | 0.02816 |
-| out_transition_ns | 0.06227 | 0.10152 | 0.04157 | 0.06932 |
+| dlys2_1_rise_ns | 0.04395 | 0.07112 | 0.03007 | 0.04548 |
+| dlys2_1_fall_ns | 0.03970 | 0.06343 | 0.02607 | 0.04160 |
+| dlys4_1_rise_ns | 0.07821 | 0.13460 | 0.05170 | 0.08406 |
+| dlys4_1_fall_ns | 0.08751 | 0.13730 | 0.05871 | 0.09604 |
+| pdly2_1_s0_rise_ns | 0.03235 | 0.05054 | 0.02291 | 0.03320 |
+| pdly2_1_s0_fall_ns | 0.03031 | 0.04838 | 0.02079 | 0.03197 |
+| pdly2_1_s1_rise_ns | 0.03842 | 0.06058 | 0.02629 | 0.04174 |
+| pdly2_1_s1_fall_ns | 0.02746 | 0.04432 | 0.01845 | 0.02946 |
+| out_transition_ns | 0.08751 | 0.13730 | 0.05871 | 0.09604 |
 
 ## PDLY2_1 delay step
 
@@ -38,21 +38,21 @@ The limit is 5 ps at least. It is met at every corner.
 
 | figure (ps) | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C | typ_1p20V_25C, schematic |
 |---|---|---|---|---|
-| s0_rise_ps | 109.02 | 155.81 | 81.01 | 113.98 |
-| s0_fall_ps | 130.34 | 188.39 | 93.10 | 136.59 |
-| s1_rise_ps | 245.50 | 383.30 | 173.87 | 271.58 |
-| s1_fall_ps | 240.83 | 361.37 | 165.81 | 268.02 |
-| rise_step_ps | 136.49 | 227.49 | 92.87 | 157.60 |
-| fall_step_ps | 110.49 | 172.97 | 72.71 | 131.43 |
-| step_ps | 110.49 | 172.97 | 72.71 | 131.43 |
+| s0_rise_ps | 107.98 | 154.08 | 80.26 | 113.97 |
+| s0_fall_ps | 128.16 | 184.68 | 91.81 | 135.94 |
+| s1_rise_ps | 665.24 | 1102.76 | 457.78 | 697.66 |
+| s1_fall_ps | 631.06 | 958.61 | 433.08 | 660.35 |
+| rise_step_ps | 557.26 | 948.68 | 377.52 | 583.69 |
+| fall_step_ps | 502.90 | 773.93 | 341.27 | 524.41 |
+| step_ps | 502.90 | 773.93 | 341.27 | 524.41 |
 
 ## Step limit
 
-Copies of the signoff run decks were run with ngspice at a 0.2 ps step limit, on the same extracted netlists. Against the 1 ps runs, no out_transition figure moved by more than 0.05 % at typ_1p20V_25C or 0.13 % at fast_1p32V_m40C (pdly2_1_s1_fall_ns, the fastest edge). No pdly2_step figure moved by more than 0.03 % at typ_1p20V_25C, where step_ps was 110.462 ps at 0.2 ps and 110.487 ps at 1 ps.
+On the cells of commit 6c58bdb (DLYS4_1 at minimum L, PDLY2_1 in 13 sites), copies of the signoff run decks were run with ngspice at a 0.2 ps step limit, on the same extracted netlists. Against the 1 ps runs, no out_transition figure moved by more than 0.05 % at typ_1p20V_25C or 0.13 % at fast_1p32V_m40C (pdly2_1_s1_fall_ns, the fastest edge). No pdly2_step figure moved by more than 0.03 % at typ_1p20V_25C, where step_ps was 110.462 ps at 0.2 ps and 110.487 ps at 1 ps.
 
 ## Fall edge at S = 1
 
-The fall of A starts from the state that the rise left, not from a DC solution. With A high, the node between the two PMOS of D1 is isolated, and the rise couples it above VDD (1.35 V at typ against 1.16 V in the DC solution). D1 then rises sooner on the fall of A. A check deck with a separate copy of the cell for each edge, each starting from DC, gave these S = 1 fall delays. The deck is not kept.
+On the cells of commit 6c58bdb, the fall of A starts from the state that the rise left, not from a DC solution. With A high, the node between the two PMOS of D1 is isolated, and the rise couples it above VDD (1.35 V at typ against 1.16 V in the DC solution). D1 then rises sooner on the fall of A. A check deck with a separate copy of the cell for each edge, each starting from DC, gave these S = 1 fall delays. The deck is not kept.
 
 | corner | s1_fall_ps, bench | s1_fall_ps, from DC | fall_step_ps, from DC |
 |---|---|---|---|

@@ -72,15 +72,31 @@ At the characteriser's spacing of 3.258 ns every ratio is 0.008 or less, so the 
 |---|---|---|---|---|
 | DLYS2_1 | 0.55 ns | 0.350 | slow, fall after a rise, 294.2 ps against 299.5 ps | 0.5 ns, 0.659 |
 | DLYS4_1 | 1.25 ns | 0.387 | slow, rise after a fall, 670.2 ps against 683.4 ps | 1.2 ns, 0.506 |
-| PDLY2_1 | 0.45 ns | 0.325 | slow, S = 1, fall after a rise, 413.9 ps against 420.7 ps | 0.4 ns, 0.549 |
+| PDLY2_1 | 1.65 ns | 0.449 | slow, S = 1, fall after a rise, 995.8 ps against 1018.7 ps | 1.6 ns, 0.545 |
 
 Each is the least interval of the sweep at which every corner, code and edge reads 0.5 or less, and every longer interval of the sweep does too. Half the bound is kept in hand because the ratio rises by 30 % to 90 % for every 0.05 ns below each chosen interval, so a small change in the extraction or the Liberty does not take the row over its limit.
+
+PDLY2_1's late tap was then drawn at long L (stack at L 0.30 um, T1 at L 0.50 um, 14 sites, note "PDLY2_1's late tap"). Its slow inner stages keep the charge of the edge before much longer, and its interval grew from 0.45 ns to 1.65 ns. The sweep on that netlist, worst ratio over both codes and edges:
+
+| interval, ns | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
+|---|---|---|---|
+| 0.9 | 1.435 | 6.171 | 0.230 |
+| 1.0 | 0.837 | 4.729 | 0.110 |
+| 1.2 | 0.280 | 2.505 | 0.030 |
+| 1.4 | 0.093 | 1.181 | 0.022 |
+| 1.6 | 0.033 | 0.545 | 0.018 |
+| 1.65 | 0.030 | 0.449 | 0.017 |
+| 1.7 | 0.027 | 0.371 | 0.016 |
+| 1.8 | 0.023 | 0.255 | 0.014 |
+| 2.0 | 0.018 | 0.124 | 0.012 |
+
+Below 0.9 ns at slow the late tap loses the pulse. The earlier PDLY2_1 columns of the first table are those of the 13-site cell at minimum L.
 
 DLYS4_1's stack went from minimum L to L 0.20 um while this sweep was run (commit 2145b6a). On the netlist at minimum L, with the Liberty of commit 6c58bdb, the same sweep gave 0.8 ns (0.484 at slow). At L 0.20 um the stack's delays are longer, and the interval grew to 1.25 ns. A change to a cell's stages or sizes needs the sweep again.
 
 ## Bench at the chosen intervals
 
-`signoff sim` on signoff's own extraction of build/gds, with the committed Liberty, each entry the delay and the Liberty value in ps and the ratio:
+`signoff sim` on signoff's own extraction of build/gds, with the committed Liberty, each entry the delay and the Liberty value in ps and the ratio. The PDLY2_1 rows are those of the 14-site cell at its interval of 1.65 ns:
 
 | edge | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|
@@ -88,11 +104,11 @@ DLYS4_1's stack went from minimum L to L 0.20 um while this sweep was run (commi
 | dlys2_1_fall | 201.5 / 201.9 / 0.035 | 294.2 / 299.5 / 0.349 | 142.1 / 142.2 / 0.017 |
 | dlys4_1_rise | 405.8 / 406.5 / 0.033 | 670.2 / 683.4 / 0.387 | 275.5 / 275.7 / 0.013 |
 | dlys4_1_fall | 466.0 / 468.0 / 0.086 | 693.6 / 702.4 / 0.250 | 320.3 / 321.2 / 0.053 |
-| pdly2_1_s0_rise | 159.7 / 159.7 / 0.002 | 234.5 / 234.7 / 0.017 | 113.9 / 113.9 / 0.002 |
-| pdly2_1_s0_fall | 172.1 / 172.1 / 0.000 | 253.6 / 255.7 / 0.161 | 120.9 / 120.9 / 0.003 |
-| pdly2_1_s1_rise | 296.2 / 296.3 / 0.009 | 461.3 / 462.7 / 0.064 | 207.2 / 207.2 / 0.004 |
-| pdly2_1_s1_fall | 275.9 / 277.5 / 0.114 | 413.9 / 420.7 / 0.325 | 189.7 / 190.4 / 0.070 |
-| error_ratio | 0.114 | 0.387 | 0.070 |
+| pdly2_1_s0_rise | 157.1 / 157.1 / 0.002 | 231.0 / 231.0 / 0.001 | 112.3 / 112.3 / 0.001 |
+| pdly2_1_s0_fall | 167.6 / 167.6 / 0.002 | 248.3 / 248.3 / 0.004 | 118.2 / 118.2 / 0.002 |
+| pdly2_1_s1_rise | 715.8 / 716.7 / 0.025 | 1159.7 / 1183.3 / 0.399 | 491.6 / 491.7 / 0.001 |
+| pdly2_1_s1_fall | 667.2 / 668.2 / 0.030 | 995.8 / 1018.7 / 0.449 | 457.7 / 458.1 / 0.017 |
+| error_ratio | 0.087 | 0.449 | 0.053 |
 
 The row's limit is 1, and it is met at every corner. Each corner took 19 s to 22 s of wall time.
 
@@ -105,5 +121,6 @@ Every run was made on 2026-12-20 on two cores (`taskset -c 6,7`), one ngspice pr
 | DLYS2_1 and PDLY2_1, and DLYS4_1 at minimum L | `.venv/bin/python benches/second_edge.py sweep --intervals 0.2,0.25,0.3,0.35,0.4,0.45,0.5,0.55,0.6,0.65,0.7,0.8,0.9,1.0,1.2,1.5,2.0 --extracted build/second-edge-work/extracted --lib build/second-edge-work/lib --out build/second-edge-work/sweep` | signoff extract of the layouts of commit 6c58bdb and lib/ of that commit. DLYS2_1's and PDLY2_1's netlists and Liberty groups are the same at 2145b6a | 6 min 1 s |
 | DLYS4_1 at L 0.20 um | `.venv/bin/python benches/second_edge.py sweep --cells DLYS4_1 --intervals 0.6,0.7,0.8,0.9,1.0,1.05,1.1,1.15,1.2,1.25,1.3,1.35,1.4,1.5,1.75,2.0,3.258 --extracted build/second-edge-work/l020/extracted --lib build/second-edge-work/l020/lib --out build/second-edge-work/sweep-l020` | build/extracted and lib/ of commit 2145b6a | 69 s |
 | the characteriser's spacing | `.venv/bin/python benches/second_edge.py sweep --cells DLYS2_1 PDLY2_1 --intervals 3.258 --extracted build/second-edge-work/l020/extracted --lib build/second-edge-work/l020/lib --out build/second-edge-work/spacing` | commit 2145b6a | 30 s |
+| PDLY2_1 at 14 sites | `.venv/bin/python benches/second_edge.py sweep --cells PDLY2_1 --intervals 0.45,0.5,0.6,0.7,0.8,0.9,1.0,1.1,1.2,1.3,1.4,1.6 --extracted build/extracted --lib lib --out build/second-edge-work/pdly2_sweep`, then the same with `--intervals 1.65,1.7,1.75,1.8,1.9,2.0` | build/extracted and lib/ of the 14-site PDLY2_1 | 95 s and 59 s on 4 cores |
 | step limit | `.venv/bin/python benches/second_edge.py sweep --cells DLYS4_1 --intervals 1.25,1.3 --step 0.2 --corners slow_1p08V_125C --extracted build/second-edge-work/l020/extracted --lib build/second-edge-work/l020/lib --out build/second-edge-work/step-dlys4`, then the same with `--cells DLYS2_1 PDLY2_1 --intervals 0.45,0.55 --out build/second-edge-work/step-others` | commit 2145b6a | 57 s |
 | bench | `signoff sim signoff/bolt.toml second_edge --corner CORNER` at each corner | signoff's extraction of build/gds and lib/, commit 2145b6a | 19 s to 22 s a corner |
