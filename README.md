@@ -32,13 +32,13 @@ Both take `--rules` (default rules/sg13g2.toml) and `--out` (default build). Eac
 
 Both steps refuse a cell name that begins with `sg13g2_` in any case, because the cell would shadow a kit cell in a block, and they neither remove nor write a file of such a name. A file error, such as an `--out` that is not a folder or an input that cannot be read, also ends the step with one `boltcell:` line.
 
-The gds step refuses a Magic script that does not end in its own end line, which Magic must also echo when it gets there. Before Magic runs, it requires the schematic to end in its `.ends` and to hold every device of the script's DEVICES section (the gate and the NMOS and PMOS device of each column) on the same gate, and no other device. It then requires Magic's LEF to place the cell on CoreSite with symmetry X Y, at the width of the script's FIXED_BBOX and the template's height, with every port of the schematic as a Metal1 pin, and the GDS boundary (189/4) to be one box of that size. Every signal pin in that LEF must hold at least two points of the block's track grid (x = 0.48 i um, y = 0.42 j um) inside its Metal1 rectangles, edges included, at least 0.24 um from the cell's sides, which is where a block router reaches it. views.track_points finds these points (um) in the committed LEF files of 2026-12-20, DLYS4_1's from its build at L 0.20 um:
+The gds step refuses a Magic script that does not end in its own end line, which Magic must also echo when it gets there. Before Magic runs, it requires the schematic to end in its `.ends` and to hold every device of the script's DEVICES section (the gate and the NMOS and PMOS device of each column) on the same gate, and no other device. It then requires Magic's LEF to place the cell on CoreSite with symmetry X Y, at the width of the script's FIXED_BBOX and the template's height, with every port of the schematic as a Metal1 pin, and the GDS boundary (189/4) to be one box of that size. Every signal pin in that LEF must hold at least two points of the block's track grid (x = 0.48 i um, y = 0.42 j um) inside its Metal1 rectangles, edges included, at least 0.24 um from the cell's sides, which is where a block router reaches it. views.track_points finds these points (um) in the committed LEF files of 2026-12-20, DLYS4_1's from its build at L 0.20 um and PDLY2_1's from its build in 14 sites:
 
 | cell | X | A | S |
 |---|---|---|---|
 | DLYS2_1 | (1.44, 1.26), (1.44, 2.10) | (0.96, 2.10), (0.96, 2.52) | |
 | DLYS4_1 | (2.40, 1.26), (2.40, 2.10) | (1.44, 0.84), (1.44, 1.26) | |
-| PDLY2_1 | (0.48, 1.26), (0.48, 2.52) | (3.36, 2.52), (3.84, 2.52) | (1.92, 2.10), (2.40, 2.10) |
+| PDLY2_1 | (6.24, 1.26), (6.24, 2.52) | (1.44, 2.52), (1.92, 2.52) | (4.32, 2.10), (4.80, 2.10) |
 
 ### Limits of a cell source
 
@@ -338,13 +338,13 @@ bolt.toml lists only cells that are drawn. A listed cell without a layout ends e
 |---|---|---|---|---|---|---|---|
 | DLYS2_1 | X = A | inverter stacked two deep (Wn 0.15 um, Wp 0.45 um), output inverter | 1 | 0 | 1.69 um | 4 sites, 1.92 um | 7.26 um2 |
 | DLYS4_1 | X = A | inverter stacked four deep at L 0.20 um (Wn 0.15 um, Wp 0.45 um), output inverter | 1 | 0 | 2.59 um | 6 sites, 2.88 um | 10.89 um2 |
-| PDLY2_1 | X = A, S = 1 takes the late tap | select inverter, inverter stacked two deep (Wn 0.15 um, Wp 0.45 um) and inverter to the late tap T1, AOI22 tap select (Wn 0.74 um, Wp 1.12 um), output inverter | 3 | 2 | 5.77 um | 13 sites, 6.24 um | 23.59 um2 |
+| PDLY2_1 | X = A, S = 1 takes the late tap | select inverter, inverter stacked two deep at L 0.30 um (Wn 0.15 um, Wp 0.45 um) and inverter to the late tap T1 at L 0.50 um, AOI22 tap select (Wn 0.74 um, Wp 1.12 um), output inverter | 3 | 2 | 6.48 um | 14 sites, 6.72 um | 25.40 um2 |
 
 Stages without sizes take the full rows (Wn 0.96 um, Wp 1.23 um). The row is the Activ from the first trail's start to the last one's end, and the cell adds 0.11 um at each side, which keeps pSD.c (0.18 um) inside the template's pSD band that ends 0.07 um beyond the cell. The figures come from `make cells` in the CI run named under Run times, which printed the trail count, break count, row length and sites of each cell, and tests/test_layout.py holds every row to a hand sum. The other cells of the architecture stand in signoff/pending until they are drawn.
 
 Every cell keeps the architecture's width in sites. DLYS2_1's row is 1.69 um, not 1.63 um, because the first-stage NMOS at W 0.15 um is narrower than a contact needs (0.30 um). The contacted end and the gap shared with the output inverter then each step their Activ 0.07 um (Gat.d) away from the narrow gate, which adds 0.03 um to each. DLYS4_1's stack is drawn at L 0.20 um, which fills the six sites that the row at minimum L needs anyway (0.11 + 0.37 + 4 x 0.20 + 3 x 0.18 + 0.41 + 0.13 + 0.34 + 0.11 = 2.81 um with the sides, the architecture's figure), and gives it more delay per area than sg13g2_dlygate4sd3_1 at every corner (section Using the cells in a block). With the sides, DLYS2_1 needs 1.91 um of its 1.92 um and DLYS4_1 2.81 um of its 2.88 um. The first-stage PMOS of the stacked stages is 0.45 um wide, not 0.15 um, because that evens the two edges and lengthens the shorter one, which is the one that fixes hold (note "Select glitch, hold edge and second edge", section Shorter edge for hold).
 
-PDLY2_1 has two breaks, the least count that the trail search finds with every series order free, because every trail of the AOI22 ends in one row on a net inside it (design review, R12). Its trails are [Z S] (output inverter and select inverter), [S SN A T1] (the AOI22) and [D1 A A] (tap inverter and stacked stage). The row of 5.77 um is the hand sum of those trails and two breaks of 0.21 um (Act.b). The architecture's table of cells gives 5.78 um for the same row, 0.01 um more than this sum and the review's figure, and both give 13 sites.
+PDLY2_1 has two breaks, the least count that the trail search finds with every series order free, because every trail of the AOI22 ends in one row on a net inside it (design review, R12). Its trails are [Z S] (output inverter and select inverter), [S SN A T1] (the AOI22) and [D1 A A] (tap inverter and stacked stage). The row of 6.48 um is the hand sum of those trails and two breaks of 0.21 um (Act.b). At minimum L the same trails gave 5.77 um and 13 sites, the architecture's width. The late tap was then 241 ps at typ, short of sg13g2_dlygate4sd3_1, so its hold_area read 1.44 at every corner. The note "PDLY2_1's late tap" gives the trials. No 13-site structure came near the kit chain of the cell's own area, and 14 sites with the stack at L 0.30 um and T1 at L 0.50 um put the late tap 9 % to 10 % past sd3 with sd2 at every corner.
 
 ## Run times
 
