@@ -21,7 +21,7 @@ First review
    * - R2
      - The planned widths were short: DLYS4_1 with a four-deep output stage needed over 7 sites, PDLY2_1 has four odd NMOS nets and needs a break, DLYS4_2 needed 11 sites.
      - Widths are computed from the rule table for every cell with the plain output inverter.
-     - tests/test_layout.py holds each drawn cell to a hand sum of its row, with 0.11 um of margin at each side, which pSD.c sets: ``test_dlys2_1_row_length_matches_hand_value`` (1.91 um, four sites), ``test_dlys4_1_row_length_matches_hand_value`` (2.53 um, six sites) and ``test_pdly2_1_row_length_matches_hand_value`` (two breaks, 5.77 um of row, 13 sites). ``test_wide_first_stage_gives_the_architecture_arithmetic`` and ``test_dlys4_1_with_a_wide_first_stage_gives_the_architecture_arithmetic`` hold the architecture's 1.85 um and 2.47 um for a first stage wide enough for a contact. tests/test_route.py ``test_pdly2_1_builds_at_two_breaks_and_thirteen_sites`` holds the routed cell to the same figures.
+     - tests/test_layout.py holds each drawn cell to a hand sum of its row, with 0.11 um of margin at each side, which pSD.c sets: ``test_dlys2_1_row_length_matches_hand_value`` (1.91 um, four sites), ``test_dlys4_1_row_length_matches_hand_value`` (2.81 um with the stack at L 0.20 um, six sites) and ``test_pdly2_1_row_length_matches_hand_value`` (two breaks, 6.48 um of row with the late tap at long L, 14 sites). ``test_wide_first_stage_gives_the_architecture_arithmetic`` and ``test_dlys4_1_with_a_wide_first_stage_gives_the_architecture_arithmetic`` hold the architecture's 1.85 um and 2.47 um for a first stage wide enough for a contact. tests/test_route.py ``test_pdly2_1_builds_at_two_breaks_and_fourteen_sites`` holds the routed cell to the same figures.
    * - R3
      - The ihp-sg13g2 platform never reads ADDITIONAL_LIBS, and OpenSTA stops linking at the fast corner without our fast Liberty.
      - Our Liberty goes in through ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS, and the fast corner is characterised with the first Liberty.
@@ -79,7 +79,7 @@ Second review
    * - R12
      - Every trail of the AOI22 ends in one row on a net inside it, so PDLY2_1 needs two breaks and 13 sites.
      - The plan states two breaks and 13 sites.
-     - tests/test_euler.py ``test_pdly2_1_over_every_series_order`` holds the break count at two under every series order, tests/test_layout.py ``test_pdly2_1_row_length_matches_hand_value`` holds the row to the hand sum of 5.77 um and 13 sites, and tests/test_route.py ``test_pdly2_1_builds_at_two_breaks_and_thirteen_sites`` holds the routed cell to the same. PDLY2_1 passes signoff's drawn checks in every CI run.
+     - tests/test_euler.py ``test_pdly2_1_over_every_series_order`` holds the break count at two under every series order, tests/test_layout.py ``test_pdly2_1_row_length_matches_hand_value`` holds the row to its hand sum, and tests/test_route.py ``test_pdly2_1_builds_at_two_breaks_and_fourteen_sites`` holds the routed cell to the same. The cell was 5.77 um and 13 sites at minimum L. Its late tap is now drawn at long L, which gives 6.48 um and 14 sites (R20). PDLY2_1 passes signoff's drawn checks in every CI run.
 
 Third review
 ------------
