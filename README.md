@@ -303,22 +303,23 @@ config.mk includes bolt.mk, which sets dont_touch on every instance of our cells
 
 `make block` first stops with one message when FLOW_HOME is unset or empty or has no platforms/ihp-sg13g2, before anything is built. It then runs synth.ys, then ORFS up to synthesis with every file under build/block/work on 2 cores. The netlist step (`boltcell netlist`) fails unless ORFS's netlist holds exactly the instances of our cells that the elaborated RTL holds, by name and cell, and the abc command in ORFS's synthesis log gives -dont_use for every cell of ours. ORFS then finishes the block, and `make block` copies 6_final.odb, .gds, .v and .spef and the CTS log to build/block and runs report.tcl and sta.tcl. The block step (`boltcell block`) fails unless every cell has an instance in a north row (R0 or MY) and one in a south row (MX or R180), every instance has VDD and VSS on the nets of those names, and the setup and hold slack of both corners is at least 0. A slack printed as -0.000 counts as unmet. Every area and slack must be a plain decimal number that is finite as a floating-point number, and a corner, area or instance reported twice fails the step. The hold step (`boltcell hold`), run by every `make block`, reads report_buffers from the CTS log, fails unless DLYS2_1 and DLYS4_1 are among the resizer's buffers and PDLY2_1 is not, and prints the hold choice. tests/test_block.py holds these steps to their limits. signoff's routed check then judges that the block uses every row cell as now drawn and passes DRC and LVS.
 
-Two runs of 2026-12-20 (`taskset -c 2,3 make block`, 112 s and 138 s, each with the three cells rebuilt first) gave the same figures:
+A run of 2026-12-20 (`taskset -c 0,1,2,3 make block`, 156 s, on the cells as now drawn, with DLYS4_1's stack at L 0.20 um and PDLY2_1 in 14 sites) gave:
 
 | figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) |
 |---|---|---|
-| worst setup slack | 2.381 ns | 2.890 ns |
-| worst hold slack | 0.476 ns | 0.196 ns |
+| worst setup slack | 2.432 ns | 2.914 ns |
+| worst hold slack | 0.490 ns | 0.202 ns |
 
 | figure | value |
 |---|---|
 | die | 107.52 um by 105.84 um, 11379.92 um2 |
 | core | 69.12 um by 68.04 um, 18 rows, 4702.92 um2 |
-| cells, fill left out | 2229.90 um2 |
-| our cells in north and south rows | DLYS2_1 3 and 5, DLYS4_1 2 and 6, PDLY2_1 3 and 5 |
-| signoff routed (`signoff run signoff/bolt.toml --only routed`) | 1466 devices match in LVS, no DRC violation |
+| cells, fill left out | 2251.67 um2 |
+| our cells in north and south rows | DLYS2_1 5 and 3, DLYS4_1 4 and 4, PDLY2_1 5 and 3 |
+| hold choice of the resizer in the CTS step | DLYS4_1 |
+| signoff routed (`signoff run signoff/bolt.toml --only routed`) | 1470 devices match in LVS, no DRC violation |
 
-The worst setup path at slow is the recovery check of rst_n, and the worst hold path at fast runs through a PDLY2_1. With the DLYS cells open to the resizer, timing-driven global placement placed the cells otherwise than with all three in DONT_USE_CELLS. A run of that earlier configuration on the same day gave 2.387 ns and 0.197 ns and rows of 2 and 6, 2 and 6, 1 and 7, with the same cells in the netlist.
+The worst setup path at slow and the worst hold path at fast run through a PDLY2_1. Hold repair found no violation, so it inserted no cell. Runs of the same day with DLYS4_1 at minimum L and PDLY2_1 in 13 sites gave 2.381 ns and 0.476 ns at slow, 2.890 ns and 0.196 ns at fast, with the recovery check of rst_n as the worst setup path, and sg13g2_dlygate4sd3_1 as the hold choice.
 
 ## Sign-off configuration
 
