@@ -8,7 +8,7 @@ CELLS := DLYS2_1 DLYS4_1 PDLY2_1
 RULES := rules/sg13g2.toml
 SOURCES := $(shell find src/boltcell -name '*.py')
 
-.PHONY: all cells lib block cases views test signoff check reach bench clean
+.PHONY: all cells lib datasheets block cases views test signoff check reach bench clean
 .DELETE_ON_ERROR:
 
 # Sources that pattern rules need are named here, so that a missing one stops make. Otherwise
@@ -16,7 +16,7 @@ SOURCES := $(shell find src/boltcell -name '*.py')
 # finds it up to date and exits 0.
 .NOTINTERMEDIATE: $(CELLS:%=cells/%.toml) $(RULES) src/boltcell/verilog.py
 
-all: cells lib
+all: cells lib datasheets
 
 # PYTHON ENVIRONMENT
 # boltcell is installed in editable mode into the checkout's own .venv, so two clones never
@@ -59,6 +59,14 @@ $(LIBS) &: $(foreach cell,$(CELLS),build/extracted/$(cell).spice cells/$(cell).t
 build/verilog/%.v: cells/%.toml build/lib/bolt_typ_1p20V_25C.lib src/boltcell/verilog.py
 	$(PYTHON) -m boltcell.cli verilog $*
 
+# DATASHEETS
+# The Markdown is committed in doc/datasheets and compared with this build; the PDF stays in build/.
+datasheets: $(foreach cell,$(CELLS),build/datasheets/$(cell).md)
+
+build/datasheets/%.md build/datasheets/%.pdf &: cells/%.toml lef/%.lef build/gds/%.gds $(LIBS:build/%=%) \
+  rules/characterise.toml src/boltcell/datasheet.py build/.packages
+	$(PYTHON) -m boltcell.cli datasheet $*
+
 # TEST CASE CELLS
 # Every cell source of tests/cases/cells, built to measure the builder. A source that the builder
 # refuses or cannot route gives its message as its result, which is not an error here.
@@ -81,6 +89,8 @@ views: cells lib
 	  && cp build/verilog/$$cell.v verilog/; \
 	done
 	cp $(LIBS) lib/
+	$(MAKE) --no-print-directory datasheets
+	mkdir -p doc/datasheets && cp $(foreach cell,$(CELLS),build/datasheets/$(cell).md) doc/datasheets/
 
 # DEMONSTRATION BLOCK
 # ORFS runs with every file of its own under build/block/work, on 2 cores. Its Python scripts
@@ -132,6 +142,7 @@ signoff: cells lib block
 check:
 	@start=$$(date +%s); $(MAKE) --no-print-directory cells && echo "time: make cells $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory lib && echo "time: make lib $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory datasheets && echo "time: make datasheets $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(PYTHON) -m pytest -q && echo "time: pytest $$(( $$(date +%s) - start )) s"
 	@echo "listed misses (tests/cases/misses.txt):" && { grep . tests/cases/misses.txt || echo "none"; }
 	@start=$$(date +%s); $(MAKE) --no-print-directory block && echo "time: make block $$(( $$(date +%s) - start )) s"

@@ -17,7 +17,7 @@ TRANSITION, LOAD = 0.0966, 0.0234  # ns and pF, a point of the grid
 STEP_PS = 1.0
 
 
-def deck(netlist: Path, spacing: float) -> str:
+def deck(netlist: Path, spacing: float, load: float = LOAD) -> str:
     # The input starts high, falls at 0.1 ns and then rises and falls again, each edge a
     # spacing after the one before, as the characteriser spaces its edges.
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / MODELS
@@ -34,14 +34,14 @@ def deck(netlist: Path, spacing: float) -> str:
         f"VA a 0 PWL(0 {VDD} 0.1n {VDD} {0.1 + ramp:.6g}n 0 {rise:.6g}n 0 {rise + ramp:.6g}n {VDD} "
         f"{fall:.6g}n {VDD} {fall + ramp:.6g}n 0)",
         "XDUT x a vdd vss DLYS4_1",
-        f"CLOAD x 0 {LOAD}p",
+        f"CLOAD x 0 {load}p",
         f".tran {STEP_PS}p {stop:.6g}n 0 {STEP_PS}p",
         f".meas tran rise trig v(a) val=0.6 rise=1 td={rise:.6g}n targ v(x) val=0.6 rise=1 td={rise:.6g}n",
         f".meas tran fall trig v(a) val=0.6 fall=1 td={fall:.6g}n targ v(x) val=0.6 fall=1 td={fall:.6g}n",
         ".end", ""])
 
 
-def direct_run(tmp_path: Path) -> dict:
+def direct_run(tmp_path: Path, load: float = LOAD) -> dict:
     if not NETLIST.is_file():
         pytest.fail(f"{NETLIST} is missing: run `make lib` in {ROOT} to build it", pytrace=False)
     ngspice = shutil.which("ngspice")
@@ -49,8 +49,8 @@ def direct_run(tmp_path: Path) -> dict:
         pytest.fail("ngspice is not on PATH")
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / MODELS / "osdi"
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {path}\n" for path in sorted(kit.glob("*.osdi"))))
-    spacing = 2 * TRANSITION / 0.6 + 2 + 40 * LOAD  # twice the ramp, 2 ns and 40 ns a pF
-    (tmp_path / "deck.sp").write_text(deck(NETLIST.resolve(), spacing))
+    spacing = 2 * TRANSITION / 0.6 + 2 + 40 * load  # twice the ramp, 2 ns and 40 ns a pF
+    (tmp_path / "deck.sp").write_text(deck(NETLIST.resolve(), spacing, load))
     run = subprocess.run([ngspice, "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120,
                          env=dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(tmp_path)))
     found = {}

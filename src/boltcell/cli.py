@@ -362,6 +362,63 @@ def cmd_verilog(args) -> int:
     return 0
 
 
+KIT_LIBERTY = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
+
+
+def cmd_datasheet(args) -> int:
+    from . import characterise, datasheet, liberty
+
+    cell_name = args.cell
+    out = Path(args.out)
+    markdown, page = out / f"{cell_name}.md", out / f"{cell_name}.pdf"
+    try:
+        if not CELL_NAME.match(cell_name):
+            raise StepError(f"{cell_name!r} is not a cell name")
+        _check_out(out)
+        for path in (markdown, page):
+            path.unlink(missing_ok=True)
+        table = rule_table.load(args.rules)
+        source = Path(args.sources) / f"{cell_name}.toml"
+        cell = cellsource.load(source, build.defaults(table))
+        setting = characterise.settings(Path(args.settings))
+        kit_folder = Path(os.path.expandvars(args.kit))
+        libraries, kits, read = {}, {}, []
+        for corner in datasheet.CORNERS:
+            path = Path(args.lib) / f"bolt_{corner}.lib"
+            libraries[corner] = liberty.read(path)
+            read.append(str(path))
+            kits[corner] = liberty.read(kit_folder / f"sg13g2_stdcell_{corner}.lib")
+        lef = Path(args.lef) / f"{cell_name}.lef"
+        sheet = datasheet.figures(cell, libraries, kits, _read(lef), setting, table.t("site") / 1000)
+        sources = [str(source), *read, str(lef), "the kit's sg13g2_stdcell Liberty of each corner"]
+        text = datasheet.markdown(sheet, f"boltcell datasheet {cell_name}", sources)
+        if not args.no_pdf:
+            datasheet.pdf(sheet, Path(args.gds) / f"{cell_name}.gds", libraries, setting, views.temporary(page))
+            if datasheet.page_count(views.temporary(page)) != 1:
+                raise StepError(f"the PDF of {cell_name} is not one page")
+        views.stage(markdown, text)
+        views.commit(markdown)
+        if not args.no_pdf:
+            views.commit(page)
+    except (StepError, characterise.CharacteriseError, CellSourceError, ExpressionError, rule_table.RuleError,
+            liberty.LibertyError, datasheet.DatasheetError) as error:
+        _remove_quietly(markdown, page, views.temporary(page))
+        return _fail(f"datasheet {cell_name}: {error}")
+    except OSError as error:
+        _remove_quietly(markdown, page, views.temporary(page))
+        return _fail(f"cannot write the datasheet of {cell_name} ({_reason(error)})")
+    print(f"wrote {markdown}{'' if args.no_pdf else f' and {page}'}")
+    return 0
+
+
+def _remove_quietly(*paths) -> None:
+    for path in paths:
+        try:
+            path.unlink(missing_ok=True)
+        except OSError:
+            pass  # the step's own message stands
+
+
 def cmd_block(args) -> int:
     from . import block
 
@@ -445,6 +502,18 @@ def main(argv=None) -> int:
     model.add_argument("--sources", default="cells")
     model.add_argument("--out", default="build/verilog")
     model.set_defaults(run=cmd_verilog)
+    sheet = commands.add_parser("datasheet", help="datasheet of one cell from our Liberty, LEF and GDS and the kit's Liberty")
+    sheet.add_argument("cell")
+    sheet.add_argument("--lib", default="lib", help="folder of bolt_CORNER.lib")
+    sheet.add_argument("--lef", default="lef", help="folder of CELL.lef")
+    sheet.add_argument("--gds", default="build/gds", help="folder of CELL.gds")
+    sheet.add_argument("--kit", default=KIT_LIBERTY, help="folder of the kit's sg13g2_stdcell_CORNER.lib")
+    sheet.add_argument("--sources", default="cells")
+    sheet.add_argument("--settings", default="rules/characterise.toml")
+    sheet.add_argument("--rules", default="rules/sg13g2.toml")
+    sheet.add_argument("--out", default="build/datasheets")
+    sheet.add_argument("--no-pdf", action="store_true", help="the Markdown alone")
+    sheet.set_defaults(run=cmd_datasheet)
     block = commands.add_parser("block", help="bolt instances, supplies and slack of the routed demonstration block")
     block.add_argument("report", help="what block/report.tcl printed on the routed block")
     block.add_argument("--sta", required=True, help="what block/sta.tcl printed")

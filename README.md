@@ -10,7 +10,7 @@ The machine needs Magic 8.3, netgen, KLayout, ngspice 45, Python 3.11 with its v
 
 | command | what it does |
 |---|---|
-| `make` | creates the virtual environment .venv from python3.11 and installs boltcell there with `pip install -e ".[test]"` (networkx, klayout, jinja2 and pytest come with it), then builds the library in build/: schematic, Magic Tcl, GDS and LEF of every drawn cell, its extracted netlist, the Liberty of each corner and the Verilog models |
+| `make` | creates the virtual environment .venv from python3.11 and installs boltcell there with `pip install -e ".[test]"` (networkx, klayout, jinja2, matplotlib and pytest come with it), then builds the library in build/: schematic, Magic Tcl, GDS and LEF of every drawn cell, its extracted netlist, the Liberty of each corner, the Verilog models and the datasheets |
 | `make check` | builds what is stale, runs pytest, then runs `signoff run signoff/bolt.toml` whole on what was just built, printing the time of each step |
 
 After `make`, the tool is `.venv/bin/boltcell` and `.venv/bin/python -m pytest` runs the tests alone. Every target of the Makefile runs the interpreter of .venv, so two clones never share an install. The pSD step alone runs `$PYTHON_EXE` where that is set, which must have the klayout module. A test that needs a built view fails with the command that builds it when the view is missing.
@@ -19,7 +19,7 @@ After `make`, the tool is `.venv/bin/boltcell` and `.venv/bin/python -m pytest` 
 
 make remakes any view in build/ that is missing, with the views made from it. A missing cell source, rules/sg13g2.toml, rules/characterise.toml or signoff/bolt.limits.toml stops make with its own message ("No rule to make target"), so a stale view is never taken for an up-to-date one. The Makefile relies on `.NOTINTERMEDIATE`, which GNU make has had since 4.4.
 
-`make views` copies the built schematic, Magic Tcl, LEF, Liberty and Verilog over the committed ones in spice/, mag/, lef/, lib/ and verilog/. signoff's rebuilt check compares the two, the Liberty within 1 % or 0.5 ps.
+`make views` copies the built schematic, Magic Tcl, LEF, Liberty and Verilog over the committed ones in spice/, mag/, lef/, lib/ and verilog/, then writes the datasheets from the Liberty just copied and copies them to doc/datasheets. signoff's rebuilt check compares the two, the Liberty within 1 % or 0.5 ps.
 
 ### One cell by hand
 
@@ -224,6 +224,20 @@ Icarus (12 and 13 on this machine) reads a COND entry of an SDF file but does no
 
 A characteriser run at 5 fF itself gave the benches' figures for PDLY2_1 within 0.2 % at typ (2026-12-20). The rest of the difference, up to 4.8 %, is the linear interpolation across the load step from 1 fF to 23.4 fF.
 
+## Datasheets
+
+`make datasheets` writes build/datasheets/CELL.md and a one-page build/datasheets/CELL.pdf for every drawn cell (`boltcell datasheet CELL`). The Markdown is committed in doc/datasheets, and signoff's rebuilt check compares it with the build. The PDF is not committed, like the GDS. Both read the committed Liberty of the three corners, the LEF, the cell source and the kit's sg13g2_stdcell Liberty, and the PDF draws the layout from build/gds/CELL.gds.
+
+| cell | function | sites | area | shorter edge at typ | ps/um2 at typ / slow / fast | the kit's nearest dlygate cell, ps/um2 |
+|---|---|---|---|---|---|---|
+| DLYS2_1 | X = A | 4 | 7.26 um2 | 154.3 ps | 21.3 / 30.8 / 15.3 | sg13g2_dlygate4sd1_1, 11.1 / 16.6 / 7.6 |
+| DLYS4_1 | X = A | 6 | 10.89 um2 | 323.0 ps | 29.7 / 50.0 / 20.4 | sg13g2_dlygate4sd3_1, 24.5 / 37.1 / 17.3 |
+| PDLY2_1 | X = A, S = 1 takes the late tap | 14 | 25.40 um2 | 626.8 ps (S = 1), 105.6 ps (S = 0) | 24.7 / 37.4 / 16.9 | sg13g2_dlygate4sd3_1, 24.5 / 37.1 / 17.3 |
+
+Every figure is read at 0.0966 ns and 5 fF a drive unit, the shorter of rise and fall, as a timer reads the tables (bilinear interpolation). A datasheet gives the pins with their capacitance, the delays, transitions, energies and leakage of every select code at three corners, delay per um2 beside the kit's dlygate cell nearest in delay at typ and sg13g2_buf_1, hold_area with the kit chain that it is compared with, and the shortest data interval of the cell source. hold_area there is worked from the kit's Liberty, each chain of up to four kit cells in any order summed stage by stage with each stage loaded by the next one's input, while the specification's hold_area bench simulates the chains. A PDLY cell's datasheet adds its codes, its step and its area against sg13g2_mux2_1 with a chain of kit cells on A1 that reaches the late tap. PDLY2_1 takes 0.52 of that area at every corner.
+
+tests/test_datasheet.py holds delay per um2 and hold_area at one point to the bilinear sum worked from the four table values, a two-stage kit chain to its stages, DLYS4_1's rise and fall at 5 fF to a direct ngspice run of the characteriser's sequence on the extracted netlist within 6 % (the grid's interpolation across 1 fF to 23.4 fF reads up to 5 % short there, and the two edges differ by a fifth), and the typical shorter edge of every committed datasheet to the committed Liberty. It also holds the picks of the nearest kit cell and the least chain in both orders, requires a one-page PDF, and ends the step in one `boltcell:` line for a missing or garbled Liberty, LEF, GDS or kit Liberty.
+
 ## Specification benches
 
 signoff's spec check runs every bench of benches/ at the three corners on the extracted netlists. Each drives its inputs with a 0.0966 ns ramp and loads X with 5 fF, apart from second_edge, which loads X with 23.4 fF, a point of the Liberty's grid. The note doc/second_edge_interval.md holds the second_edge runs and the sweep that set each cell's interval. benches/results.md holds every figure of the out_transition and pdly2_step runs of 2026-12-20 (`signoff sim`), and the note "Select glitch, hold edge and second edge" those of pdly2_glitch.
@@ -370,7 +384,7 @@ The study of the second review's cases (`python3 benches/review/run_review.py`) 
 
 | path | contents |
 |---|---|
-| src/boltcell/ | the package: expression, cellsource, sizes, network, euler, rules, placement, layout, route, magic, schematic, psd, views, build, characterise, liberty (with its template in templates/), verilog, cli |
+| src/boltcell/ | the package: expression, cellsource, sizes, network, euler, rules, placement, layout, route, magic, schematic, psd, views, build, characterise, liberty (with its template in templates/), verilog, datasheet, second_edge, cli |
 | cells/ | one cell source a cell |
 | rules/sg13g2.toml | the rule table, read at run time |
 | rules/characterise.toml | the characterisation grid, thresholds, and the windows and steps of the probe and scaled runs |
@@ -380,4 +394,4 @@ The study of the second review's cases (`python3 benches/review/run_review.py`) 
 | signoff/ | bolt.toml, bolt.limits.toml and pending |
 | tests/ | pytest, the first PMOS method (lecture.py), the brute force (brute.py), the score command (score.py), the reach score (reach.py), the benchmark of the worst sources (bench.py), the accuracy study of the Liberty (accuracy.py) and the OpenSTA and Icarus runners of the timing tests (timing.py), with tests/cases for inputs we write (cell sources, rule tables, views, build, placement, grid, characterisation, benchmark, block, hold and SDF cases, the corpus of small gates and the list of misses) and tests/faults for the deliberate test bugs |
 | block/ | the fragment bolt.mk for block teams, and the demonstration block: RTL, SDC, ORFS configuration and hooks, Yosys and OpenSTA scripts |
-| doc/ | template.md, design_review.rst, review_cases.md and second_edge_interval.md |
+| doc/ | template.md, design_review.rst, review_cases.md, the study notes second_edge_interval.md and pdly2_late_tap.md, and datasheets/, one generated datasheet a cell |
