@@ -141,7 +141,9 @@ Fourth review
      - ``when`` keeps the Liberty form ``!S``. ``sdf_cond`` and the conditions of the Verilog models take ``S == 1'b0``, as the kit writes them.
      - tests/test_dcalc.py ``test_every_specify_delay_is_the_opensta_delay`` reads the typical Liberty in OpenSTA and holds report_dcalc on every arc to the specify delays within 0.1 ps. tests/test_sdf.py ``test_sdf_holds_the_kits_conditions`` on OpenSTA's SDF, ``test_liberty_form_of_the_condition_stops_icarus``, and ``test_every_edge_comes_at_its_sdf_delay`` with PDLY2_1 first and last in the SDF. signoff's liberty check passed on the committed Liberty and ended in an error on a copy with ``when : "S == 1'b0"`` (2026-12-20). Icarus 12 and 13 read a COND entry but do not apply it, so PDLY2_1 at S = 0 takes the unconditioned IOPATH of the slower code. ``test_early_code_of_pdly2_1_comes_at_its_sdf_delay`` lists those edges in tests/cases/misses.txt and fails an edge at any other delay. The overview "bolt-stack", section Liberty and Verilog, describes this.
 
-R20 (PDLY2_1's late tap against the kit chain of its own area) and R21 (the second edge judged at a grid point of the Liberty) are covered by the hold_area and second_edge benches, which are not built yet. signoff/pending lists both rows.
+R20 (PDLY2_1's late tap against the kit chain of its own area) is covered by the hold_area bench (benches/hold_area.sp with src/boltcell/holdarea.py), which signoff's spec check runs at every corner. No 13-site structure reached the chain of the cell's own area (note "PDLY2_1's late tap"), so the late tap is drawn at long L in 14 sites, and the bench reads 0.778 at every corner against sd3 with sd3 (benches/hold_area.md, 2026-12-20). tests/test_hold_area.py holds the bench's picks to ratios just past and under 1 and to inputs in both orders, and sd3's simulated edges to the kit's Liberty within 3 %. tests/test_hold_lead.py holds PDLY2_1's late tap past sd3 at every corner from the committed Liberty.
+
+R21 (the second edge judged at a grid point of the Liberty) is covered by the second_edge bench, which runs at 0.0966 ns and 23.4 fF, a point of the grid (benches/second_edge.sp with benches/second_edge.py). tests/test_second_edge.py holds every cell's shortest data interval under the characteriser's least spacing of 2.102 ns, and the note "Shortest data interval" gives the sweep that set each interval.
 
 Fifth review
 ------------

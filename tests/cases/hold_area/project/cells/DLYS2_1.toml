@@ -1,0 +1,4 @@
+name = "DLYS2_1"
+function = "X = A"
+inputs = ["A"]
+outputs = ["X"]

@@ -1,0 +1,2 @@
+[library]
+cells = ["DLYS2_1", "PDLY2_1"]

@@ -1,0 +1,2 @@
+.subckt DLYS2_1 X A VDD VSS
+.ends

@@ -1,0 +1,2 @@
+.subckt PDLY2_1 X A S VDD VSS
+.ends

@@ -240,7 +240,7 @@ tests/test_datasheet.py holds delay per um2 and hold_area at one point to the bi
 
 ## Specification benches
 
-signoff's spec check runs every bench of benches/ at the three corners on the extracted netlists. Each drives its inputs with a 0.0966 ns ramp and loads X with 5 fF, apart from second_edge, which loads X with 23.4 fF, a point of the Liberty's grid. The note doc/second_edge_interval.md holds the second_edge runs and the sweep that set each cell's interval. benches/results.md holds every figure of the out_transition and pdly2_step runs of 2026-12-20 (`signoff sim`), and the note "Select glitch, hold edge and second edge" those of pdly2_glitch.
+signoff's spec check runs every bench of benches/ at the three corners on the extracted netlists. Each drives its inputs with a 0.0966 ns ramp and loads X with 5 fF, apart from second_edge, which loads X with 23.4 fF, a point of the Liberty's grid. The note doc/second_edge_interval.md holds the second_edge runs and the sweep that set each cell's interval. benches/hold_area.md holds the hold_area runs, the chains that the bench simulates (every order of the five kit cells up to twice sd3's area, which leaves out no chain that could be the least) and why the kit cells run on signoff's extraction of the kit's layout. benches/results.md holds every figure of the out_transition and pdly2_step runs of 2026-12-20 (`signoff sim`), and the note "Select glitch, hold edge and second edge" those of pdly2_glitch.
 
 | row | limit | typ | slow | fast |
 |---|---|---|---|---|
@@ -248,6 +248,7 @@ signoff's spec check runs every bench of benches/ at the three corners on the ex
 | pdly2_step, the smaller of the rise and fall steps from S = 0 to S = 1 | at least 5 ps | 110.5 ps | 173.0 ps | 72.7 ps |
 | pdly2_glitch, X off its rail while S changes | at most 5 % of VDD | 0.288 % | 0.342 % | 0.357 % |
 | second_edge, the worst second edge at the cell's shortest interval against the Liberty, over 5 % or 2 ps | at most 1 | 0.087 | 0.449 | 0.053 |
+| hold_area, the worst cell's area over the least kit chain that reaches its shorter edge (PDLY2_1 at S = 1 against sd3 with sd3) | at most 1 | 0.778 | 0.778 | 0.778 |
 
 ## Using the cells in a block
 
@@ -384,12 +385,12 @@ The study of the second review's cases (`python3 benches/review/run_review.py`) 
 
 | path | contents |
 |---|---|
-| src/boltcell/ | the package: expression, cellsource, sizes, network, euler, rules, placement, layout, route, magic, schematic, psd, views, build, characterise, liberty (with its template in templates/), verilog, datasheet, second_edge, cli |
+| src/boltcell/ | the package: expression, cellsource, sizes, network, euler, rules, placement, layout, route, magic, schematic, psd, views, build, characterise, liberty (with its template in templates/), verilog, datasheet, second_edge, holdarea, cli |
 | cells/ | one cell source a cell |
 | rules/sg13g2.toml | the rule table, read at run time |
 | rules/characterise.toml | the characterisation grid, thresholds, and the windows and steps of the probe and scaled runs |
 | mag/, spice/, lef/, lib/, verilog/ | generated views, committed |
-| benches/ | ngspice decks of the specification rows (out_transition.sp, pdly2_step.sp, pdly2_glitch.sp, second_edge.sp), which signoff's spec check runs at every corner on the extracted netlists, results.md, the record of their runs, and second_edge.py, which writes second_edge.sp, judges its runs against the Liberty and sweeps the interval |
+| benches/ | ngspice decks of the specification rows (out_transition.sp, pdly2_step.sp, pdly2_glitch.sp, second_edge.sp, hold_area.sp), which signoff's spec check runs at every corner on the extracted netlists, results.md and hold_area.md, the records of their runs, and second_edge.py, which writes second_edge.sp, judges its runs against the Liberty and sweeps the interval (src/boltcell/holdarea.py writes hold_area.sp and judges its runs) |
 | benches/review/ | ngspice decks and runner of the study of the second review's cases |
 | signoff/ | bolt.toml, bolt.limits.toml and pending |
 | tests/ | pytest, the first PMOS method (lecture.py), the brute force (brute.py), the score command (score.py), the reach score (reach.py), the benchmark of the worst sources (bench.py), the accuracy study of the Liberty (accuracy.py) and the OpenSTA and Icarus runners of the timing tests (timing.py), with tests/cases for inputs we write (cell sources, rule tables, views, build, placement, grid, characterisation, benchmark, block, hold and SDF cases, the corpus of small gates and the list of misses) and tests/faults for the deliberate test bugs |
