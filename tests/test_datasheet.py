@@ -34,7 +34,7 @@ def sheets():
 
 
 def bilinear(table, transition, load):
-    # the four values around the point, weighted by hand
+    # the bilinear sum worked from the four values around the point
     i = max(index for index, value in enumerate(table.index_1[:-1]) if value <= transition)
     j = max(index for index, value in enumerate(table.index_2[:-1]) if value <= load)
     x1, x2, y1, y2 = table.index_1[i], table.index_1[i + 1], table.index_2[j], table.index_2[j + 1]

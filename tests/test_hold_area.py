@@ -228,7 +228,7 @@ def test_a_missing_log_fails(project, capsys):
     damaged(project, capsys, "cannot read the run's log")
 
 
-# KIT LIBERTY BY HAND
+# KIT LIBERTY WORKED FROM ITS TABLES
 def record(title):
     """Figures of one table of the bench record by figure and corner, ps."""
     section = re.search(rf"^## {re.escape(title)}\n(.*?)(?=^## |\Z)", RECORD.read_text(), re.M | re.S)
