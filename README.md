@@ -199,14 +199,14 @@ The index is the kit's own 7 x 7 grid, so our tables compare with the kit's poin
 
 Both measured edges follow the opposite edge by the spacing, not the operating point. The floating inner nodes of the stacks keep the charge of the edge before, so an edge comes sooner the shorter the time since the edge before it. Runs that started every fall from the operating point read DLYS4_1's fall up to 5.5 % slower (fast corner), and the rise from the operating point is the slowest rise too. Against a start from DC the tables therefore read short, which is the side of hold, the cells' purpose, and optimistic for setup by as much. tests/test_history.py runs DLYS4_1's sequence directly at typ, 0.0966 ns and 23.4 fF with a 1 ps step throughout, and holds both edges of the committed Liberty at that grid point to it within 0.5 %.
 
-`.venv/bin/python tests/accuracy.py DLYS2_1 DLYS4_1 PDLY2_1 --corner CORNER` compares the built Liberty with two sets of runs, and is not part of CI. The runs of 2026-12-20 (4 workers, 13 to 16 minutes a corner) gave:
+`.venv/bin/python tests/accuracy.py CELL... --corner CORNER` compares a Liberty with two sets of runs, and is not part of CI. The reference runs take a 0.2 ps step throughout, the edge before included, one load a deck. The runs of 2026-12-20 (`--jobs 4`, with the other cores busy) read DLYS2_1 and PDLY2_1 from the first Liberty characterised with the held step and the edge before (commit 5678e15, PDLY2_1 still in 13 sites, extracted netlists of that commit). DLYS4_1 at L 0.20 um and PDLY2_1 in 14 sites were not in that study.
 
 | comparison | table values a corner | worst error of the table, typ / slow / fast |
 |---|---|---|
-| every point on the edges of the grid (1 fF, 0.3 pF, 0.0186 ns, 2.5074 ns), both arcs of PDLY2_1, against the same stimulus with the probe's windows at a 0.2 ps step | 384 | +0.30 % / -0.23 % / +0.22 %, delays within 0.25 % / 0.23 % / 0.18 % |
-| direct runs off the grid at 0.25 ns and 10 fF, 0.5 ns and 50 fF, 2.0 ns and 0.25 pF | 48 | delays -3.57 % / -2.99 % / -3.76 %, transitions +5.70 % / +5.72 % / +3.89 % |
+| every point on the edges of the grid (1 fF, 0.3 pF, 0.0186 ns, 2.5074 ns), both arcs of PDLY2_1, against the same stimulus at a 0.2 ps step | 288 | +0.28 % / +0.29 % / +0.29 %, delays within 0.21 % / 0.29 % / 0.19 % |
+| direct runs off the grid at 0.25 ns and 10 fF, 0.5 ns and 50 fF, 2.0 ns and 0.25 pF | 36 | delays -3.57 % / -2.99 % / -3.76 %, transitions +7.33 % / +7.80 % / +5.27 % |
 
-The largest error on the grid's edges was a transition of PDLY2_1 at S = 1, 2.5074 ns and 1 fF (19.75 ps against 19.69 ps at typ). Off the grid the error is the grid's, largest at 0.25 ns and 10 fF, between the loads of 1 fF and 23.4 fF, where delay and transition bend most (PDLY2_1 at S = 0 in both figures). At typ it falls to 1.18 % for delays and 0.91 % for transitions at 0.5 ns and 50 fF, and to 1.01 % and 0.15 % at 2.0 ns and 0.25 pF. The first version of the scaled runs, with a 20th of the output edge as the step, read one transition 0.62 % long at the grid's edge, which set the 30th.
+On the grid's edges the worst error is a transition of PDLY2_1 (at S = 1, 1.263 ns and 1 fF at typ, 21.61 ps against 21.55 ps). Off the grid the error is the grid's, largest at 0.25 ns and 10 fF, between the loads of 1 fF and 23.4 fF, where delay and transition bend most (PDLY2_1 at S = 0, its rise transition). Before the held step, with the first edge from DC, the same study on all three cells gave +0.30 % / -0.23 % / +0.22 % on the grid's edges and transitions up to +5.72 % off it. ngspice runs of single points with the held step against the same sequence at a 0.2 ps step, on ten points of the three cells at the three corners, gave delays within 0.03 % and transitions within 0.34 % (PDLY2_1 at S = 1, 2.5074 ns and 1 fF).
 
 The Verilog model of a cell is its stated function as a continuous assignment and one specify path for each arc of the typical Liberty. Each path carries the Liberty's cell_rise and cell_fall at an input transition of 0.0966 ns and a load of 5 fF a drive unit, interpolated bilinearly as a timer reads the tables and given in ns to five decimals, and a comment on the path names that point. PDLY2_1 has a path `if (S == 1'b0)`, one `if (S == 1'b1)` and an `ifnone` path with the slower code.
 
@@ -240,13 +240,13 @@ tests/test_datasheet.py holds delay per um2 and hold_area at one point to the bi
 
 ## Specification benches
 
-signoff's spec check runs every bench of benches/ at the three corners on the extracted netlists. Each drives its inputs with a 0.0966 ns ramp and loads X with 5 fF, apart from second_edge, which loads X with 23.4 fF, a point of the Liberty's grid. The note doc/second_edge_interval.md holds the second_edge runs and the sweep that set each cell's interval. benches/hold_area.md holds the hold_area runs, the chains that the bench simulates (every order of the five kit cells up to twice sd3's area, which leaves out no chain that could be the least) and why the kit cells run on signoff's extraction of the kit's layout. benches/results.md holds every figure of the out_transition and pdly2_step runs of 2026-12-20 (`signoff sim`), and the note "Select glitch, hold edge and second edge" those of pdly2_glitch.
+signoff's spec check runs every bench of benches/ at the three corners on the extracted netlists. Each drives its inputs with a 0.0966 ns ramp and loads X with 5 fF, apart from second_edge, which loads X with 23.4 fF, a point of the Liberty's grid. The note doc/second_edge_interval.md holds the second_edge runs and the sweep that set each cell's interval. benches/hold_area.md holds the hold_area runs, the chains that the bench simulates (every order of the five kit cells up to twice sd3's area, which leaves out no chain that could be the least) and why the kit cells run on signoff's extraction of the kit's layout. benches/results.md holds every figure of the out_transition and pdly2_step runs of 2026-12-20 (`signoff sim`) on the cells as now drawn. The pdly2_glitch figures are from `signoff sim signoff/bolt.toml pdly2_glitch --corner CORNER` on PDLY2_1 in 14 sites (2026-12-20), and the note "Select glitch, hold edge and second edge" holds the earlier runs and the cases.
 
 | row | limit | typ | slow | fast |
 |---|---|---|---|---|
-| out_transition, the slowest output edge of the three cells | at most 0.15 ns | 0.062 ns | 0.102 ns | 0.042 ns |
-| pdly2_step, the smaller of the rise and fall steps from S = 0 to S = 1 | at least 5 ps | 110.5 ps | 173.0 ps | 72.7 ps |
-| pdly2_glitch, X off its rail while S changes | at most 5 % of VDD | 0.288 % | 0.342 % | 0.357 % |
+| out_transition, the slowest output edge of the three cells (DLYS4_1's fall) | at most 0.15 ns | 0.088 ns | 0.137 ns | 0.059 ns |
+| pdly2_step, the smaller of the rise and fall steps from S = 0 to S = 1 | at least 5 ps | 502.9 ps | 773.9 ps | 341.3 ps |
+| pdly2_glitch, X off its rail while S changes | at most 5 % of VDD | 0.276 % | 0.323 % | 0.347 % |
 | second_edge, the worst second edge at the cell's shortest interval against the Liberty, over 5 % or 2 ps | at most 1 | 0.087 | 0.449 | 0.053 |
 | hold_area, the worst cell's area over the least kit chain that reaches its shorter edge (PDLY2_1 at S = 1 against sd3 with sd3) | at most 1 | 0.778 | 0.778 | 0.778 |
 
