@@ -358,7 +358,7 @@ bolt.toml lists only cells that are drawn. A listed cell without a layout ends e
 
 Stages without sizes take the full rows (Wn 0.96 um, Wp 1.23 um). The row is the Activ from the first trail's start to the last one's end, and the cell adds 0.11 um at each side, which keeps pSD.c (0.18 um) inside the template's pSD band that ends 0.07 um beyond the cell. The figures come from `make cells` in the CI run named under Run times, which printed the trail count, break count, row length and sites of each cell, and tests/test_layout.py holds every row to a hand sum. The other cells of the architecture stand in signoff/pending until they are drawn.
 
-Every cell keeps the architecture's width in sites. DLYS2_1's row is 1.69 um, not 1.63 um, because the first-stage NMOS at W 0.15 um is narrower than a contact needs (0.30 um). The contacted end and the gap shared with the output inverter then each step their Activ 0.07 um (Gat.d) away from the narrow gate, which adds 0.03 um to each. DLYS4_1's stack is drawn at L 0.20 um, which fills the six sites that the row at minimum L needs anyway (0.11 + 0.37 + 4 x 0.20 + 3 x 0.18 + 0.41 + 0.13 + 0.34 + 0.11 = 2.81 um with the sides, the architecture's figure), and gives it more delay per area than sg13g2_dlygate4sd3_1 at every corner (section Using the cells in a block). With the sides, DLYS2_1 needs 1.91 um of its 1.92 um and DLYS4_1 2.81 um of its 2.88 um. The first-stage PMOS of the stacked stages is 0.45 um wide, not 0.15 um, because that evens the two edges and lengthens the shorter one, which is the one that fixes hold (note "Select glitch, hold edge and second edge", section Shorter edge for hold).
+DLYS2_1 and DLYS4_1 keep the architecture's width in sites, and PDLY2_1 takes one site more than its 13 (below). DLYS2_1's row is 1.69 um, not 1.63 um, because the first-stage NMOS at W 0.15 um is narrower than a contact needs (0.30 um). The contacted end and the gap shared with the output inverter then each step their Activ 0.07 um (Gat.d) away from the narrow gate, which adds 0.03 um to each. DLYS4_1's stack is drawn at L 0.20 um, which fills the six sites that the row at minimum L needs anyway (0.11 + 0.37 + 4 x 0.20 + 3 x 0.18 + 0.41 + 0.13 + 0.34 + 0.11 = 2.81 um with the sides, the architecture's figure), and gives it more delay per area than sg13g2_dlygate4sd3_1 at every corner (section Using the cells in a block). With the sides, DLYS2_1 needs 1.91 um of its 1.92 um and DLYS4_1 2.81 um of its 2.88 um. The first-stage PMOS of the stacked stages is 0.45 um wide, not 0.15 um, because that evens the two edges and lengthens the shorter one, which is the one that fixes hold (note "Select glitch, hold edge and second edge", section Shorter edge for hold).
 
 PDLY2_1 has two breaks, the least count that the trail search finds with every series order free, because every trail of the AOI22 ends in one row on a net inside it (design review, R12). Its trails are [Z S] (output inverter and select inverter), [S SN A T1] (the AOI22) and [D1 A A] (tap inverter and stacked stage). The row of 6.48 um is the hand sum of those trails and two breaks of 0.21 um (Act.b). At minimum L the same trails gave 5.77 um and 13 sites, the architecture's width. The late tap was then 241 ps at typ, short of sg13g2_dlygate4sd3_1, so its hold_area read 1.44 at every corner. The note "PDLY2_1's late tap" gives the trials. No 13-site structure came near the kit chain of the cell's own area, and 14 sites with the stack at L 0.30 um and T1 at L 0.50 um put the late tap 9 % to 10 % past sd3 with sd2 at every corner.
 
