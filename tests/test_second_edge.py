@@ -138,17 +138,17 @@ def test_no_case_is_no_pass():
 # MEASURES
 
 def test_measures_are_read_in_ns():
-    found = delays((CASES / "run.log").read_text(), [RISE, FALL, EARLY])
+    found = delays((CASES / "run_log.txt").read_text(), [RISE, FALL, EARLY])
     assert found == pytest.approx({"dlys2_1_rise": 0.2116, "dlys2_1_fall": 0.201507, "pdly2_1_s0_rise": 0.159703})
 
 
 def test_missing_measure_fails():
     with pytest.raises(SecondEdgeError, match="^measure pdly2_1_s1_rise_delay was not printed$"):
-        delays((CASES / "run.log").read_text(), [RISE, LATE])
+        delays((CASES / "run_log.txt").read_text(), [RISE, LATE])
 
 
 def test_failed_measure_fails():
-    text = "\n".join(line for line in (CASES / "run.log").read_text().splitlines() if not line.startswith("dlys2_1_rise"))
+    text = "\n".join(line for line in (CASES / "run_log.txt").read_text().splitlines() if not line.startswith("dlys2_1_rise"))
     text += "\n .meas tran dlys2_1_rise_delay trig v(a_dlys2_1_rise) val=0.6 rise=1 failed!\n"
     with pytest.raises(SecondEdgeError, match="measure dlys2_1_rise_delay failed, so DLYS2_1 made no second rise"):
         delays(text, [RISE])
@@ -158,7 +158,7 @@ def test_failed_measure_fails():
                                               ("nan", "is nan, not a delay"), ("0.000000e+00", "not a delay"),
                                               ("-2.116000e-10", "not a delay")])
 def test_garbled_measure_fails(garbled, problem):
-    text = (CASES / "run.log").read_text().replace("2.116000e-10", garbled)
+    text = (CASES / "run_log.txt").read_text().replace("2.116000e-10", garbled)
     with pytest.raises(SecondEdgeError, match=problem):
         delays(text, [RISE])
 
@@ -189,7 +189,7 @@ def test_missing_liberty_file_fails(tmp_path):
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "bolt.toml").write_text(
         '[library]\ncells = ["DLYS2_1"]\n\n[[corner]]\nname = "typ_1p20V_25C"\nlib = ["lib/bolt_typ_1p20V_25C.lib"]\n')
-    shutil.copy(CASES / "run.log", tmp_path / "run.log")
+    shutil.copy(CASES / "run_log.txt", tmp_path / "run.log")
     with pytest.raises(SecondEdgeError, match="cannot read .*lib/bolt_typ_1p20V_25C.lib"):
         second_edge.post(tmp_path, "typ_1p20V_25C", tmp_path)
     with pytest.raises(SecondEdgeError, match="corner 'slow_1p08V_125C' is not in"):
