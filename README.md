@@ -380,7 +380,7 @@ PDLY2_1 has two breaks, the least count that the trail search finds with every s
 | `make reach`, 200 cells and signoff on them | 360 s | 4 jobs on this machine, 2026-12-20 |
 | `make bench`, nine sources one after the other | 148 s | one core on this machine, 2026-12-20 |
 
-The study of the second review's cases (`python3 benches/review/run_review.py`) is not part of CI. It took 189 s on one thread on 2026-12-20. The machine's speed varied from run to run, and with other work on the machine. In the 2-core clean-clone CI runs of 2026-12-20 after both edges became second edges, `make lib` took 277 s to 315 s and pytest 169 s to 239 s for 1482 to 1593 tests, against budgets of 6 and 3 minutes. The runs over 3 minutes of pytest shared the machine with ngspice and signoff runs of other work. Before that change, `make lib` took 257 s to 325 s. Four builds of DLYS2_1 at a rule of 5 nm, which took up to 6 s each, were cut to one after the run above. The two adder searches take about 20 s each of pytest's time.
+The study of the second review's cases (`python3 benches/review/run_review.py`) is not part of CI. It took 189 s on one thread on 2026-12-20. The machine's speed varied from run to run, and with other work on the machine. In the 2-core clean-clone CI runs of 2026-12-20 after both edges became second edges, `make lib` took 277 s to 315 s and pytest 169 s to 239 s for 1482 to 1593 tests, against budgets of 6 and 3 minutes. pytest took 211 s in a run of commit 6e6f56f with nothing else on the machine, so its budget is not met reliably, and signoff/pending lists it. Before that change, `make lib` took 257 s to 325 s. Four builds of DLYS2_1 at a rule of 5 nm, which took up to 6 s each, were cut to one after the run above. The two adder searches take about 20 s each of pytest's time.
 
 ## Layout of the repository
 
