@@ -1,16 +1,13 @@
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+import direct
 from boltcell import liberty
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "lib" / "bolt_typ_1p20V_25C.lib"
-MODELS = "ihp-sg13g2/libs.tech/ngspice"
-VDD = 1.2
+VDD = direct.VDD
 TRANSITION, LOAD = 0.6408, 0.001  # ns and pF, a point of the grid
 STEP_PS = 1.0
 TAIL = 5.0  # ns after the measured fall
@@ -29,29 +26,20 @@ class Unsettled(AssertionError):
 def sequence() -> tuple:
     """Edge times of the characteriser's sequence, ns: A high, falling at 0.1 ns, rising one
     spacing later and falling one spacing after that. The run goes on for TAIL."""
-    ramp = TRANSITION / 0.6
-    spacing = 2 * ramp + 2 + 40 * LOAD  # twice the ramp, 2 ns and 40 ns a pF
+    spacing = direct.spacing(TRANSITION, LOAD)
     rise = 0.1 + spacing
     fall = rise + spacing
-    return ramp, rise, fall, fall + TAIL
+    return rise, fall, fall + TAIL
 
 
-def deck(cell: str, ports: list, select, netlist: Path, kit: Path) -> str:
-    ramp, rise, fall, stop = sequence()
-    lines = [
-        f"* {cell} A to X{'' if select is None else f' with S = {select}'}, settled energy of both edges",
-        f".lib {kit}/models/cornerMOSlv.lib mos_tt",
-        ".temp 25",
-        f".include {netlist}",
-        f"VDD vdd 0 {VDD}",
-        "VSS vss 0 0",
-        f"VA a 0 PWL(0 {VDD} 0.1n {VDD} {0.1 + ramp:.6g}n 0 {rise:.6g}n 0 {rise + ramp:.6g}n {VDD} "
-        f"{fall:.6g}n {VDD} {fall + ramp:.6g}n 0)",
-    ]
+def deck(cell: str, select) -> str:
+    rise, fall, stop = sequence()
+    title = f"{cell} A to X{'' if select is None else f' with S = {select}'}, settled energy of both edges"
+    lines = direct.head(title, cell, TRANSITION, rise, fall)
     if select is not None:
         lines.append(f"VS s 0 {VDD if select else 0}")
     lines += [
-        f"XDUT {' '.join(port.lower() for port in ports)} {cell}",
+        f"XDUT {' '.join(port.lower() for port in ports(direct.netlist(cell), cell))} {cell}",
         f"CLOAD x 0 {LOAD}p",
         ".control",
         f"tran {STEP_PS}p {stop:.6g}n 0 {STEP_PS}p",
@@ -72,18 +60,7 @@ def ports(netlist: Path, cell: str) -> list:
 
 def supply(tmp_path: Path, cell: str, select) -> list:
     """(s, A) of the current into VDD's positive end, every step of the run."""
-    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
-    if not netlist.is_file():
-        pytest.fail(f"{netlist} is missing: run `make lib` in {ROOT} to build it", pytrace=False)
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        pytest.fail("ngspice is not on PATH")
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / MODELS
-    (tmp_path / ".spiceinit").write_text(
-        "set num_threads=1\n" + "".join(f"osdi {path}\n" for path in sorted((kit / "osdi").glob("*.osdi"))))
-    (tmp_path / "deck.sp").write_text(deck(cell, ports(netlist, cell), select, netlist.resolve(), kit))
-    run = subprocess.run([ngspice, "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300,
-                         env=dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(tmp_path)))
+    run = direct.run(tmp_path, deck(cell, select))
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
     return waveform(tmp_path / "supply.txt")
 
@@ -128,7 +105,7 @@ def leakage(points: list, start: float, end: float) -> float:
 def energies(points: list) -> tuple:
     """Internal energy of the measured rise and fall, pJ, each integrated until the cell has
     settled and less the leakage of its end state taken where the cell is settled."""
-    _, rise, fall, stop = (time * 1e-9 for time in sequence())
+    rise, fall, stop = (time * 1e-9 for time in sequence())
     quiet = QUIET * 1e-9
     low = leakage(points, rise - quiet, rise)  # A low, before the rise
     high = leakage(points, fall - quiet, fall)  # A high, before the fall
@@ -160,13 +137,13 @@ def test_liberty_energy_is_the_settled_energy_of_a_direct_run(tmp_path, cell, se
 # TESTS OF THE ARITHMETIC
 def flat(level: float, pulses=()) -> list:
     """A current of level over the whole sequence at 1 ps, plus (start, end, current) pulses, s and A."""
-    stop = sequence()[3] * 1e-9
+    stop = sequence()[2] * 1e-9
     times = [index * 1e-12 for index in range(int(round(stop * 1e12)) + 1)]
     return [(time, level + sum(current for start, end, current in pulses if start <= time <= end)) for time in times]
 
 
 def test_energy_of_a_square_pulse_by_hand():
-    _, rise, fall, _ = sequence()
+    rise, fall, _ = sequence()
     # 10 uA for 1 ns on 1 nA of leakage: 10 fC, 12 fJ at 1.2 V; the rise loses 1 fF x 1.44 V^2.
     # The trapezoids at each end of the pulse add one step of half its current, 0.1 %.
     points = flat(-1e-9, [(rise * 1e-9 + 1e-10, rise * 1e-9 + 1.1e-9, -1e-5), (fall * 1e-9 + 1e-10, fall * 1e-9 + 1.1e-9, -1e-5)])
@@ -185,7 +162,7 @@ def test_leakage_is_taken_off_at_its_own_level():
 @pytest.mark.parametrize("sign", [1, -1])
 def test_a_tail_just_past_the_band_is_unsettled_in_either_sense(sign):
     # the last stretch sits off the level before the rise by the pulse
-    _, _, _, stop = sequence()
+    _, _, stop = sequence()
     start = (stop - QUIET - 0.1) * 1e-9
     energies(flat(-1e-9, [(start, stop * 1e-9, sign * 0.9 * BAND)]))
     with pytest.raises(Unsettled):
@@ -193,7 +170,7 @@ def test_a_tail_just_past_the_band_is_unsettled_in_either_sense(sign):
 
 
 def test_still_switching_before_an_edge_is_unsettled():
-    _, rise, _, _ = sequence()
+    rise, _, _ = sequence()
     with pytest.raises(Unsettled, match="strays"):
         energies(flat(-1e-9, [((rise - 0.2) * 1e-9, (rise - 0.1) * 1e-9, -1e-5)]))
 
