@@ -180,7 +180,7 @@ Fifth review
 Probe of the lib, verilog and block steps
 -----------------------------------------
 
-A probe of the lib, verilog and block steps tried each input as a new user would, beside runs of ORFS's gcd design with block/bolt.mk included. Every row now ends in one ``boltcell:`` line or one make message with a nonzero exit.
+A probe of the lib, verilog and block steps tried each input as a new user would, beside runs of ORFS's gcd design with block/bolt.mk included. The last row came from a direct run of the cell. Every row now ends in one ``boltcell:`` line or one make message with a nonzero exit.
 
 .. list-table::
    :header-rows: 1
@@ -219,6 +219,9 @@ A probe of the lib, verilog and block steps tried each input as a new user would
    * - build/verilog not writable
      - "cannot write the Liberty" for a model file.
      - ``test_model_that_cannot_be_removed_is_named_as_a_model`` and ``test_verilog_model_that_cannot_be_written_is_named``.
+   * - PDLY2_1's fall with S = 0, typ, 0.6408 ns, 1 fF
+     - Read -25.9 fJ against 31.0 fJ drawn until settled, because its window closed once X had settled.
+     - tests/test_energy.py, and ``test_window_that_ends_before_the_cell_settles_fails``.
 
 Second reading of the plan
 --------------------------

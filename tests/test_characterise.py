@@ -55,16 +55,6 @@ def test_probe_window_and_step():
     assert SETTINGS.probe_step(0.0966, 0.3) == 50.0
 
 
-def test_scaled_window_by_hand():
-    # 0.0186 ns input (a 31 ps ramp), 300 ps delay, 80 ps edge: the output edge ends later than
-    # the ramp, at 15.5 + 300 + 5 x 80 = 715.5 ps, then 0.1 ns, over 0.9 for the quiet tail
-    assert SETTINGS.window(0.0186, 0.3, 0.08) == pytest.approx((0.7155 + 0.1) / 0.9)
-    # a 4.179 ns ramp outlasts a 1.3 ns delay with a 0.16 ns edge (2.09 + 1.3 + 0.8 = 4.19 ns),
-    # and a 1 ns delay (3.89 ns) ends before it
-    assert SETTINGS.window(2.5074, 1.3, 0.16) == pytest.approx((2.5074 / 1.2 + 1.3 + 0.8 + 0.1) / 0.9)
-    assert SETTINGS.window(2.5074, 1.0, 0.16) == pytest.approx((2.5074 / 0.6 + 0.1) / 0.9)
-
-
 @pytest.mark.parametrize("slews, step", [((0.09, 0.1), 3.0), ((0.1, 0.09), 3.0), ((0.002, 0.1), 0.2),
                                          ((2.0, 3.0), 50.0)])
 def test_scaled_step_follows_the_faster_edge_in_either_order(slews, step):
@@ -91,7 +81,8 @@ def settings_text(**changes):
     ({"probe_points": 0}, "step limits"),
     ({"least_step_ps": 60.0}, "step limits"),
     ({"reference_load": 0}, "must be positive"),
-    ({"settle_ns": -0.001}, "must be positive"),
+    ({"settled_share": 0}, "must be positive"),
+    ({"settled_fj": -0.001}, "must be positive"),
     ({"probe_settle_ns": 0}, "must be positive"),
     ({"leakage_ns": None}, "lacks leakage_ns"),
     ({"leakage_ns": '"long"'}, "leakage_ns must be a number"),
@@ -99,7 +90,7 @@ def settings_text(**changes):
     ({"settle_edges": "true"}, "settle_edges must be a number"),
     ({"loads": "[0.001, 0.0234, true]"}, "loads must be a number"),
     ({"loads": "0.001"}, "loads must be a list"),
-    ({"settle_ns": "nan"}, "settle_ns must be finite"),
+    ({"settled_share": "nan"}, "settled_share must be finite"),
     ({"most_step_ps": "inf"}, "most_step_ps must be finite"),
 ])
 def test_bad_settings_fail(tmp_path, changes, problem):
@@ -111,9 +102,9 @@ def test_bad_settings_fail(tmp_path, changes, problem):
 
 def test_settings_limits_just_inside_pass(tmp_path):
     path = tmp_path / "characterise.toml"
-    path.write_text(settings_text(slew_low=0.49, least_step_ps=50.0, steps_per_edge=1, settle_ns=0))
+    path.write_text(settings_text(slew_low=0.49, least_step_ps=50.0, steps_per_edge=1, settled_share=0.001))
     found = characterise.settings(path)
-    assert (found.slew_low, found.least_step_ps, found.steps_per_edge, found.settle_ns) == (0.49, 50.0, 1, 0.0)
+    assert (found.slew_low, found.least_step_ps, found.steps_per_edge, found.settled_share) == (0.49, 50.0, 1, 0.001)
 
 
 def test_settings_are_read_by_name_in_any_order(tmp_path):
@@ -122,10 +113,10 @@ def test_settings_are_read_by_name_in_any_order(tmp_path):
     path.write_text("\n".join(reversed(lines)) + "\n")
     assert characterise.settings(path) == SETTINGS
     # two values swapped between their names reach the fields of those names
-    swapped = settings_text(settle_ns=5.0, settle_edges=0.1)
+    swapped = settings_text(settled_share=0.5, settle_edges=0.1)
     path.write_text(swapped)
     found = characterise.settings(path)
-    assert (found.settle_ns, found.settle_edges) == (5.0, 0.1)
+    assert (found.settled_share, found.settle_edges) == (0.5, 0.1)
     assert isinstance(found.steps_per_edge, int) and isinstance(found.probe_points, int)
 
 
@@ -209,13 +200,14 @@ def test_probe_deck_runs_every_load_in_one_process():
 @pytest.mark.parametrize("first, second", [(0.03, 0.06), (0.06, 0.03)])
 def test_scaled_run_of_a_fast_edge_in_either_order(first, second):
     item = row("DLYS2_1", TYP, 0.0186, ())
-    # the faster edge of 30 ps sets a 1 ps step, and the edges keep the probe's spacing of
-    # 2.102 ns, whatever the edges
+    # the faster edge of 30 ps sets a 1 ps step, and both edges keep the probe's spacing of
+    # 2.102 ns as their window, whatever the edges
     found = {"delay1": 0.075e-9, "slew1": first * 1e-9, "delay2": 0.075e-9, "slew2": second * 1e-9}
     fast = item.scaled_run(0.001, found)
+    spacing = 0.062 + 2 + 0.04
     assert fast.step == pytest.approx(1.0)
-    assert fast.windows == (pytest.approx(0.062 + 2 + 0.04),
-                            pytest.approx((0.0155 + 0.075 + 5 * second + 0.1) / 0.9))
+    assert fast.windows == (pytest.approx(spacing), pytest.approx(spacing))
+    assert fast.stop == pytest.approx(0.1 + 3 * spacing)
 
 
 def test_scaled_run_holds_its_step_only_over_the_measured_edges():
@@ -255,6 +247,10 @@ def test_scaled_run_measures_each_edge_after_the_opposite_one():
     assert measures["delay1"].startswith(f"trig v(a) val=0.6 rise=1 td={first:.6g}n")
     assert measures["delay2"].startswith(f"trig v(a) val=0.6 fall=1 td={second:.6g}n")
     assert measures["charge1"] == f"integ i(vdd) from={first:.6g}n to={second:.6g}n"
+    # the fall's charge runs a whole spacing too, and the last tenth of each window is watched
+    assert measures["charge2"] == f"integ i(vdd) from={second:.6g}n to={second + spacing:.6g}n"
+    assert measures["tail1"] == f"avg i(vdd) from={first + 0.9 * spacing:.6g}n to={second:.6g}n"
+    assert measures["tail2"] == f"avg i(vdd) from={second + 0.9 * spacing:.6g}n to={second + spacing:.6g}n"
 
 
 def test_probe_and_reference_runs_take_one_step_throughout():
@@ -371,23 +367,89 @@ def test_unknown_corner_is_refused(tmp_path, capsys):
 
 
 # FIGURES
+SETTLED = (0.01, 2e-5)  # share of the edge's energy, and pJ
+
+
+def settled_run(charges, tails, **more):
+    """Measures of a run with the given charges (C) and mean supply currents over each window's last tenth (A)."""
+    measured = dict(more)
+    for edge, charge, tail in zip("12", charges, tails):
+        measured.update({f"charge{edge}": charge, f"tail{edge}": tail})
+    return measured
+
+
 def test_energy_by_hand():
-    # 2 pC drawn over a 10 ns window with 10 uA of leakage at the end: 1.2 x (2e-12 - 1e-13) J = 2.28 pJ
-    measured = {"charge1": -2e-12, "quiet1": -1e-5, "charge2": -1e-13, "quiet2": -1e-5}
-    rise, fall = characterise.energies(measured, (10.0, 10.0), TYP)
+    # 2 pC drawn over a 10 ns window with 10 uA of leakage in the end state: 1.2 x (2e-12 - 1e-13) J = 2.28 pJ
+    measured = settled_run((-2e-12, -1e-13), (-1e-5, -1e-5))
+    rise, fall = characterise.energies(measured, (10.0, 10.0), TYP, (-1e-5, -1e-5), SETTLED, "run")
     assert rise == pytest.approx(2.28)
-    assert fall == pytest.approx(0.0)
+    assert fall == pytest.approx(0.0, abs=1e-12)
+
+
+def test_each_edge_takes_off_the_leakage_of_its_own_end_state():
+    # 1 uA leaks after the rise and 10 nA after the fall, over 10 ns windows
+    measured = settled_run((-2e-12, -1e-12), (-1e-6, -1e-8))
+    rise, fall = characterise.energies(measured, (10.0, 10.0), TYP, (-1e-6, -1e-8), SETTLED, "run")
+    assert rise == pytest.approx(1.2 * (2e-12 - 1e-14) * 1e12)
+    assert fall == pytest.approx(1.2 * (1e-12 - 1e-16) * 1e12)
+
+
+@pytest.mark.parametrize("edge", ["1", "2"])
+@pytest.mark.parametrize("sense", [1, -1])
+def test_window_that_ends_before_the_cell_settles_fails(edge, sense):
+    # 10 fC above 2 nA of leakage over a 2 ns window is 12 fJ. A tail 1 % under 1 % of that
+    # passes and one 1 % over fails, drawn above the leakage or given back below it.
+    leak, window = -2e-9, 2.0
+    energy = 1.2 * 1e-14  # J
+    for share, fails in ((0.99, False), (1.01, True)):
+        excess = share * SETTLED[0] * energy / (1.2 * 0.1 * window * 1e-9)  # A over the last tenth
+        tails = {"1": leak, "2": leak}
+        tails[edge] = leak - sense * excess
+        charges = tuple(leak * window * 1e-9 - 1e-14 for _ in "12")
+        measured = settled_run(charges, (tails["1"], tails["2"]))
+        call = lambda: characterise.energies(measured, (window, window), TYP, (leak, leak), SETTLED, "deck, 1 fF")
+        if fails:
+            with pytest.raises(CharacteriseError, match=f"deck, 1 fF: edge {edge} draws .* so the cell has not settled"):
+                call()
+        else:
+            assert call() == (pytest.approx(0.012), pytest.approx(0.012))
+
+
+@pytest.mark.parametrize("sense", [1, -1])
+def test_edge_of_almost_no_energy_settles_within_the_floor(sense):
+    # 0.1 fJ drawn, so 1 % is 1 aJ and the floor of 20 aJ holds: 0.99 of it passes and 1.01 fails
+    leak, window = -2e-9, 2.0
+    charges = (leak * window * 1e-9 - 1e-16 / 1.2,) * 2
+    for share, fails in ((0.99, False), (1.01, True)):
+        excess = share * 2e-17 / (1.2 * 0.1 * window * 1e-9)
+        measured = settled_run(charges, (leak - sense * excess, leak))
+        call = lambda: characterise.energies(measured, (window, window), TYP, (leak, leak), SETTLED, "pin run")
+        if fails:
+            with pytest.raises(CharacteriseError, match=r"edge 1 draws .* more than 0.02 fJ \(1 % of its 0.1 fJ or 0.02 fJ\)"):
+                call()
+        else:
+            assert call() == (pytest.approx(1e-4), pytest.approx(1e-4))
+
+
+def test_leakage_of_each_end_state_from_the_leakage_runs():
+    supply = {frozenset({("A", 1), ("S", 0)}): -3e-9, frozenset({("A", 0), ("S", 0)}): -5e-9,
+              frozenset({("A", 1), ("S", 1)}): -7e-9}
+    assert characterise.end_leakage(supply, (("S", 0),), "A", "PDLY2_1") == (-3e-9, -5e-9)
+    assert characterise.end_leakage(supply, (("A", 1),), "S", "PDLY2_1") == (-7e-9, -3e-9)
+    with pytest.raises(CharacteriseError, match="PDLY2_1: no leakage run of the state !A&S"):
+        characterise.end_leakage(supply, (("S", 1),), "A", "PDLY2_1")
 
 
 def test_rising_output_loses_the_loads_cv2_only_on_its_rise():
     job = (10.0, 10.0)
-    measured = {"charge1": -2e-12, "quiet1": 0.0, "charge2": -1e-12, "quiet2": 0.0, "delay1": 1e-10,
-                "slew1": 2e-11, "delay2": 3e-10, "slew2": 4e-11}
-    positive = characterise.edge_figures(measured, job, TYP, 0.1, "positive_unate")
+    measured = settled_run((-2e-12, -1e-12), (0.0, 0.0), delay1=1e-10, slew1=2e-11, delay2=3e-10,
+                           slew2=4e-11)
+    figure = lambda sense: characterise.edge_figures(measured, job, TYP, 0.1, sense, (0.0, 0.0), SETTLED, "run")
+    positive = figure("positive_unate")
     # 2.4 pJ less 0.1 pF x 1.44 V^2 on the rise, 1.2 pJ on the fall
     assert positive == pytest.approx({"delay_rise": 0.1, "slew_rise": 0.02, "energy_rise": 2.4 - 0.144,
                                       "delay_fall": 0.3, "slew_fall": 0.04, "energy_fall": 1.2})
-    negative = characterise.edge_figures(measured, job, TYP, 0.1, "negative_unate")
+    negative = figure("negative_unate")
     assert negative["delay_fall"] == pytest.approx(0.1) and negative["energy_rise"] == pytest.approx(1.2 - 0.144)
 
 
@@ -566,7 +628,8 @@ def test_every_setting_has_a_bound():
 
 @pytest.mark.parametrize("name, past", [("loads", "[0.001, 0.0234, 1.0001]"), ("loads", "[0.001, 300]"),
                                         ("transitions", "[0.0186, 0.0966, 10.01]"), ("probe_points", 10001),
-                                        ("steps_per_edge", 1001), ("leakage_ns", 1000.5), ("settle_ns", 100.1)])
+                                        ("steps_per_edge", 1001), ("leakage_ns", 1000.5), ("settled_share", 1.001),
+                                        ("settled_fj", 1000.1)])
 def test_setting_past_its_bound_is_refused(name, past, tmp_path):
     path = tmp_path / "characterise.toml"
     path.write_text(settings_text(**{name: past}))
@@ -577,7 +640,7 @@ def test_setting_past_its_bound_is_refused(name, past, tmp_path):
 def test_settings_at_their_bounds_pass(tmp_path):
     path = tmp_path / "characterise.toml"
     path.write_text(settings_text(loads="[0.001, 1.0]", transitions="[0.0966, 10.0]", probe_points=10000,
-                                  steps_per_edge=1000, leakage_ns=1000.0))
+                                  steps_per_edge=1000, leakage_ns=1000.0, settled_share=1.0, settled_fj=1000.0))
     found = characterise.settings(path)
     assert (found.loads[-1], found.transitions[-1], found.steps_per_edge) == (1.0, 10.0, 1000)
 

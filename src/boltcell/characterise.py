@@ -20,7 +20,7 @@ OSDI = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi"
 PROCESSES = ("tt", "ss", "ff")
 RUN_TIMEOUT = 600  # s, a guard against a hung ngspice; the longest point takes a few seconds
 POLL = 0.5  # s between looks at the pool for a failure
-QUIET_SHARE = 0.1  # end of each edge's window over which the supply current is taken as leakage
+QUIET_SHARE = 0.1  # end of each edge's window, over which the cell must have settled
 PAIR = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 TROUBLE = re.compile(r"error|failed|too small|aborted|interrupted|unable to open|unknown model", re.IGNORECASE)
 # A run that starts with the input high has floating inner stack nodes, and ngspice may give up
@@ -78,7 +78,8 @@ class Settings:
     probe_points: int
     steps_per_edge: int
     settle_edges: float
-    settle_ns: float
+    settled_share: float
+    settled_fj: float
     least_step_ps: float
     most_step_ps: float
     leakage_ns: float
@@ -94,13 +95,6 @@ class Settings:
     def probe_step(self, transition: float, load: float) -> float:
         """Largest time step of a probe run, ps."""
         return self.clamp(1000 * self.probe_window(transition, load) / self.probe_points)
-
-    def window(self, transition: float, delay: float, slew: float) -> float:
-        """Time given to one edge whose delay and output transition are known, ns: the input ramp
-        or the output edge, whichever ends later, then settling, and a tenth more for the quiet tail."""
-        ramp = self.ramp(transition)
-        active = max(ramp, ramp / 2 + delay + self.settle_edges * slew)
-        return (active + self.settle_ns) / (1 - QUIET_SHARE)
 
     def fine(self, transition: float, delay: float, slew: float) -> tuple:
         """Start and end of the stretch that takes the fine step, from the start of an input edge
@@ -122,7 +116,7 @@ class Settings:
 BOUNDS = {
     "transitions": 10.0, "loads": 1.0, "delay_threshold": 1.0, "slew_low": 1.0, "slew_high": 1.0,
     "reference_transition": 10.0, "reference_load": 1.0, "probe_settle_ns": 100.0, "probe_settle_ns_per_pf": 1000.0,
-    "probe_points": 10000, "steps_per_edge": 1000, "settle_edges": 100.0, "settle_ns": 100.0,
+    "probe_points": 10000, "steps_per_edge": 1000, "settle_edges": 100.0, "settled_share": 1.0, "settled_fj": 1000.0,
     "least_step_ps": 1000.0, "most_step_ps": 1000.0, "leakage_ns": 1000.0,
 }
 MAX_INDEX = 16  # values on each axis of the grid
@@ -167,8 +161,8 @@ def settings(path: Path) -> Settings:
     if min(found.probe_points, found.steps_per_edge) < 1 or not 0 < found.least_step_ps <= found.most_step_ps:
         raise CharacteriseError(f"{path}: the step limits must be positive and the least no more than the most")
     if min(found.reference_transition, found.reference_load, found.probe_settle_ns, found.settle_edges,
-           found.leakage_ns) <= 0 or min(found.probe_settle_ns_per_pf, found.settle_ns) < 0:
-        raise CharacteriseError(f"{path}: reference point, settling and leakage times must be positive")
+           found.settled_share, found.settled_fj, found.leakage_ns) <= 0 or found.probe_settle_ns_per_pf < 0:
+        raise CharacteriseError(f"{path}: reference point, settling, leakage time and settled energy must be positive")
     return found
 
 
@@ -405,20 +399,21 @@ POINTS_APART = 2.5  # steps
 
 
 def timing_run(setting: Settings, corner: Corner, arc: Arc, transition: float, load: float,
-               windows: tuple, step: float, coarse: float = 0.0, spans: tuple = (), before: bool = True) -> Run:
+               spacing: float, step: float, coarse: float = 0.0, spans: tuple = (), before: bool = True) -> Run:
     """Both edges of one arc at one grid point: delays, transitions and energies.
 
     The input starts high and falls at LEAD, the edge before, which is not measured. It rises
-    windows[0] later and falls windows[0] after that, so each measured edge follows the opposite
-    one by the same spacing. The fall's window is windows[1]. Without before, the input starts
-    low and the rise at LEAD is measured from the operating point, as a probe may. Without coarse the whole run takes
-    step. With it, step holds only over spans, the (begin, end) of each measured edge's fine stretch
-    from that edge's start, and coarse is the largest step elsewhere. Windows and spans in ns, steps in ps."""
+    spacing later and falls spacing after that, so each measured edge follows the opposite one by
+    the same spacing, and the run ends spacing after the fall. Each edge's window is the spacing,
+    over which the supply's charge is integrated, and the cell must have settled in its last tenth.
+    Without before, the input starts low and the rise at LEAD is measured from the operating point,
+    as a probe may. Without coarse the whole run takes step. With it, step holds only over spans, the
+    (begin, end) of each measured edge's fine stretch from that edge's start, and coarse is the
+    largest step elsewhere. Spacing and spans in ns, steps in ps."""
     ramp = setting.ramp(transition)
-    spacing = windows[0]
     first = LEAD + spacing if before else LEAD
     second = first + spacing
-    stop = second + windows[1]
+    stop = second + spacing
     vdd = corner.vdd
     output, related = arc.output.lower(), arc.related.lower()
     out_first = "rise" if arc.sense == "positive_unate" else "fall"
@@ -435,27 +430,32 @@ def timing_run(setting: Settings, corner: Corner, arc: Arc, transition: float, l
             (f"slew{edge}", f"trig v({output}) val={a:g} {out_edge}=1 td={start:.6g}n "
                             f"targ v({output}) val={b:g} {out_edge}=1 td={start:.6g}n"),
             (f"charge{edge}", f"integ i(vdd) from={start:.6g}n to={end:.6g}n"),
-            (f"quiet{edge}", f"avg i(vdd) from={end - tail:.6g}n to={end:.6g}n"),
+            _tail(edge, end - tail, end),
             (f"input{edge}", f"integ i(v{related}) from={start:.6g}n to={end:.6g}n"),
         ]
     points = _edges(corner, ramp, (LEAD, first, second) if before else (first, second), before)
     fine = ()
     if coarse:
-        fine = tuple((start + begin, start + min(end, length))
-                     for start, (begin, end), length in zip((first, second), spans, (spacing, windows[1])))
-    return Run(load, points, step, stop, tuple(measures), (spacing, windows[1]), coarse, fine)
+        fine = tuple((start + begin, start + min(end, spacing)) for start, (begin, end) in zip((first, second), spans))
+    return Run(load, points, step, stop, tuple(measures), (spacing, spacing), coarse, fine)
+
+
+def _tail(edge: str, start: float, end: float) -> tuple:
+    """Measure of the mean supply current over the end of an edge's window. A mean and not a
+    peak, because the trapezoidal rule rings on the currents of capacitors at a coarse step."""
+    return f"tail{edge}", f"avg i(vdd) from={start:.6g}n to={end:.6g}n"
 
 
 @dataclass(frozen=True)
 class Row:
     """One arc in one side state at one input transition, over every load of the grid.
 
-    The row is run twice, each time in one ngspice process: a probe with long windows and a
-    coarse step finds the delays and output edges at every load, and the runs that count are
-    scaled to them. In those, each measured edge follows the opposite one by the probe's window,
-    because the floating inner nodes of a stack remember the edge before and an edge depends on
-    how long ago that was. The probe itself starts from the operating point, which is close
-    enough to size windows and steps."""
+    The row is run twice, each time in one ngspice process: a probe at a coarse step finds the
+    delays and output edges at every load, and the runs that count take their step and fine
+    stretches from them. Every edge has the probe's window. In the runs that count, each measured
+    edge follows the opposite one by that window, because the floating inner nodes of a stack
+    remember the edge before and an edge depends on how long ago that was. The probe itself starts
+    from the operating point, which is close enough to size steps."""
     cell: str
     pins: tuple
     corner: Corner
@@ -478,8 +478,8 @@ class Row:
                            self.state, [self.arc.output], runs)
 
     def probe_run(self, load: float) -> Run:
-        window = self.setting.probe_window(self.transition, load)
-        return timing_run(self.setting, self.corner, self.arc, self.transition, load, (window, window),
+        return timing_run(self.setting, self.corner, self.arc, self.transition, load,
+                          self.setting.probe_window(self.transition, load),
                           self.setting.probe_step(self.transition, load), before=False)
 
     def probe(self) -> Job:
@@ -489,12 +489,11 @@ class Row:
         """The run scaled to what the probe found at one load."""
         setting = self.setting
         slews = [probed[f"slew{edge}"] * 1e9 for edge in "12"]
-        spacing = setting.probe_window(self.transition, load)
-        window = setting.window(self.transition, probed["delay2"] * 1e9, slews[1])
         spans = tuple(setting.fine(self.transition, probed[f"delay{edge}"] * 1e9, slew)
                       for edge, slew in zip("12", slews))
-        return timing_run(setting, self.corner, self.arc, self.transition, load, (spacing, window),
-                          setting.step(slews), setting.probe_step(self.transition, load), spans)
+        return timing_run(setting, self.corner, self.arc, self.transition, load,
+                          setting.probe_window(self.transition, load), setting.step(slews),
+                          setting.probe_step(self.transition, load), spans)
 
     def execute(self, root: Path, init: str, ngspice: str = "ngspice") -> list:
         """(measures, windows) at every load, from the scaled runs."""
@@ -530,7 +529,7 @@ class PinRow:
             measures = []
             for edge, start, end in (("1", first, second), ("2", second, stop)):
                 measures += [(f"charge{edge}", f"integ i(vdd) from={start:.6g}n to={end:.6g}n"),
-                             (f"quiet{edge}", f"avg i(vdd) from={end - tail:.6g}n to={end:.6g}n"),
+                             _tail(edge, end - tail, end),
                              (f"input{edge}", f"integ i(v{self.pin.lower()}) from={start:.6g}n to={end:.6g}n")]
             runs.append(Run(self.load, _two_edges(self.corner, first, ramp, second),
                             setting.clamp(1000 * ramp / setting.steps_per_edge), stop, tuple(measures), (window, window)))
@@ -689,27 +688,39 @@ def workers() -> int:
 
 # FIGURES
 
-def energies(measured: dict, windows: tuple, corner: Corner) -> tuple:
+def energies(measured: dict, windows: tuple, corner: Corner, leaks: tuple, settled: tuple, where: str) -> tuple:
     """Internal energy of both edges of a run, pJ.
 
-    The supply's energy over each edge's window, less the leakage of the state that the
-    edge ends in, taken from the window's quiet tail.
+    The supply's energy over each edge's window, less the leakage of the state that the edge
+    ends in. leaks holds the supply current of each end state from its own leakage run, A as
+    ngspice gives it. What the supply draws above that leakage over the last tenth of the window
+    must be at most settled[0] of the edge's energy or settled[1] pJ, whichever is larger, or
+    the cell is still switching there and part of its energy lies past the window.
     """
+    share, floor = settled
     found = []
-    for edge, window in zip("12", windows):
+    for edge, window, leak in zip("12", windows, leaks):
         drawn = -measured[f"charge{edge}"]  # C from VDD
-        leak = -measured[f"quiet{edge}"] * window * 1e-9
-        found.append(corner.vdd * (drawn - leak) * 1e12)
+        energy = corner.vdd * (drawn + leak * window * 1e-9) * 1e12
+        tail = -corner.vdd * (measured[f"tail{edge}"] - leak) * QUIET_SHARE * window * 1e-9 * 1e12
+        bound = max(share * abs(energy), floor)
+        if not abs(tail) <= bound:
+            raise CharacteriseError(f"{where}: edge {edge} draws {tail * 1e3:.4g} fJ above the end state's leakage over "
+                                    f"the last tenth of its {window:.6g} ns window, more than {bound * 1e3:.4g} fJ "
+                                    f"({100 * share:g} % of its {energy * 1e3:.4g} fJ or {floor * 1e3:g} fJ), "
+                                    f"so the cell has not settled")
+        found.append(energy)
     return tuple(found)
 
 
-def edge_figures(measured: dict, windows: tuple, corner: Corner, load: float, sense: str) -> dict:
+def edge_figures(measured: dict, windows: tuple, corner: Corner, load: float, sense: str, leaks: tuple,
+                 settled: tuple, where: str) -> dict:
     """Delay and transition in ns and internal energy in pJ of both output edges, by output edge.
 
     On the output's rise the load's C V^2 comes from VDD too and is taken off.
     """
     figures = {}
-    for edge, energy in zip("12", energies(measured, windows, corner)):
+    for edge, energy in zip("12", energies(measured, windows, corner, leaks, settled, where)):
         rising = (sense == "positive_unate") == (edge == "1")
         name = "rise" if rising else "fall"
         figures[f"delay_{name}"] = measured[f"delay{edge}"] * 1e9
@@ -836,17 +847,22 @@ def assemble(item: Plan, results: list, setting: Settings) -> dict:
     leakage_results = results[len(item.timing) + len(item.inputs):]
     output, tree = function(cell)
     related = {arc.related for arc in item.arcs}
+    supply = {frozenset(state): measured["current_vdd"] for (state, _), measured in zip(item.leakage, leakage_results)}
+    settled = (setting.settled_share, setting.settled_fj * 1e-3)
 
     # TIMING AND ARC ENERGY
     timings, powers = [], []
     for arc in item.arcs:
         tables = {}
-        for (entry_arc, state, i, _), row in zip(item.timing, timing_results):
+        for (entry_arc, state, i, entry), row in zip(item.timing, timing_results):
             if entry_arc != arc:
                 continue
             grid = tables.setdefault(state, [[None] * len(setting.loads) for _ in setting.transitions])
+            leaks = end_leakage(supply, state, arc.related, cell.name)
             for j, (measured, windows) in enumerate(row):
-                grid[i][j] = edge_figures(measured, windows, corner, setting.loads[j] * units, arc.sense)
+                load = setting.loads[j] * units
+                grid[i][j] = edge_figures(measured, windows, corner, load, arc.sense, leaks, settled,
+                                          f"{entry.name}, {load:g} pF")
         groups = [(state, tables[state]) for state in arc.states]
         if len(arc.states) > 1:
             groups.append(((), worst(tables)))
@@ -874,7 +890,9 @@ def assemble(item: Plan, results: list, setting: Settings) -> dict:
             rises.append(rise)
             falls.append(fall)
             if pin not in related:
-                edges = [energies(measured, windows, corner) for measured, windows in row]
+                leaks = end_leakage(supply, state, pin, cell.name)
+                edges = [energies(measured, windows, corner, leaks, settled, f"{entry.job().name}, {transition:g} ns")
+                         for (measured, windows), transition in zip(row, entry.transitions)]
                 tables_of_pin.append({"when": when(state), "rise_power": [edge[0] for edge in edges],
                                       "fall_power": [edge[1] for edge in edges]})
         if len(tables_of_pin) > 1:
@@ -898,6 +916,18 @@ def assemble(item: Plan, results: list, setting: Settings) -> dict:
                    "max_capacitance": setting.loads[-1] * units, "loads": list(loads_of(setting, units)),
                    "timings": timings, "powers": powers},
     }
+
+
+def end_leakage(supply: dict, state: tuple, pin: str, cell: str) -> tuple:
+    """Supply current of the states that pin's rise and fall end in, the other inputs held in
+    state, from the leakage runs by input state."""
+    found = []
+    for level in (1, 0):
+        end = frozenset({*state, (pin, level)})
+        if end not in supply:
+            raise CharacteriseError(f"{cell}: no leakage run of the state {when(sorted(end))}")
+        found.append(supply[end])
+    return tuple(found)
 
 
 def loads_of(setting: Settings, units: int) -> tuple:

@@ -71,7 +71,8 @@ rules/characterise.toml is read by name, each value with its own type. Where a n
 | reference_load | positive, at most 1 pF |
 | probe_settle_ns, probe_settle_ns_per_pf | positive and at most 100 ns; at least 0 and at most 1000 ns a pF |
 | probe_points, steps_per_edge | integers from 1 to 10000 and from 1 to 1000 |
-| settle_edges, settle_ns | positive and at most 100; at least 0 and at most 100 ns |
+| settle_edges | positive and at most 100 |
+| settled_share, settled_fj | positive, at most 1; positive, at most 1000 fJ |
 | least_step_ps, most_step_ps | positive, the least no more than the most, at most 1000 ps |
 | leakage_ns | positive, at most 1000 ns |
 
@@ -175,9 +176,9 @@ Every step of a build stops at a count, never at a time, and a source past a sta
 | load, pF a drive unit | 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 |
 | thresholds | delay at 50 %, transition from 20 % to 80 %, of VDD |
 | input edge | a straight ramp, 0 to VDD in the transition over 0.6 |
-| spacing of the edges | twice the ramp, then 2 ns and 40 ns a pF of load, the probe's window |
+| spacing of the edges, and window of each edge | twice the ramp, then 2 ns and 40 ns a pF of load |
 | probe step limit | the window in 100 steps, held within 0.2 ps and 50 ps |
-| scaled window of the fall | the ramp, or half the ramp, the delay and five output transitions if that ends later, then 0.1 ns, over 0.9 for the quiet tail |
+| settled cell | over the last tenth of each edge's window, the supply draws at most 1 % of the edge's energy, or 0.02 fJ if that is larger, above the end state's leakage |
 | scaled step limit over each measured edge | a 30th of the faster output transition, held within 0.2 ps and 50 ps, from one delay before the input's midpoint (or the edge's start) until five output transitions after the output's midpoint |
 | scaled step limit elsewhere | the probe's |
 
@@ -185,9 +186,10 @@ The index is the kit's own 7 x 7 grid, so our tables compare with the kit's poin
 
 - Every arc gets one row of runs for each input transition and each side state, with every load of the grid in one ngspice process, which reads the kit's models once (0.2 s of a run of about 0.35 s). Each run alters the load and the input, then makes its own transient analysis.
 - Both measured edges are second edges. The input starts high at the operating point and falls at 0.1 ns, the edge before, which is not measured. It rises one spacing later and falls one spacing after that, so the rise follows a fall and the fall follows a rise by the same spacing.
-- A row is run twice. The probe starts from the operating point with the input low, rises at 0.1 ns and falls one spacing later, and finds the delay and output transition of both edges at every load. The run that counts gives each load the fall's window and the step scaled to what its probe found.
+- A row is run twice. The probe starts from the operating point with the input low, rises at 0.1 ns and falls one spacing later, and finds the delay and output transition of both edges at every load. The run that counts gives each load the step scaled to what its probe found, and ends one spacing after the measured fall.
 - The scaled step holds only over each measured edge. Elsewhere, the edge before and the quiet time between the edges included, the run takes the probe's step limit. ngspice has one step limit a transient analysis, so two PULSE sources of zero amplitude (VGRID0 and VGRID1) put a corner every 2.5 scaled steps over the two measured edges. ngspice lands a step on every corner of a source and starts the next gap at a tenth of it, so the largest step there stays near the scaled step. A step held to the scaled step over the whole run took 65 % longer for the three cells at typ, and a step held to the input ramp, as at first, ran 1 ps steps over windows of up to 28 ns.
-- Each run gives the delay and transition of both output edges and their internal energy: the supply's charge over the window times VDD, less the leakage of the state that the edge ends in and, on the output's rise, the load's C V^2.
+- Each run gives the delay and transition of both output edges and their internal energy. The energy is the supply's charge over the edge's window times VDD, less the leakage of the state that the edge ends in and, on the output's rise, the load's C V^2. The leakage is that input state's supply current in its own leakage run.
+- Every window is the whole spacing, because inner nodes may go on switching long after the output has settled (PDLY2_1's late tap switches for about 600 ps after X has fallen through the early tap at typ). A run fails unless the supply draws at most 1 % of the edge's energy above the end state's leakage over the last tenth of each window. The check takes the mean current there, because the trapezoidal rule rings on capacitor currents at the coarse step. Some of S's edges draw almost nothing while inner nodes drift a few nA off their operating point, so a tail of up to 0.02 fJ always passes. A side pin's energies are taken the same way.
 - PDLY2_1's arc from A to X has tables `when` S, `when` !S and an unconditioned one, which at each point and edge takes the delay, transition and energy of the slower select code. Each conditioned arc has an `sdf_cond` in the kit's form (`S == 1'b0`).
 - Pin capacitance is the charge into the pin over the swing, on both edges at 0.0966 ns and 5 fF, the larger over the other inputs' states. S also gets its internal energy against input transition, one table for each level of A and an unconditioned one that takes the larger at each point, as the kit writes its select pins.
 - Leakage is measured for every input state from the operating point, as the power that VDD and every input held at VDD deliver. cell_leakage_power is the mean over the states.
@@ -197,7 +199,7 @@ The index is the kit's own 7 x 7 grid, so our tables compare with the kit's poin
 - The step reads back every Liberty before it writes one and writes none unless every index rises as written, every number is finite and no delay or transition is below zero. The verilog step refuses a table value that is not finite and a specify delay below zero, and writes no model.
 - A tcl or gds step that refuses a cell removes its extracted netlist and model, and every Liberty in the build's lib folder that holds a cell group of that name.
 
-Both measured edges follow the opposite edge by the spacing, not the operating point. The floating inner nodes of the stacks keep the charge of the edge before, so an edge comes sooner the shorter the time since the edge before it. Runs that started every fall from the operating point read DLYS4_1's fall up to 5.5 % slower (fast corner), and the rise from the operating point is the slowest rise too. Against a start from DC the tables therefore read short, which is the side of hold, the cells' purpose, and optimistic for setup by as much. tests/test_history.py runs DLYS4_1's sequence directly at typ, 0.0966 ns and 23.4 fF with a 1 ps step throughout, and holds both edges of the committed Liberty at that grid point to it within 0.5 %.
+Both measured edges follow the opposite edge by the spacing, not the operating point. The floating inner nodes of the stacks keep the charge of the edge before, so an edge comes sooner the shorter the time since the edge before it. Runs that started every fall from the operating point read DLYS4_1's fall up to 5.5 % slower (fast corner), and the rise from the operating point is the slowest rise too. Against a start from DC the tables therefore read short, which is the side of hold, the cells' purpose, and optimistic for setup by as much. tests/test_history.py runs DLYS4_1's sequence directly at typ, 0.0966 ns and 23.4 fF with a 1 ps step throughout, and holds both edges of the committed Liberty at that grid point to it within 0.5 %. tests/test_energy.py runs the same sequence at typ, 0.6408 ns and 1 fF for DLYS2_1, DLYS4_1 and both select codes of PDLY2_1, integrates the supply current of the rise until the fall and of the fall for 5 ns, and holds the rise and fall energy of the committed Liberty to it within 5 %. Over the last 0.5 ns before each end the current must stay within 20 nA of its mean, which is taken off as the end state's leakage, and the current after the fall must come back within 20 nA of the level before the rise.
 
 `.venv/bin/python tests/accuracy.py CELL... --corner CORNER` compares a Liberty with two sets of runs, and is not part of CI. The reference runs take a 0.2 ps step throughout, the edge before included, one load a deck. The runs of 2026-12-20 (`--jobs 4`, with the other cores busy) read DLYS2_1 and PDLY2_1 from the first Liberty characterised with the held step and the edge before (commit 5678e15, PDLY2_1 still in 13 sites, extracted netlists of that commit). DLYS4_1 at L 0.20 um and PDLY2_1 in 14 sites were not in that study.
 

@@ -21,7 +21,7 @@ X = A, in 4 sites of 0.48 um: 1.92 um by 3.78 um, 7.26 um2. Its shortest data in
 | rise transition, ps | 44.2 | 71.6 | 29.7 |
 | fall transition, ps | 38.6 | 62.1 | 25.3 |
 | energy of a rise at X, fJ | 3.66 | 3.02 | 4.60 |
-| energy of a fall at X, fJ | 7.22 | 5.80 | 9.06 |
+| energy of a fall at X, fJ | 7.24 | 5.82 | 9.07 |
 | leakage, mean of the states, pW | 81.0 | 407.0 | 163.5 |
 | leakage when !A, pW | 105.6 | 533.7 | 240.7 |
 | leakage when A, pW | 56.5 | 280.4 | 86.3 |

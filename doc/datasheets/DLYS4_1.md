@@ -20,8 +20,8 @@ X = A, in 6 sites of 0.48 um: 2.88 um by 3.78 um, 10.89 um2. Its shortest data i
 | shorter edge, ps | 323.0 | 544.6 | 222.0 |
 | rise transition, ps | 75.4 | 129.8 | 50.1 |
 | fall transition, ps | 84.8 | 132.3 | 57.5 |
-| energy of a rise at X, fJ | 2.33 | 1.95 | 3.42 |
-| energy of a fall at X, fJ | 10.94 | 8.36 | 15.08 |
+| energy of a rise at X, fJ | 2.32 | 1.94 | 3.41 |
+| energy of a fall at X, fJ | 11.45 | 8.78 | 15.64 |
 | leakage, mean of the states, pW | 112.2 | 408.2 | 277.4 |
 | leakage when !A, pW | 128.5 | 543.6 | 311.2 |
 | leakage when A, pW | 95.9 | 272.9 | 243.5 |

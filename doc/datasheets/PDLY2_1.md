@@ -21,15 +21,15 @@ X = A, in 14 sites of 0.48 um: 6.72 um by 3.78 um, 25.40 um2. Its shortest data 
 | shorter edge, S = 0, ps | 105.6 | 150.3 | 78.1 |
 | rise transition, S = 0, ps | 33.0 | 51.4 | 23.2 |
 | fall transition, S = 0, ps | 29.4 | 47.2 | 20.4 |
-| energy of a rise at X, S = 0, fJ | 15.90 | 12.66 | 20.89 |
-| energy of a fall at X, S = 0, fJ | 6.67 | 8.13 | 3.45 |
+| energy of a rise at X, S = 0, fJ | 15.90 | 12.85 | 20.89 |
+| energy of a fall at X, S = 0, fJ | 29.88 | 23.29 | 39.48 |
 | rise delay, S = 1, ps | 660.4 | 1093.8 | 454.5 |
 | fall delay, S = 1, ps | 626.8 | 950.5 | 430.4 |
 | shorter edge, S = 1, ps | 626.8 | 950.5 | 430.4 |
 | rise transition, S = 1, ps | 39.3 | 62.2 | 26.4 |
 | fall transition, S = 1, ps | 26.7 | 43.3 | 17.9 |
-| energy of a rise at X, S = 1, fJ | 16.38 | 13.03 | 21.28 |
-| energy of a fall at X, S = 1, fJ | 23.99 | 18.53 | 33.43 |
+| energy of a rise at X, S = 1, fJ | 16.45 | 13.34 | 21.33 |
+| energy of a fall at X, S = 1, fJ | 30.83 | 23.91 | 40.43 |
 | leakage, mean of the states, pW | 639.0 | 3202.0 | 1553.3 |
 | leakage when !A&!S, pW | 581.7 | 1316.5 | 1915.8 |
 | leakage when !A&S, pW | 626.5 | 1652.1 | 2041.9 |
