@@ -60,12 +60,10 @@ def worst(rows: list):
 
 # RUNS
 def reference_run(row: characterise.Row, load: float) -> characterise.Job:
-    """One load of the row in a deck of its own, with the probe's long windows at the reference
-    step throughout, the edge before included. A deck of seven loads at this step can run past
-    the characteriser's time-out."""
-    window = row.setting.probe_window(row.transition, load)
-    run = characterise.timing_run(row.setting, row.corner, row.arc, row.transition, load, (window, window),
-                                  REFERENCE_STEP_PS)
+    """One load of the row in a deck of its own, at the reference step throughout, the edge
+    before included. A deck of seven loads at this step can run past the characteriser's time-out."""
+    run = characterise.timing_run(row.setting, row.corner, row.arc, row.transition, load,
+                                  row.setting.probe_window(row.transition, load), REFERENCE_STEP_PS)
     return row.deck([run], f"{row.name}/reference_{load!r}")
 
 

@@ -53,3 +53,14 @@ def test_worst_takes_the_larger_error_either_way_in_either_order(order):
 def test_worst_of_nothing_fails():
     with pytest.raises(AccuracyError, match="no point"):
         accuracy.worst([])
+
+
+def test_reference_run_spaces_its_edges_as_the_characteriser_does():
+    arc = characterise.Arc("X", "A", "positive_unate", ((),))
+    row = characterise.Row("DLYS2_1", ("X", "A", "VDD", "VSS"), characterise.Corner("typ_1p20V_25C", "tt", 1.2, 25.0),
+                           SETTINGS, arc, (), 0.0966, tuple(SETTINGS.loads), Path("n.spice"))
+    job = accuracy.reference_run(row, 0.001)
+    # twice the 0.161 ns ramp, 2 ns and 40 ns a pF: 2.362 ns between the edges and after the fall
+    stop = 0.1 + 3 * (0.322 + 2 + 0.04)
+    assert f"tran 0.2p {stop:.6g}n 0 0.2p" in job.deck.splitlines()
+    assert job.windows == ((pytest.approx(2.362), pytest.approx(2.362)),)
