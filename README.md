@@ -368,21 +368,21 @@ PDLY2_1 has two breaks, the least count that the trail search finds with every s
 
 | step | time | run |
 |---|---|---|
-| install (.venv from python3.11, then `pip install -e ".[test]"`) | 30 s | `taskset -c 0,1 bash .ci/run` under `env -i`, HOME an empty folder and PATH the system folders alone, in a fresh clone of commit 46dce31, 2026-12-20, on 2 cores of this machine, beside the run below on cores 2 to 7 |
-| `make cells`, DLYS2_1, DLYS4_1 and PDLY2_1 | 35 s | the same run |
-| `make lib`, extraction, 7 x 7 tables of three cells at three corners in 168 ngspice processes of probe and scaled runs (84 rows of seven loads) and 42 more for pins and leakage, Liberty and Verilog | 277 s | the same run, 2 workers |
-| `make datasheets`, three datasheets and their PDFs | 15 s | the same run |
-| pytest, 1593 tests, one thread | 169 s | the same run, whose log lists the ten slowest tests |
-| `make block`, synthesis, the netlist step, ORFS, the reports and the block and hold steps | 94 s | the same run, ORFS on 2 cores |
-| `signoff run signoff/bolt.toml`, whole, with the routed block, the hold_area and second_edge benches and the lower_spacing, merge_break and swap_select faults | 364 s | the same run |
-| `bash .ci/run`, from the install step to the verdict | 984 s | the same run |
-| `bash .ci/run` with the session's environment and HOME an empty folder | 679 s | a fresh clone of the same commit, `taskset -c 2-7` beside the run above, 2026-12-20 (make lib 109 s on 6 workers, pytest 193 s, make block 88 s, signoff 193 s) |
+| install (.venv from python3.11, then `pip install -e ".[test]"`) | 37 s | `taskset -c 0,1 bash .ci/run` under `env -i`, HOME an empty folder and PATH the system folders alone, in a fresh clone of commit 660ede3, 2026-12-21, on 2 cores of this machine, beside the run below on cores 2 to 7 |
+| `make cells`, DLYS2_1, DLYS4_1 and PDLY2_1 | 42 s | the same run |
+| `make lib`, extraction, 7 x 7 tables of three cells at three corners in 168 ngspice processes of probe and scaled runs (84 rows of seven loads) and 42 more for pins and leakage, Liberty and Verilog | 352 s | the same run, 2 workers |
+| `make datasheets`, three datasheets and their PDFs | 18 s | the same run |
+| pytest, 1612 tests, one thread | 254 s | the same run, whose log lists the ten slowest tests |
+| `make block`, synthesis, the netlist step, ORFS, the reports and the block and hold steps | 101 s | the same run, ORFS on 2 cores |
+| `signoff run signoff/bolt.toml`, whole, with the routed block, the hold_area and second_edge benches and the lower_spacing, merge_break and swap_select faults | 316 s | the same run |
+| `bash .ci/run`, from the install step to the verdict | 1120 s | the same run |
+| `bash .ci/run` with the session's environment and HOME an empty folder | 826 s | a fresh clone of the same commit, `taskset -c 2-7` beside the run above, 2026-12-21 (make lib 124 s on 6 workers, pytest 287 s, make block 105 s, signoff 200 s) |
 | `make -j2 cells cases`, the three cells and every cell source of tests/cases/cells | 28 s | `taskset -c 0,1` on this machine, 2026-12-20 |
 | `make cells`, the three cells | 20 s | `taskset -c 0` on this machine, 2026-12-20 |
 | `make reach`, 200 cells and signoff on them | 360 s | 4 jobs on this machine, 2026-12-20 |
 | `make bench`, nine sources one after the other | 148 s | one core on this machine, 2026-12-20 |
 
-The study of the second review's cases (`python3 benches/review/run_review.py`) is not part of CI. It took 189 s on one thread on 2026-12-20. The machine's speed varied from run to run, and with other work on the machine. In the 2-core clean-clone CI runs of 2026-12-20 after both edges became second edges, `make lib` took 277 s to 315 s and pytest 169 s to 239 s for 1482 to 1593 tests, against budgets of 6 and 3 minutes. pytest took 211 s in a run of commit 6e6f56f with nothing else on the machine, so its budget is not met reliably, and signoff/pending lists it. Before that change, `make lib` took 257 s to 325 s. Four builds of DLYS2_1 at a rule of 5 nm, which took up to 6 s each, were cut to one after the run above. The two adder searches take about 20 s each of pytest's time.
+The study of the second review's cases (`python3 benches/review/run_review.py`) is not part of CI. It took 189 s on one thread on 2026-12-20. The machine's speed varied from run to run, and with other work on the machine. In the 2-core clean-clone CI runs of 2026-12-20 after both edges became second edges, `make lib` took 277 s to 315 s and pytest 169 s to 239 s for 1482 to 1593 tests, against budgets of 6 and 3 minutes. pytest took 211 s in a run of commit 6e6f56f with nothing else on the machine, so its budget is not met reliably, and signoff/pending lists it. Before that change, `make lib` took 257 s to 325 s. Every edge's window became the whole spacing in commit 660ede3. Run side by side on 2 cores each (2026-12-21, `boltcell lib` of the three cells on the same extracted netlists), the characteriser of commit 91dc317 took 213 s and that of 660ede3 226 s, 6 % longer. In the 2-core CI run above `make lib` took 352 s, 8 s within its budget. Four builds of DLYS2_1 at a rule of 5 nm, which took up to 6 s each, were cut to one after the run above. The two adder searches take about 20 s each of pytest's time.
 
 ## Layout of the repository
 
