@@ -83,6 +83,7 @@ def settings_text(**changes):
     ({"reference_load": 0}, "must be positive"),
     ({"settled_share": 0}, "must be positive"),
     ({"settled_fj": -0.001}, "must be positive"),
+    ({"settled_fj": 0}, "must be positive"),
     ({"probe_settle_ns": 0}, "must be positive"),
     ({"leakage_ns": None}, "lacks leakage_ns"),
     ({"leakage_ns": '"long"'}, "leakage_ns must be a number"),

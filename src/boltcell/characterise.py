@@ -162,7 +162,7 @@ def settings(path: Path) -> Settings:
         raise CharacteriseError(f"{path}: the step limits must be positive and the least no more than the most")
     if min(found.reference_transition, found.reference_load, found.probe_settle_ns, found.settle_edges,
            found.settled_share, found.settled_fj, found.leakage_ns) <= 0 or found.probe_settle_ns_per_pf < 0:
-        raise CharacteriseError(f"{path}: reference point, settling, leakage time and settled energy must be positive")
+        raise CharacteriseError(f"{path}: reference point, settling, leakage time and the settled share and energy must be positive")
     return found
 
 
@@ -891,7 +891,8 @@ def assemble(item: Plan, results: list, setting: Settings) -> dict:
             falls.append(fall)
             if pin not in related:
                 leaks = end_leakage(supply, state, pin, cell.name)
-                edges = [energies(measured, windows, corner, leaks, settled, f"{entry.job().name}, {transition:g} ns")
+                name = entry.job().name
+                edges = [energies(measured, windows, corner, leaks, settled, f"{name}, {transition:g} ns")
                          for (measured, windows), transition in zip(row, entry.transitions)]
                 tables_of_pin.append({"when": when(state), "rise_power": [edge[0] for edge in edges],
                                       "fall_power": [edge[1] for edge in edges]})
